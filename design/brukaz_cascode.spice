@@ -11,9 +11,4 @@ xmc2 T2 VCASC C2 VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=2
 * removes 0.25 to 0.5 V of body effect. Its bias (1 uA) comes from the
 * PTAT mirror, and its drain goes to VSS so no current enters VBG.
 xmpf VSS VBG VCASC VCASC sg13_hv_pmos w=2.4u l=4u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u
-
-* WIRE LOADS
-xcw1 VCASC VSS cparasitic c=15f
-xcw2 C1 VSS cparasitic c=5f
-xcw3 C2 VSS cparasitic c=5f
 .ends brukaz_cascode
