@@ -51,34 +51,24 @@ xrc2h RC2G RC2H VSS brukaz_rppd1
 xrc2i RC2H T2 VSS brukaz_rppd1
 
 * OUTPUT DIVIDER
-* R3 + R4 = 128 units (107 kOhm), so the output PMOS carries at least
-* 10 uA with high-resistance rppd at 125 C; 1 + R3/R4 = 1.153 lifts the
-* bases from 1.04 V to 1.2 V.
+* R3 + R4 = 120 units (100 kOhm), so the output PMOS carries at least
+* 10 uA with high-resistance rppd at 125 C. 1 + R3/R4 = 1.154 lifts the
+* bases from 1.04 V to 1.2 V. Both counts are even, so each can sit
+* mirrored through the centre of its part of the resistor array.
 xr3a VBG R3A VSS brukaz_rppd10
 xr3b R3A R3B VSS brukaz_rppd1
 xr3c R3B R3C VSS brukaz_rppd1
 xr3d R3C R3D VSS brukaz_rppd1
 xr3e R3D R3E VSS brukaz_rppd1
 xr3f R3E R3F VSS brukaz_rppd1
-xr3g R3F R3G VSS brukaz_rppd1
-xr3h R3G VB VSS brukaz_rppd1
+xr3g R3F VB VSS brukaz_rppd1
 
 xr4a VB R4A VSS brukaz_rppd100
-xr4b R4A R4B VSS brukaz_rppd10
-xr4c R4B VSS VSS brukaz_rppd1
+xr4b R4A R4B VSS brukaz_rppd1
+xr4c R4B R4C VSS brukaz_rppd1
+xr4d R4C R4D VSS brukaz_rppd1
+xr4e R4D VSS VSS brukaz_rppd1
 
-* WIRE LOADS
-* base and emitter nets run across the whole 288-unit array
-xcw1 VB VSS cparasitic c=150f
-xcw2 E VSS cparasitic c=60f
-xcw3 E2 VSS cparasitic c=120f
-xcw4 C1 VSS cparasitic c=30f
-xcw5 C2 VSS cparasitic c=120f
-xcw6 T1 VSS cparasitic c=10f
-xcw7 T2 VSS cparasitic c=10f
-xcw8 D1 VSS cparasitic c=10f
-xcw9 D2 VSS cparasitic c=10f
-xcw10 VBG VSS cparasitic c=30f
 .ends brukaz_core
 
 * UNIT CELLS
