@@ -24,8 +24,12 @@ rt2 tops t2 10k
 
 xdut d1 d2 t1 t2 c1 c2 vbg 0 brukaz_core
 
+* the nominal as a node, for the control block
+vnominal nominal 0 dc {vbg_nominal}
+rnominal nominal 0 1meg
+
 .control
-dc vout 1.1 1.3 0.2m
+dc vout 1.15 1.25 1m
 let imbalance = i(vc1) - i(vc2)
 let ic1 = -i(vc1)
 meas dc vbg_balance find v(vbg) when imbalance=0
@@ -34,7 +38,7 @@ if vbg_balance < 0.5
   echo "core: no balance found"
   quit 1
 end
-let vbg_error_mv = (vbg_balance - vbg_nominal) * 1000
+let vbg_error_mv = (vbg_balance - v(nominal)[0]) * 1000
 let ic1_ua = ic1_balance * 1e6
 print vbg_error_mv
 print ic1_ua

@@ -20,6 +20,7 @@ ACTIV, PSD, CONT = (1, 0), (14, 0), (6, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 PIN = {layer: (number, 2) for layer, (number, _) in METAL.items()}
+TEXT = {layer: (number, 25) for layer, (number, _) in METAL.items()}
 
 VIA_SIZE = 0.19
 PAD = 0.4                   # landing pad around a via, 0.105 of enclosure
@@ -110,9 +111,11 @@ class Drawing:
         else:
             self.rect(METAL[1], x0 + 0.14, y0 + start - 0.05, x0 + 0.64, y1 - start + 0.05)
 
-    def label(self, level, text, x, y):
-        self.rect(PIN[level], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        self.cell.add(gdstk.Label(text, (x, y), layer=PIN[level][0], texttype=PIN[level][1]))
+    def label(self, level, text, x, y, port=True):
+        if port:
+            self.rect(PIN[level], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        layer = PIN[level] if port else TEXT[level]
+        self.cell.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=layer[1]))
 
 
 # KIT CELLS
@@ -395,6 +398,10 @@ def build(out, png=None):
     for port in ("D1", "D2", "T1", "T2", "C1", "C2", "VBG", "VSS"):
         x = spine_left[nets.index(port)] if port in nets else columns[port]
         draw.label(5, port, x, bus_y[port])
+
+    # inner nodes named for the benches' probes (v(xdut.xcore.e) and so on)
+    for node in ("E", "E2", "VB"):
+        draw.label(5, node, spine_left[nets.index(node)], bus_y[node], port=False)
 
     out_file = build_dir / "brukaz_core.gds"
     out_file.parent.mkdir(parents=True, exist_ok=True)
