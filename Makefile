@@ -6,22 +6,25 @@ CORNER ?= tt
 SAMPLES ?= 200
 SIM := signoff sim $(CONFIG) -j $(JOBS)
 
-.PHONY: typ corners crossings mc test gmid clean
+GDS := build/gds/brukaz_core.gds build/gds/brukaz_cascode.gds
+CORE_NETLIST := build/extracted/brukaz_core.trimmed.spice
 
-typ:
+.PHONY: typ corners crossings mc test gmid gds layout clean
+
+typ: gds
 	$(SIM) op tc startup --corner tt --samples 0 --out build/typ
 	@echo "VBG over temperature at 3.3 V (tt):"
 	@cat build/typ/spec/tc/tt/tc.dat
 
-corners:
+corners: gds
 	$(SIM) op tc psrr startup loop trim --corner tt,slow,fast --samples 0 --out build/corners
 
-crossings:
+crossings: gds
 	python3 tools/crossings.py --out build/crossings
 	signoff sim build/crossings/crossings.toml -j $(JOBS) op tc psrr startup loop --samples 0 --out build/crossings/run
 
 # Every row of the op bench is run at VDD and TEMP, so only the accuracy row decides.
-mc:
+mc: gds
 	mkdir -p build
 	-$(SIM) op --corner $(CORNER) --samples $(SAMPLES) --at vdd=$(VDD) --at temp=$(TEMP) --out build/mc > build/mc.log 2>&1
 	grep -E "mismatch:|^row accuracy" build/mc.log
@@ -30,8 +33,24 @@ mc:
 gmid:
 	python3 tools/gmid.py --out build/gmid
 
-test:
+# The drawn blocks, and the core's netlist that every configuration simulates.
+gds:
+	python3 tools/layout_core.py
+	python3 tools/layout_cascode.py
+	signoff extract signoff/brukaz_core.toml brukaz_core
+	python3 tools/parasitics.py build/extracted/brukaz_core.spice $(CORE_NETLIST)
+
+layout: gds
+	python3 tools/layout_core.py --png doc/brukaz_core.png
+	python3 tools/layout_cascode.py --png doc/brukaz_cascode.png
+	python3 tools/rules.py $(GDS)
+	signoff run signoff/brukaz_core.toml
+	signoff run signoff/brukaz_cascode.toml
+	$(SIM) op tc psrr startup loop --corner tt --samples 0 --out build/layout
+
+test: gds
 	python3 -m pytest -q
+	python3 tools/rules.py $(GDS)
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \

@@ -1,0 +1,65 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+TOOL = Path(__file__).resolve().parent.parent / "tools" / "parasitics.py"
+spec = importlib.util.spec_from_file_location("parasitics", TOOL)
+parasitics = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(parasitics)
+
+NETLIST = """* test
+.subckt cell A B VSS
+X0 A B VSS rppd l=6.2u w=2u b=0
+Cw0 A B 3.4e-13
+Cw1 A VSS 1.2e-18
+Cw2 B VSS 0.9f
+Cw3 A VSS 2f
+.ends
+"""
+
+
+def test_drops_only_capacitors_under_the_floor():
+    kept, total, dropped = parasitics.trim(NETLIST.splitlines(keepends=True), 1e-15)
+    names = [line.split()[0] for line in kept if line.strip()]
+    assert "Cw0" in names and "Cw3" in names
+    assert "Cw1" not in names and "Cw2" not in names
+    assert "X0" in names and ".ends" in names
+    assert total == pytest.approx(340e-15 + 1.2e-18 + 0.9e-15 + 2e-15)
+    assert dropped == pytest.approx(1.2e-18 + 0.9e-15)
+
+
+def test_floor_is_not_a_factor_of_two_off():
+    kept, _, _ = parasitics.trim(NETLIST.splitlines(keepends=True), 2.1e-15)
+    names = [line.split()[0] for line in kept if line.strip()]
+    assert "Cw3" not in names and "Cw0" in names
+
+
+@pytest.mark.parametrize("text", ["1f", "1e-15", "0.001p"])
+def test_values_with_suffixes(text):
+    assert parasitics.value(text) == pytest.approx(1e-15)
+
+
+@pytest.mark.parametrize("netlist", [
+    "Cw0 A B\n.subckt x\n",                      # capacitor without value
+    ".subckt x A\nCw0 A B abc\n.ends\n",          # garbled value
+    ".subckt x A\nX0 A B VSS rppd\n.ends\n",      # no capacitor at all
+    "Cw0 A B 1f\n",                               # no subcircuit
+    ".subckt x A\nCw0 A B -1f\n.ends\n",          # negative
+])
+def test_garbled_netlists_fail(netlist):
+    with pytest.raises(parasitics.NetlistError):
+        parasitics.trim(netlist.splitlines(keepends=True), 1e-15)
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert parasitics.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
+    assert not (tmp_path / "out.spice").exists()
+
+
+def test_writes_the_trimmed_netlist(tmp_path):
+    source = tmp_path / "in.spice"
+    source.write_text(NETLIST)
+    target = tmp_path / "out.spice"
+    assert parasitics.main([str(source), str(target)]) == 0
+    assert "Cw1" not in target.read_text() and "Cw0" in target.read_text()
