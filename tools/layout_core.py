@@ -422,17 +422,18 @@ def picture(cell, path):
     import matplotlib.pyplot as plt
     from matplotlib.collections import PolyCollection
 
-    colours = {1: "#2e8b57", 5: "#b22222", 8: "#4169e1", 10: "#9370db", 30: "#20b2aa",
-               50: "#daa520", 67: "#808080"}
+    colours = {1: "#2e8b57", 128: "#b22222", 5: "#b22222", 8: "#4169e1", 10: "#9370db",
+               30: "#20b2aa", 50: "#daa520", 67: "#808080"}
     flat = cell.copy("flat").flatten()
-    figure, axes = plt.subplots(figsize=(6, 4.5), dpi=100)
+    figure, axes = plt.subplots(figsize=(6.4, 5.2), dpi=100)
     for layer, colour in colours.items():
         polygons = [p.points for p in flat.polygons if p.layer == layer and p.datatype == 0]
         axes.add_collection(PolyCollection(polygons, facecolors=colour, edgecolors="none", alpha=0.45))
     axes.autoscale()
     axes.set_aspect("equal")
     axes.set_xlabel("um")
-    axes.set_title("brukaz_core")
+    width, height = (flat.bounding_box()[1][k] - flat.bounding_box()[0][k] for k in (0, 1))
+    axes.set_title(f"brukaz_core, {width:.0f} x {height:.0f} um")
     figure.tight_layout()
     figure.savefig(path)
 
