@@ -25,3 +25,25 @@ The first start-up held its injector to the current of a weak pull-up (about 0.3
 
 ## Latched high with the mirror off
 The next start-up compared a copy of P1 against a copy of the tail bias and drove the injector from a NOR gate. It started fast, but at the ss corner, 125 C and 3.6 V the start overshoot pushed VBG to 2.6 V. The npn pair saturated, the mirror and the tail went off, and with both sense currents near zero the sense node floated high and read "running". A fixed floor of about 1 uA on the sense node, from a long NMOS gated by EN, now makes a mirror with no current read as off. The injector was also made longer (W/L = 0.5/20) to limit the overshoot. Start-up now settles in 3 to 6 us, and the peak VBG during start stays below 1.5 V.
+
+## Layout
+
+The core and the cascodes are drawn by tools/layout_core.py and tools/layout_cascode.py and judged by `signoff run` on their own configurations (kit DRC deck, Magic and netgen LVS).
+
+### npn13G2 cells 0.3 um apart (pSD.b)
+The first npn array used a column pitch of 7.0 um. The kit's npn13G2 cell carries pSD 6.7 um wide, so neighbouring cells left 0.30 um of pSD space against the 0.31 um of pSD.b, 340 times. The pitch is now 7.1 um, which leaves 0.4 um.
+
+### Port labels beside their metal (Pin.f_M5)
+The first port labels on Metal5 were placed 2 um left of the bus bar they named, so their pin shapes lay off the metal. Each label now sits on its own bar.
+
+### Resistor ports open in LVS
+The first resistor wiring ran every node that leaves the array to the first margin column only, so D1, D2, T1 and T2 each lacked an rppd end and LVS found 29 nets against 11. Each leaving node now gets its margin column before its tracks are drawn, and its tracks run out to that column.
+
+### A via pad beside the planted jumper (M1.b)
+The first version of the planted layout fault put its Metal1 jumper through the middle of the unit, 0.05 um from the via pad of the unit's own stub, and the kit deck flagged M1.b instead of the fault reaching the row it aims at. The jumper now runs 0.6 um to the side of the head's centre.
+
+### Extracted core too slow to simulate
+With Magic's full extraction the op bench took about 6 minutes a run at tt, against 17 s for the same deck with the capacitors under 1 fF dropped. The extraction holds 2,107 coupling capacitors of a few aF between the inner nodes of the resistor string, which hold the transient step to femtoseconds, while together they are under a tenth of the wiring capacitance (225 of 2,881 fF). The whole reference now simulates Magic's netlist less those capacitors (tools/parasitics.py, `make gds`), which signoff accepts as the project's own extraction because it matches the schematic and holds more than half of Magic's capacitance. The core's own configuration still simulates Magic's full netlist.
+
+### Cascode n-well enclosure (NW.e1)
+The first cascode layout drew NWell 0.5 um around PF's n-tap ring, inside ThickGateOx, where NW.e1 asks for 0.62 um (4 errors). NWell and ThickGateOx now reach 0.7 um past the ring.
