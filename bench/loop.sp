@@ -4,13 +4,14 @@ Brukaz loop gain by Tian's method, broken between the amplifier and the output g
 .param vdd=3.3 cload=10p
 
 * LOOP UNDER TEST
-* The blocks are wired as in the top level, except that the amplifier output
-* (LX) reaches the output gate (LY) through the probe.
+* The blocks are wired as in the top level, except that the enable switch
+* (LX) reaches the output gate (LY) through the probe. Every path from the
+* amplifier to MO passes that gate.
 .subckt brukaz_loop VDD VSS EN TRIM3 TRIM2 TRIM1 TRIM0 VBG IPTAT LX LY
 xcore D1 D2 T1 T2 C1 C2 VBG VSS brukaz_core
 xcasc T1 T2 C1 C2 VBG VCASC VSS brukaz_cascode
-xamp VDD VSS T2 T1 LX VBN brukaz_amp
-xstart VDD VSS EN D1 D2 LY VBN VCASC brukaz_startup
+xamp VDD VSS T1 T2 OUT VBN brukaz_amp
+xstart VDD VSS EN D1 D2 OUT LX VBN VCASC brukaz_startup
 xptat VDD VSS D1 D2 T1 T2 VBN VCASC LY VBG IPTAT TRIM3 TRIM2 TRIM1 TRIM0 brukaz_ptat
 .ends brukaz_loop
 
@@ -23,7 +24,7 @@ vprobe lx ly dc 0 ac 1
 iprobe 0 lx dc 0 ac 0
 cl vbg 0 {cload}
 rip iptat 0 100k
-.nodeset v(lx)={vdd-0.8} v(ly)={vdd-0.8}
+.nodeset v(lx)=2.2 v(ly)=2.2
 
 .control
 set wr_singlescale

@@ -9,8 +9,9 @@ xma2 OUT INN TAIL VSS sg13_hv_nmos w=40u l=5u ng=4 as=10.6p ad=7.6p ps=62.12u pd
 
 * MIRROR LOAD
 * gm/ID = 6.9 at L = 10 um, strong inversion, so its dVth enters the offset
-* at gm_p/gm_n = 0.38. |VGS| = 0.92 V holds the diode near VDD - 1.0 V, where
-* OUT sits, which keeps the systematic offset low.
+* at gm_p/gm_n = 0.38. OUT sits one follower VGS above VBG (2.05 to 2.25 V),
+* not at the diode's VDD - 0.92 V, so the systematic offset moves with the
+* supply and sets the DC PSRR near 51 dB.
 xma3 MIR MIR VDD VDD sg13_hv_pmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xma4 OUT MIR VDD VDD sg13_hv_pmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 

@@ -39,16 +39,17 @@ xmsn T1 TRIM3 TSUM VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68
 xmsp TSUM TRIM3 T2 VDD sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * OUTPUT STAGE
-* MO carries the 11 uA divider current; W/L = 20/1 puts it near weak
-* inversion for gm, and gm/CL with 10 pF stays above 3 times the crossover.
-xmo VBG OUT VDD VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* MO is an NMOS follower, so VBG does not follow the supply through it and
+* its gate can stay referred to VSS. It carries the 11 uA divider current, and
+* W/L = 20/1 keeps OUT 0.85 to 1.05 V above VBG with body effect.
+xmo VDD OUT VBG VSS sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
-* Miller compensation from the output gate to VBG. Cc = 8.9 pF puts the
-* crossover near 0.4 MHz, below the output pole (gm(MO)/CL, about 2.5 MHz)
-* and the sense, mirror and base poles at 3 to 10 MHz. Rz = 31 kOhm, well
-* above 1/gm(MO), places a left-half-plane zero near the output pole.
-xcc OUT NZ cap_cmim w=77u l=77u
-xrz NZ VBG VSS rppd w=1u l=120u
+* Cc to VSS makes OUT the dominant pole (crossover 0.22 to 0.34 MHz), and
+* Rz = 11.6 kOhm adds a left-half-plane zero near 1.2 MHz. The margin would
+* allow 9 pF, but OUT slews at the tail current after an EN edge and VBG
+* overshoots with it, so Cc is 11.9 pF.
+xcc OUT NZ cap_cmim w=89u l=89u
+xrz NZ VSS VSS rppd w=1u l=45u
 
 * WIRE LOADS
 xcw1 D2 VSS cparasitic c=20f

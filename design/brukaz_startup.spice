@@ -1,17 +1,23 @@
-.subckt brukaz_startup VDD VSS EN D1 D2 OUT VBN VCASC
+.subckt brukaz_startup VDD VSS EN D1 D2 OUT GATE VBN VCASC
 
 * ENABLE INVERTER
 xmei ENB EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmen ENB EN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * CLAMPS WHILE DISABLED
-* EN low pulls both mirror gates and the output gate to VDD, and the tail
-* bias and cascode gates to VSS, which leaves only leakage.
+* EN low pulls both mirror gates to VDD, and the output gate, the tail bias
+* and the cascode gates to VSS, which leaves only leakage.
 xmk1 D1 EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmk2 D2 EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmk3 OUT EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmk3 GATE ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmk4 VBN ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmk5 VCASC ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* OUTPUT GATE SWITCH
+* The output gate is cut from the amplifier while disabled. Both amplifier
+* inputs then sit at VDD, so a clamp on the amplifier output itself would
+* draw about 190 uA from VDD through the load diode and the input pair.
+xmsw OUT ENB GATE VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * START-UP SENSE
 * A copy of P1 proves that Q1 conducts. P1 is not on the injector's path,
