@@ -339,6 +339,60 @@ def test_startup_vce_peak(tmp_path, swap):
     assert result.values["vce_peak_v"] == pytest.approx(2.2, rel=1e-4)
 
 
+def mark_vbg(columns, marks):
+    """Overwrite VBG at the samples nearest the given times."""
+    time, vbg = columns[0][1], columns[1][1]
+    for moment, value in marks:
+        vbg[np.argmin(np.abs(time - moment))] = value
+    return columns
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_startup_vbg_excursions(tmp_path, low_first):
+    # one mark during the ramp and one between the starts, outside every settling window
+    marks = [-0.0312, 1.2712] if low_first else [1.2712, -0.0312]
+    columns = mark_vbg(startup_trace([POWER_UP, ENABLE]), zip([4e-6, 60e-6], marks))
+    write_wrdata(tmp_path / "startup.dat", columns)
+    result = run("startup", *WINDOWS, folder=tmp_path)
+    assert result.code == 0, result.stderr
+    assert result.values["vbg_min_v"] == pytest.approx(-0.0312, abs=1e-6)
+    assert result.values["vbg_max_v"] == pytest.approx(1.2712, abs=1e-6)
+
+    plain = tmp_path / "plain"
+    plain.mkdir()
+    write_wrdata(plain / "startup.dat", startup_trace([POWER_UP, ENABLE]))
+    unmarked = run("startup", *WINDOWS, folder=plain).values
+    for name in ("vbg_settle_us", "idd_settle_us", "en_settle_us"):
+        assert result.values[name] == unmarked[name]
+
+
+def test_startup_vbg_range_inside_window(tmp_path):
+    # a 5 mV bump at 117 us stays inside the 1% band; the lowest is 0 V at the ramp and at EN
+    write_wrdata(tmp_path / "startup.dat", startup_trace([POWER_UP, ENABLE], glitch=0.005))
+    result = run("startup", *WINDOWS, folder=tmp_path)
+    assert result.code == 0, result.stderr
+    assert result.values["vbg_min_v"] == pytest.approx(0.0, abs=1e-9)
+    assert result.values["vbg_max_v"] == pytest.approx(VBG_FINAL + 0.005, abs=1e-6)
+
+
+@pytest.mark.parametrize("fault", ["garbled", "nan", "short row", "no header"])
+def test_startup_damaged_file(tmp_path, fault):
+    path = tmp_path / "startup.dat"
+    write_wrdata(path, startup_trace([POWER_UP, ENABLE]))
+    path.write_text(damage(path.read_text(), fault))
+    assert_fails(run("startup", *WINDOWS, folder=tmp_path))
+
+
+def test_startup_missing_vbg(tmp_path):
+    columns = [column for column in startup_trace([POWER_UP, ENABLE]) if column[0] != "vbg"]
+    write_wrdata(tmp_path / "startup.dat", columns)
+    assert_fails(run("startup", *WINDOWS, folder=tmp_path))
+
+
+def test_startup_missing_file(tmp_path):
+    assert_fails(run("startup", *WINDOWS, folder=tmp_path))
+
+
 @pytest.mark.parametrize("dead", [{"vbg_final": VBG_NOMINAL - 0.060},
                                   {"idd_final": 0.4 * IDD_NOMINAL}])
 @pytest.mark.parametrize("which", [0, 1])

@@ -283,6 +283,8 @@ def bench_startup(folder, nominal, args):
     vbg = table.real("vbg")
     idd = table.real("idd")
     vce_peak = peak(table, "vce1", "vce2")
+    vbg_low = float(np.min(vbg))            # whole run, ramp and every EN edge
+    vbg_high = float(np.max(vbg))
 
     starts = sorted(args.start)
     for begin, end0, end1 in starts:
@@ -312,7 +314,9 @@ def bench_startup(folder, nominal, args):
     return [("vbg_settle_us", 1e6 * max(vbg_times)),
             ("idd_settle_us", 1e6 * max(idd_times)),
             ("en_settle_us", 1e6 * vbg_times[-1]),
-            ("vce_peak_v", vce_peak)], []
+            ("vce_peak_v", vce_peak),
+            ("vbg_min_v", vbg_low),
+            ("vbg_max_v", vbg_high)], []
 
 
 def bench_tc(folder, nominal, args):
