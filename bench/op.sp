@@ -5,8 +5,8 @@ Brukaz operating point after a supply ramp and an enable cycle
 * SUPPLY AND PINS
 * VDD ramps in 10 us; EN follows it, drops at 40 us and comes back at 50 us,
 * so the collector voltages are also seen through an enable edge.
-vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-ven enx 0 dc {vdd} pwl(0 0 10u {vdd} 40u {vdd} 40.1u 0 50u 0 50.1u {vdd})
+vdd vdd 0 pwl(0 0 10u {vdd})
+ven enx 0 pwl(0 0 10u {vdd} 40u {vdd} 40.1u 0 50u 0 50.1u {vdd})
 ren enx en 1k
 .include trim_code0.spice
 
@@ -29,9 +29,4 @@ let vcb2 = v(xdut.c2) - v(xdut.xcore.vb)
 let vc1 = v(xdut.c1)
 let vc2 = v(xdut.c2)
 wrdata op.dat vbg idd iptat vce1 vce2 vcb1 vcb2 vc1 vc2
-
-* bare operating point at the full supply, for comparison only
-op
-let op_vbg_v = v(vbg)
-print op_vbg_v
 .endc
