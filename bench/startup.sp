@@ -5,7 +5,7 @@ Brukaz start-up from a supply ramp and from enable edges at 3.0 and 3.6 V
 * SUPPLY AND PINS
 * First start: VDD ramps in 10 us with EN tied high. Second start: EN drops
 * at 50 us and rises at 60 us with VDD steady, where the output gate starts
-* at VDD and only the injector can start the core. The supply then moves to
+* at VSS and only the injector can start the core. The supply then moves to
 * the top of its range (3.6 V) and EN is cycled again at 150 and 160 us.
 vdd vdd 0 pwl(0 0 10u {vdd} 110u {vdd} 120u 3.6)
 ven enx 0 pwl(0 0 10u {vdd} 50u {vdd} 50.1u 0 60u 0 60.1u {vdd} 110u {vdd} 120u 3.6
