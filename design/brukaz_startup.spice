@@ -1,14 +1,19 @@
 .subckt brukaz_startup VDD VSS EN D1 D2 OUT GATE VBN VCASC
 
-* ENABLE INVERTER
+* ENABLE INVERTERS
 xmei ENB EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmen ENB EN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Every clamp switches from ENB or its inverse, never from EN itself. With the
+* mirror clamps on EN, a slow EN edge released the output gate while D1 and D2
+* were still held, and the amplifier drove VBG to 1.47 V (10 us edge, slow, 3.6 V).
+xmbi ENBUF ENB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmbn ENBUF ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * CLAMPS WHILE DISABLED
 * EN low pulls both mirror gates to VDD, and the output gate, the tail bias
 * and the cascode gates to VSS, which leaves only leakage.
-xmk1 D1 EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmk2 D2 EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmk1 D1 ENBUF VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmk2 D2 ENBUF VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmk3 GATE ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmk4 VBN ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmk5 VCASC ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -48,5 +53,6 @@ xminj D2 GS VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd
 * WIRE LOADS
 xcw1 GS VSS cparasitic c=5f
 xcw2 ENB VSS cparasitic c=5f
+xcw4 ENBUF VSS cparasitic c=5f
 xcw3 SNS VSS cparasitic c=5f
 .ends brukaz_startup

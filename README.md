@@ -67,8 +67,13 @@ pending list.
 
 ```
 make typ     # VBG, its temperature sweep, supply current, start-up and worst VCE at tt, 3.3 V, 27 C
-make test    # unit tests, then signoff run on each configuration in signoff/
+make layout  # GDS of the core and cascodes, own rule script, their sign-off, then the benches at tt
+make test    # GDS, unit tests, own rule script, then signoff run on each configuration in signoff/
 ```
+
+The layout scripts need gdstk, matplotlib and the klayout module in `python3`
+(`pip install gdstk klayout matplotlib`), and `$PYTHON_EXE` with the kit's
+klayout, which draws the kit's PCells.
 
 Other targets:
 
@@ -78,19 +83,25 @@ Other targets:
 | `make crossings` | the benches at the range crossings (doc/crossings.md) |
 | `make mc VDD=3.0 TEMP=-40` | the op bench over 200 fixed-seed mismatch samples (CORNER=tt by default) |
 | `make gmid` | gm/ID tables of sg13_hv_nmos and sg13_hv_pmos into build/gmid |
+| `make gds` | build/gds/brukaz_core.gds and brukaz_cascode.gds, and the core's netlist that the reference simulates |
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | design/brukaz.spice | top level, wiring only |
-| design/brukaz_core.spice | npn groups, R1, R2, RC1, RC2, R3, R4 from one rppd unit |
-| design/brukaz_cascode.spice | MC1, MC2 and the follower PF |
+| design/brukaz_core.spice | npn groups, R1, R2, RC1, RC2, R3, R4 from one rppd unit (drawn) |
+| design/brukaz_cascode.spice | MC1, MC2 and the follower PF (drawn) |
 | design/brukaz_amp.spice | five-transistor hv error amplifier |
 | design/brukaz_startup.spice | enable clamps, start-up sense and injector |
-| design/brukaz_ptat.spice | P1, P2, PTAT copies, trim cells, MO, Cc and Rz |
+| design/brukaz_ptat.spice | P1, P2, PTAT copies, trim cells, the output follower MO, Cc and Rz |
 | design/nominal.spice | typical VBG and supply current that every bench is held to |
-| bench/*.sp | op, tc, psrr, startup, loop and trim benches, and amp_open_loop for the amplifier alone |
+| bench/*.sp | op, tc, psrr, startup, loop and trim benches, core and cascode for the drawn blocks alone, and amp_open_loop for the amplifier alone |
+| tools/layout_core.py | gdstk script of the core (npn array, rppd string, wiring, ties) and its PNG |
+| tools/layout_cascode.py | gdstk script of the cascodes and its PNG |
+| tools/pcells.py | draws one kit PCell into a GDS, under `$PYTHON_EXE` |
+| tools/parasitics.py | drops extracted capacitors under 1 fF from the core's netlist |
+| tools/rules.py | own measure of LU.b and the wide-metal spacing rules on a GDS |
 | tools/figures.py | turns bench waveforms into figures |
 | tools/gmid.py | gm/ID table generator |
 | tools/crossings.py | writes the configuration of `make crossings` |

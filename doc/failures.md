@@ -18,13 +18,25 @@ The tail-bias diode was drawn before the amplifier, as W/L = 5/10, while the tai
 With Cc = 3 pF and Rz = 5 kOhm the loop crossed at 0.9 MHz with 14 degrees of margin. The output pole (gm(MO)/CL, about 2.5 MHz), the sense nodes, the load mirror of the amplifier and the base node all sit between 2 and 10 MHz. Making the PTAT copies short (less capacitance on D2) made it worse, 0 degrees, because D2 lies on the positive-feedback side of the Brokaw core. Slowing that side helps, and speeding it up hurts. The fix was Cc = 8.9 pF and Rz = 31 kOhm, which gives 71 to 87 degrees over the corners (loop bench).
 
 ## A bare operating point at zero supply
-The op bench first printed its bare .op at the PWL value of t = 0, that is with VDD at 0 V, so it read 0 V whatever the circuit did. The supply and EN sources now carry a DC value at the full supply, and the transient still starts from the ramp.
+The op bench first printed its bare .op at the PWL value of t = 0, that is with VDD at 0 V, so it read 0 V whatever the circuit did. The supply and EN sources were given a DC value at the full supply. That bare .op then converged only through ngspice's transient fallback, and with the follower output stage it could land in the zero-current state, so it was removed. The op bench reads every figure from its ramped transient.
 
 ## Slow start from EN
 The first start-up held its injector to the current of a weak pull-up (about 0.3 uA), which the tail-bias copy then had to outweigh. From an EN edge with the supply up, the amplifier tail ran on that small current and slewed the 8.9 pF Miller capacitor slowly. VBG took 18.4 us to settle at the ss corner with low-resistance rppd, 125 C and 3.0 V, close to the 20 us row. A four times stronger pull-up cut this to 9 us but left the injector partly on at 3.6 V and -40 C (VBG 62 mV high), because the pull-up grows with the supply and the sense shrinks with temperature.
 
 ## Latched high with the mirror off
 The next start-up compared a copy of P1 against a copy of the tail bias and drove the injector from a NOR gate. It started fast, but at the ss corner, 125 C and 3.6 V the start overshoot pushed VBG to 2.6 V. The npn pair saturated, the mirror and the tail went off, and with both sense currents near zero the sense node floated high and read "running". A fixed floor of about 1 uA on the sense node, from a long NMOS gated by EN, now makes a mirror with no current read as off. The injector was also made longer (W/L = 0.5/20) to limit the overshoot. Start-up now settles in 3 to 6 us, and the peak VBG during start stays below 1.5 V.
+
+## Output stage after the first cut
+The first cut compensated with Miller Cc from the output PMOS gate to VBG. EN rising then pulled VBG to -0.21 V at slow with 10 pF (-0.41 V with 1 pF), and PSRR at 100 kHz was 11.5 to 15.4 dB. We replaced MO with an NMOS follower from VDD to VBG and compensated its gate to VSS. The amplifier inputs are swapped, because the follower does not invert. Figures below are from the schematic at tt, slow and fast (`signoff sim`), on the design as it stood at each step.
+
+### Gate clamped to VSS with the amplifier still attached
+With Cc = 8.9 pF from the gate to VSS and the gate clamped to VSS while disabled, the margin was 69 degrees and PSRR at 100 kHz 44.5 dB at tt. With EN low, though, both amplifier inputs sit at VDD, and the input pair and the load diode conducted from VDD into the clamp. The disabled reference drew 194 uA at 3.6 V, VBG stayed at 0.21 V, and the EN edge overshot to 1.48 V. A PMOS switch (gated by ENB) now cuts the gate from the amplifier while disabled, and the clamp sits on the gate side. Disabled current fell to a few nA.
+
+### Overshoot at the EN edge at 3.6 V
+With the switch in place and no zero, VBG overshot to 1.338 V at slow with 10 pF (1.324 V with 1 pF), above the 1.32 V the project allows. The injector doubles the tail current during start, so the gate slews at about 0.9 V/us, and the loop turns it about 0.2 us late. Rz = 31 kOhm in series with Cc cut the peak to 1.282 V but left more zero than needed (96 to 103 degrees). Rz = 15.5 kOhm met every row with only 32 mV to spare at the ss corner with low-resistance rppd at -40 C. Cc = 11.9 pF with Rz = 11.6 kOhm brings the worst peak down to 1.23 V with 84 to 89 degrees of margin.
+
+### Wider input pair
+An input pair of W/L = 20/10 at the same area, meant to recover loop gain, gave only 3 dB more (53 dB). It lowered the crossover and let the bare .op of that time land in the zero state, so it was not kept. The DC loop gain stays at 47 to 51 dB, below the plan's 60 dB, and DC PSRR is 51 to 53 dB against the 45 dB row.
 
 ## Layout
 
