@@ -3,9 +3,14 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. A second reading of the plan added S1 to S3. The
-table keeps each finding with its failing case, its severity, what we did and
-the test or run that covers it. Figures are from the schematic, in
-``signoff run signoff/brukaz.toml`` unless a row says otherwise.
+first cut was then reviewed as built (F1 to F3), the changes for the drawn
+core were reviewed (C1 to C6; C3 and C5 concern the error model, which is not
+built yet), and the new output stage had one fresh review on its schematic
+before its rows and benches were written (N1, N2). The table keeps each
+finding with its failing case, its severity, what we did and the test or run
+that covers it. Figures are from ``signoff run signoff/brukaz.toml`` with the
+core and the cascodes extracted from their layout and the other blocks as
+schematics, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -47,9 +52,9 @@ the test or run that covers it. Figures are from the schematic, in
      - MO carrying only the divider current puts its pole near 1 MHz, and
        the margin at a 1 MHz crossover drops to 20 degrees.
      - serious
-     - MO carries 11 uA; Cc = 8.9 pF and Rz = 31 kOhm put the crossover at
-       0.36 to 0.52 MHz. Margin is 73 to 88 degrees with 10 pF.
-     - phase_margin row; pm_1p_deg printed (89 to 98 degrees)
+     - MO carries 11 uA. With the follower output stage (F1) the crossover
+       is 0.22 to 0.34 MHz and the margin 80 to 86 degrees with 10 pF.
+     - phase_margin row; pm_1p_deg printed (85 to 89 degrees)
    * - R6
      - A dead reference passes: settling to its own final value, infinite
        PSRR, no crossing in AC.
@@ -97,7 +102,7 @@ the test or run that covers it. Figures are from the schematic, in
    * - R12
      - Supply current grows about 1.5 times at the fast corner and 125 C.
      - minor
-     - Budget restated. IDD is 38.1 uA at typical and 51.2 uA at the fast
+     - Budget restated. IDD is 38.9 uA at typical and 52.1 uA at the fast
        corner, 125 C and 3.6 V.
      - supply_current row; idd_ua at every corner
    * - S1
@@ -124,3 +129,80 @@ the test or run that covers it. Figures are from the schematic, in
        (mean of the last 5 us of each start). The 50 mV check against the
        nominal stays separate.
      - startup rows; tests of tools/figures.py
+   * - F1
+     - EN rising with the supply up: the output PMOS gate falls about 1 V
+       as the amplifier wakes, and Miller Cc couples it into VBG, which
+       fell to -0.21 V at slow with 10 pF and -0.41 V with 1 pF. The ramp
+       overshot to 1.35 V.
+     - serious
+     - MO is an NMOS follower from VDD to VBG, its gate compensated to VSS
+       (Cc 11.9 pF with Rz 11.6 kOhm), and a PMOS switch cuts the gate from
+       the amplifier while disabled. VBG now stays between -1.9 mV and
+       1.218 V through every start and EN edge with 10 pF and 1 pF.
+     - startup_vbg_min and startup_vbg_max rows (project's own, every
+       corner, 10 pF and 1 pF)
+   * - F2
+     - PSRR at 100 kHz was 11.5 to 15.4 dB against the 30 dB stretch row,
+       because the output gate followed VBG and the ripple sat across MO.
+     - serious (stretch row)
+     - Same fix as F1. The follower's drain takes the supply, so PSRR at
+       100 kHz is 43.1 to 44.7 dB.
+     - psrr_100k row
+   * - F3
+     - The op bench's closing bare ``op`` converged only through ngspice's
+       transient fallback, and signoff noted it on every run.
+     - minor
+     - Removed. With the follower it could also land in the zero state.
+       Every op figure comes from the ramped transient.
+     - signoff run notes (none)
+   * - C1
+     - Cc from OUT to VDD alone keeps the VBG pole near 150 kHz and needs
+       380 to 790 pF, which the 4 uA tail slews in about 130 us.
+     - serious
+     - Not used. The NMOS follower (the review's alternative) moves the
+       output pole to gm(MO)/CL, so 11.9 pF at the gate sets the crossover.
+       The follower's attempts are in doc/failures.md. A common-gate
+       stage was not simulated again.
+     - phase_margin row; startup rows; psrr_100k row
+   * - C2
+     - A Metal1 strap across two R2 units fails LVS, not a row, and nothing
+       that LVS passes moves core_balance by 20 mV.
+     - serious
+     - The planted layout fault shorts one of R4's 104 units with a Metal1
+       jumper (0.96 %, inside LVS's 1 %). VBG rises by 1.55 mV at tt.
+     - [[fault]] r4_unit_shorted fails vbg_typical
+   * - C4
+     - Counting npn13G2 in the extracted core counts the dummies too.
+     - minor
+     - The extracted core holds 32 npn13G2 on C1, 256 on C2 and 72 with
+       every terminal on VSS, each its own instance, and 255 active rppd
+       units with 44 dummies on VSS.
+     - doc/mismatch.md
+   * - C6
+     - In the core-alone bench D1, D2, T1 and T2 reach ground only through
+       rppd's body junction unless the bench ties them.
+     - minor
+     - bench/core.sp holds all four at 2.1 V through 10 kOhm each.
+     - core_balance row (signoff/brukaz_core.toml)
+   * - N1
+     - Slow EN edges with the follower stage: the D1 and D2 clamps (on EN)
+       released later than the gate, tail and VCASC clamps (on the inverted
+       EN), and the amplifier drove VBG to 1.47 V on a 10 us EN fall at
+       slow and 3.6 V (1.95 V with 100 us edges, schematic runs of the
+       review).
+     - serious
+     - Every clamp switches from the first inverter's output or its
+       inverse. The startup bench adds a 10 us EN fall and rise at 3.6 V.
+       With the old clamps it reads 1.477 V at slow, and with the fix
+       1.208 V.
+     - startup_vbg_max row
+   * - N2
+     - The follower stage gives 47 to 51 dB of DC loop gain, below the
+       plan's 60 dB, and DC PSRR of 51 to 52 dB. The OUT-side input device
+       sets both, not the mirror, so a PMOS cascode on the mirror would not
+       help.
+     - minor
+     - No change. DC PSRR holds 6 dB over the 45 dB row and moved by less
+       than 0.1 dB over five mismatch samples in the review.
+     - psrr_dc row
+
