@@ -3,7 +3,8 @@
 Brukaz is a 1.2 V Brokaw bandgap reference, hard IP on IHP SG13G2, for an
 automotive sensor interface. It runs from 3.0 to 3.6 V over -40 to 125 C. Two
 npn13G2 groups at an emitter ratio of 8 share their bases, and a five-transistor
-hv amplifier forces their collector currents equal. Because npn13G2 breaks down
+hv amplifier forces their collector currents equal through an NMOS follower
+that drives VBG. Because npn13G2 breaks down
 near 1.6 V, every collector sits under an sg13_hv NMOS cascode whose gate
 follows VBG, which holds every collector-emitter voltage near 1 V at any supply.
 The block also gives a PTAT current (IPTAT, 5 uA at 27 C), a static
@@ -11,7 +12,7 @@ sign-and-magnitude trim on TRIM3..0 and an enable.
 
 ```
  VDD ──┬───────────────┬──────────────────┬────────────────────┐
-     P1 (diode)      P2 (diode) ── PTAT copies: tail bias,    MO (10 uA)
+     P1 (diode)      P2 (diode) ── PTAT copies: tail bias,    MO, NMOS follower (10 uA)
        │ D1            │ D2        VCASC bias, IPTAT, trim     │
       RC1             RC2           sinks, start-up sense      ├── VBG ── 10 pF
        │ T1            │ T2                                    R3
@@ -20,7 +21,7 @@ sign-and-magnitude trim on TRIM3..0 and an enable.
      Q1 x 32         Q2 x 256 ── R2 ──┐                        │
        └──────── E ───────────────────┘                       VSS
                  R1 to VSS
- T2 (+), T1 (-) ──> 5T OTA ──> gate of MO, Cc + Rz to VBG
+ T1 (+), T2 (-) ──> 5T OTA ──> switch (open while disabled) ──> gate of MO, Cc + Rz to VSS
  VCASC = VBG + |VGS(PF)|, PF in its own n-well
  Start-up: injector on D2 until the tail-bias copy shows current; EN low clamps all
 ```
@@ -56,6 +57,26 @@ Open items are listed in `signoff/pending`, which CI prints. The mismatch run of
 200 samples is recorded in doc/mismatch.md, the runs at the range crossings in
 doc/crossings.md, the design review in doc/design_review.rst and the failures
 met in doc/failures.md.
+
+## Layout
+
+The core and the cascodes are drawn by short gdstk scripts (`make gds`), which
+place the kit's fixed npn13G2 cell and its rppd, nmosHV and pmosHV PCells.
+
+| Cell | Size | Contents |
+|---|---|---|
+| brukaz_core | 240 x 202 um | 288 npn13G2 units in an 18 x 20 array with a ring of 72 dummies, Q1's 32 units in 8 rows mirrored through the centre; 299 rppd units in 13 rows of 23 with a dummy at each row end; a substrate tie between every row of npn units and a tie ring around the resistors |
+| brukaz_cascode | 29 x 19 um | MC1 and MC2 as ABBA fingers in a p-tap ring; PF in its own n-well inside an n-tap ring on VCASC |
+
+Each pair of ratioed resistors shares one centroid in the array, so a linear
+gradient cancels in R1/R2, RC1/RC2 and R3/R4 (the script prints the centroids).
+R3/R4 is 16/104 units, which keeps both counts even for that. Every npn13G2 and
+every active rppd unit is extracted as its own instance (32 on C1, 256 on C2,
+255 rppd units), so each keeps its own mismatch draw. The whole reference
+simulates Magic's extraction of the core less its capacitors under 1 fF (225
+of 2,881 fF, `tools/parasitics.py`), because the few-aF couplings between the
+resistor nodes slowed a transient from 17 s to over 6 minutes. Pictures of the
+cells are in doc/brukaz_core.png and doc/brukaz_cascode.png.
 
 ## Getting started
 
