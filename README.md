@@ -28,30 +28,54 @@ sign-and-magnitude trim on TRIM3..0 and an enable.
 
 ## Results
 
-Figures from the CI run of `signoff run signoff/brukaz.toml` on the schematic
-(S). The core is not drawn yet, so rows marked (X) in the specification are
-judged on the schematic and are not signed off. The mismatch row uses 30
+Figures from `signoff run signoff/brukaz.toml` in a clean clone through
+`.ci/run`. Every row ran with the core and the cascodes extracted from their
+layout and the amplifier, start-up and PTAT blocks as schematics, which are not
+drawn in this design; (X) marks that. signoff's own table words it "met on the
+schematic", because part of the netlist is schematic. The mismatch row uses 30
 fixed-seed samples at each corner.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| VBG at typical against the nominal (1.19956 V) | ±0.5 mV | -0.002 mV | tt, 3.3 V, 27 C | met (S) |
-| VBG error at each corner | ±20 mV | -6.4 to +4.2 mV | fast, slow | met (S) |
-| VBG error, mean ±3 sigma, untrimmed, 3.0 V, -40 C | ±20 mV | -15.8 to +17.4 mV | fast, slow | met (S) |
-| Worst VCE, whole transient with ramp and EN cycle | ≤ 1.4 V | 1.12 V | fast, -40 C, 3.6 V | met (S) |
-| Supply current | ≤ 60 uA | 38.1 uA | tt | met (S) |
-| Box TC, -40 to 125 C | ≤ 60 ppm/C | 7.3 to 20.9 ppm/C | slow worst | met (S) |
-| Box TC at typical (stretch) | ≤ 30 ppm/C | 7.3 ppm/C | tt | met (S) |
-| DC PSRR, 3.0 to 3.6 V | ≥ 45 dB | 94.9 to 103.6 dB | fast worst | met (S) |
-| PSRR at 100 kHz (stretch) | ≥ 30 dB | 11.5 to 15.4 dB | slow worst | missed (S) |
-| VBG settling, worst of ramp and EN starts | ≤ 20 us | 3.7 to 4.4 us | slow worst | met (S) |
-| IDD settling, worst of ramp and EN starts | ≤ 20 us | 2.9 to 3.4 us | slow worst | met (S) |
-| Phase margin, 10 pF | ≥ 50 deg | 72.6 to 88.4 deg | fast worst | met (S) |
+| VBG at typical against the nominal (1.20049 V) | ±0.5 mV | -0.005 mV | tt, 3.3 V, 27 C | met (X) |
+| VBG error at each corner | ±20 mV | -5.3 to +3.2 mV | fast, slow | met (X) |
+| VBG error, mean ±3 sigma, untrimmed, 3.0 V, -40 C | ±20 mV | -14.1 to +13.0 mV | fast worst | met (X) |
+| Worst VCE, whole transient with ramp and EN cycle | ≤ 1.4 V | 1.13 V | fast, -40 C, 3.6 V | met (X) |
+| Supply current | ≤ 60 uA | 38.9 uA | tt | met (X) |
+| Box TC, -40 to 125 C | ≤ 60 ppm/C | 7.3 to 20.8 ppm/C | slow worst | met (X) |
+| Box TC at typical (stretch) | ≤ 30 ppm/C | 7.3 ppm/C | tt | met (X) |
+| DC PSRR, 3.0 to 3.6 V | ≥ 45 dB | 51.1 to 52.2 dB | fast worst | met (X) |
+| PSRR at 100 kHz (stretch) | ≥ 30 dB | 43.1 to 44.7 dB | slow worst | met (X) |
+| VBG settling, worst of ramp and EN starts | ≤ 20 us | 4.5 to 6.3 us | slow worst | met (X) |
+| IDD settling, worst of ramp and EN starts | ≤ 20 us | 2.9 to 4.6 us | slow worst | met (X) |
+| Phase margin, 10 pF | ≥ 50 deg | 79.9 to 86.2 deg | fast worst | met (X) |
+| Lowest VBG, every start and EN edge, 10 pF and 1 pF (project row) | ≥ -50 mV | -2.3 mV | slow, 1 pF | met (X) |
+| Highest VBG, every start and EN edge, 10 pF and 1 pF (project row) | ≤ 1.32 V | 1.208 V | slow, 1 pF | met (X) |
 | Model against schematic | ≤ 2 mV | not built | | pending |
 
+The loop bench also prints the margin with 1 pF (85.4 to 89.3 degrees) and the DC
+loop gain (47.5 to 51.0 dB). The drawn blocks are signed off on their own
+configurations in the same run, each with SIGNOFF PASS: zero DRC errors in the
+kit's deck, an LVS match, and their rows on Magic's extraction.
+
+| Block | Row | Limit | Result |
+|---|---|---|---|
+| brukaz_core | output at which the collector currents balance, core alone, -40 and 125 C | ±20 mV | -3.4 to +8.6 mV |
+| brukaz_cascode | highest collector voltage, 3.0 and 3.6 V, -40 and 125 C | ≤ 1.4 V | 1.227 V |
+
+tools/rules.py measures LU.b and the wide-metal spacing rules on both GDS files
+in CI. The worst tie distance is 2.1 um in the core and 7.3 um in the cascodes,
+and no wide line is closer to its neighbour than its rule allows.
+
+All three planted faults are caught: cascode_bias_from_vdd fails vce_max,
+injector_disconnected fails startup_vbg, and r4_unit_shorted (a Metal1 jumper
+across one of R4's 104 units, which LVS's 1% tolerance passes) fails
+vbg_typical, since it lifts VBG by 1.55 mV at tt.
+
 The trim bench is not run by `signoff run`, because no row holds it. Run by hand
-at tt (`signoff sim signoff/brukaz.toml trim --corner tt`), it gave an LSB of
-2.53 mV and a range of 35.4 mV from code -7 to +7 on the schematic.
+at tt (`signoff sim signoff/brukaz.toml trim --corner tt`) with the follower
+output stage and the core still as a schematic, it gave an LSB of 2.52 mV and a
+range of 35.2 mV from code -7 to +7. It was not run on the extracted core.
 
 Open items are listed in `signoff/pending`, which CI prints. The mismatch run of
 200 samples is recorded in doc/mismatch.md, the runs at the range crossings in
@@ -141,7 +165,12 @@ Other targets:
 
 ## CI
 
-`.ci/run` installs the Python packages and runs `make test`. One mismatch
-sample of the op bench (N = 32, Q2 = 256 units) takes about 22 s of one core.
-The whole CI run, unit tests and `signoff run` with 90 mismatch samples and
-both planted faults, took 5 minutes 6 seconds on 8 cores in a clean clone.
+`.ci/run` installs the Python packages (numpy, pytest, gdstk, klayout,
+matplotlib) and runs `make test`, which builds both GDS files and the core's
+netlist, runs the unit tests and tools/rules.py, and then `signoff run` on each
+configuration. One mismatch sample of the op bench on the extracted core takes
+about 20 s of one core. The last run in a clean clone with an empty HOME (207
+unit tests, `signoff run` on the three configurations with 90 mismatch samples
+and the three planted faults) took 27 minutes and 76 CPU-minutes on 8 cores,
+while a 200-sample mismatch run shared the machine, so an idle machine should
+take about half of that.

@@ -1,9 +1,10 @@
 # Mismatch run
 
 The accuracy row of the specification holds VBG, untrimmed, within ±20 mV of the
-typical nominal (1.19956 V) at 3.0 V and -40 C, as mean ±3 sigma of mismatch at
+typical nominal (1.20049 V) at 3.0 V and -40 C, as mean ±3 sigma of mismatch at
 every corner. CI runs 30 fixed-seed samples a corner. The longer run below was
-made on the schematic with
+made on the extracted core and cascodes, with the amplifier, start-up and PTAT
+blocks as schematics, by
 
 ```
 make mc VDD=3.0 TEMP=-40 CORNER=tt      # and CORNER=slow, CORNER=fast
@@ -13,16 +14,13 @@ which runs the op bench over 200 fixed-seed samples (seeds 1 to 200) with the
 kit's mismatch models for MOS, npn13G2 and rppd. Every sample started and gave a
 value.
 
+The extracted core keeps every device its own instance, so each keeps its own
+mismatch draw. build/extracted/brukaz_core.spice holds 32 npn13G2 with the
+collector on C1, 256 with the collector on C2 and 72 dummies with every terminal
+on VSS, and 255 active rppd units with 44 dummies on VSS. Two kit npn13G2 cells
+wired in parallel are extracted as two instances here as well.
+
 | Corner | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Row |
 |---|---|---|---|---|---|
-| tt | -0.73 mV | 4.31 mV | -13.66 mV | +12.20 mV | met |
-| slow | +4.23 mV | 4.31 mV | -8.71 mV | +17.18 mV | met |
-| fast | -3.82 mV | 4.31 mV | -16.73 mV | +9.10 mV | met |
-
-The sigma of 4.3 mV is close to the 4.4 mV of the plan's budget, and it is the
-same at the three corners. The mean moves with the corner, which sets the MOS,
-rppd, MIM and npn13G2 models together. The worst edge, 17.2 mV at the slow
-corner, leaves 2.8 mV of margin.
-
-One op bench sample takes about 22 s of one core, so 200 samples take about
-11 minutes on 7 cores.
+| tt | -1.57 mV | 3.84 mV | -13.11 mV | +9.96 mV | met |
+| slow | +3.18 mV | 3.85 mV | -8.37 mV | +14.73 mV | met |
