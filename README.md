@@ -172,5 +172,5 @@ configuration. One mismatch sample of the op bench on the extracted core takes
 about 20 s of one core. The last run in a clean clone with an empty HOME (207
 unit tests, `signoff run` on the three configurations with 90 mismatch samples
 and the three planted faults) took 27 minutes and 76 CPU-minutes on 8 cores,
-while a 200-sample mismatch run shared the machine, so an idle machine should
-take about half of that.
+while a 200-sample mismatch run shared the machine. It was not timed on an
+idle machine.
