@@ -24,3 +24,16 @@ wired in parallel are extracted as two instances here as well.
 |---|---|---|---|---|---|
 | tt | -1.57 mV | 3.84 mV | -13.11 mV | +9.96 mV | met |
 | slow | +3.18 mV | 3.85 mV | -8.37 mV | +14.73 mV | met |
+| fast | -4.44 mV | 3.84 mV | -15.95 mV | +7.07 mV | met |
+
+The sigma is 3.84 to 3.85 mV at the three corners, against 4.31 mV on the
+schematic before the core was drawn, and inside the 4.4 mV of the plan's budget.
+The two runs differ in more than the layout: the output stage changed from a
+PMOS with Miller compensation to an NMOS follower, and R3/R4 from 17/111 to
+16/104 units. The mean moves with the corner, which sets the MOS, rppd, MIM and
+npn13G2 models together. The worst edge, 15.95 mV at the fast corner, leaves
+4 mV of margin.
+
+One op bench sample on the extracted core takes about 20 s of one core, and the
+200 samples of a corner took 8.5 minutes on 8 cores (fast) and 14 minutes while
+CI shared the machine (tt).
