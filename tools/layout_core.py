@@ -47,7 +47,6 @@ Q1_COLUMNS = {"A": (1, 5, 9, 13), "B": (2, 6, 10, 14)}
 # RESISTOR ARRAY
 RES_COLUMNS = 21                    # active units a row, plus a dummy at each end
 RES_PITCH_X = 3.0
-RES_LENGTH = 6.2
 HEAD_Y = {"bottom": -0.28, "top": 6.48}   # Metal1 heads of the rppd unit
 HEAD_HALF = 0.15
 STUB_X = {"top": 0.6, "bottom": 1.4}      # stubs of the two heads never share a column
