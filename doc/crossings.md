@@ -22,18 +22,23 @@ unchanged. The accuracy row needs the mismatch run and is not part of it.
 The op bench also runs each of them at -40 and 125 C and at 3.0 and 3.6 V for
 the collector-emitter row.
 
+The run below (`make crossings`) used the extracted core and cascodes, with the
+follower output stage and the amplifier, start-up and PTAT blocks as schematics.
+
 | Row | Limit | Worst at a crossing | Where |
 |---|---|---|---|
-| VBG error | ±20 mV | +15.9 mV | ss_passive_mixed_hot |
+| VBG error | ±20 mV | +14.8 mV | ss_passive_mixed_hot |
 | Worst VCE | ≤ 1.4 V | 1.14 V | ff_passive_wcs_hot, -40 C, 3.6 V |
-| Box TC | ≤ 60 ppm/C | 36.2 ppm/C | ss_passive_mixed_hot |
-| DC PSRR | ≥ 45 dB | 94.1 dB | ff_passive_wcs_hot |
-| PSRR at 100 kHz (stretch) | ≥ 30 dB | 12.1 dB | ff_passive_wcs_hot |
-| VBG settling | ≤ 20 us | 5.9 us | ss_passive_mixed_hot |
-| IDD settling | ≤ 20 us | 4.9 us | ss_passive_mixed_hot |
-| Phase margin, 10 pF | ≥ 50 deg | 72.8 deg | ff_hot_low |
+| Box TC | ≤ 60 ppm/C | 35.7 ppm/C | ss_passive_mixed_hot |
+| DC PSRR | ≥ 45 dB | 50.7 dB | ff_passive_wcs_hot |
+| PSRR at 100 kHz (stretch) | ≥ 30 dB | 43.1 dB | ff_passive_wcs_hot |
+| VBG settling | ≤ 20 us | 8.1 us | ss_passive_mixed_hot |
+| IDD settling | ≤ 20 us | 5.9 us | ss_passive_mixed_hot |
+| Phase margin, 10 pF | ≥ 50 deg | 80.0 deg | ff_hot_low |
+| Lowest VBG, every start and EN edge, 10 pF and 1 pF | ≥ -50 mV | -2.2 mV | ss_passive_bcs_cold, 1 pF |
+| Highest VBG, every start and EN edge, 10 pF and 1 pF | ≤ 1.32 V | 1.218 V | ss_passive_mixed_hot, 1 pF |
 
-Every binding row holds. The first start-up took 18.4 us to settle at
-ss_passive_mixed_hot, which led to the start-up that is now in place
-(doc/failures.md). The VBG error and the TC are closest to their limits where
-slow MOS meets low-resistance rppd and slow npn13G2 at 125 C.
+Every row holds. The VBG error and the TC are still closest to their limits where
+slow MOS meets low-resistance rppd and slow npn13G2 at 125 C. The first
+start-up of the schematic took 18.4 us to settle at ss_passive_mixed_hot, which
+led to the start-up that is now in place (doc/failures.md).
