@@ -2,7 +2,7 @@
 
 The three sign-off corners move process, passives and temperature together. We
 also ran the benches once at the crossings that the specification's ranges allow,
-outside CI, on the schematic:
+outside CI:
 
 ```
 make crossings
