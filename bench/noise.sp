@@ -18,7 +18,8 @@ rip iptat 0 100k
 * nodeset.spice names the output xdut.vbg, which is no node, so it is set here
 .nodeset v(vbg)=1.2
 
-* KLU gives wrong noise densities in this ngspice, so the solver is set here.
+* Under KLU this ngspice stops .noise with "operation not supported", so the
+* solver is set here.
 .options sparse
 
 .control

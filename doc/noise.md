@@ -1,0 +1,120 @@
+# Output noise
+
+Below about 500 Hz the noise on VBG is flicker noise of the MOS devices that
+set the two branch currents. P1 and P2 (sg13_hv_pmos, 20/10 um, two fingers)
+and the amplifier's input pair and mirror all show up as an imbalance of the
+collector currents, which the loop corrects by moving VBG, just as it does
+for an offset. Above that corner the output sees the thermal noise of the
+rppd string and the shot noise of the npn13G2 groups, at about 185 nV/√Hz,
+and the 10 pF load and the loop roll it off above 100 kHz.
+
+The specification sets no noise limit. These figures feed the error model and
+the datasheet, and like every noise figure of this design they are .noise
+estimates at one operating point.
+
+## Figures at typical
+
+The run was `signoff sim signoff/brukaz.toml noise --corner tt` (tt, 3.3 V,
+27 C), with the core and the cascodes extracted from their layout and the
+amplifier, start-up and PTAT blocks as schematics (X). It took 16 s of one core.
+
+| Figure | Result |
+|---|---|
+| Density at 10 Hz | 1763 nV/√Hz |
+| Density at 10 kHz | 185 nV/√Hz |
+| Integrated noise, 0.1 to 10 Hz | 13.7 uV rms |
+| Integrated noise, 10 Hz to 100 kHz | 57.9 uV rms |
+
+The operating point of the run had VBG at 1.20048 V and a supply current of
+38.86 uA, the typical nominal.
+
+## Main contributors
+
+ngspice integrated every noise source of the same run over each band
+(`python3 tools/noise.py RUNFOLDER --parts` lists them). Shares are of the
+output noise power in the band.
+
+| Source | 0.1 to 10 Hz | 10 Hz to 100 kHz |
+|---|---|---|
+| P1 and P2, flicker | 70.5 % | 2.9 % |
+| P1 and P2, thermal | below 1 % | 8.1 % |
+| Amplifier input pair, flicker | 21.3 % | 2.4 % |
+| Amplifier input pair, thermal | below 1 % | 3.7 % |
+| Amplifier mirror, flicker | 6.9 % | below 1 % |
+| Amplifier mirror, thermal | below 1 % | 1.9 % |
+| Core rppd string, flicker | 1.1 % | below 1 % |
+| Core rppd string, thermal | below 1 % | 54.9 % |
+| Core npn13G2, shot and base resistance | below 1 % | 25.7 % |
+
+Any cut of the 0.1 to 10 Hz figure must start at P1 and P2, which carry more
+than two thirds of it. The cascodes, the start-up block, the follower and the
+bench's own resistors add less than 1 % to either band.
+
+## The testbench
+
+bench/noise.sp drives the whole reference as the other benches do: trim code
+0 through bench/trim_code0.spice, EN through 1 kOhm to VDD, 10 pF on VBG and
+IPTAT into 100 kOhm. The supply is fed through 10 Ohm, whose thermal noise is
+the only supply noise in the run.
+
+- The core also has a state with no current, so the operating point starts
+  from the nodesets of the AC benches. The deck stops with an error, and
+  writes no spectrum, when VBG at the operating point is more than 50 mV from
+  1.2 V.
+- The deck selects ngspice's Sparse solver. Under KLU the device check's
+  .noise runs stopped with "doAnalyses: operation not supported". signoff's
+  own initialisation does not select KLU, and the run logs show "Using
+  SPARSE 1.3".
+- One .noise run from 0.1 Hz to 10 MHz at 20 points a decade writes
+  noise.dat (frequency, density in V/√Hz). Two more runs, one for each band,
+  keep ngspice's integral of every noise source.
+- tools/noise.py reads noise.dat. Densities between points are interpolated
+  on log-log axes, and the power density is integrated exactly as a power law
+  between points, which is exact for white and 1/f noise on any grid. It
+  agrees with ngspice's own integral to 4 digits (13.666 against 13.666 uV,
+  57.887 against 57.886 uV).
+
+Two warnings in the run log are expected. nodeset.spice names the output
+xdut.vbg, which is no node, so the deck sets v(vbg) itself. The extracted
+core's npn13G2 instances carry no selft=0, and ngspice printed its
+temperature-limiting NaN message once before the operating point converged
+by gmin stepping.
+
+## Device check
+
+Before the reference was run, each kind of device was checked on its own
+against the textbook density (`signoff sim signoff/brukaz.toml noise_devices
+--corner tt`, bench/noise_devices.sp, tt, 27 C, under 1 s). Every noise
+current is read through a 0 V source and a 1 Ohm CCVS, and the conductance in
+each reference value is the small-signal gain of the same .noise run.
+
+| Device and bias | Read at | Simulated | Expected | Ratio |
+|---|---|---|---|---|
+| rppd 2/6.2 um, open, 836.2 Ohm | 1 MHz | 3.723 nV/√Hz | 3.723 nV/√Hz (4kTR) | 1.000 |
+| rppd 2/6.2 um, 1 V across | 100 MHz | | 4kT/R | 1.003 |
+| rppd 2/6.2 um, 1 V across | 1 Hz | | 4kT/R | 756 |
+| npn13G2 Nx=1 selft=0, collector, IC = 180 nA | 10 kHz | 240.7 fA/√Hz | 240.5 fA/√Hz (2qIC) | 1.001 |
+| npn13G2, base, IB = 0.29 nA | 10 kHz | | 2qIB | 1.09 |
+| npn13G2, base | 1 Hz | | 2qIB | 42 |
+| sg13_hv_nmos 10/2 um, VGS = 1.0 V, ID = 40 uA, gm = 199 uS | 100 MHz | 1658 fA/√Hz | 4kT·γ·gm | γ = 0.83 |
+| sg13_hv_nmos 0.5/0.5 um, fully on, VDS = 0, 298 uS | 100 MHz | | 4kT·gds | 1.003 |
+| sg13_hv_pmos 2/0.5 um, fully on as the output gate switch, 359 uS | 100 MHz | | 4kT·gds | 1.002 |
+
+We found no silent or negative noise source in the kit's models:
+
+- rppd (r3_cmc through OSDI) gives its full thermal noise and a flicker term
+  that grows with its current. At 1.2 mA the flicker corner is near 0.6 MHz.
+  In the core, at 5 uA a branch, the string's flicker noise is 1 % of the
+  0.1 to 10 Hz power.
+- npn13G2 gives exactly 2qIC at its collector. Base-current flicker is
+  modelled and only reaches the collector through a base impedance. The
+  base is held by a stiff source in this check.
+- sg13_hv_nmos is noisy, with a γ of 0.83 in moderate inversion. Its flicker
+  noise is still about a third of the thermal power at 1 MHz, so γ is read
+  at 100 MHz. Both fully-on switches give 4kT·gds, so the negative switch noise
+  seen with another kit does not occur here.
+
+In the per-source listing of ngspice 45, the total line of an OSDI device
+(rppd and the PSP MOS) is wrong, up to 400 times too high in this run.
+tools/noise.py therefore adds the named sources of each device, and checks
+that they add up to the run's total.
