@@ -106,13 +106,13 @@ We found no silent or negative noise source in the kit's models:
   that grows with its current. At 1.2 mA the flicker corner is near 0.6 MHz.
   In the core, at 5 uA a branch, the string's flicker noise is 1 % of the
   0.1 to 10 Hz power.
-- npn13G2 gives exactly 2qIC at its collector. Base-current flicker is
-  modelled and only reaches the collector through a base impedance. The
+- npn13G2 gives 2qIC at its collector, within 0.1 %. Base-current flicker
+  is modelled and only reaches the collector through a base impedance. The
   base is held by a stiff source in this check.
 - sg13_hv_nmos is noisy, with a γ of 0.83 in moderate inversion. Its flicker
   noise is still about a third of the thermal power at 1 MHz, so γ is read
-  at 100 MHz. Both fully-on switches give 4kT·gds, so the negative switch noise
-  seen with another kit does not occur here.
+  at 100 MHz. Both fully-on switches give 4kT·gds, so the negative switch
+  noise seen with another kit does not occur here.
 
 In the per-source listing of ngspice 45, the total line of an OSDI device
 (rppd and the PSP MOS) is wrong, up to 400 times too high in this run.
