@@ -15,9 +15,6 @@ xdut vdd 0 en t3 t2 t1 t0 vbg iptat brukaz
 cl vbg 0 {cload}
 rip iptat 0 100k
 
-* nodeset.spice names the output xdut.vbg, which is no node, so it is set here
-.nodeset v(vbg)=1.2
-
 * Under KLU this ngspice stops .noise with "operation not supported", so the
 * solver is set here.
 .options sparse

@@ -11,6 +11,8 @@ spec.loader.exec_module(parasitics)
 NETLIST = """* test
 .subckt cell A B VSS
 X0 A B VSS rppd l=6.2u w=2u b=0
+X1 A B VSS VSS npn13g2 nx=1
+X2 A B VSS VSS npn13g2 nx=1 selft=1
 Cw0 A B 3.4e-13
 Cw1 A VSS 1.2e-18
 Cw2 B VSS 0.9f
@@ -33,6 +35,14 @@ def test_floor_is_not_a_factor_of_two_off():
     kept, _, _ = parasitics.trim(NETLIST.splitlines(keepends=True), 2.1e-15)
     names = [line.split()[0] for line in kept if line.strip()]
     assert "Cw3" not in names and "Cw0" in names
+
+
+def test_npn_units_get_selft_off_unless_set():
+    kept, _, _ = parasitics.trim(NETLIST.splitlines(keepends=True), 1e-15)
+    lines = {line.split()[0]: line for line in kept if line.strip()}
+    assert lines["X1"].split()[-1] == "selft=0" and lines["X1"].endswith("\n")
+    assert lines["X2"].split()[-1] == "selft=1"
+    assert "selft" not in lines["X0"]
 
 
 @pytest.mark.parametrize("text", ["1f", "1e-15", "0.001p"])

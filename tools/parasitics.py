@@ -6,7 +6,9 @@ usage: python3 tools/parasitics.py IN.spice OUT.spice [--floor 1f]
 Coupling capacitors of a few aF between the core's many inner resistor nodes
 hold ngspice's transient step to femtoseconds (an op run grew from 17 s to
 over 10 minutes), while together they are under a tenth of the wiring
-capacitance. Every other line is copied unchanged.
+capacitance. Each npn13G2 gets selft=0, as in the schematic, because Magic
+writes no instance parameter but nx, and the kit's self-heating node stalls
+at zero current. Every other line is copied unchanged.
 """
 import argparse
 import sys
@@ -48,6 +50,9 @@ def trim(lines, floor):
             if capacitance < floor:
                 dropped += capacitance
                 continue
+        if len(words) > 1 and any(word.lower() == "npn13g2" for word in words) \
+                and not any(word.lower().startswith("selft=") for word in words):
+            line = line.rstrip("\n") + " selft=0\n"
         kept.append(line)
     if not subcircuit:
         raise NetlistError("no .subckt in the netlist")

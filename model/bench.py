@@ -1,0 +1,554 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import math
+import os
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import brukaz_model as bm
+import decks
+from decks import SimulationError
+
+PROJECT = decks.PROJECT
+sys.path.insert(0, str(PROJECT / "tools"))
+from figures import FigureError, Nominal  # noqa: E402
+import noise  # noqa: E402
+
+VCB_FIT = 0.4                # unit benches: collector 0.4 V above the base
+VCB_SWEEP = (0.2, 0.7, 0.05) # collector sweep for the Early voltage
+EARLY_TEMPERATURES = (-40, 27, 125)
+SAMPLES = 200                # unit instances of a mismatch deck
+COPIES = 40                  # mirror benches of a mismatch deck
+LOOP_GM = 1e-4               # S, the mirror bench's stand-in for the core
+MAX_OFFSET = 0.05            # IC1/IC2 - 1 beyond which a mirror bench is dead
+BUDGET_TEMP = -40
+BUDGET_VDD = 3.0
+SWEEP_STEP = 5
+
+
+def sweep_temperatures():
+    return list(range(-40, 126, SWEEP_STEP))
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"${name} is not set; the model runs as a signoff command bench")
+    return value
+
+
+def deck(title, header, *parts):
+    return "\n".join([title, f".include {header}", *parts, ".end"]) + "\n"
+
+
+def collect(names, steps, outfile):
+    """Control lines that run one op per step and write the named values as columns."""
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", f"let count = {len(steps)}"]
+    lines += [f"let c_{name} = vector(count)" for name in names]
+    for index, (setup, values) in enumerate(steps):
+        lines += setup + ["op"]
+        lines += [f"let c_{name}[{index}] = {values[name]}" for name in names]
+        lines.append("destroy")
+    lines += ["setplot new"] + [f"let {name} = const.c_{name}" for name in names]
+    lines += [f"setscale {names[0]}", f"wrdata {outfile} {' '.join(names)}", ".endc"]
+    return lines
+
+
+# RESISTOR UNIT
+
+def run_resistor(folder, header, temperatures):
+    steps = [([f"option temp={t}"], {"temp": str(t), "res": "0.5/(-i(vr))"})
+             for t in temperatures]
+    text = deck("Brukaz model: rppd unit over temperature", header,
+                "vr r 0 dc 0.5", f"xr r 0 0 {decks.UNIT_RPPD}",
+                *collect(["temp", "res"], steps, "resistor.dat"))
+    out = decks.run(folder, "resistor", text)
+    data = bm.read_columns(out / "resistor.dat", ["temp", "res"])
+    return bm.fit_resistor(data["temp"], data["res"])
+
+
+# NPN UNITS
+
+def ptat_current(resistor, celsius):
+    """Q1 unit current that the core sets by design: VT ln 8 / R2 / 32."""
+    temperature = float(bm.kelvin(celsius))
+    r2 = bm.Circuit().r2 * resistor.resistance(temperature)
+    return bm.delta_vbe(bm.EMITTER_RATIO, temperature) / r2 / bm.Circuit().q1
+
+
+def run_units(folder, header, temperatures, resistor):
+    """Q1's unit at its PTAT current and a unit at one eighth of it, each with
+    its collector VCB_FIT above its base, so the forced current is IC + IB."""
+    netlist = [f"iq1 0 c1 dc 100n", f"vcb1 c1 b1 dc {VCB_FIT}", "vs1 s1 0 dc 0",
+               f"xq1 c1 b1 0 s1 {decks.UNIT_NPN}",
+               f"iq2 0 c2 dc 10n", f"vcb2 c2 b2 dc {VCB_FIT}", "vs2 s2 0 dc 0",
+               f"xq2 c2 b2 0 s2 {decks.UNIT_NPN}"]
+    steps = []
+    for t in temperatures:
+        current = ptat_current(resistor, t)
+        steps.append(([f"option temp={t}", f"alter iq1 dc={current:.9e}",
+                       f"alter iq2 dc={current / bm.EMITTER_RATIO:.9e}"],
+                      {"temp": str(t), "force1": f"{current:.9e}", "vbe1": "v(b1)",
+                       "ib1": "i(vcb1)", "force2": f"{current / bm.EMITTER_RATIO:.9e}",
+                       "vbe2": "v(b2)", "ib2": "i(vcb2)", "sub1": "i(vs1)", "sub2": "i(vs2)"}))
+    names = ["temp", "force1", "vbe1", "ib1", "force2", "vbe2", "ib2", "sub1", "sub2"]
+    text = deck("Brukaz model: npn13G2 units over temperature", header, *netlist,
+                *collect(names, steps, "units.dat"))
+    out = decks.run(folder, "units", text)
+    return bm.read_columns(out / "units.dat", names)
+
+
+def run_early(folder, header, resistor):
+    start, stop, step = VCB_SWEEP
+    lines = [f"iq1 0 c1 dc 100n", f"vcb1 c1 b1 dc {VCB_FIT}", "vs1 s1 0 dc 0",
+             f"xq1 c1 b1 0 s1 {decks.UNIT_NPN}", ".control", "set wr_singlescale", "set wr_vecnames"]
+    for t in EARLY_TEMPERATURES:
+        lines += [f"option temp={t}", f"alter iq1 dc={ptat_current(resistor, t):.9e}",
+                  f"dc vcb1 {start} {stop} {step}",
+                  "let vce = v(c1)", "let vbe = v(b1)", "let ib = i(vcb1)", "let isub = i(vs1)",
+                  f"wrdata early_{t}.dat vce vbe ib isub", "destroy"]
+    lines.append(".endc")
+    out = decks.run(folder, "early", deck("Brukaz model: npn13G2 collector sweep", header, *lines))
+    results = []
+    for t in EARLY_TEMPERATURES:
+        data = bm.read_columns(out / f"early_{t}.dat", ["vce", "vbe", "ib", "isub"])
+        results.append((t, data))
+    return results
+
+
+def fit_devices(units, early_runs, resistor):
+    # transport current: what is forced, less base and substrate currents
+    collector1 = units["force1"] - units["ib1"] - units["sub1"]
+    collector2 = units["force2"] - units["ib2"] - units["sub2"]
+    emission = bm.fit_emission(units["temp"], units["vbe1"] - units["vbe2"],
+                               collector1 / collector2)
+    saturation = bm.fit_saturation(units["temp"], collector1, units["vbe1"], emission)
+    vce_fit = float(np.mean(units["vbe1"])) + VCB_FIT
+    fits = []
+    for t, data in early_runs:
+        temperature = float(bm.kelvin(t))
+        force = ptat_current(resistor, t)
+        fits.append(bm.fit_early(data["vce"], force - data["ib"] - data["isub"], data["vbe"],
+                                 emission.nf(temperature), temperature))
+    early = bm.Early(vaf=float(np.mean([fit.vaf for fit in fits])),
+                     residual=max(fit.residual for fit in fits))
+    gain1 = bm.fit_gain(units["temp"], collector1, units["ib1"])
+    gain2 = bm.fit_gain(units["temp"], collector2, units["ib2"])
+    leakage = bm.fit_leakage(units["temp"], 0.5 * (units["sub1"] + units["sub2"]))
+    return bm.Parameters(emission=emission, saturation=saturation, early=early,
+                         vce_fit=vce_fit, gain1=gain1, gain2=gain2, resistor=resistor,
+                         leakage=leakage)
+
+
+# MIRROR AND AMPLIFIER
+
+FIXTURE = """
+* Mirror, amplifier, cascodes and start-up as in the top level, with the core
+* replaced by two collector sinks. The transconductor on C1 closes the loop as
+* the core does (VBG up, Q1's current up), so the blocks settle where their
+* own offset puts them, and IC1/IC2 - 1 = gm (VBG - REF) / I.
+.subckt {name} VDD REF VBG C1 C2
+xcasc T1 T2 C1 C2 VBG VCASC 0 brukaz_cascode
+xamp VDD 0 T1 T2 OUT VBN brukaz_amp
+xstart VDD 0 VDD D1 D2 OUT GATE VBN VCASC brukaz_startup
+xptat VDD 0 D1 D2 T1 T2 VBN VCASC GATE VBG IPTAT 0 0 0 0 brukaz_ptat
+{sense}
+xload VBG 0 0 rppd w=2u l={load_length}u
+rip IPTAT 0 100k
+.ends {name}
+"""
+
+
+def fixture_text(name, units1=None, units2=None):
+    """The mirror bench with RC1 and RC2 of the given unit counts, or, with
+    None, each as one long rppd, which the mismatch copies use for speed."""
+    lines = []
+    for side, count in ((1, units1), (2, units2)):
+        if count is None:
+            lines.append(f"xrc{side} D{side} T{side} 0 rppd w=2u l={6.2 * decks.UNITS['rc']:g}u")
+            continue
+        nodes = [f"D{side}"] + [f"S{side}_{k}" for k in range(1, count)] + [f"T{side}"]
+        lines += [f"xrc{side}_{k} {nodes[k]} {nodes[k + 1]} 0 {decks.UNIT_RPPD}"
+                  for k in range(count)]
+    circuit = bm.Circuit()
+    return FIXTURE.format(name=name, sense="\n".join(lines),
+                          load_length=f"{6.2 * (circuit.r3 + circuit.r4):g}")
+
+
+def check_offset(name, offsets):
+    # a copy off its operating point reads as a huge current ratio
+    worst = float(np.max(np.abs(offsets)))
+    if worst > MAX_OFFSET:
+        raise SimulationError(f"{name}: IC1/IC2 - 1 reaches {worst:.3g}, a copy is off its "
+                              "operating point")
+
+
+def fixture_copy(index, vdd, current, name="brukaz_mirror_bench"):
+    nodeset = (f".nodeset v(vbg{index})=1.2 v(c1_{index})=1.22 v(c2_{index})=1.22 "
+               f"v(x{index}.d1)={vdd - 1.09:.3f} v(x{index}.d2)={vdd - 1.09:.3f} "
+               f"v(x{index}.t1)={vdd - 1.24:.3f} v(x{index}.t2)={vdd - 1.24:.3f} "
+               f"v(x{index}.vcasc)=2.2 v(x{index}.vbn)=0.79 v(x{index}.xstart.gs)=0.02")
+    return [f"x{index} vdd ref vbg{index} c1_{index} c2_{index} {name}",
+            f"is1_{index} c1_{index} 0 dc {current:.9e}",
+            f"is2_{index} c2_{index} 0 dc {current:.9e}",
+            f"g{index} c1_{index} 0 vbg{index} ref {LOOP_GM}", nodeset]
+
+
+def run_mirror(folder, header, netlist, vdd, currents):
+    """IC1/IC2 - 1 and the collector voltage over temperature. A second copy
+    with RC1 one unit long gives the offset per relative error of RC1/RC2."""
+    rc = decks.UNITS["rc"]
+    lines = [f".include {netlist}",
+             fixture_text("brukaz_mirror_bench", rc, rc),
+             fixture_text("brukaz_mirror_bench_long", rc + 1, rc),
+             f"vdd vdd 0 dc {vdd}", "vref ref 0 dc 1.2",
+             *fixture_copy(1, vdd, currents[0][1]),
+             *fixture_copy(2, vdd, currents[0][1], "brukaz_mirror_bench_long")]
+    steps = []
+    for t, current in currents:
+        setup = [f"option temp={t}"] + [f"alter is{side}_{copy} dc={current:.9e}"
+                                         for side in (1, 2) for copy in (1, 2)]
+        values = {"temp": str(t),
+                  "offset": f"{LOOP_GM}*(v(vbg1)-v(ref))/{current:.9e}",
+                  "long": f"{LOOP_GM}*(v(vbg2)-v(ref))/{current:.9e}",
+                  "vc1": "v(c1_1)", "vc2": "v(c2_1)"}
+        steps.append((setup, values))
+    names = ["temp", "offset", "long", "vc1", "vc2"]
+    text = deck("Brukaz model: mirror and amplifier offset over temperature", header, *lines,
+                *collect(names, steps, "mirror.dat"))
+    out = decks.run(folder, "mirror", text)
+    data = bm.read_columns(out / "mirror.dat", names)
+    check_offset("mirror", np.concatenate([data["offset"], data["long"]]))
+    data["per_rc"] = (data["long"] - data["offset"]) * rc
+    return data
+
+
+def run_mirror_mismatch(folder, name, header, netlist, vdd, current):
+    """IC1/IC2 - 1 of COPIES independent copies at the budget point."""
+    lines = [f".include {netlist}", fixture_text("brukaz_mirror_bench_mc"),
+             f"vdd vdd 0 dc {vdd}", "vref ref 0 dc 1.2"]
+    for index in range(1, COPIES + 1):
+        lines += fixture_copy(index, vdd, current, "brukaz_mirror_bench_mc")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"option temp={BUDGET_TEMP}", "op", f"let count = {COPIES}",
+              "let copy = vector(count)", "let offset = vector(count)"]
+    for index in range(1, COPIES + 1):
+        lines.append(f"let offset[{index - 1}] = {LOOP_GM}*(v(vbg{index})-v(ref))/{current:.9e}")
+    lines += ["setscale copy", f"wrdata {name}.dat offset", ".endc"]
+    out = decks.run(folder, name, deck(f"Brukaz model: {name}", header, *lines))
+    data = bm.read_columns(out / f"{name}.dat", ["copy", "offset"], minimum=COPIES)
+    check_offset(name, data["offset"])
+    return data["offset"]
+
+
+# UNIT SPREADS
+
+def run_unit_mismatch(folder, header_text, temperatures):
+    """SAMPLES separate rppd units and npn13G2 units, each with its own draw."""
+    header = Path(folder) / "unit_mismatch.header.spice"
+    header.write_text(decks.mismatch_header(header_text, {"res", "hbt"}))
+    lines = ["vr r 0 dc 0.5", "vb b 0 dc 0.6", "vc c 0 dc 1.0"]
+    for k in range(SAMPLES):
+        lines += [f"vr{k} r m{k} dc 0", f"xr{k} m{k} 0 0 {decks.UNIT_RPPD}",
+                  f"vq{k} c n{k} dc 0", f"xq{k} n{k} b 0 0 {decks.UNIT_NPN}"]
+    tags = {t: f"{t}".replace("-", "m") for t in temperatures}
+    names = [f"{kind}_{tags[t]}" for t in temperatures for kind in ("res", "ic")]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"let count = {SAMPLES}",
+              "let c_index = vector(count)"]
+    lines += [f"let c_{name} = vector(count)" for name in names]
+    for t in temperatures:
+        # about 100 nA a unit at either temperature
+        base = 0.6 + 0.0017 * (27 - t)
+        lines += [f"option temp={t}", f"alter vb dc={base:.4f}", "op"]
+        lines += [f"let c_res_{tags[t]}[{k}] = 0.5/i(vr{k})" for k in range(SAMPLES)]
+        lines += [f"let c_ic_{tags[t]}[{k}] = i(vq{k})" for k in range(SAMPLES)]
+        lines.append("destroy")
+    lines += ["setplot new", "let index = const.c_index"]
+    lines += [f"let {name} = const.c_{name}" for name in names]
+    lines += ["setscale index", f"wrdata units_mismatch.dat {' '.join(names)}", ".endc"]
+    out = decks.run(folder, "units_mismatch",
+                    deck("Brukaz model: unit mismatch", str(header), *lines))
+    return bm.read_columns(out / "units_mismatch.dat", ["index"] + names, minimum=SAMPLES)
+
+
+# RESISTOR CORNERS
+
+def run_tolerance(folder, header_text):
+    """Unit resistance in the kit's typical, low and high resistor sections at T0."""
+    values = {}
+    for section in ("typ", "bcs", "wcs"):
+        lines = []
+        for line in header_text.splitlines():
+            words = line.split()
+            if len(words) == 3 and words[0].lower() == ".lib" and words[2].lower().startswith("res_"):
+                line = f".lib {words[1]} res_{section}"
+            lines.append(line)
+        header = Path(folder) / f"res_{section}.header.spice"
+        header.write_text("\n".join(lines) + "\n")
+        steps = [(["option temp=27"], {"temp": "27", "res": "0.5/(-i(vr))"})] * 2
+        text = deck(f"Brukaz model: rppd unit, res_{section}", str(header),
+                    "vr r 0 dc 0.5", f"xr r 0 0 {decks.UNIT_RPPD}",
+                    *collect(["temp", "res"], steps, "resistor.dat"))
+        out = decks.run(folder, f"res_{section}", text)
+        values[section] = bm.read_columns(out / "resistor.dat", ["temp", "res"], minimum=1)["res"][0]
+    return [values["bcs"] / values["typ"] - 1, values["wcs"] / values["typ"] - 1]
+
+
+# WHOLE REFERENCE
+
+def run_reference(folder, header, netlist, nominal):
+    body = [f".include {netlist}", decks.top_subcircuit(),
+            f".include {PROJECT / 'bench' / 'nodeset.spice'}",
+            "vdd vdd 0 dc {vdd}", "ren vdd en 1k",
+            f".include {PROJECT / 'bench' / 'trim_code0.spice'}",
+            "xdut vdd 0 en t3 t2 t1 t0 vbg iptat brukaz", "cl vbg 0 10p", "rip iptat 0 100k",
+            ".control", "set wr_singlescale", "set wr_vecnames",
+            # Both sweeps start from the nodesets at 25 C and step away from it,
+            # so each point starts from the live state of the one before.
+            f"dc temp 25 -40 -{SWEEP_STEP}", "let vbg = v(vbg)", "let idd = -i(vdd)",
+            "wrdata cold.dat vbg idd",
+            f"dc temp 25 125 {SWEEP_STEP}", "let vbg = v(vbg)", "let idd = -i(vdd)",
+            "wrdata hot.dat vbg idd", ".endc"]
+    out = decks.run(folder, "reference", deck("Brukaz model: VBG over temperature", header, *body))
+    cold = bm.read_columns(out / "cold.dat", ["temp-sweep", "vbg", "idd"])
+    hot = bm.read_columns(out / "hot.dat", ["temp-sweep", "vbg", "idd"])
+    temps = np.concatenate([cold["temp-sweep"][::-1], hot["temp-sweep"][1:]])
+    vbg = np.concatenate([cold["vbg"][::-1], hot["vbg"][1:]])
+    idd = np.concatenate([cold["idd"][::-1], hot["idd"][1:]])
+    if not np.allclose(temps, sweep_temperatures()):
+        raise SimulationError(f"reference: temperatures {temps.tolist()} are not the sweep's")
+    for t, value in zip(temps, vbg):
+        try:
+            nominal.check(value, where=f"reference at {t:g} C: ")
+        except Exception as exc:
+            raise SimulationError(f"{exc}; the sweep left the live operating point")
+    return temps, vbg, idd
+
+
+# NOISE
+
+def run_noise(folder, header, netlist):
+    """The noise bench's deck on the same netlist; its figures are .noise estimates."""
+    body = [f".include {netlist}", decks.top_subcircuit(),
+            decks.bench_body(PROJECT / "bench" / "noise.sp")]
+    out = decks.run(folder, "noise", deck("Brukaz model: output noise", header, *body))
+    shutil.copyfile(out / "noise.dat", Path(folder) / "noise.dat")
+    try:
+        return noise.noise_figures(out / "noise.dat")
+    except noise.NoiseError as exc:
+        raise SimulationError(f"noise: {exc}")
+
+
+# MODEL
+
+def interpolator(temps, values):
+    temps = np.asarray(temps, dtype=float)
+    values = np.asarray(values, dtype=float)
+    return lambda celsius: float(np.interp(celsius, temps, values))
+
+
+def build(folder, header, netlist, vdd):
+    header_text = decks.read_header(header)
+    temps = sweep_temperatures()
+    resistor = run_resistor(folder, header, temps)
+    units = run_units(folder, header, temps, resistor)
+    early = run_early(folder, header, resistor)
+    parameters = fit_devices(units, early, resistor)
+
+    # the mirror bench runs at the branch currents of the model without offset
+    currents = [(t, bm.reference(parameters, t)["ic2"]) for t in temps]
+    mirror = run_mirror(folder, header, netlist, vdd, currents)
+    parameters.offset = interpolator(mirror["temp"], mirror["offset"])
+    parameters.collector = interpolator(mirror["temp"], 0.5 * (mirror["vc1"] + mirror["vc2"]))
+    return parameters, header_text, units, mirror
+
+
+def budget(folder, header_text, netlist, parameters, mirror):
+    current = bm.reference(parameters, BUDGET_TEMP)["ic2"]
+    folder = Path(folder)
+    mos_header = folder / "mos_mismatch.header.spice"
+    mos_header.write_text(decks.mismatch_header(header_text, {"mos"}))
+    offset_mos = run_mirror_mismatch(folder, "mirror_mos", mos_header, netlist, BUDGET_VDD, current)
+    spread = run_unit_mismatch(folder, header_text, [27, BUDGET_TEMP])
+    tag = f"{BUDGET_TEMP}".replace("-", "m")
+    r27, rcold = spread["res_27"], spread[f"res_{tag}"]
+    mismatch = {
+        "offset_mos": float(np.std(offset_mos, ddof=1)),
+        # RC1 against RC2: each the sum of RC units
+        "offset_res": abs(float(np.interp(BUDGET_TEMP, mirror["temp"], mirror["per_rc"])))
+                      * float(np.std(np.log(r27), ddof=1)) * math.sqrt(2 / decks.UNITS["rc"]),
+        "is_unit": float(np.std(np.log(spread[f"ic_{tag}"]), ddof=1)),
+        "r_unit": float(np.std(np.log(r27), ddof=1)),
+        "tc_unit": float(np.std(np.log(rcold / r27), ddof=1)),
+        "tolerance": run_tolerance(folder, header_text),
+        "offset_mos_mean": float(np.mean(offset_mos)),
+    }
+    terms = bm.error_budget(parameters, BUDGET_TEMP, mismatch)
+    return terms, mismatch
+
+
+# REPORT
+
+def plot(path, temps, simulated, predicted, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.5), sharex=True,
+                                         gridspec_kw={"height_ratios": [2, 1]})
+    top.plot(temps, np.asarray(simulated) * 1e3, "o", markersize=3, label="transistors (X)")
+    top.plot(temps, np.asarray(predicted) * 1e3, "-", label="model (M)")
+    top.set_ylabel("VBG (mV)")
+    top.legend(frameon=False)
+    top.set_title(f"Brukaz VBG(T), {corner} corner")
+    bottom.plot(temps, (np.asarray(predicted) - np.asarray(simulated)) * 1e3, "-o", markersize=3)
+    bottom.axhline(0, color="grey", linewidth=0.5)
+    bottom.set_ylabel("model - X (mV)")
+    bottom.set_xlabel("temperature (C)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def report(parameters, temps, simulated, predicted, terms, mismatch, context):
+    emission, saturation, early = parameters.emission, parameters.saturation, parameters.early
+    figures = {
+        "model_error_mv": 1e3 * bm.worst_difference(predicted, simulated),
+        "vbg_error_mv": 1e3 * (bm.vbg(parameters, 27.0) - context["nominal"]),
+        "eg_ev": saturation.eg,
+        "xti": saturation.xti,
+        "nf_27c": emission.nf0,
+        "tnf_ppm": 1e6 * emission.tnf,
+        "vaf_v": early.vaf,
+        "vbe_residual_uv": 1e6 * saturation.residual,
+        "dvbe_residual_uv": 1e6 * emission.residual,
+        "early_residual_ppm": 1e6 * early.residual,
+        "offset_ppm": 1e6 * parameters.offset(27.0),
+    }
+    keys = {"mirror mismatch": "mirror_sigma_mv", "collector-current mismatch": "collector_sigma_mv",
+            "resistor mismatch": "resistor_sigma_mv", "resistor tolerance": "tolerance_bound_mv",
+            "resistor TC": "tc_bound_mv", "resistor TC mismatch": "tc_mismatch_sigma_mv"}
+    for term in terms:
+        figures[keys[term.name]] = 1e3 * term.volts
+    figures["total_sigma_mv"] = 1e3 * bm.total_sigma(terms)
+
+    document = {
+        "corner": context["corner"], "process": context["process"], "vdd": context["vdd"],
+        "temp": context["temp"],
+        "source": "extracted core and cascodes, other blocks schematic",
+        "fit": {"eg_ev": saturation.eg, "xti": saturation.xti, "nf_27c": emission.nf0,
+                "tnf_per_k": emission.tnf, "vaf_v": early.vaf,
+                "vbe_residual_mv": 1e3 * saturation.residual,
+                "dvbe_residual_mv": 1e3 * emission.residual,
+                "early_residual_pct": 100 * early.residual,
+                "beta_q1_27c": parameters.gain1.beta0, "beta_q2_27c": parameters.gain2.beta0,
+                "xtb": parameters.gain1.xtb,
+                "r_unit_ohm": parameters.resistor.r0, "r_tc1": parameters.resistor.tc1,
+                "r_tc2": parameters.resistor.tc2},
+        "offset": {"current_ratio_error": parameters.offset(27.0),
+                   "vbg_shift_mv": 1e3 * (bm.vbg(parameters, 27.0)
+                                          - bm.vbg(parameters, 27.0, {"delta": -parameters.offset(27.0)}))},
+        "errors": [{"name": term.name, "kind": term.kind, "mv": 1e3 * term.volts,
+                    "process": context["process"], "temp": BUDGET_TEMP, "vdd": BUDGET_VDD}
+                   for term in terms],
+        "mismatch_inputs": mismatch,
+        "total_sigma_mv": figures["total_sigma_mv"],
+        "vbg": {"temp_c": [float(t) for t in temps], "simulated_v": [float(v) for v in simulated],
+                "model_v": [float(v) for v in predicted]},
+        "model_error_mv": figures["model_error_mv"], "vbg_error_mv": figures["vbg_error_mv"],
+    }
+    if context.get("noise"):
+        document["noise"] = context["noise"]
+        figures.update(context["noise"])
+    return figures, document
+
+
+def show(folder):
+    try:
+        document = json.loads((folder / "model.json").read_text())
+    except (OSError, ValueError) as exc:
+        print(f"model: no finished run in {folder} ({exc})", file=sys.stderr)
+        return 1
+    fit = document["fit"]
+    print(f"Brukaz error model at {document['corner']} ({document['process']}), "
+          f"{document['source']}")
+    print(f"  EG  {fit['eg_ev']:.4f} eV, XTI {fit['xti']:.3f} "
+          f"(VBE residual {1e3 * fit['vbe_residual_mv']:.2f} uV)")
+    print(f"  NF  {fit['nf_27c']:.5f} at 27 C, TNF {1e6 * fit['tnf_per_k']:.1f} ppm/K "
+          f"(dVBE residual {1e3 * fit['dvbe_residual_mv']:.2f} uV)")
+    print(f"  VAF {fit['vaf_v']:.1f} V (residual {fit['early_residual_pct']:.3f} %)")
+    print(f"  mirror and amplifier offset {1e6 * document['offset']['current_ratio_error']:.0f} ppm "
+          f"of IC1/IC2, {document['offset']['vbg_shift_mv']:+.2f} mV at VBG")
+    print(f"  model against transistors, -40 to 125 C: {document['model_error_mv']:.3f} mV worst; "
+          f"VBG at 27 C {document['vbg_error_mv']:+.3f} mV from the nominal")
+    print("  error terms at VBG:")
+    for term in document["errors"]:
+        print(f"    {term['name']:28s} {term['kind']:5s} {term['mv']:7.3f} mV "
+              f"({term['process']}, {term['vdd']:g} V, {term['temp']:g} C)")
+    print(f"    {'total of the sigmas':28s} {'':5s} {document['total_sigma_mv']:7.3f} mV")
+    if "noise" in document:
+        noise_figures = document["noise"]
+        print(f"  noise (.noise estimates): {noise_figures['density_10hz_nv']:.0f} nV/rtHz at 10 Hz, "
+              f"{noise_figures['density_10khz_nv']:.0f} nV/rtHz at 10 kHz, "
+              f"{noise_figures['rms_0p1_10hz_uv']:.1f} uV rms 0.1-10 Hz, "
+              f"{noise_figures['rms_10hz_100khz_uv']:.1f} uV rms 10 Hz-100 kHz")
+    print(f"  plot: {folder / 'model_vbg.png'}")
+    return 0
+
+
+def corner_of(process, limits):
+    """The configuration's corner for a process name (tt, ss, ff) or a corner's own name."""
+    import tomllib
+    corners = tomllib.loads(Path(limits).read_text()).get("corner", [])
+    names = [corner["name"] for corner in corners if corner["name"] == process]
+    names = names or [corner["name"] for corner in corners if corner.get("process") == process]
+    if len(names) != 1:
+        raise SystemExit(f"{limits}: {len(names)} corners of process '{process}', one expected "
+                         f"(have {', '.join(c.get('process', '?') for c in corners)})")
+    return names[0]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Fit and check the Brukaz error model")
+    parser.add_argument("--corner-of", metavar="PROCESS",
+                        help="print the configuration's corner for a process name and stop")
+    parser.add_argument("--limits", default=str(PROJECT / "signoff" / "brukaz.limits.toml"))
+    parser.add_argument("--show", metavar="FOLDER", help="print the fit and budget of a finished run")
+    args = parser.parse_args(argv)
+    if args.corner_of:
+        print(corner_of(args.corner_of, args.limits))
+        return 0
+    if args.show:
+        return show(Path(args.show))
+
+    try:
+        folder = Path(env("SIGNOFF_DIR"))
+        header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+        context = {"corner": env("SIGNOFF_CORNER"), "process": env("SIGNOFF_PROCESS"),
+                   "vdd": float(env("SIGNOFF_VDD")), "temp": float(env("SIGNOFF_TEMP")),
+                   "nominal": Nominal(PROJECT / "design" / "nominal.spice").vbg}
+        parameters, header_text, units, mirror = build(folder, header, netlist, context["vdd"])
+        temps, simulated, _ = run_reference(folder, header, netlist,
+                                            Nominal(PROJECT / "design" / "nominal.spice"))
+        predicted = [bm.vbg(parameters, t) for t in temps]
+        terms, mismatch = budget(folder, header_text, netlist, parameters, mirror)
+        context["noise"] = run_noise(folder, header, netlist)
+    except (SimulationError, bm.FitError, FigureError, OSError) as exc:
+        print(f"model: {exc}", file=sys.stderr)
+        return 1
+
+    figures, document = report(parameters, temps, simulated, predicted, terms, mismatch, context)
+    (folder / "model.json").write_text(json.dumps(document, indent=1) + "\n")
+    plot(folder / "model_vbg.png", temps, simulated, predicted, context["corner"])
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

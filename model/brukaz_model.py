@@ -1,0 +1,436 @@
+import math
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+T0 = 27.0 + KELVIN           # fit reference, the typical temperature
+EMITTER_RATIO = 8            # Q2 units per Q1 unit current density
+
+MIN_POINTS = 5
+
+
+class FitError(Exception):
+    pass
+
+
+def kelvin(celsius):
+    return np.asarray(celsius, dtype=float) + KELVIN
+
+
+def thermal_voltage(temperature):
+    return BOLTZMANN * temperature / CHARGE
+
+
+# HAND CALCULATION
+
+def delta_vbe(ratio, temperature):
+    return thermal_voltage(temperature) * math.log(ratio)
+
+
+def delta_vbe_slope(ratio):
+    return BOLTZMANN / CHARGE * math.log(ratio)
+
+
+def ptat_gain(vbe_slope, ratio):
+    """Gain on dVBE that cancels the slope of VBE."""
+    return -vbe_slope / delta_vbe_slope(ratio)
+
+
+def brokaw_r1_r2(gain):
+    # VB = VBE1 + 2 (R1/R2) dVBE, because R1 carries both branch currents
+    return gain / 2
+
+
+# FIT INPUTS
+
+def checked_sweep(name, temperature, *columns, monotonic=True):
+    """Arrays of equal length, finite, enough points, temperature strictly rising."""
+    arrays = []
+    for column in (temperature,) + columns:
+        try:
+            array = np.asarray(column, dtype=float)
+        except (TypeError, ValueError) as exc:
+            raise FitError(f"{name}: not a number ({exc})")
+        if array.ndim != 1:
+            raise FitError(f"{name}: one column of values expected")
+        arrays.append(array)
+    lengths = {len(array) for array in arrays}
+    if len(lengths) != 1:
+        raise FitError(f"{name}: columns of unequal length {sorted(lengths)}")
+    if len(arrays[0]) < MIN_POINTS:
+        raise FitError(f"{name}: {len(arrays[0])} points, at least {MIN_POINTS} needed")
+    for array in arrays:
+        if not np.all(np.isfinite(array)):
+            raise FitError(f"{name}: NaN or infinite value")
+    if monotonic and np.any(np.diff(arrays[0]) <= 0):
+        raise FitError(f"{name}: sweep is not strictly rising")
+    return arrays
+
+
+def read_columns(path, names, minimum=MIN_POINTS):
+    """Columns of a wrdata file by vector name; every fault in the file is an error."""
+    try:
+        lines = open(path).read().split("\n")
+    except OSError as exc:
+        raise FitError(f"{path}: cannot read ({exc})")
+    lines = [line for line in lines if line.strip()]
+    if not lines:
+        raise FitError(f"{path}: empty")
+    header = [word.lower() for word in lines[0].split()]
+    missing = [name for name in names if name.lower() not in header]
+    if missing:
+        raise FitError(f"{path}: column {', '.join(missing)} missing")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(header):
+            raise FitError(f"{path}: line {number} has {len(words)} values, header {len(header)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise FitError(f"{path}: line {number} holds text where a number belongs")
+    if len(rows) < minimum:
+        raise FitError(f"{path}: {len(rows)} rows, at least {minimum} needed")
+    data = np.array(rows)
+    return {name: data[:, header.index(name.lower())] for name in names}
+
+
+# DEVICE FITS
+
+@dataclass
+class Emission:
+    nf0: float               # NF at T0
+    tnf: float               # per kelvin; the kit scales NF with temperature
+    residual: float          # largest dVBE misfit, V
+
+    def nf(self, temperature):
+        return self.nf0 * (1 + self.tnf * (temperature - T0))
+
+
+def fit_emission(celsius, delta, ratio):
+    """NF(T) from dVBE of two equal units at a current ratio: dVBE = NF VT ln(ratio)."""
+    celsius, delta = checked_sweep("dVBE(T)", celsius, delta)
+    ratio = np.broadcast_to(np.asarray(ratio, dtype=float), delta.shape)
+    if np.any(ratio <= 1):
+        raise FitError("dVBE(T): current ratio must be above 1")
+    temperature = kelvin(celsius)
+    nf = delta / (thermal_voltage(temperature) * np.log(ratio))
+    slope, nf0 = np.polyfit(temperature - T0, nf, 1)
+    fitted = (nf0 + slope * (temperature - T0)) * thermal_voltage(temperature) * np.log(ratio)
+    return Emission(nf0=nf0, tnf=slope / nf0, residual=float(np.max(np.abs(fitted - delta))))
+
+
+@dataclass
+class Saturation:
+    is0: float               # A, at T0 and the fit's VCE
+    xti: float
+    eg: float                # eV, effective
+    residual: float          # largest VBE misfit, V
+
+    def saturation_current(self, temperature):
+        # IS(T) = IS(T0) (T/T0)^XTI exp[(EG/VT) (T/T0 - 1)]
+        ratio = temperature / T0
+        return self.is0 * ratio ** self.xti * np.exp(self.eg / thermal_voltage(temperature)
+                                                     * (ratio - 1))
+
+
+def fit_saturation(celsius, collector, vbe, emission):
+    """IS0, XTI and EG from VBE(T) at known IC, with NF(T) already fitted."""
+    celsius, collector, vbe = checked_sweep("VBE(T)", celsius, collector, vbe)
+    if np.any(collector <= 0):
+        raise FitError("VBE(T): collector current must be positive")
+    temperature = kelvin(celsius)
+    nf = emission.nf(temperature)
+    vt = thermal_voltage(temperature)
+
+    # ln IC - VBE/(NF VT) = ln IS0 + XTI ln(T/T0) + EG (T/T0 - 1)/VT
+    target = np.log(collector) - vbe / (nf * vt)
+    basis = np.column_stack([np.ones_like(temperature), np.log(temperature / T0),
+                             (temperature / T0 - 1) / vt])
+    solution, *_ = np.linalg.lstsq(basis, target, rcond=None)
+    misfit = (basis @ solution - target) * nf * vt
+    return Saturation(is0=math.exp(solution[0]), xti=solution[1], eg=solution[2],
+                      residual=float(np.max(np.abs(misfit))))
+
+
+@dataclass
+class Early:
+    vaf: float               # V
+    residual: float          # largest misfit, fraction of IS
+
+def fit_early(vce, collector, vbe, nf, temperature):
+    """VAF from a collector sweep at forced current: IC = IS exp(VBE/(NF VT)) (1 + VCE/VAF)."""
+    vce, collector, vbe = checked_sweep("collector sweep", vce, collector, vbe)
+    scaled = collector * np.exp(-vbe / (nf * thermal_voltage(temperature)))
+    slope, intercept = np.polyfit(vce, scaled, 1)
+    if slope <= 0:
+        raise FitError("collector sweep: collector current falls with VCE, no Early voltage")
+    fitted = intercept + slope * vce
+    return Early(vaf=intercept / slope,
+                 residual=float(np.max(np.abs(fitted - scaled)) / intercept))
+
+
+@dataclass
+class Gain:
+    beta0: float             # at T0
+    xtb: float               # beta(T) = beta0 (T/T0)^XTB
+    residual: float          # largest misfit, fraction
+
+    def beta(self, temperature):
+        return self.beta0 * (temperature / T0) ** self.xtb
+
+
+def fit_gain(celsius, collector, base):
+    celsius, collector, base = checked_sweep("beta(T)", celsius, collector, base)
+    if np.any(base <= 0) or np.any(collector <= 0):
+        raise FitError("beta(T): currents must be positive")
+    temperature = kelvin(celsius)
+    beta = collector / base
+    xtb, log_beta0 = np.polyfit(np.log(temperature / T0), np.log(beta), 1)
+    fitted = np.exp(log_beta0) * (temperature / T0) ** xtb
+    return Gain(beta0=math.exp(log_beta0), xtb=xtb,
+                residual=float(np.max(np.abs(fitted / beta - 1))))
+
+
+@dataclass
+class Resistor:
+    r0: float                # ohm a unit at T0
+    tc1: float
+    tc2: float
+    residual: float          # largest misfit, fraction
+
+    def resistance(self, temperature):
+        dt = temperature - T0
+        return self.r0 * (1 + self.tc1 * dt + self.tc2 * dt ** 2)
+
+
+def fit_resistor(celsius, resistance):
+    celsius, resistance = checked_sweep("R(T)", celsius, resistance)
+    if np.any(resistance <= 0):
+        raise FitError("R(T): resistance must be positive")
+    dt = kelvin(celsius) - T0
+    c2, c1, c0 = np.polyfit(dt, resistance, 2)
+    fitted = c0 + c1 * dt + c2 * dt ** 2
+    return Resistor(r0=c0, tc1=c1 / c0, tc2=c2 / c0,
+                    residual=float(np.max(np.abs(fitted / resistance - 1))))
+
+
+@dataclass
+class Leakage:
+    floor: float             # A, temperature-independent part (junction gmin)
+    il0: float               # A, diffusion part at T0
+    el: float                # eV, its activation energy
+    residual: float          # largest misfit, A
+
+    def current(self, temperature):
+        # collector-substrate diffusion leakage goes with ni^2: T^3 exp(-EL/kT)
+        ratio = temperature / T0
+        return self.floor + self.il0 * ratio ** 3 * np.exp(
+            self.el / thermal_voltage(temperature) * (ratio - 1))
+
+
+def fit_leakage(celsius, current):
+    """Collector-substrate current of one unit over temperature."""
+    celsius, current = checked_sweep("Isub(T)", celsius, current)
+    if np.any(current <= 0):
+        raise FitError("Isub(T): substrate current must flow out of the substrate")
+    temperature = kelvin(celsius)
+    floor = float(np.min(current))
+    rising = current > 2 * floor
+    if np.count_nonzero(rising) < 3:
+        return Leakage(floor=floor, il0=0.0, el=0.0,
+                       residual=float(np.max(current) - floor))
+    ratio = temperature[rising] / T0
+    target = np.log(current[rising] - floor) - 3 * np.log(ratio)
+    slope, intercept = np.polyfit((ratio - 1) / thermal_voltage(temperature[rising]), target, 1)
+    leakage = Leakage(floor=floor, il0=math.exp(intercept), el=slope, residual=0.0)
+    leakage.residual = float(np.max(np.abs(leakage.current(temperature) - current)))
+    return leakage
+
+
+# THE REFERENCE
+
+@dataclass
+class Circuit:
+    q1: int = 32             # unit transistors
+    q2: int = 256
+    r1: int = 50             # unit resistors
+    r2: int = 13
+    r3: int = 16
+    r4: int = 104
+
+
+@dataclass
+class Parameters:
+    emission: Emission
+    saturation: Saturation
+    early: Early
+    vce_fit: float           # VCE of the unit benches, V
+    gain1: Gain              # beta at Q1's density
+    gain2: Gain              # beta at Q2's density
+    resistor: Resistor
+    leakage: Leakage = None  # collector-substrate current of one unit
+    circuit: Circuit = field(default_factory=Circuit)
+    offset: object = None    # IC1/IC2 - 1 against temperature, callable, from the mirror bench
+    collector: object = None # collector voltage against temperature, callable
+
+
+# Relative errors that the error budget applies, all zero for the nominal part.
+NO_ERRORS = {"is1": 0.0, "is2": 0.0, "r1": 0.0, "r2": 0.0, "r3": 0.0, "r4": 0.0,
+             "delta": 0.0, "scale": 0.0, "flat_tc": False}
+
+
+def vbe(parameters, current, temperature, vce, is_error=0.0):
+    """VBE of one unit at IC and VCE from the IS(T) relation with the Early effect."""
+    nf = parameters.emission.nf(temperature)
+    vaf = parameters.early.vaf
+    saturation = parameters.saturation.saturation_current(temperature) * (1 + is_error)
+    early = (1 + vce / vaf) / (1 + parameters.vce_fit / vaf)
+    return nf * thermal_voltage(temperature) * np.log(current / (saturation * early))
+
+
+def reference(parameters, celsius, errors=None):
+    """VBG of the Brokaw core with its output divider; a dict of node values.
+
+    The loop holds the collector currents of the two groups, as the sense
+    resistors see them, in the ratio 1 + offset. Each unit's collector also
+    leaks to the substrate, which matters above 100 C, where the leak of
+    Q2's 256 units against Q1's 32 lifts dVBE.
+    """
+    errors = dict(NO_ERRORS, **(errors or {}))
+    circuit = parameters.circuit
+    temperature = float(kelvin(celsius))
+
+    unit = parameters.resistor.resistance(T0 if errors["flat_tc"] else temperature)
+    unit *= 1 + errors["scale"]
+    r1 = circuit.r1 * unit * (1 + errors["r1"])
+    r2 = circuit.r2 * unit * (1 + errors["r2"])
+    r3 = circuit.r3 * unit * (1 + errors["r3"])
+    r4 = circuit.r4 * unit * (1 + errors["r4"])
+
+    delta = (parameters.offset(celsius) if parameters.offset else 0.0) + errors["delta"]
+    collector_voltage = parameters.collector(celsius) if parameters.collector else 1.2
+    leak = float(parameters.leakage.current(temperature)) if parameters.leakage else 0.0
+    beta1 = parameters.gain1.beta(temperature)
+    beta2 = parameters.gain2.beta(temperature)
+    nf = parameters.emission.nf(temperature)
+    vt = thermal_voltage(temperature)
+    vaf = parameters.early.vaf
+    saturation1 = 1 + errors["is1"]
+    saturation2 = 1 + errors["is2"]
+
+    def transport(current2):
+        return ((1 + delta) * current2 / circuit.q1 - leak, current2 / circuit.q2 - leak)
+
+    def mismatch(current2, early1, early2):
+        # dVBE = NF VT ln[(IT1/IS1)/(IT2/IS2)] less the drop of Q2's emitter current on R2
+        unit1, unit2 = transport(current2)
+        difference = nf * vt * math.log(unit1 * saturation2 * early2 / (unit2 * saturation1 * early1))
+        return difference - circuit.q2 * unit2 * (1 + 1 / beta2) * r2
+
+    emitter, difference = 0.4, 0.054
+    for _ in range(4):
+        early1 = 1 + (collector_voltage - emitter) / vaf
+        early2 = 1 + (collector_voltage - emitter - difference) / vaf
+        low = circuit.q2 * leak * (1 + 1e-9) + 1e-15
+        high = 1e-2
+        for _ in range(200):
+            middle = 0.5 * (low + high)
+            if mismatch(middle, early1, early2) > 0:
+                low = middle
+            else:
+                high = middle
+            if high - low <= 1e-15 * high:
+                break
+        current2 = 0.5 * (low + high)
+        unit1, unit2 = transport(current2)
+        emitter1 = circuit.q1 * unit1 * (1 + 1 / beta1)
+        emitter2 = circuit.q2 * unit2 * (1 + 1 / beta2)
+        difference = emitter2 * r2
+        emitter = (emitter1 + emitter2) * r1
+
+    base_emitter = vbe(parameters, unit1, temperature, collector_voltage - emitter, errors["is1"])
+    base = base_emitter + emitter
+    base_current = circuit.q1 * unit1 / beta1 + circuit.q2 * unit2 / beta2
+    output = base * (1 + r3 / r4) + r3 * base_current
+    return {"vbg": output, "vb": base, "ve": emitter, "vbe1": base_emitter,
+            "dvbe": difference, "ic1": (1 + delta) * current2, "ic2": current2}
+
+
+def vbg(parameters, celsius, errors=None):
+    return reference(parameters, celsius, errors)["vbg"]
+
+
+def sensitivity(parameters, celsius, name, step=1e-4):
+    """dVBG per unit relative error of one source, by a central difference."""
+    up = vbg(parameters, celsius, {name: step})
+    down = vbg(parameters, celsius, {name: -step})
+    return (up - down) / (2 * step)
+
+
+def worst_difference(predicted, simulated):
+    """Largest |model - transistors| over a sweep, in volts."""
+    predicted = np.asarray(predicted, dtype=float)
+    simulated = np.asarray(simulated, dtype=float)
+    if predicted.shape != simulated.shape or predicted.size == 0:
+        raise FitError("model and transistors need one value each at every temperature")
+    return float(np.max(np.abs(predicted - simulated)))
+
+
+# ERROR BUDGET
+
+@dataclass
+class Term:
+    name: str
+    kind: str                # sigma or bound
+    volts: float
+
+
+def error_budget(parameters, celsius, mismatch):
+    """The six error sources at VBG, as in the bandgap simulation reference's list.
+
+    mismatch holds the simulated spreads: offset_mos (sigma of IC1/IC2 - 1 from
+    the MOS of mirror and amplifier), offset_res (the same from RC1/RC2),
+    is_unit (sigma of one npn13G2's IS), r_unit (sigma of one rppd unit),
+    tc_unit (sigma of one unit's change from T0 to the budget temperature),
+    tolerance (relative shifts of the kit's resistor corners, low and high).
+    """
+    circuit = parameters.circuit
+    slope_delta = sensitivity(parameters, celsius, "delta")
+
+    mirror = abs(slope_delta) * mismatch["offset_mos"]
+
+    collector = mismatch["is_unit"] * math.hypot(
+        sensitivity(parameters, celsius, "is1") / math.sqrt(circuit.q1),
+        sensitivity(parameters, celsius, "is2") / math.sqrt(circuit.q2))
+
+    def ratio_spread(unit_sigma, rc_spread):
+        terms = [sensitivity(parameters, celsius, name) * unit_sigma
+                 / math.sqrt(getattr(circuit, name)) for name in ("r1", "r2", "r3", "r4")]
+        terms.append(slope_delta * rc_spread)
+        return math.sqrt(sum(term ** 2 for term in terms))
+
+    resistor = ratio_spread(mismatch["r_unit"], mismatch["offset_res"])
+
+    # RC1/RC2 carries the TC spread as it carries the value spread
+    rc_tc = mismatch["offset_res"] * mismatch["tc_unit"] / mismatch["r_unit"]
+    tc_mismatch = ratio_spread(mismatch["tc_unit"], rc_tc)
+
+    nominal = vbg(parameters, celsius)
+    tolerance = max(abs(vbg(parameters, celsius, {"scale": shift}) - nominal)
+                    for shift in mismatch["tolerance"])
+    tc = abs(vbg(parameters, celsius, {"flat_tc": True}) - nominal)
+
+    return [Term("mirror mismatch", "sigma", mirror),
+            Term("collector-current mismatch", "sigma", collector),
+            Term("resistor mismatch", "sigma", resistor),
+            Term("resistor tolerance", "bound", tolerance),
+            Term("resistor TC", "bound", tc),
+            Term("resistor TC mismatch", "sigma", tc_mismatch)]
+
+
+def total_sigma(terms):
+    return math.sqrt(sum(term.volts ** 2 for term in terms if term.kind == "sigma"))

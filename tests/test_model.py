@@ -1,0 +1,335 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+PROJECT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(PROJECT / "model"))
+
+import brukaz_model as bm  # noqa: E402
+import decks  # noqa: E402
+import bench  # noqa: E402
+
+CASES = PROJECT / "tests" / "cases" / "model"
+TEMPS = np.arange(-40.0, 126.0, 5.0)
+
+
+# HAND-WORKED CASE (a = 8, 300 K)
+
+def test_hand_case_delta_vbe():
+    assert round(1e3 * bm.delta_vbe(8, 300.0), 1) == 53.8
+
+
+def test_hand_case_slope():
+    assert round(1e6 * bm.delta_vbe_slope(8)) == 179
+
+
+def test_hand_case_gain_and_ratio():
+    gain = bm.ptat_gain(-1.1e-3, 8)
+    assert round(gain, 2) == 6.14
+    assert round(bm.brokaw_r1_r2(gain), 2) == 3.07
+
+
+def test_hand_case_gain_sign():
+    # a rising VBE would need a negative gain: the sign is kept
+    assert bm.ptat_gain(+1.1e-3, 8) < 0
+
+
+# SYNTHETIC DEVICES
+
+IS0, XTI, EG = 2.0e-18, 3.1, 1.12
+NF0, TNF = 1.012, 1.5e-4
+
+
+def synthetic_vbe(celsius, current):
+    temperature = bm.kelvin(celsius)
+    emission = bm.Emission(nf0=NF0, tnf=TNF, residual=0.0)
+    saturation = bm.Saturation(is0=IS0, xti=XTI, eg=EG, residual=0.0)
+    return (emission.nf(temperature) * bm.thermal_voltage(temperature)
+            * np.log(current / saturation.saturation_current(temperature)))
+
+
+def test_fit_emission_returns_nf_and_tnf():
+    current = 150e-9 * bm.kelvin(TEMPS) / bm.T0
+    delta = synthetic_vbe(TEMPS, current) - synthetic_vbe(TEMPS, current / 8)
+    emission = bm.fit_emission(TEMPS, delta, 8)
+    assert emission.nf0 == pytest.approx(NF0 * (1 + TNF * 0), rel=1e-9)
+    assert emission.tnf == pytest.approx(TNF, rel=1e-6)
+    assert emission.residual < 1e-9
+
+
+def test_fit_saturation_returns_eg_and_xti():
+    current = 150e-9 * bm.kelvin(TEMPS) / bm.T0
+    vbe = synthetic_vbe(TEMPS, current)
+    emission = bm.Emission(nf0=NF0, tnf=TNF, residual=0.0)
+    saturation = bm.fit_saturation(TEMPS, current, vbe, emission)
+    assert saturation.eg == pytest.approx(EG, rel=1e-6)
+    assert saturation.xti == pytest.approx(XTI, rel=1e-5)
+    assert saturation.is0 == pytest.approx(IS0, rel=1e-6)
+    assert saturation.residual < 1e-9
+
+
+def test_fit_saturation_sees_a_different_eg():
+    current = 150e-9 * bm.kelvin(TEMPS) / bm.T0
+    vbe = synthetic_vbe(TEMPS, current) + 1e-3 * (bm.kelvin(TEMPS) / bm.T0 - 1)
+    emission = bm.Emission(nf0=NF0, tnf=TNF, residual=0.0)
+    assert abs(bm.fit_saturation(TEMPS, current, vbe, emission).eg - EG) > 1e-4
+
+
+def test_fit_early_returns_vaf():
+    vce = np.linspace(0.6, 1.2, 13)
+    temperature = 300.15
+    vt = bm.thermal_voltage(temperature)
+    vbe = np.full_like(vce, 0.6)
+    collector = 1e-18 * np.exp(vbe / (1.02 * vt)) * (1 + vce / 80.0)
+    assert bm.fit_early(vce, collector, vbe, 1.02, temperature).vaf == pytest.approx(80.0, rel=1e-6)
+
+
+def test_fit_early_rejects_a_falling_current():
+    vce = np.linspace(0.6, 1.2, 13)
+    collector = 1e-7 * (1 - vce / 80.0)
+    with pytest.raises(bm.FitError, match="falls"):
+        bm.fit_early(vce, collector, np.zeros_like(vce), 1.0, 300.0)
+
+
+def test_fit_gain_returns_beta_and_xtb():
+    collector = np.full_like(TEMPS, 150e-9)
+    base = collector / (600 * (bm.kelvin(TEMPS) / bm.T0) ** -1.8)
+    gain = bm.fit_gain(TEMPS, collector, base)
+    assert gain.beta0 == pytest.approx(600, rel=1e-9)
+    assert gain.xtb == pytest.approx(-1.8, rel=1e-9)
+
+
+def test_fit_resistor_returns_tc():
+    dt = bm.kelvin(TEMPS) - bm.T0
+    resistor = bm.fit_resistor(TEMPS, 836.0 * (1 + 170e-6 * dt + 0.4e-6 * dt ** 2))
+    assert resistor.r0 == pytest.approx(836.0, rel=1e-9)
+    assert resistor.tc1 == pytest.approx(170e-6, rel=1e-6)
+    assert resistor.tc2 == pytest.approx(0.4e-6, rel=1e-5)
+
+
+def test_fit_leakage_returns_activation_energy():
+    truth = bm.Leakage(floor=1e-12, il0=2e-15, el=1.2, residual=0.0)
+    leakage = bm.fit_leakage(TEMPS, truth.current(bm.kelvin(TEMPS)))
+    assert leakage.el == pytest.approx(1.2, rel=1e-2)
+    assert leakage.current(398.15) == pytest.approx(truth.current(398.15), rel=2e-2)
+
+
+# GARBLED FIT INPUTS
+
+def read_resistor(name):
+    data = bm.read_columns(CASES / name, ["temp", "res"])
+    return bm.fit_resistor(data["temp"], data["res"])
+
+
+def test_good_case_fits():
+    assert read_resistor("resistor_good.dat").tc1 == pytest.approx(1.3e-4, rel=0.3)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("resistor_missing_column.dat", "column res missing"),
+    ("resistor_text.dat", "text where a number belongs"),
+    ("resistor_not_monotonic.dat", "not strictly rising"),
+    ("resistor_short.dat", "at least 5 needed"),
+    ("resistor_ragged.dat", "line 3 has 3 values"),
+    ("no_such_file.dat", "cannot read"),
+])
+def test_garbled_input_fails(name, message):
+    with pytest.raises(bm.FitError, match=message):
+        read_resistor(name)
+
+
+def test_too_few_points_in_a_sweep_fails():
+    with pytest.raises(bm.FitError, match="at least"):
+        bm.fit_resistor([-40, 27, 125], [830.0, 836.0, 850.0])
+
+
+def test_nan_in_a_sweep_fails():
+    with pytest.raises(bm.FitError, match="NaN"):
+        bm.fit_resistor(TEMPS, np.where(TEMPS == 0, np.nan, 836.0))
+
+
+def test_unequal_columns_fail():
+    with pytest.raises(bm.FitError, match="unequal"):
+        bm.fit_gain(TEMPS, np.ones(len(TEMPS)), np.ones(len(TEMPS) - 1))
+
+
+# THE REFERENCE AND ITS ERROR TERMS
+# An ideal core (no base current, leakage or Early effect) has closed forms:
+#   VB = VBE1 + 2 (R1/R2) dVBE, VBG = VB (1 + R3/R4)
+
+def ideal_parameters(offset=None):
+    return bm.Parameters(
+        emission=bm.Emission(nf0=NF0, tnf=TNF, residual=0.0),
+        saturation=bm.Saturation(is0=IS0, xti=XTI, eg=EG, residual=0.0),
+        early=bm.Early(vaf=1e15, residual=0.0), vce_fit=1.0,
+        gain1=bm.Gain(beta0=1e15, xtb=0.0, residual=0.0),
+        gain2=bm.Gain(beta0=1e15, xtb=0.0, residual=0.0),
+        resistor=bm.Resistor(r0=836.0, tc1=170e-6, tc2=0.0, residual=0.0),
+        offset=offset)
+
+
+CELSIUS = -40.0
+TEMPERATURE = CELSIUS + bm.KELVIN
+CIRCUIT = bm.Circuit()
+GAIN = 1 + CIRCUIT.r3 / CIRCUIT.r4
+NVT = NF0 * (1 + TNF * (TEMPERATURE - bm.T0)) * bm.thermal_voltage(TEMPERATURE)
+DVBE = NVT * math.log(8)
+RATIO = CIRCUIT.r1 / CIRCUIT.r2
+
+
+def test_ideal_core_matches_closed_form():
+    node = bm.reference(ideal_parameters(), CELSIUS)
+    current = DVBE / (CIRCUIT.r2 * 836.0 * (1 + 170e-6 * (TEMPERATURE - bm.T0)))
+    assert node["dvbe"] == pytest.approx(DVBE, rel=1e-9)
+    assert node["ic2"] == pytest.approx(current, rel=1e-9)
+    assert node["vb"] == pytest.approx(node["vbe1"] + 2 * RATIO * DVBE, rel=1e-9)
+    assert node["vbg"] == pytest.approx(GAIN * node["vb"], rel=1e-9)
+
+
+def test_offset_enters_as_a_mean_term():
+    parameters = ideal_parameters(offset=lambda celsius: 1e-2)
+    shift = bm.vbg(parameters, CELSIUS) - bm.vbg(ideal_parameters(), CELSIUS)
+    slope = GAIN * (RATIO * (DVBE + 2 * NVT) + NVT * (1 + NVT / DVBE))
+    assert shift == pytest.approx(slope * math.log(1.01) * 1.0, rel=0.02)
+    assert shift > 0
+
+
+def test_sensitivity_signs():
+    parameters = ideal_parameters()
+    signs = {"is1": -1, "is2": +1, "delta": +1, "r1": +1, "r2": -1, "r3": +1, "r4": -1}
+    for name, sign in signs.items():
+        assert sign * bm.sensitivity(parameters, CELSIUS, name) > 0, name
+
+
+MISMATCH = {"offset_mos": 2e-3, "offset_res": 5e-4, "is_unit": 0.1, "r_unit": 5e-3,
+            "tc_unit": 2e-4, "tolerance": [-0.1, 0.05]}
+
+
+def terms(mismatch=MISMATCH):
+    return {term.name: term for term in bm.error_budget(ideal_parameters(), CELSIUS, mismatch)}
+
+
+def test_mirror_term():
+    slope = GAIN * (RATIO * (DVBE + 2 * NVT) + NVT * (1 + NVT / DVBE))
+    assert terms()["mirror mismatch"].volts == pytest.approx(slope * 2e-3, rel=0.01)
+
+
+def test_collector_term():
+    slope1 = GAIN * NVT * (1 + NVT / DVBE + 2 * RATIO)
+    slope2 = GAIN * NVT * (NVT / DVBE + 2 * RATIO)
+    expected = 0.1 * math.hypot(slope1 / math.sqrt(32), slope2 / math.sqrt(256))
+    assert terms()["collector-current mismatch"].volts == pytest.approx(expected, rel=0.01)
+
+
+def resistor_expected(unit_sigma, rc_spread):
+    node = bm.reference(ideal_parameters(), CELSIUS)
+    emitter, base = node["ve"], node["vb"]
+    slopes = {"r1": GAIN * emitter, "r2": -GAIN * (emitter + NVT),
+              "r3": base * CIRCUIT.r3 / CIRCUIT.r4, "r4": -base * CIRCUIT.r3 / CIRCUIT.r4}
+    delta = GAIN * (RATIO * (DVBE + 2 * NVT) + NVT * (1 + NVT / DVBE))
+    parts = [slopes[name] * unit_sigma / math.sqrt(getattr(CIRCUIT, name)) for name in slopes]
+    return math.sqrt(sum(part ** 2 for part in parts) + (delta * rc_spread) ** 2)
+
+
+def test_resistor_mismatch_term():
+    expected = resistor_expected(5e-3, 5e-4)
+    assert terms()["resistor mismatch"].volts == pytest.approx(expected, rel=0.01)
+
+
+def test_tc_mismatch_term():
+    expected = resistor_expected(2e-4, 5e-4 * 2e-4 / 5e-3)
+    assert terms()["resistor TC mismatch"].volts == pytest.approx(expected, rel=0.01)
+
+
+def test_tolerance_term_takes_the_worst_in_either_order():
+    # all resistors 10 % low: the current rises 10/0.9 %, VBE with it
+    expected = GAIN * NVT * math.log(1 / 0.9)
+    for order in ([-0.1, 0.05], [0.05, -0.1]):
+        mismatch = dict(MISMATCH, tolerance=order)
+        assert terms(mismatch)["resistor tolerance"].volts == pytest.approx(expected, rel=0.01)
+
+
+def test_tc_term():
+    ratio = 1 + 170e-6 * (TEMPERATURE - bm.T0)
+    expected = GAIN * NVT * abs(math.log(ratio))
+    assert terms()["resistor TC"].volts == pytest.approx(expected, rel=0.01)
+
+
+def test_kinds_and_total():
+    budget = bm.error_budget(ideal_parameters(), CELSIUS, MISMATCH)
+    kinds = {term.name: term.kind for term in budget}
+    assert kinds == {"mirror mismatch": "sigma", "collector-current mismatch": "sigma",
+                     "resistor mismatch": "sigma", "resistor tolerance": "bound",
+                     "resistor TC": "bound", "resistor TC mismatch": "sigma"}
+    sigmas = [term.volts for term in budget if term.kind == "sigma"]
+    assert bm.total_sigma(budget) == pytest.approx(math.sqrt(sum(v * v for v in sigmas)))
+
+
+def test_leakage_lifts_vbg():
+    leaky = ideal_parameters()
+    leaky.leakage = bm.Leakage(floor=0.0, il0=0.0, el=0.0, residual=0.0)
+    clean = bm.vbg(leaky, 125.0)
+    leaky.leakage = bm.Leakage(floor=100e-12, il0=0.0, el=0.0, residual=0.0)
+    assert bm.vbg(leaky, 125.0) > clean
+
+
+def test_worst_difference_either_sign_and_order():
+    assert bm.worst_difference([1.0, 2.0, 3.0], [1.001, 2.0, 2.9995]) == pytest.approx(1e-3)
+    assert bm.worst_difference([1.001, 2.0, 2.9995], [1.0, 2.0, 3.0]) == pytest.approx(1e-3)
+    with pytest.raises(bm.FitError):
+        bm.worst_difference([1.0, 2.0], [1.0])
+
+
+# DECKS
+
+def test_mismatch_header_switches_only_the_named_family(tmp_path):
+    library = tmp_path / "corner.lib"
+    library.write_text(".LIB res_typ\n.ENDL\n.LIB res_typ_mismatch\n.ENDL\n"
+                       ".LIB mos_tt\n.ENDL\n.LIB mos_tt_mismatch\n.ENDL\n")
+    header = f".lib {library} mos_tt\n.lib {library} res_typ\n.temp 27\n"
+    text = decks.mismatch_header(header, {"res"})
+    assert f".lib {library} res_typ_mismatch" in text
+    assert f".lib {library} mos_tt\n" in text
+
+
+def test_mismatch_header_without_the_section_fails(tmp_path):
+    library = tmp_path / "corner.lib"
+    library.write_text(".LIB res_typ\n.ENDL\n")
+    with pytest.raises(decks.SimulationError, match="no section res_typ_mismatch"):
+        decks.mismatch_header(f".lib {library} res_typ\n", {"res"})
+    with pytest.raises(decks.SimulationError, match="no .lib line for hbt"):
+        decks.mismatch_header(f".lib {library} res_typ\n", {"hbt"})
+
+
+def test_bench_body_drops_the_top_level_and_the_supply():
+    body = decks.bench_body(PROJECT / "bench" / "noise.sp")
+    assert "design/brukaz.spice" not in body
+    assert "vdd=" not in body.replace(" ", "").lower().split(".param")[-1].split("\n")[0]
+    assert "cload=10p" in body
+
+
+def test_top_subcircuit_has_no_block_includes():
+    text = decks.top_subcircuit()
+    assert ".include" not in text.lower()
+    assert ".subckt brukaz " in text.lower()
+
+
+@pytest.mark.parametrize("name, corner", [("tt", "tt"), ("ss", "slow"), ("ff", "fast"),
+                                          ("slow", "slow")])
+def test_corner_of_maps_process_names(name, corner):
+    assert bench.corner_of(name, PROJECT / "signoff" / "brukaz.limits.toml") == corner
+
+
+def test_corner_of_unknown_process_fails():
+    with pytest.raises(SystemExit, match="nokit"):
+        bench.corner_of("nokit", PROJECT / "signoff" / "brukaz.limits.toml")
+
+
+def test_bench_without_signoff_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main([]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
