@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. A second reading of the plan added S1 to S3. The
 first cut was then reviewed as built (F1 to F3), the changes for the drawn
-core were reviewed (C1 to C6; C3 and C5 concern the error model, which is not
-built yet), and the new output stage had one fresh review on its schematic
+core were reviewed (C1 to C6; C3 and C5 concern the error model), and the new
+output stage had one fresh review on its schematic
 before its rows and benches were written (N1, N2). The table keeps each
 finding with its failing case, its severity, what we did and the test or run
 that covers it. Figures are from ``signoff run signoff/brukaz.toml`` with the
@@ -45,9 +45,11 @@ schematics, unless a row says otherwise.
      - With TNF = 1.5e-4/K the zero-TC base voltage is near 1.044 V, so a
        model with fixed NF misses the schematic by up to 9 mV.
      - serious
-     - R1/R2 = 50/13 = 3.85 puts the bases at 1.04 V. The model is not
-       built yet.
-     - model_agreement row (pending)
+     - R1/R2 = 50/13 = 3.85 puts the bases at 1.04 V. The model fits NF(T)
+       from the simulated dVBE(T) of two npn13G2 units at a current ratio
+       of 8 (167 ppm/K at tt) and agrees with the transistors within
+       0.11 mV over -40 to 125 C (doc/model.md).
+     - model_agreement row; tests/test_model.py
    * - R5
      - MO carrying only the divider current puts its pole near 1 MHz, and
        the margin at a 1 MHz crossover drops to 20 degrees.
@@ -171,6 +173,18 @@ schematics, unless a row says otherwise.
      - The planted layout fault shorts one of R4's 104 units with a Metal1
        jumper (0.96 %, inside LVS's 1 %). VBG rises by 1.55 mV at tt.
      - [[fault]] r4_unit_shorted fails vbg_typical
+   * - C3
+     - A model-moving fault of P2 drawn 5 % wider moves the transistors' VBG
+       by about 9 mV but no model figure, because the model reads mirror
+       mismatch only as a sigma.
+     - serious
+     - The model's mean includes IC1/IC2 - 1 from a block bench of the
+       schematic mirror, amplifier and start-up with the extracted cascodes,
+       where two collector sinks and a transconductor stand in for the core.
+       With P2 5 % wider the model's VBG at 27 C moves by -14.9 mV and the
+       transistors' with it (model against transistors 0.12 mV), from a run
+       of the model bench on a patched netlist at tt.
+     - [[fault]] mirror_p2_wide fails model_vbg (project row, ±5 mV at tt)
    * - C4
      - Counting npn13G2 in the extracted core counts the dummies too.
      - minor
@@ -178,6 +192,15 @@ schematics, unless a row says otherwise.
        every terminal on VSS, each its own instance, and 255 active rppd
        units with 44 dummies on VSS.
      - doc/mismatch.md
+   * - C5
+     - The extracted core is flat, so the model's unit benches cannot call
+       the project's unit subcircuits from the netlist.
+     - minor
+     - The unit benches instantiate the kit's npn13G2 (Nx = 1, selft = 0)
+       and rppd (w = 2u, l = 6.2u) through the corner's model header. The
+       mirror bench takes the blocks from the netlist, RC1 and RC2 as 36 of
+       the same rppd units each.
+     - model bench (model/bench.py)
    * - C6
      - In the core-alone bench D1, D2, T1 and T2 reach ground only through
        rppd's body junction unless the bench ties them.

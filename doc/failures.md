@@ -59,3 +59,11 @@ With Magic's full extraction the op bench took about 6 minutes a run at tt, agai
 
 ### Cascode n-well enclosure (NW.e1)
 The first cascode layout drew NWell 0.5 um around PF's n-tap ring, inside ThickGateOx, where NW.e1 asks for 0.62 um (4 errors). NWell and ThickGateOx now reach 0.7 um past the ring.
+
+## Error model
+
+### Model 1.8 mV low at 125 C
+The first fit took each unit's collector current as the forced current less its base current. The model then agreed with the transistors within 0.14 mV up to 95 C and fell 1.84 mV below them at 125 C, close to the 2 mV of model_agreement. The NF(T) fit showed why: its residual was linear from -40 to 90 C and then rose steeply, because each npn13G2 unit leaks 86 pA from collector to substrate at 125 C (1 pA below 60 C). The sense resistors see collector current including that leak, so Q2's 256 units carry less transport current than Q1's 32 at equal sensed currents, and dVBE grows. The unit benches now measure the substrate current, the fits use the transport current, and the model adds the leak of each unit, fitted as T^3 exp(-EL/kT) above a floor. The worst difference fell to 0.11 mV at tt.
+
+### Mirror bench stopped at slow
+At the slow corner ngspice printed a singular-matrix warning during gmin stepping on the mirror bench and then converged, and the first runner treated the warning as a failure. The runner now fails on errors, aborted analyses and failed source stepping only, and the mirror bench rejects any copy whose IC1/IC2 - 1 exceeds 5 %, which a copy off its operating point gives.
