@@ -28,5 +28,7 @@ let vcb1 = v(xdut.c1) - v(xdut.xcore.vb)
 let vcb2 = v(xdut.c2) - v(xdut.xcore.vb)
 let vc1 = v(xdut.c1)
 let vc2 = v(xdut.c2)
-wrdata op.dat vbg idd iptat vce1 vce2 vcb1 vcb2 vc1 vc2
+let vbe1 = v(xdut.xcore.vb) - v(xdut.xcore.e)
+let vbe2 = v(xdut.xcore.vb) - v(xdut.xcore.e2)
+wrdata op.dat vbg idd iptat vce1 vce2 vcb1 vcb2 vc1 vc2 vbe1 vbe2
 .endc

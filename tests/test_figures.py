@@ -101,13 +101,16 @@ def op_trace(vbg=1.2071, idd=31e-6, swap=False):
     vcb_low = 0.4 * ramp
     vc_high = 0.81 * ramp
     vc_low = 0.74 * ramp
+    vbe_high = 0.62 * ramp
+    vbe_low = 0.57 * ramp
     if swap:
         vce_high, vce_low = vce_low, vce_high
         vcb_high, vcb_low = vcb_low, vcb_high
         vc_high, vc_low = vc_low, vc_high
+        vbe_high, vbe_low = vbe_low, vbe_high
     return [("time", time), ("vbg", vbg_trace), ("idd", idd_trace), ("iptat", iptat),
             ("vce1", vce_high), ("vce2", vce_low), ("vcb1", vcb_high), ("vcb2", vcb_low),
-            ("vc1", vc_high), ("vc2", vc_low)]
+            ("vc1", vc_high), ("vc2", vc_low), ("vbe1", vbe_high), ("vbe2", vbe_low)]
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -121,7 +124,8 @@ def test_op_figures(tmp_path, swap):
     assert peak_vce == pytest.approx(1.85, abs=1e-3)
     assert result.values == pytest.approx({
         "vbg_v": 1.2071, "vbg_error_mv": 3.7, "idd_ua": 31.0, "iptat_ua": 5.5,
-        "vce_max_v": peak_vce, "vcb_max_v": peak_vcb, "vc_min_v": 0.74}, rel=1e-6)
+        "vce_max_v": peak_vce, "vcb_max_v": peak_vcb, "vc_min_v": 0.74,
+        "vbe_min_v": 0.57, "vbe_max_v": 0.62}, rel=1e-6)
     assert not result.notes
 
 
@@ -201,8 +205,9 @@ def test_op_missing_file(tmp_path):
     assert_fails(run("op", "--final", "95u:100u", folder=tmp_path))
 
 
-def test_op_missing_column(tmp_path):
-    write_wrdata(tmp_path / "op.dat", [column for column in op_trace() if column[0] != "vcb2"])
+@pytest.mark.parametrize("name", ["vcb2", "vbe1"])
+def test_op_missing_column(tmp_path, name):
+    write_wrdata(tmp_path / "op.dat", [column for column in op_trace() if column[0] != name])
     assert_fails(run("op", "--final", "95u:100u", folder=tmp_path))
 
 
@@ -728,6 +733,22 @@ def test_trim(tmp_path, lsb):
     assert result.values["trim_range_mv"] == pytest.approx(1000 * (vbg[-1] - vbg[0]), rel=1e-6)
     assert result.values["trim_range_mv"] == pytest.approx(14000 * lsb, rel=1e-6)
 
+    # the bow lifts both ends, so the two sides differ by 2 * 49 * bow
+    assert result.values["trim_up_mv"] == pytest.approx(1000 * (7 * lsb + 49 * 0.05e-3), rel=1e-6)
+    assert result.values["trim_down_mv"] == pytest.approx(1000 * (7 * lsb - 49 * 0.05e-3), rel=1e-6)
+
+
+def test_trim_two_zeros(tmp_path):
+    code = np.concatenate((np.arange(-7, 1), np.arange(0, 8))).astype(float)
+    vbg = 1.2034 + 2e-3 * code
+    vbg[7] -= 0.4e-3
+    vbg[8] += 0.2e-3
+    write_wrdata(tmp_path / "trim.dat", [("code", code), ("vbg", vbg)])
+    result = run("trim", folder=tmp_path)
+    assert result.code == 0, result.stderr
+    assert result.values["trim_up_mv"] == pytest.approx(14.1, rel=1e-6)
+    assert result.values["trim_down_mv"] == pytest.approx(13.9, rel=1e-6)
+
 
 def test_trim_slope_is_least_squares(tmp_path):
     code = np.arange(-7, 8, dtype=float)
@@ -762,3 +783,152 @@ def test_trim_fractional_code(tmp_path):
     code[3] += 0.5
     write_wrdata(tmp_path / "trim.dat", [("code", code), ("vbg", 1.2034 + 2e-3 * code)])
     assert_fails(run("trim", folder=tmp_path))
+
+
+# IPTAT COMPLIANCE
+
+IPTAT_ZERO = 5.07e-6
+
+
+def iptat_trace(current=IPTAT_ZERO, knee=2.0, droop=0.5e-6, rising=False, vbg=1.2034,
+                start=-0.1, stop=3.3):
+    """Pin ramp from 30 us; the current falls 0.2%/V, then by droop A/V past the knee."""
+    time = np.linspace(0, 130e-6, 2601)
+    pin = np.where(time < 30e-6, start, start + (stop - start) * (time - 30e-6) / 100e-6)
+    iptat = current * (1 - 0.002 * pin)
+    past = np.clip(pin - knee, 0, None)
+    iptat = iptat + droop * past if rising else iptat - droop * past
+    ramp = np.clip(time / 10e-6, 0, 1)
+    return [("time", time), ("pin", pin), ("iptat", iptat), ("vbg", vbg * ramp),
+            ("idd", 31e-6 * ramp)]
+
+
+def iptat_compliance(current=IPTAT_ZERO, knee=2.0, droop=0.5e-6):
+    # the band is left where 0.2%/V down to the knee and the droop past it add to 1%
+    return knee + (0.01 - 0.002 * knee) * current / (droop + 0.002 * current)
+
+
+@pytest.mark.parametrize("rising", [False, True])
+def test_iptat(tmp_path, rising):
+    write_wrdata(tmp_path / "iptat.dat", iptat_trace(rising=rising))
+    result = run("iptat", "--final", "25u:30u", folder=tmp_path)
+    assert result.code == 0, result.stderr
+    assert result.values["iptat_0v_ua"] == pytest.approx(5.07, rel=1e-6)
+    assert result.values["iptat_1v_ua"] == pytest.approx(5.07 * 0.998, rel=1e-6)
+    if rising:
+        # past the knee the current climbs back through the band and leaves it 1% high
+        expected = (0.01 * IPTAT_ZERO + 2.0 * 0.5e-6) / (0.5e-6 - 0.002 * IPTAT_ZERO)
+        assert result.values["iptat_compliance_v"] == pytest.approx(expected, abs=1e-6)
+    else:
+        assert result.values["iptat_compliance_v"] == pytest.approx(iptat_compliance(), abs=1e-6)
+
+
+@pytest.mark.parametrize("droop", [0.25e-6, 1e-6])
+def test_iptat_droop(tmp_path, droop):
+    write_wrdata(tmp_path / "iptat.dat", iptat_trace(droop=droop))
+    result = run("iptat", "--final", "25u:30u", folder=tmp_path)
+    assert result.values["iptat_compliance_v"] == pytest.approx(iptat_compliance(droop=droop),
+                                                                abs=1e-6)
+
+
+def test_iptat_reversed_current(tmp_path):
+    columns = iptat_trace()
+    columns[2] = ("iptat", -columns[2][1])
+    write_wrdata(tmp_path / "iptat.dat", columns)
+    assert run("iptat", "--final", "25u:30u", folder=tmp_path).no_value()
+
+
+def test_iptat_dead(tmp_path):
+    write_wrdata(tmp_path / "iptat.dat", iptat_trace(vbg=VBG_NOMINAL - 0.060))
+    assert run("iptat", "--final", "25u:30u", folder=tmp_path).no_value()
+
+
+def test_iptat_never_leaves_band(tmp_path):
+    write_wrdata(tmp_path / "iptat.dat", iptat_trace(droop=0.0, stop=2.0))
+    assert run("iptat", "--final", "25u:30u", folder=tmp_path).no_value()
+
+
+@pytest.mark.parametrize("start, stop", [(0.05, 3.3), (-0.1, 0.9)])
+def test_iptat_sweep_short(tmp_path, start, stop):
+    write_wrdata(tmp_path / "iptat.dat", iptat_trace(start=start, stop=stop))
+    assert_fails(run("iptat", "--final", "25u:30u", folder=tmp_path))
+
+
+@pytest.mark.parametrize("fault", ["garbled", "nan", "short row", "no header", "truncated"])
+def test_iptat_damaged_file(tmp_path, fault):
+    path = tmp_path / "iptat.dat"
+    write_wrdata(path, iptat_trace())
+    path.write_text(damage(path.read_text(), fault))
+    assert_fails(run("iptat", "--final", "25u:30u", folder=tmp_path))
+
+
+def test_iptat_missing(tmp_path):
+    assert_fails(run("iptat", "--final", "25u:30u", folder=tmp_path))
+    write_wrdata(tmp_path / "iptat.dat", [column for column in iptat_trace() if column[0] != "pin"])
+    assert_fails(run("iptat", "--final", "25u:30u", folder=tmp_path))
+    write_wrdata(tmp_path / "iptat.dat", iptat_trace())
+    assert_fails(run("iptat", folder=tmp_path))
+
+
+# DISABLED SUPPLY CURRENT
+
+DISABLED_WINDOWS = ["--final", "35u:40u", "--window", "140u:240u"]
+
+
+def disabled_trace(leakage=20e-9, tau=2e-6, tilt=0.0, rising=False, vbg=1.2034):
+    """EN falls at 40 us; the current decays to the leakage, with a tilt in A across the window."""
+    time = np.linspace(0, 240e-6, 4801)
+    supply = 3.3 * np.clip(time / 10e-6, 0, 1)
+    low = np.clip((time - 40e-6) / 0.1e-6, 0, 1)
+    enable = supply * (low if rising else 1 - low)
+    after = np.clip(time - 40e-6, 0, None)
+    idd = np.where(time < 40e-6, 31e-6 * np.clip(time / 10e-6, 0, 1),
+                   leakage + 5e-6 * np.exp(-after / tau) + tilt * (time - 190e-6) / 100e-6)
+    vbg_trace = np.where(time < 40e-6, vbg * np.clip(time / 10e-6, 0, 1),
+                         vbg * np.exp(-after / 1e-6))
+    return [("time", time), ("vbg", vbg_trace), ("idd", idd), ("en", enable), ("supply", supply)]
+
+
+@pytest.mark.parametrize("leakage", [20e-9, 45e-9])
+def test_disabled(tmp_path, leakage):
+    write_wrdata(tmp_path / "disabled.dat", disabled_trace(leakage=leakage, tilt=1e-9))
+    result = run("disabled", *DISABLED_WINDOWS, folder=tmp_path)
+    assert result.code == 0, result.stderr
+    assert result.values == pytest.approx({"idd_disabled_ua": 1e6 * leakage}, rel=1e-4)
+
+
+def test_disabled_still_settling(tmp_path):
+    write_wrdata(tmp_path / "disabled.dat", disabled_trace(tau=40e-6))
+    assert run("disabled", *DISABLED_WINDOWS, folder=tmp_path).no_value()
+
+
+def test_disabled_rising_edge(tmp_path):
+    write_wrdata(tmp_path / "disabled.dat", disabled_trace(rising=True))
+    assert_fails(run("disabled", *DISABLED_WINDOWS, folder=tmp_path))
+
+
+def test_disabled_window_before_edge(tmp_path):
+    write_wrdata(tmp_path / "disabled.dat", disabled_trace())
+    assert_fails(run("disabled", "--final", "35u:40u", "--window", "20u:39u", folder=tmp_path))
+
+
+def test_disabled_dead(tmp_path):
+    write_wrdata(tmp_path / "disabled.dat", disabled_trace(vbg=VBG_NOMINAL - 0.060))
+    assert run("disabled", *DISABLED_WINDOWS, folder=tmp_path).no_value()
+
+
+@pytest.mark.parametrize("fault", ["garbled", "nan", "short row", "no header", "truncated"])
+def test_disabled_damaged_file(tmp_path, fault):
+    path = tmp_path / "disabled.dat"
+    write_wrdata(path, disabled_trace())
+    path.write_text(damage(path.read_text(), fault))
+    assert_fails(run("disabled", *DISABLED_WINDOWS, folder=tmp_path))
+
+
+def test_disabled_missing(tmp_path):
+    assert_fails(run("disabled", *DISABLED_WINDOWS, folder=tmp_path))
+    write_wrdata(tmp_path / "disabled.dat",
+                 [column for column in disabled_trace() if column[0] != "supply"])
+    assert_fails(run("disabled", *DISABLED_WINDOWS, folder=tmp_path))
+    write_wrdata(tmp_path / "disabled.dat", disabled_trace())
+    assert_fails(run("disabled", "--final", "35u:40u", folder=tmp_path))

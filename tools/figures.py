@@ -18,6 +18,11 @@ VBG_BAND = 0.01             # settling band, fraction of settled value
 IDD_BAND = 0.20
 PSRR_FREQUENCY = 100e3
 TRIM_LIMIT = 7               # codes run from -7 to +7
+IPTAT_BAND = 0.01           # compliance band, fraction of the current at 0 V
+EN_HIGH = 0.9               # fraction of the supply
+EN_LOW = 0.1
+DISABLED_DRIFT = 0.1        # allowed change between the halves of the window
+DISABLED_FLOOR = 1e-9       # A, below which a drift is not counted
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
           "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -262,7 +267,7 @@ def bench_op(folder, nominal, args):
     start, stop = args.final
     check_window(table, time, start, stop, "--final")
 
-    names = ("vbg", "idd", "iptat", "vc1", "vc2")
+    names = ("vbg", "idd", "iptat", "vc1", "vc2", "vbe1", "vbe2")
     settled = {name: window_mean(time, table.real(name), start, stop) for name in names}
     vce_max = peak(table, "vce1", "vce2")
     vcb_max = peak(table, "vcb1", "vcb2")
@@ -274,7 +279,9 @@ def bench_op(folder, nominal, args):
             ("iptat_ua", 1e6 * settled["iptat"]),
             ("vce_max_v", vce_max),
             ("vcb_max_v", vcb_max),
-            ("vc_min_v", min(settled["vc1"], settled["vc2"]))], []
+            ("vc_min_v", min(settled["vc1"], settled["vc2"])),
+            ("vbe_min_v", min(settled["vbe1"], settled["vbe2"])),
+            ("vbe_max_v", max(settled["vbe1"], settled["vbe2"]))], []
 
 
 def bench_startup(folder, nominal, args):
@@ -478,9 +485,85 @@ def bench_trim(folder, nominal, args):
         nominal.check(value, where="at code 0: ")
 
     slope = np.polyfit(code.astype(float), vbg, 1)[0]
-    span = vbg[code == TRIM_LIMIT][0] - vbg[code == -TRIM_LIMIT][0]
+    top = vbg[code == TRIM_LIMIT][0]
+    bottom = vbg[code == -TRIM_LIMIT][0]
+    middle = float(np.mean(vbg[code == 0]))
     return [("trim_lsb_mv", 1000 * float(slope)),
-            ("trim_range_mv", 1000 * float(span))], []
+            ("trim_range_mv", 1000 * float(top - bottom)),
+            ("trim_up_mv", 1000 * float(top - middle)),
+            ("trim_down_mv", 1000 * float(middle - bottom))], []
+
+
+def bench_iptat(folder, nominal, args):
+    table = Table(folder / "iptat.dat", minimum_rows=3)
+    time = table.time()
+    pin = table.real("pin")
+    current = table.real("iptat")
+    start, stop = args.final
+    check_window(table, time, start, stop, "--final")
+    nominal.check(window_mean(time, table.real("vbg"), start, stop),
+                  window_mean(time, table.real("idd"), start, stop))
+
+    # the pin ramp starts at the end of the settling window
+    sweep = time > stop
+    pin = pin[sweep]
+    current = current[sweep]
+    if pin.size < 3 or np.any(np.diff(pin) <= 0):
+        raise FigureError(f"{table.name}: the pin voltage must rise after {stop:g} s")
+    if not (pin[0] <= 0 and pin[-1] >= 1):
+        raise FigureError(f"{table.name}: the pin sweep {pin[0]:g} to {pin[-1]:g} V "
+                          "does not span 0 to 1 V")
+
+    at_zero = float(np.interp(0.0, pin, current))
+    at_one = float(np.interp(1.0, pin, current))
+    if not at_zero > 0:
+        raise NoValue(f"IPTAT at 0 V is {at_zero * 1e6:.3g} uA, no current leaves the pin")
+
+    # first exit from the band above 0 V, so the current holds over the whole range
+    above = pin >= 0
+    pin = np.concatenate(([0.0], pin[above]))
+    current = np.concatenate(([at_zero], current[above]))
+    excess = np.abs(current - at_zero) - IPTAT_BAND * at_zero
+    outside = np.nonzero(excess > 0)[0]
+    if outside.size == 0:
+        raise NoValue(f"IPTAT stays within {100 * IPTAT_BAND:g}% up to {pin[-1]:.3g} V, "
+                      "the end of the sweep")
+    last = outside[0] - 1
+    step = -excess[last] / (excess[last + 1] - excess[last])
+    compliance = pin[last] + step * (pin[last + 1] - pin[last])
+    return [("iptat_0v_ua", 1e6 * at_zero),
+            ("iptat_1v_ua", 1e6 * at_one),
+            ("iptat_compliance_v", float(compliance))], []
+
+
+def bench_disabled(folder, nominal, args):
+    table = Table(folder / "disabled.dat", minimum_rows=3)
+    time = table.time()
+    idd = table.real("idd")
+    enable = table.real("en")
+    supply = table.real("supply")
+    start, stop = args.final
+    low, high = args.window
+    check_window(table, time, start, stop, "--final")
+    check_window(table, time, low, high, "--window")
+
+    enabled = (time >= start) & (time <= stop)
+    disabled = (time >= low) & (time <= high)
+    if np.any(enable[enabled] < EN_HIGH * supply[enabled]):
+        raise FigureError(f"{table.name}: EN is not high throughout --final {start:g}:{stop:g} s")
+    if np.any(enable[disabled] > EN_LOW * supply[disabled]):
+        raise FigureError(f"{table.name}: EN is not low throughout --window {low:g}:{high:g} s")
+    nominal.check(window_mean(time, table.real("vbg"), start, stop),
+                  window_mean(time, idd, start, stop))
+
+    middle = 0.5 * (low + high)
+    first = window_mean(time, idd, low, middle)
+    second = window_mean(time, idd, middle, high)
+    mean = window_mean(time, idd, low, high)
+    if abs(first - second) > max(DISABLED_DRIFT * abs(mean), DISABLED_FLOOR):
+        raise NoValue(f"disabled supply current still moves, {first * 1e9:.4g} nA then "
+                      f"{second * 1e9:.4g} nA over the halves of the window")
+    return [("idd_disabled_ua", 1e6 * mean)], []
 
 
 BENCHES = {
@@ -490,6 +573,8 @@ BENCHES = {
     "psrr": bench_psrr,
     "loop": bench_loop,
     "trim": bench_trim,
+    "iptat": bench_iptat,
+    "disabled": bench_disabled,
 }
 
 
@@ -516,19 +601,23 @@ def parse_arguments(argv):
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--nominal", help="nominal parameters (default design/nominal.spice)")
     parser.add_argument("--final", metavar="T0:T1", type=lambda text: time_list(text, 2),
-                        help="op: settling window in seconds")
+                        help="op, iptat, disabled: settled window with EN high, in seconds")
+    parser.add_argument("--window", metavar="T0:T1", type=lambda text: time_list(text, 2),
+                        help="disabled: averaging window with EN low, in seconds")
     parser.add_argument("--start", metavar="T:END0:END1", action="append",
                         type=lambda text: time_list(text, 3),
                         help="startup: one start and its settling window, twice or more")
     parser.add_argument("--op", metavar="FILE", help="loop: operating point (default op_loop.dat)")
     args = parser.parse_args(argv)
 
-    needs = {"op": {"final"}, "startup": {"start"}, "loop": {"op"}}
-    for option in ("final", "start", "op"):
+    needs = {"op": {"final"}, "startup": {"start"}, "loop": {"op"}, "iptat": {"final"},
+             "disabled": {"final", "window"}}
+    for option in ("final", "start", "op", "window"):
         if getattr(args, option) is not None and option not in needs.get(args.bench, ()):
             parser.error(f"--{option} does not apply to {args.bench}")
-    if args.bench == "op" and args.final is None:
-        parser.error("op needs --final T0:T1")
+    for option in ("final", "window"):
+        if option in needs.get(args.bench, ()) and getattr(args, option) is None:
+            parser.error(f"{args.bench} needs --{option} T0:T1")
     if args.bench == "startup" and len(args.start or []) < 2:
         parser.error("startup needs --start T:END0:END1 for each of two or more starts")
     if args.bench == "loop" and args.op is None:
