@@ -9,7 +9,7 @@ SIM := signoff sim $(CONFIG) -j $(JOBS)
 GDS := build/gds/brukaz_core.gds build/gds/brukaz_cascode.gds
 CORE_NETLIST := build/extracted/brukaz_core.trimmed.spice
 
-.PHONY: typ corners crossings mc test gmid gds layout clean
+.PHONY: typ corners crossings mc test gmid gds layout datasheet clean
 
 typ: gds
 	$(SIM) op tc startup --corner tt --samples 0 --out build/typ
@@ -17,7 +17,7 @@ typ: gds
 	@cat build/typ/spec/tc/tt/tc.dat
 
 corners: gds
-	$(SIM) op tc psrr startup loop trim --corner tt,slow,fast --samples 0 --out build/corners
+	$(SIM) op tc psrr startup loop trim iptat disabled --corner tt,slow,fast --samples 0 --out build/corners
 
 crossings: gds
 	python3 tools/crossings.py --out build/crossings
@@ -47,6 +47,10 @@ layout: gds
 	signoff run signoff/brukaz_core.toml
 	signoff run signoff/brukaz_cascode.toml
 	$(SIM) op tc psrr startup loop --corner tt --samples 0 --out build/layout
+
+# Reads the last signoff run in build/, so it runs after make test.
+datasheet:
+	python3 tools/datasheet.py
 
 test: gds
 	python3 -m pytest -q

@@ -72,10 +72,11 @@ injector_disconnected fails startup_vbg, and r4_unit_shorted (a Metal1 jumper
 across one of R4's 104 units, which LVS's 1% tolerance passes) fails
 vbg_typical, since it lifts VBG by 1.55 mV at tt.
 
-The trim bench is not run by `signoff run`, because no row holds it. Run by hand
-at tt (`signoff sim signoff/brukaz.toml trim --corner tt`) with the follower
-output stage and the core still as a schematic, it gave an LSB of 2.52 mV and a
-range of 35.2 mV from code -7 to +7. It was not run on the extracted core.
+The trim bench runs in `signoff run` under three project rows (trim_lsb,
+trim_up, trim_down). Run alone on the extracted core (`signoff sim
+signoff/brukaz.toml trim --corner tt,slow,fast`), the LSB is 1.81 to 3.62 mV and
+codes +7 and -7 move VBG by +12.8 and -12.4 mV at slow, short of the untrimmed
+spread of the accuracy row (-14.1 to +13.0 mV). Both rows are on the pending list.
 
 Open items are listed in `signoff/pending`, which CI prints. The mismatch run of
 200 samples is recorded in doc/mismatch.md, the runs at the range crossings in
@@ -114,6 +115,7 @@ pending list.
 make typ     # VBG, its temperature sweep, supply current, start-up and worst VCE at tt, 3.3 V, 27 C
 make layout  # GDS of the core and cascodes, own rule script, their sign-off, then the benches at tt
 make test    # GDS, unit tests, own rule script, then signoff run on each configuration in signoff/
+make datasheet  # doc/datasheet.md and its plots from the last signoff run in build/ (after make test)
 ```
 
 The layout scripts need gdstk, matplotlib and the klayout module in `python3`
@@ -141,13 +143,14 @@ Other targets:
 | design/brukaz_startup.spice | enable clamps, start-up sense and injector |
 | design/brukaz_ptat.spice | P1, P2, PTAT copies, trim cells, the output follower MO, Cc and Rz |
 | design/nominal.spice | typical VBG and supply current that every bench is held to |
-| bench/*.sp | op, tc, psrr, startup, loop and trim benches, core and cascode for the drawn blocks alone, and amp_open_loop for the amplifier alone |
+| bench/*.sp | op, tc, psrr, startup, loop, trim, iptat and disabled benches, core and cascode for the drawn blocks alone, and amp_open_loop for the amplifier alone |
 | tools/layout_core.py | gdstk script of the core (npn array, rppd string, wiring, ties) and its PNG |
 | tools/layout_cascode.py | gdstk script of the cascodes and its PNG |
 | tools/pcells.py | draws one kit PCell into a GDS, under `$PYTHON_EXE` |
 | tools/parasitics.py | drops extracted capacitors under 1 fF from the core's netlist |
 | tools/rules.py | own measure of LU.b and the wide-metal spacing rules on a GDS |
 | tools/figures.py | turns bench waveforms into figures |
+| tools/datasheet.py | writes doc/datasheet.md and its plots from the last sign-off run |
 | tools/gmid.py | gm/ID table generator |
 | tools/crossings.py | writes the configuration of `make crossings` |
 | tests/ | unit tests, their cases and the planted faults |
