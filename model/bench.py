@@ -16,7 +16,7 @@ from decks import SimulationError
 
 PROJECT = decks.PROJECT
 sys.path.insert(0, str(PROJECT / "tools"))
-from figures import FigureError, Nominal  # noqa: E402
+from figures import FigureError, Nominal, Table  # noqa: E402
 import noise  # noqa: E402
 
 VCB_FIT = 0.4                # unit benches: collector 0.4 V above the base
@@ -29,6 +29,15 @@ MAX_OFFSET = 0.05            # IC1/IC2 - 1 beyond which a mirror bench is dead
 BUDGET_TEMP = -40
 BUDGET_VDD = 3.0
 SWEEP_STEP = 5
+
+
+def read_columns(path, names, minimum=bm.MIN_POINTS):
+    """Columns of a wrdata file by vector name; any fault in the file fails the fit."""
+    try:
+        table = Table(path, minimum_rows=minimum)
+        return {name: table.real(name.lower()) for name in names}
+    except FigureError as exc:
+        raise bm.FitError(str(exc))
 
 
 def sweep_temperatures():
@@ -55,7 +64,7 @@ def collect(names, steps, outfile):
         lines += [f"let c_{name}[{index}] = {values[name]}" for name in names]
         lines.append("destroy")
     lines += ["setplot new"] + [f"let {name} = const.c_{name}" for name in names]
-    lines += [f"setscale {names[0]}", f"wrdata {outfile} {' '.join(names)}", ".endc"]
+    lines += [f"setscale {names[0]}", f"wrdata {outfile} {' '.join(names[1:])}", ".endc"]
     return lines
 
 
@@ -68,7 +77,7 @@ def run_resistor(folder, header, temperatures):
                 "vr r 0 dc 0.5", f"xr r 0 0 {decks.UNIT_RPPD}",
                 *collect(["temp", "res"], steps, "resistor.dat"))
     out = decks.run(folder, "resistor", text)
-    data = bm.read_columns(out / "resistor.dat", ["temp", "res"])
+    data = read_columns(out / "resistor.dat", ["temp", "res"])
     return bm.fit_resistor(data["temp"], data["res"])
 
 
@@ -100,7 +109,7 @@ def run_units(folder, header, temperatures, resistor):
     text = deck("Brukaz model: npn13G2 units over temperature", header, *netlist,
                 *collect(names, steps, "units.dat"))
     out = decks.run(folder, "units", text)
-    return bm.read_columns(out / "units.dat", names)
+    return read_columns(out / "units.dat", names)
 
 
 def run_early(folder, header, resistor):
@@ -116,7 +125,7 @@ def run_early(folder, header, resistor):
     out = decks.run(folder, "early", deck("Brukaz model: npn13G2 collector sweep", header, *lines))
     results = []
     for t in EARLY_TEMPERATURES:
-        data = bm.read_columns(out / f"early_{t}.dat", ["vce", "vbe", "ib", "isub"])
+        data = read_columns(out / f"early_{t}.dat", ["vce", "vbe", "ib", "isub"])
         results.append((t, data))
     return results
 
@@ -222,7 +231,7 @@ def run_mirror(folder, header, netlist, vdd, currents):
     text = deck("Brukaz model: mirror and amplifier offset over temperature", header, *lines,
                 *collect(names, steps, "mirror.dat"))
     out = decks.run(folder, "mirror", text)
-    data = bm.read_columns(out / "mirror.dat", names)
+    data = read_columns(out / "mirror.dat", names)
     check_offset("mirror", np.concatenate([data["offset"], data["long"]]))
     data["per_rc"] = (data["long"] - data["offset"]) * rc
     return data
@@ -241,7 +250,7 @@ def run_mirror_mismatch(folder, name, header, netlist, vdd, current):
         lines.append(f"let offset[{index - 1}] = {LOOP_GM}*(v(vbg{index})-v(ref))/{current:.9e}")
     lines += ["setscale copy", f"wrdata {name}.dat offset", ".endc"]
     out = decks.run(folder, name, deck(f"Brukaz model: {name}", header, *lines))
-    data = bm.read_columns(out / f"{name}.dat", ["copy", "offset"], minimum=COPIES)
+    data = read_columns(out / f"{name}.dat", ["copy", "offset"], minimum=COPIES)
     check_offset(name, data["offset"])
     return data["offset"]
 
@@ -273,7 +282,7 @@ def run_unit_mismatch(folder, header_text, temperatures):
     lines += ["setscale index", f"wrdata units_mismatch.dat {' '.join(names)}", ".endc"]
     out = decks.run(folder, "units_mismatch",
                     deck("Brukaz model: unit mismatch", str(header), *lines))
-    return bm.read_columns(out / "units_mismatch.dat", ["index"] + names, minimum=SAMPLES)
+    return read_columns(out / "units_mismatch.dat", ["index"] + names, minimum=SAMPLES)
 
 
 # RESISTOR CORNERS
@@ -295,7 +304,7 @@ def run_tolerance(folder, header_text):
                     "vr r 0 dc 0.5", f"xr r 0 0 {decks.UNIT_RPPD}",
                     *collect(["temp", "res"], steps, "resistor.dat"))
         out = decks.run(folder, f"res_{section}", text)
-        values[section] = bm.read_columns(out / "resistor.dat", ["temp", "res"], minimum=1)["res"][0]
+        values[section] = read_columns(out / "resistor.dat", ["temp", "res"], minimum=1)["res"][0]
     return [values["bcs"] / values["typ"] - 1, values["wcs"] / values["typ"] - 1]
 
 
@@ -315,8 +324,8 @@ def run_reference(folder, header, netlist, nominal):
             f"dc temp 25 125 {SWEEP_STEP}", "let vbg = v(vbg)", "let idd = -i(vdd)",
             "wrdata hot.dat vbg idd", ".endc"]
     out = decks.run(folder, "reference", deck("Brukaz model: VBG over temperature", header, *body))
-    cold = bm.read_columns(out / "cold.dat", ["temp-sweep", "vbg", "idd"])
-    hot = bm.read_columns(out / "hot.dat", ["temp-sweep", "vbg", "idd"])
+    cold = read_columns(out / "cold.dat", ["temp-sweep", "vbg", "idd"])
+    hot = read_columns(out / "hot.dat", ["temp-sweep", "vbg", "idd"])
     temps = np.concatenate([cold["temp-sweep"][::-1], hot["temp-sweep"][1:]])
     vbg = np.concatenate([cold["vbg"][::-1], hot["vbg"][1:]])
     idd = np.concatenate([cold["idd"][::-1], hot["idd"][1:]])

@@ -70,34 +70,6 @@ def checked_sweep(name, temperature, *columns, monotonic=True):
     return arrays
 
 
-def read_columns(path, names, minimum=MIN_POINTS):
-    """Columns of a wrdata file by vector name; every fault in the file is an error."""
-    try:
-        lines = open(path).read().split("\n")
-    except OSError as exc:
-        raise FitError(f"{path}: cannot read ({exc})")
-    lines = [line for line in lines if line.strip()]
-    if not lines:
-        raise FitError(f"{path}: empty")
-    header = [word.lower() for word in lines[0].split()]
-    missing = [name for name in names if name.lower() not in header]
-    if missing:
-        raise FitError(f"{path}: column {', '.join(missing)} missing")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(header):
-            raise FitError(f"{path}: line {number} has {len(words)} values, header {len(header)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise FitError(f"{path}: line {number} holds text where a number belongs")
-    if len(rows) < minimum:
-        raise FitError(f"{path}: {len(rows)} rows, at least {minimum} needed")
-    data = np.array(rows)
-    return {name: data[:, header.index(name.lower())] for name in names}
-
-
 # DEVICE FITS
 
 @dataclass

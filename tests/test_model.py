@@ -120,7 +120,7 @@ def test_fit_leakage_returns_activation_energy():
 # GARBLED FIT INPUTS
 
 def read_resistor(name):
-    data = bm.read_columns(CASES / name, ["temp", "res"])
+    data = bench.read_columns(CASES / name, ["temp", "res"])
     return bm.fit_resistor(data["temp"], data["res"])
 
 
@@ -129,12 +129,12 @@ def test_good_case_fits():
 
 
 @pytest.mark.parametrize("name, message", [
-    ("resistor_missing_column.dat", "column res missing"),
-    ("resistor_text.dat", "text where a number belongs"),
+    ("resistor_missing_column.dat", "vector res missing"),
+    ("resistor_text.dat", "line 4 is not numeric"),
     ("resistor_not_monotonic.dat", "not strictly rising"),
     ("resistor_short.dat", "at least 5 needed"),
     ("resistor_ragged.dat", "line 3 has 3 values"),
-    ("no_such_file.dat", "cannot read"),
+    ("no_such_file.dat", "file not found"),
 ])
 def test_garbled_input_fails(name, message):
     with pytest.raises(bm.FitError, match=message):

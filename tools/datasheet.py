@@ -669,11 +669,16 @@ class Datasheet:
     def model_text(self):
         fit = self.model["fit"]
         noise = self.model["noise"]
+        offset = self.model["offset"]
         lines = [f"The error model computes VBG from the IS(T) relation of npn13G2, with EG and XTI "
-                 f"fitted to VBE(T) and the Early voltage fitted to a collector sweep of the "
-                 f"transistors ({self.model['source']}, {self.model['corner']} corner, "
-                 f"{self.model['vdd']} V). Its VBG(T) lies within {number(self.model['model_error_mv'])} mV "
-                 f"of the transistors' over temperature.",
+                 f"fitted to VBE(T), NF(T) to dVBE(T), the Early voltage to a collector sweep and "
+                 f"the collector-substrate leakage to the unit benches, all simulated at the "
+                 f"{self.model['corner']} corner and {self.model['vdd']} V. The offset of the "
+                 f"mirror and amplifier, from a block bench, puts IC1/IC2 - 1 at "
+                 f"{number(1e6 * float(offset['current_ratio_error']))} ppm, "
+                 f"{number(float(offset['vbg_shift_mv']))} mV at VBG. The model's VBG(T) lies within "
+                 f"{number(self.model['model_error_mv'])} mV of the transistors' "
+                 f"({self.model['source']}) from -40 to 125 C.",
                  "",
                  "| Fitted parameter | Value |", "|---|---|",
                  f"| EG | {number(fit['eg_ev'])} eV |",
