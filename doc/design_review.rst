@@ -99,8 +99,10 @@ schematics, unless a row says otherwise.
    * - R11
      - npn13G2 runs at 0.48 to 0.63 V of VBE, below the card's 0.65 to 0.96 V.
      - minor
-     - To be stated in the datasheet.
-     - datasheet (pending)
+     - Stated in the datasheet with the simulated range. The op bench reads
+       0.39 V (fast, 125 C) to 0.72 V (slow, -40 C) over every corner, so
+       the hot corners run below the card's range and the cold ones inside it.
+     - datasheet (Limitations); op bench vbe_min_v, vbe_max_v
    * - R12
      - Supply current grows about 1.5 times at the fast corner and 125 C.
      - minor

@@ -498,7 +498,7 @@ def show(folder):
     print("  error terms at VBG:")
     for term in document["errors"]:
         print(f"    {term['name']:28s} {term['kind']:5s} {term['mv']:7.3f} mV "
-              f"({term['process']}, {term['vdd']:g} V, {term['temp']:g} C)")
+              f"({term['process']}, {term['vdd']:.1f} V, {term['temp']:g} C)")
     print(f"    {'total of the sigmas':28s} {'':5s} {document['total_sigma_mv']:7.3f} mV")
     if "noise" in document:
         noise_figures = document["noise"]

@@ -32,13 +32,14 @@ Figures from `signoff run signoff/brukaz.toml` in a clean clone through
 `.ci/run`. Every row ran with the core and the cascodes extracted from their
 layout and the amplifier, start-up and PTAT blocks as schematics, which are not
 drawn in this design; (X) marks that. signoff's own table words it "met on the
-schematic", because part of the netlist is schematic. The mismatch row uses 30
-fixed-seed samples at each corner.
+schematic", because part of the netlist is schematic. (M) marks a figure of the
+error model, which is fitted to block simulations at the same corner on every
+run (doc/model.md). The mismatch row uses 30 fixed-seed samples at each corner.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| VBG at typical against the nominal (1.20049 V) | ±0.5 mV | -0.005 mV | tt, 3.3 V, 27 C | met (X) |
-| VBG error at each corner | ±20 mV | -5.3 to +3.2 mV | fast, slow | met (X) |
+| VBG at typical against the nominal (1.20049 V) | ±0.5 mV | +0.016 mV | tt, 3.3 V, 27 C | met (X) |
+| VBG error at each corner | ±20 mV | -5.2 to +3.3 mV | fast, slow | met (X) |
 | VBG error, mean ±3 sigma, untrimmed, 3.0 V, -40 C | ±20 mV | -14.1 to +13.0 mV | fast worst | met (X) |
 | Worst VCE, whole transient with ramp and EN cycle | ≤ 1.4 V | 1.13 V | fast, -40 C, 3.6 V | met (X) |
 | Supply current | ≤ 60 uA | 38.9 uA | tt | met (X) |
@@ -51,7 +52,11 @@ fixed-seed samples at each corner.
 | Phase margin, 10 pF | ≥ 50 deg | 79.9 to 86.2 deg | fast worst | met (X) |
 | Lowest VBG, every start and EN edge, 10 pF and 1 pF (project row) | ≥ -50 mV | -2.3 mV | slow, 1 pF | met (X) |
 | Highest VBG, every start and EN edge, 10 pF and 1 pF (project row) | ≤ 1.32 V | 1.208 V | slow, 1 pF | met (X) |
-| Model against schematic | ≤ 2 mV | not built | | pending |
+| Model against the transistors, -40 to 125 C | ≤ 2 mV | 0.095 mV | tt | met (M) |
+| Model's VBG at 27 C against the nominal (project row) | ±5 mV | -0.056 mV | tt | met (M) |
+| Trim step, codes -7 to +7 (project row) | ≤ 4 mV | 1.81 to 3.62 mV | fast worst | met (X) |
+| IPTAT compliance at 3.0 V, within 1 % (project row) | ≥ 2.4 V | 2.55 to 2.75 V | fast worst | met (X) |
+| Supply current with EN low (project row) | ≤ 1 uA | 0.0028 uA | fast worst | met (X) |
 
 The loop bench also prints the margin with 1 pF (85.4 to 89.3 degrees) and the DC
 loop gain (47.5 to 51.0 dB). The drawn blocks are signed off on their own
@@ -60,17 +65,27 @@ kit's deck, an LVS match, and their rows on Magic's extraction.
 
 | Block | Row | Limit | Result |
 |---|---|---|---|
-| brukaz_core | output at which the collector currents balance, core alone, -40 and 125 C | ±20 mV | -3.4 to +8.6 mV |
-| brukaz_cascode | highest collector voltage, 3.0 and 3.6 V, -40 and 125 C | ≤ 1.4 V | 1.227 V |
+| brukaz_core | output at which the collector currents balance, core alone, -40 and 125 C | ±20 mV | -7.1 to +7.6 mV |
+| brukaz_cascode | highest collector voltage, 3.0 and 3.6 V, -40 and 125 C | ≤ 1.4 V | 1.228 V |
 
 tools/rules.py measures LU.b and the wide-metal spacing rules on both GDS files
 in CI. The worst tie distance is 2.1 um in the core and 7.3 um in the cascodes,
 and no wide line is closer to its neighbour than its rule allows.
 
-All three planted faults are caught: cascode_bias_from_vdd fails vce_max,
-injector_disconnected fails startup_vbg, and r4_unit_shorted (a Metal1 jumper
+All four planted faults are caught: cascode_bias_from_vdd fails vce_max,
+injector_disconnected fails startup_vbg, r4_unit_shorted (a Metal1 jumper
 across one of R4's 104 units, which LVS's 1% tolerance passes) fails
-vbg_typical, since it lifts VBG by 1.55 mV at tt.
+vbg_typical, since it lifts VBG by 1.55 mV at tt, and mirror_p2_wide (P2 drawn
+5 % wider than P1) fails model_vbg, because the model takes the mirror's offset
+from its block bench and its VBG at 27 C moves by -14.9 mV (the transistors'
+with it, within 0.11 mV).
+
+The error model agrees with the transistors within 0.095 mV from -40 to 125 C
+at tt. Its six error sources at 3.0 V and -40 C add to a sigma of 4.4 mV,
+against 3.84 mV from the 200-sample mismatch run, and collector-current
+mismatch dominates. Its noise figures are .noise estimates: 1.76 uV/sqrt(Hz)
+at 10 Hz and 13.7 uV rms from 0.1 to 10 Hz, mostly flicker noise of P1 and P2
+(doc/noise.md). The datasheet is doc/datasheet.md.
 
 The trim bench runs in `signoff run` under the project row trim_lsb. Run alone
 on the extracted core (`signoff sim signoff/brukaz.toml trim --corner
@@ -80,10 +95,11 @@ there (-14.1 to +13.0 mV), because the trim sinks are PTAT copies that shrink
 in the cold. The specification leaves the trim procedure for later, so no row
 holds the trim range. The datasheet states the coverage at each corner.
 
-Open items are listed in `signoff/pending`, which CI prints. The mismatch run of
+Open items would be listed in `signoff/pending`, which CI prints; it is empty. The mismatch run of
 200 samples is recorded in doc/mismatch.md, the runs at the range crossings in
-doc/crossings.md, the design review in doc/design_review.rst and the failures
-met in doc/failures.md.
+doc/crossings.md, the error model in doc/model.md, the noise bench in
+doc/noise.md, the design review in doc/design_review.rst and the failures met
+in doc/failures.md.
 
 ## Layout
 
@@ -117,6 +133,7 @@ pending list.
 make typ     # VBG, its temperature sweep, supply current, start-up and worst VCE at tt, 3.3 V, 27 C
 make layout  # GDS of the core and cascodes, own rule script, their sign-off, then the benches at tt
 make test    # GDS, unit tests, own rule script, then signoff run on each configuration in signoff/
+make model CORNER=ss  # refit the error model at a corner (tt, ss, ff) and plot it against the transistors
 make datasheet  # doc/datasheet.md and its plots from the last signoff run in build/ (after make test)
 ```
 
@@ -145,13 +162,16 @@ Other targets:
 | design/brukaz_startup.spice | enable clamps, start-up sense and injector |
 | design/brukaz_ptat.spice | P1, P2, PTAT copies, trim cells, the output follower MO, Cc and Rz |
 | design/nominal.spice | typical VBG and supply current that every bench is held to |
-| bench/*.sp | op, tc, psrr, startup, loop, trim, iptat and disabled benches, core and cascode for the drawn blocks alone, and amp_open_loop for the amplifier alone |
+| bench/*.sp | op, tc, psrr, startup, loop, trim, iptat, disabled and noise benches, noise_devices for the devices' noise in ngspice, core and cascode for the drawn blocks alone, and amp_open_loop for the amplifier alone |
 | tools/layout_core.py | gdstk script of the core (npn array, rppd string, wiring, ties) and its PNG |
 | tools/layout_cascode.py | gdstk script of the cascodes and its PNG |
 | tools/pcells.py | draws one kit PCell into a GDS, under `$PYTHON_EXE` |
 | tools/parasitics.py | drops extracted capacitors under 1 fF from the core's netlist |
 | tools/rules.py | own measure of LU.b and the wide-metal spacing rules on a GDS |
+| model/brukaz_model.py | the error model: fits, VBG(T) and the six error sources |
+| model/bench.py, model/decks.py | the `model` command bench: block simulations through signoff's header and netlist |
 | tools/figures.py | turns bench waveforms into figures |
+| tools/noise.py | density and integrated noise of the noise bench |
 | tools/datasheet.py | writes doc/datasheet.md and its plots from the last sign-off run |
 | tools/gmid.py | gm/ID table generator |
 | tools/crossings.py | writes the configuration of `make crossings` |
@@ -174,8 +194,7 @@ Other targets:
 matplotlib) and runs `make test`, which builds both GDS files and the core's
 netlist, runs the unit tests and tools/rules.py, and then `signoff run` on each
 configuration. One mismatch sample of the op bench on the extracted core takes
-about 20 s of one core. The last run in a clean clone with an empty HOME (207
-unit tests, `signoff run` on the three configurations with 90 mismatch samples
-and the three planted faults) took 27 minutes and 76 CPU-minutes on 8 cores,
-while a 200-sample mismatch run shared the machine. It was not timed on an
-idle machine.
+about 20 s of one core. The last `make test` in this checkout (364 unit tests,
+`signoff run` on the three configurations with 90 mismatch samples, the model
+bench and the four planted faults) took 10.6 minutes and 47 CPU-minutes on 8
+cores. `make datasheet` and `make model` are not part of CI.

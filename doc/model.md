@@ -53,7 +53,61 @@ so the blocks settle where their own offset puts them.
 
 ## Results
 
-<!-- RESULTS -->
+Figures at tt come from the model bench in `signoff run signoff/brukaz.toml`
+(`make test`), those at slow from `make model CORNER=ss`. Both simulate the core
+and the cascodes from their extracted layout and the other blocks as
+schematics.
+
+| Fit | tt | slow |
+|---|---|---|
+| EG (effective) | 1.0377 eV | 1.0376 eV |
+| XTI | 2.237 | 2.237 |
+| NF at 27 C, TNF | 1.02329, 167.3 ppm/K | 1.02330, 167.3 ppm/K |
+| VBE misfit, dVBE misfit | 1.8 uV, 3.3 uV | 1.8 uV, 3.4 uV |
+| VAF (misfit) | 189 V (0.017 %) | 170 V (0.11 %) |
+| IC1/IC2 - 1 from the mirror bench, at 27 C | +935 ppm (+0.49 mV at VBG) | -829 ppm (-0.43 mV at VBG) |
+| largest model - transistors, -40 to 125 C | 0.095 mV | 0.070 mV |
+
+The fitted EG and XTI are effective values of the kit's HICUM card over this
+range of temperature and current (the card itself states EA = 1.056 eV and
+XIS = 2.3), and TNF comes out near the card's 1.5e-4/K. The slow corner's
+npn13G2 section leaves them as they are and changes VAF. The transistors'
+VBG(T) itself steps by up to 0.05 mV between neighbouring temperatures of the
+sweep (between 75 and 80 C at tt), within ngspice's tolerance at reltol = 1e-4
+(0.12 mV at VBG), which sets the floor of the agreement figure. Without the
+substrate leakage the model fell 1.8 mV below the transistors at 125 C
+(doc/failures.md).
+
+Error sources at VBG, at 3.0 V and -40 C, each linearised at the model's
+operating point:
+
+| Source | Kind | tt | slow | From |
+|---|---|---|---|---|
+| mirror mismatch (P1, P2, amplifier) | sigma | 1.13 mV | 1.15 mV | sigma of IC1/IC2 - 1 over 40 mirror benches, 0.28 % at tt |
+| collector-current mismatch | sigma | 4.24 mV | 4.24 mV | sigma of one unit's IS, 10.6 % over 200 units, averaged over 32 and 256 |
+| resistor mismatch (R1/R2, RC1/RC2, R3/R4) | sigma | 0.64 mV | 0.64 mV | sigma of one rppd unit, 0.47 % over 200 units |
+| resistor tolerance | bound | 2.36 mV | 2.36 mV | the kit's res_bcs and res_wcs, -9.6 and +9.6 % |
+| resistor TC | bound | 0.15 mV | 0.16 mV | VBG with and without the TC of rppd at -40 C |
+| resistor TC mismatch | sigma | 0.002 mV | 0.002 mV | sigma of one unit's change from 27 to -40 C, 15 ppm |
+| total of the sigmas | | 4.44 mV | 4.44 mV | |
+
+The 200-sample mismatch run at 3.0 V and -40 C gives a sigma of 3.84 mV at tt
+and 3.85 mV at slow (doc/mismatch.md, run on the same extracted core before
+its npn13G2 units were given selft=0, which moved VBG at tt by 0.02 mV). The model's
+total is 15 % above it at tt, within the 20 % we hold it to. The model's
+sigma assumes that the spreads add independently and linearly. The tolerance
+and TC terms bound shifts that every part on a wafer shares, not spreads
+between parts, so they are not part of the total.
+
+Noise of the whole reference, from .noise at tt (estimates): 1763 nV/sqrt(Hz)
+at 10 Hz, 185 nV/sqrt(Hz) at 10 kHz, 13.7 uV rms from 0.1 to 10 Hz and 57.9 uV
+rms from 10 Hz to 100 kHz. Flicker noise of P1 and P2 carries most of the low
+band (doc/noise.md).
+
+The planted fault mirror_p2_wide draws P2 5 % wider than P1. The mirror bench
+then gives a current ratio that moves the model's VBG at 27 C by -14.9 mV,
+and the transistors' VBG moves with it (model against transistors 0.11 mV),
+so model_vbg fails.
 
 ## Limits of the model
 
