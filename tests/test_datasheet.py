@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from wrdata import write_wrdata
+
 ROOT = Path(__file__).resolve().parent.parent
 TOOL = ROOT / "tools" / "datasheet.py"
 CASE = ROOT / "tests" / "cases" / "datasheet"
@@ -17,23 +19,6 @@ VBE = {"tt": (0.5615, 0.6165), "slow": (0.6761, 0.7184), "fast": (0.3876, 0.4620
 
 
 # CASE TREE
-
-def write_wrdata(path, columns):
-    names = []
-    data = []
-    for name, values in columns:
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            data += [values.real, values.imag]
-        else:
-            names.append(name)
-            data.append(values)
-    header = " " + "".join(f"{name:<18}" for name in names)
-    rows = [" " + "".join(f"{value: .10e} " for value in row) for row in np.column_stack(data)]
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join([header] + rows) + "\n")
-
 
 def write_figures(folder, **values):
     folder.mkdir(parents=True, exist_ok=True)

@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from wrdata import write_wrdata
+
 ROOT = Path(__file__).resolve().parent.parent
 TOOL = ROOT / "tools" / "figures.py"
 CASES = ROOT / "tests" / "cases"
@@ -62,23 +64,6 @@ def assert_fails(result):
     assert not result.values
     assert result.stderr.strip()
     assert not result.stderr.lstrip().lower().startswith("error")
-
-
-def write_wrdata(path, columns):
-    """Write (name, values) pairs as wrdata does, complex values as two columns."""
-    names = []
-    data = []
-    for name, values in columns:
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            data += [values.real, values.imag]
-        else:
-            names.append(name)
-            data.append(values)
-    header = " " + "".join(f"{name:<16}" for name in names)
-    rows = [" " + "".join(f"{value: .8e} " for value in row) for row in np.column_stack(data)]
-    Path(path).write_text("\n".join([header] + rows) + "\n")
 
 
 # OP

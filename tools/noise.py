@@ -9,6 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from figures import FigureError, Table  # noqa: E402
+
 SPECTRUM = "noise.dat"
 PARTS = {"0p1_10hz": "noise_parts_0p1_10hz.txt", "10hz_100khz": "noise_parts_10hz_100khz.txt"}
 MINIMUM_POINTS = 3
@@ -29,52 +32,15 @@ class NoiseError(Exception):
 
 def read_spectrum(path):
     """Frequency in Hz and output density in V/sqrt(Hz) from a wrdata file."""
-    path = Path(path)
     try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise NoiseError(f"{path}: file not found")
-    except (OSError, UnicodeDecodeError) as exc:
-        raise NoiseError(f"{path}: cannot read: {exc}")
-    if not text.strip():
-        raise NoiseError(f"{path.name}: empty file")
-
-    # A cut-off last row can still parse as a number, so the final newline
-    # is the only sign of a complete file.
-    if not text.endswith("\n"):
-        raise NoiseError(f"{path.name}: truncated, last line has no newline")
-
-    lines = text.rstrip().split("\n")
-    names = [name.lower() for name in lines[0].split()]
-    if any(NUMBER.fullmatch(name) for name in names):
-        raise NoiseError(f"{path.name}: no header line of vector names")
-    for name in ("frequency", "density"):
-        if names.count(name) != 1:
-            found = "twice" if names.count(name) else "missing"
-            raise NoiseError(f"{path.name}: column {name} {found} (have {', '.join(names)})")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise NoiseError(f"{path.name}: line {number} has {len(fields)} values, "
-                             f"header has {len(names)}")
-        for field in fields:
-            if not NUMBER.fullmatch(field):
-                raise NoiseError(f"{path.name}: line {number}: '{field}' is not a number")
-        rows.append([float(field) for field in fields])
-    if len(rows) < MINIMUM_POINTS:
-        raise NoiseError(f"{path.name}: {len(rows)} frequencies, at least "
-                         f"{MINIMUM_POINTS} needed")
-
-    data = np.array(rows)
-    frequency = data[:, names.index("frequency")]
-    density = data[:, names.index("density")]
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise NoiseError(f"{path.name}: frequency must be positive and rising")
+        table = Table(path, minimum_rows=MINIMUM_POINTS)
+        frequency = table.frequency()
+        density = table.real("density")
+    except FigureError as exc:
+        raise NoiseError(str(exc))
     if np.any(density <= 0):
         row = int(np.nonzero(density <= 0)[0][0])
-        raise NoiseError(f"{path.name}: line {row + 2}: density {density[row]:g} "
+        raise NoiseError(f"{Path(path).name}: line {row + 2}: density {density[row]:g} "
                          "must be positive")
     return frequency, density
 
