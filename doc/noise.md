@@ -74,11 +74,9 @@ the only supply noise in the run.
   agrees with ngspice's own integral to 4 digits (13.666 against 13.666 uV,
   57.887 against 57.886 uV).
 
-Two warnings in the run log are expected. nodeset.spice names the output
-xdut.vbg, which is no node, so the deck sets v(vbg) itself. The extracted
-core's npn13G2 instances carry no selft=0, and ngspice printed its
-temperature-limiting NaN message once before the operating point converged
-by gmin stepping.
+The same deck runs inside the model bench of every `signoff run` at tt, on
+the core's netlist with selft=0 on every npn13G2 unit, and gave the same four
+figures there.
 
 ## Device check
 
