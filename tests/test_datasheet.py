@@ -67,10 +67,12 @@ def tree(tmp_path):
     for corner in CORNERS:
         copy(CASE / "tc.dat", spec / "tc" / corner / "tc.dat")
         copy(CASE / "psrr_ac.dat", spec / "psrr" / corner / "psrr_ac.dat")
-        copy(CASE / "trim.dat", spec / "trim" / corner / "trim.dat")
         lsb, up, down = TRIM[corner]
-        write_figures(spec / "trim" / corner, trim_lsb_mv=lsb, trim_range_mv=up + down,
-                      trim_up_mv=up, trim_down_mv=down)
+        for temp, scale in (("-40", 1.0), ("125", 1.7)):
+            trim = spec / "trim" / f"{corner}_temp_{temp}_vdd_3.0"
+            copy(CASE / "trim.dat", trim / "trim.dat")
+            write_figures(trim, trim_lsb_mv=scale * lsb, trim_range_mv=scale * (up + down),
+                          trim_up_mv=scale * up, trim_down_mv=scale * down)
 
         iptat = spec / "iptat" / f"{corner}_vdd_3.0"
         pin = np.linspace(-0.1, 3.0, 32)
@@ -156,6 +158,8 @@ def test_datasheet(tree):
             if line.split("|")[1:2] and line.split("|")[1].strip() in CORNERS and "+" in line}
     assert trim["slow"].rstrip().endswith("| no |")
     assert trim["tt"].rstrip().endswith("| yes |")
+    # coverage from the run at -40 C, the larger step from the one at 125 C
+    assert "| tt | 2.50 mV | 4.25 mV | +17.5 mV | -17.0 mV |" in trim["tt"]
 
     pictures = sorted((tree / "doc").glob("datasheet_*.png"))
     assert len(pictures) == 10
@@ -221,6 +225,11 @@ def test_missing_input(tree, path):
 def test_missing_trim_run(tree):
     shutil.rmtree(tree / "build/signoff/brukaz/spec/trim")
     assert_fails(tree, "trim")
+
+
+def test_missing_hot_trim_run(tree):
+    shutil.rmtree(tree / "build/signoff/brukaz/spec/trim/fast_temp_125_vdd_3.0")
+    assert_fails(tree, "fast temp=125")
 
 
 def test_op_without_vbe(tree):

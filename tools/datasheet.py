@@ -27,6 +27,8 @@ ACCURACY_ROW = "accuracy"
 LOAD = "1e-11"                  # cload of the rows with the 10 pF load
 LIGHT_LOAD = "1e-12"
 IPTAT_SUPPLY = "3.0"
+TRIM_COLD = {"temp": "-40", "vdd": "3.0"}   # the accuracy row's conditions
+TRIM_HOT = {"temp": "125", "vdd": "3.0"}
 DPI = 80
 PNG_LIMIT = 60_000              # bytes
 
@@ -330,9 +332,11 @@ class Datasheet:
             self.block_rows += [dict(row, block=block) for row in rows]
         self.read_model()
         self.vbe = self.read_vbe()
-        self.trim = {corner: read_figures(run_folder(self.spec, "trim", corner),
+        self.trim = {corner: read_figures(run_folder(self.spec, "trim", corner, **TRIM_COLD),
                                           "trim_lsb_mv", "trim_up_mv", "trim_down_mv",
                                           "trim_range_mv") for corner in self.corners}
+        self.trim_hot = {corner: read_figures(run_folder(self.spec, "trim", corner, **TRIM_HOT),
+                                              "trim_lsb_mv") for corner in self.corners}
         self.iptat = {corner: read_figures(run_folder(self.spec, "iptat", corner, vdd=IPTAT_SUPPLY),
                                            "iptat_0v_ua", "iptat_1v_ua", "iptat_compliance_v")
                       for corner in self.corners}
@@ -561,7 +565,7 @@ class Datasheet:
         plot = Plot("trim", run_label(TOP, self.corners, self.source, "trim"))
         axis = plot.axes[0]
         for corner in self.corners:
-            table = table_of(run_folder(self.spec, "trim", corner), "trim.dat")
+            table = table_of(run_folder(self.spec, "trim", corner, **TRIM_COLD), "trim.dat")
             code, vbg = table.real("code"), table.real("vbg")
             middle = np.mean(vbg[np.round(code) == 0])
             axis.plot(code, 1000 * (vbg - middle), marker="o", markersize=3,
@@ -640,14 +644,16 @@ class Datasheet:
 
     def trim_text(self):
         spread = self.accuracy_spread()
-        lines = ["| Corner | LSB | Code 0 to +7 | Code 0 to -7 | Untrimmed spread (30 samples) | Covered |",
-                 "|---|---|---|---|---|---|"]
+        lines = ["| Corner | LSB at -40 C | LSB at 125 C | Code 0 to +7 | Code 0 to -7 | "
+                 "Untrimmed spread (30 samples) | Covered |",
+                 "|---|---|---|---|---|---|---|"]
         lines[0] = lines[0].replace("(30 samples)", f"({self.signoff_samples} samples)")
         for corner in self.corners:
             trim = self.trim[corner]
             low, high = spread.get(corner, (math.nan, math.nan))
             covered = trim["trim_up_mv"] >= -low and trim["trim_down_mv"] >= high
-            lines.append(f"| {corner} | {trim['trim_lsb_mv']:.2f} mV | +{trim['trim_up_mv']:.1f} mV | "
+            lines.append(f"| {corner} | {trim['trim_lsb_mv']:.2f} mV | "
+                         f"{self.trim_hot[corner]['trim_lsb_mv']:.2f} mV | +{trim['trim_up_mv']:.1f} mV | "
                          f"-{trim['trim_down_mv']:.1f} mV | {low:+.1f} to {high:+.1f} mV | "
                          f"{'yes' if covered else 'no'} |")
 
@@ -791,7 +797,7 @@ Output noise density of VBG, a .noise estimate that the error model carries. {ca
 
 ![Trim transfer]({self.figure_trim})
 
-VBG against the trim code at each corner's supply and temperature. {caption(run_label(TOP, self.corners, self.source, 'trim'))} The table compares the trim with the untrimmed spread, the accuracy row's mean ±3 sigma at 3.0 V and -40 C.
+VBG against the trim code at 3.0 V and -40 C at each corner's process. {caption(run_label(TOP, self.corners, self.source, 'trim'))} The table compares the trim with the untrimmed spread, the accuracy row's mean ±3 sigma, both at 3.0 V and -40 C. The trim sinks are PTAT copies, so the step grows with absolute temperature, and the table also gives it at 125 C.
 
 {self.trim_text()}
 
