@@ -54,7 +54,7 @@ run (doc/model.md). The mismatch row uses 30 fixed-seed samples at each corner.
 | Highest VBG, every start and EN edge, 10 pF and 1 pF (project row) | ≤ 1.32 V | 1.208 V | slow, 1 pF | met (X) |
 | Model against the transistors, -40 to 125 C | ≤ 2 mV | 0.095 mV | tt | met (M) |
 | Model's VBG at 27 C against the nominal (project row) | ±5 mV | -0.056 mV | tt | met (M) |
-| Trim step, codes -7 to +7 (project row) | ≤ 4 mV | 1.81 to 3.62 mV | fast worst | met (X) |
+| Trim step, codes -7 to +7, 3.0 V, -40 and 125 C (project row) | ≤ 4 mV | 1.80 to 3.64 mV | slow, 125 C worst | met (X) |
 | IPTAT compliance at 3.0 V, within 1 % (project row) | ≥ 2.4 V | 2.55 to 2.75 V | fast worst | met (X) |
 | Supply current with EN low (project row) | ≤ 1 uA | 0.0028 uA | fast worst | met (X) |
 
@@ -87,13 +87,14 @@ mismatch dominates. Its noise figures are .noise estimates: 1.76 uV/sqrt(Hz)
 at 10 Hz and 13.7 uV rms from 0.1 to 10 Hz, mostly flicker noise of P1 and P2
 (doc/noise.md). The datasheet is doc/datasheet.md.
 
-The trim bench runs in `signoff run` under the project row trim_lsb. Run alone
-on the extracted core (`signoff sim signoff/brukaz.toml trim --corner
-tt,slow,fast`), the LSB is 1.81 to 3.62 mV, and codes +7 and -7 move VBG by
-+12.8 and -12.4 mV at slow, short of the untrimmed spread of the accuracy row
-there (-14.1 to +13.0 mV), because the trim sinks are PTAT copies that shrink
-in the cold. The specification leaves the trim procedure for later, so no row
-holds the trim range. The datasheet states the coverage at each corner.
+The trim bench runs in `signoff run` under the project row trim_lsb, at 3.0 V,
+-40 and 125 C, at every corner. The step is 1.80 to 1.81 mV at -40 C and 3.62
+to 3.64 mV at 125 C, because the trim sinks are PTAT copies. At -40 C, where
+the accuracy row takes its spread, codes +7 and -7 move VBG by +12.7 to +12.8
+and -12.4 mV. That covers the 30-sample spread at tt (-11.3 to +8.3 mV), but not
+its edges at fast (-14.1 mV) and slow (+13.0 mV), nor the -13.1 mV edge of the
+200-sample run at tt, which stay 0.3 to 1.3 mV outside. The specification leaves the trim procedure for later, so no row
+holds the trim range, and the datasheet states the coverage at each corner.
 
 Open items would be listed in `signoff/pending`, which CI prints; it is empty. The mismatch run of
 200 samples is recorded in doc/mismatch.md, the runs at the range crossings in

@@ -59,7 +59,7 @@ Every row below comes from `signoff run signoff/brukaz.toml` (verdict PASS) at t
 | lowest VBG over the supply ramp and every EN edge at 3.0 and 3.6 V | ≥ -0.05 V | -0.002265 V | slow cload=1e-12 vdd=3.0 | -0.002265 to -2.76e-04 V | X | met on the schematic |
 | highest VBG over the supply ramp and every EN edge at 3.0 and 3.6 V | ≤ 1.32 V | 1.208 V | slow cload=1e-12 vdd=3.0 | 1.196 to 1.208 V | X | met on the schematic |
 | the model's VBG at 27 C against the typical nominal | ±5 mV | -0.05605 mV | tt | -0.05605 mV | M | met on the schematic |
-| VBG step of one trim code, least-squares slope over codes -7 to +7 | ≤ 4 mV | 3.619 mV | fast | 1.813 to 3.619 mV | X | met on the schematic |
+| VBG step of one trim code, least-squares slope over codes -7 to +7 | ≤ 4 mV | 3.636 mV | slow temp=125 vdd=3.0 | 1.804 to 3.636 mV | X | met on the schematic |
 | highest IPTAT pin voltage with the current within 1% of its value at 0 V, 3.0 V supply | ≥ 2.4 V | 2.551 V | fast vdd=3.0 | 2.551 to 2.748 V | X | met on the schematic |
 | supply current with EN low, averaged from 100 to 200 us after the EN edge | ≤ 1 uA | 0.002806 uA | fast | 6.19e-06 to 0.002806 uA | X | met on the schematic |
 
@@ -80,7 +80,7 @@ VBG over temperature at each corner's process and supply. Run: signoff run signo
 
 ![Mismatch histogram](datasheet_mismatch.png)
 
-VBG error from the typical nominal over mismatch, untrimmed. Run: make mc, 200 samples, fast corner, 3.0 V, -40 C, core and cascodes extracted (X).
+VBG error from the typical nominal over mismatch, untrimmed. Run: make mc, 200 samples, tt corner, 3.0 V, -40 C, core and cascodes extracted (X).
 
 ## Start-up and enable
 
@@ -110,15 +110,15 @@ Output noise density of VBG, a .noise estimate that the error model carries. Run
 
 ![Trim transfer](datasheet_trim.png)
 
-VBG against the trim code at each corner's supply and temperature. Run: signoff run signoff/brukaz.toml, trim bench, tt, slow, fast, core and cascodes extracted (X). The table compares the trim with the untrimmed spread, the accuracy row's mean ±3 sigma at 3.0 V and -40 C.
+VBG against the trim code at 3.0 V and -40 C at each corner's process. Run: signoff run signoff/brukaz.toml, trim bench, tt, slow, fast, core and cascodes extracted (X). The table compares the trim with the untrimmed spread, the accuracy row's mean ±3 sigma, both at 3.0 V and -40 C. The trim sinks are PTAT copies, so the step grows with absolute temperature, and the table also gives it at 125 C.
 
-| Corner | LSB | Code 0 to +7 | Code 0 to -7 | Untrimmed spread (30 samples) | Covered |
-|---|---|---|---|---|---|
-| tt | 2.52 mV | +17.9 mV | -17.3 mV | -11.3 to +8.3 mV | yes |
-| slow | 1.81 mV | +12.8 mV | -12.4 mV | -6.5 to +13.0 mV | no |
-| fast | 3.62 mV | +25.8 mV | -25.0 mV | -14.1 to +5.4 mV | yes |
+| Corner | LSB at -40 C | LSB at 125 C | Code 0 to +7 | Code 0 to -7 | Untrimmed spread (30 samples) | Covered |
+|---|---|---|---|---|---|---|
+| tt | 1.81 mV | 3.63 mV | +12.8 mV | -12.4 mV | -11.3 to +8.3 mV | yes |
+| slow | 1.81 mV | 3.64 mV | +12.8 mV | -12.4 mV | -6.5 to +13.0 mV | no |
+| fast | 1.80 mV | 3.62 mV | +12.7 mV | -12.4 mV | -14.1 to +5.4 mV | no |
 
-The mismatch run of 200 samples at fast gives -16.0 to +7.1 mV, which the trim at fast covers.
+The mismatch run of 200 samples at tt gives -13.1 to +10.0 mV, which the trim at tt does not cover.
 
 ## IPTAT output
 

@@ -26,6 +26,11 @@ wired in parallel are extracted as two instances here as well.
 | slow | +3.18 mV | 3.85 mV | -8.37 mV | +14.73 mV | met |
 | fast | -4.44 mV | 3.84 mV | -15.95 mV | +7.07 mV | met |
 
+The core's netlist later gave every npn13G2 unit selft=0, as the schematic
+has. The tt run repeated on that netlist gave a sigma of 3.84 mV again, with a
+mean of -1.56 mV and edges of -13.09 and +9.98 mV, and is the run that the
+datasheet's histogram shows. Slow and fast were not repeated.
+
 The sigma is 3.84 to 3.85 mV at the three corners, against 4.31 mV on the
 schematic before the core was drawn, and inside the 4.4 mV of the plan's budget.
 The two runs differ in more than the layout: the output stage changed from a

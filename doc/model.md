@@ -92,8 +92,9 @@ operating point:
 | total of the sigmas | | 4.44 mV | 4.44 mV | |
 
 The 200-sample mismatch run at 3.0 V and -40 C gives a sigma of 3.84 mV at tt
-and 3.85 mV at slow (doc/mismatch.md, run on the same extracted core before
-its npn13G2 units were given selft=0, which moved VBG at tt by 0.02 mV). The model's
+(`make mc CORNER=tt` on the current netlist) and 3.85 mV at slow (an earlier
+run on the same extracted core before its npn13G2 units were given selft=0,
+which moved VBG at tt by 0.02 mV; doc/mismatch.md). The model's
 total is 15 % above it at tt, within the 20 % we hold it to. The model's
 sigma assumes that the spreads add independently and linearly. The tolerance
 and TC terms bound shifts that every part on a wafer shares, not spreads
