@@ -92,10 +92,11 @@ def ptat_current(resistor, celsius):
 
 def run_units(folder, header, temperatures, resistor):
     """Q1's unit at its PTAT current and a unit at one eighth of it, each with
-    its collector VCB_FIT above its base, so the forced current is IC + IB."""
-    netlist = [f"iq1 0 c1 dc 100n", f"vcb1 c1 b1 dc {VCB_FIT}", "vs1 s1 0 dc 0",
+    its collector VCB_FIT above its base, so the forced current is the sum of
+    collector and base currents. The substrate current is read apart."""
+    netlist = ["iq1 0 c1 dc 100n", f"vcb1 c1 b1 dc {VCB_FIT}", "vs1 s1 0 dc 0",
                f"xq1 c1 b1 0 s1 {decks.UNIT_NPN}",
-               f"iq2 0 c2 dc 10n", f"vcb2 c2 b2 dc {VCB_FIT}", "vs2 s2 0 dc 0",
+               "iq2 0 c2 dc 10n", f"vcb2 c2 b2 dc {VCB_FIT}", "vs2 s2 0 dc 0",
                f"xq2 c2 b2 0 s2 {decks.UNIT_NPN}"]
     steps = []
     for t in temperatures:
@@ -114,7 +115,7 @@ def run_units(folder, header, temperatures, resistor):
 
 def run_early(folder, header, resistor):
     start, stop, step = VCB_SWEEP
-    lines = [f"iq1 0 c1 dc 100n", f"vcb1 c1 b1 dc {VCB_FIT}", "vs1 s1 0 dc 0",
+    lines = ["iq1 0 c1 dc 100n", f"vcb1 c1 b1 dc {VCB_FIT}", "vs1 s1 0 dc 0",
              f"xq1 c1 b1 0 s1 {decks.UNIT_NPN}", ".control", "set wr_singlescale", "set wr_vecnames"]
     for t in EARLY_TEMPERATURES:
         lines += [f"option temp={t}", f"alter iq1 dc={ptat_current(resistor, t):.9e}",

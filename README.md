@@ -195,7 +195,9 @@ Other targets:
 matplotlib) and runs `make test`, which builds both GDS files and the core's
 netlist, runs the unit tests and tools/rules.py, and then `signoff run` on each
 configuration. One mismatch sample of the op bench on the extracted core takes
-about 20 s of one core. The last `make test` in this checkout (364 unit tests,
-`signoff run` on the three configurations with 90 mismatch samples, the model
-bench and the four planted faults) took 10.6 minutes and 47 CPU-minutes on 8
-cores. `make datasheet` and `make model` are not part of CI.
+about 20 s of one core. A run of `.ci/run` in a clean clone with an empty HOME
+(364 unit tests, `signoff run` on the three configurations with 90 mismatch
+samples, the model bench and the four planted faults) took 13.2 minutes and
+53 CPU-minutes on 8 cores, before the trim row gained its runs at 125 C, which
+add three runs of about 20 s. `make datasheet`, `make model` and `make mc` are
+not part of CI.
