@@ -196,8 +196,8 @@ matplotlib) and runs `make test`, which builds both GDS files and the core's
 netlist, runs the unit tests and tools/rules.py, and then `signoff run` on each
 configuration. One mismatch sample of the op bench on the extracted core takes
 about 20 s of one core. A run of `.ci/run` in a clean clone with an empty HOME
-(364 unit tests, `signoff run` on the three configurations with 90 mismatch
-samples, the model bench and the four planted faults) took 13.2 minutes and
-53 CPU-minutes on 8 cores, before the trim row gained its runs at 125 C, which
-add three runs of about 20 s. `make datasheet`, `make model` and `make mc` are
-not part of CI.
+(365 unit tests, `signoff run` on the three configurations with 90 mismatch
+samples, the model bench and the four planted faults) took 13.1 minutes and
+56 CPU-minutes on 8 cores, with every configuration ending in SIGNOFF PASS.
+`make datasheet`, `make model` and `make mc` are not part of CI. The first two
+also ran in that clone afterwards.
