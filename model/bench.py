@@ -16,7 +16,7 @@ from decks import SimulationError
 
 PROJECT = decks.PROJECT
 sys.path.insert(0, str(PROJECT / "tools"))
-from figures import FigureError, Nominal, Table  # noqa: E402
+from figures import FigureError, NoValue, Nominal, Table  # noqa: E402
 import noise  # noqa: E402
 
 VCB_FIT = 0.4                # unit benches: collector 0.4 V above the base
@@ -29,6 +29,7 @@ MAX_OFFSET = 0.05            # IC1/IC2 - 1 beyond which a mirror bench is dead
 BUDGET_TEMP = -40
 BUDGET_VDD = 3.0
 SWEEP_STEP = 5
+CIRCUIT = bm.Circuit()
 
 
 def read_columns(path, names, minimum=bm.MIN_POINTS):
@@ -70,14 +71,19 @@ def collect(names, steps, outfile):
 
 # RESISTOR UNIT
 
-def run_resistor(folder, header, temperatures):
+def resistor_values(folder, name, header, temperatures, minimum=bm.MIN_POINTS):
+    """One rppd unit with 0.5 V across it, at each temperature."""
     steps = [([f"option temp={t}"], {"temp": str(t), "res": "0.5/(-i(vr))"})
              for t in temperatures]
-    text = deck("Brukaz model: rppd unit over temperature", header,
+    text = deck(f"Brukaz model: rppd unit, {name}", header,
                 "vr r 0 dc 0.5", f"xr r 0 0 {decks.UNIT_RPPD}",
                 *collect(["temp", "res"], steps, "resistor.dat"))
-    out = decks.run(folder, "resistor", text)
-    data = read_columns(out / "resistor.dat", ["temp", "res"])
+    out = decks.run(folder, name, text)
+    return read_columns(out / "resistor.dat", ["temp", "res"], minimum=minimum)
+
+
+def run_resistor(folder, header, temperatures):
+    data = resistor_values(folder, "resistor", header, temperatures)
     return bm.fit_resistor(data["temp"], data["res"])
 
 
@@ -86,26 +92,30 @@ def run_resistor(folder, header, temperatures):
 def ptat_current(resistor, celsius):
     """Q1 unit current that the core sets by design: VT ln 8 / R2 / 32."""
     temperature = float(bm.kelvin(celsius))
-    r2 = bm.Circuit().r2 * resistor.resistance(temperature)
-    return bm.delta_vbe(bm.EMITTER_RATIO, temperature) / r2 / bm.Circuit().q1
+    r2 = CIRCUIT.r2 * resistor.resistance(temperature)
+    return bm.delta_vbe(bm.EMITTER_RATIO, temperature) / r2 / CIRCUIT.q1
+
+
+def unit_bench(index, current):
+    """A unit fed with a forced current into collector and base together, its
+    collector VCB_FIT above its base, its substrate current read through vs."""
+    return [f"iq{index} 0 c{index} dc {current}", f"vcb{index} c{index} b{index} dc {VCB_FIT}",
+            f"vs{index} s{index} 0 dc 0", f"xq{index} c{index} b{index} 0 s{index} {decks.UNIT_NPN}"]
 
 
 def run_units(folder, header, temperatures, resistor):
     """Q1's unit at its PTAT current and a unit at one eighth of it, each with
     its collector VCB_FIT above its base, so the forced current is the sum of
     collector and base currents. The substrate current is read apart."""
-    netlist = ["iq1 0 c1 dc 100n", f"vcb1 c1 b1 dc {VCB_FIT}", "vs1 s1 0 dc 0",
-               f"xq1 c1 b1 0 s1 {decks.UNIT_NPN}",
-               "iq2 0 c2 dc 10n", f"vcb2 c2 b2 dc {VCB_FIT}", "vs2 s2 0 dc 0",
-               f"xq2 c2 b2 0 s2 {decks.UNIT_NPN}"]
+    netlist = unit_bench(1, "100n") + unit_bench(2, "10n")
     steps = []
     for t in temperatures:
-        current = ptat_current(resistor, t)
-        steps.append(([f"option temp={t}", f"alter iq1 dc={current:.9e}",
-                       f"alter iq2 dc={current / bm.EMITTER_RATIO:.9e}"],
-                      {"temp": str(t), "force1": f"{current:.9e}", "vbe1": "v(b1)",
-                       "ib1": "i(vcb1)", "force2": f"{current / bm.EMITTER_RATIO:.9e}",
-                       "vbe2": "v(b2)", "ib2": "i(vcb2)", "sub1": "i(vs1)", "sub2": "i(vs2)"}))
+        force1 = f"{ptat_current(resistor, t):.9e}"
+        force2 = f"{ptat_current(resistor, t) / bm.EMITTER_RATIO:.9e}"
+        steps.append(([f"option temp={t}", f"alter iq1 dc={force1}", f"alter iq2 dc={force2}"],
+                      {"temp": str(t), "force1": force1, "vbe1": "v(b1)", "ib1": "i(vcb1)",
+                       "force2": force2, "vbe2": "v(b2)", "ib2": "i(vcb2)",
+                       "sub1": "i(vs1)", "sub2": "i(vs2)"}))
     names = ["temp", "force1", "vbe1", "ib1", "force2", "vbe2", "ib2", "sub1", "sub2"]
     text = deck("Brukaz model: npn13G2 units over temperature", header, *netlist,
                 *collect(names, steps, "units.dat"))
@@ -115,8 +125,7 @@ def run_units(folder, header, temperatures, resistor):
 
 def run_early(folder, header, resistor):
     start, stop, step = VCB_SWEEP
-    lines = ["iq1 0 c1 dc 100n", f"vcb1 c1 b1 dc {VCB_FIT}", "vs1 s1 0 dc 0",
-             f"xq1 c1 b1 0 s1 {decks.UNIT_NPN}", ".control", "set wr_singlescale", "set wr_vecnames"]
+    lines = unit_bench(1, "100n") + [".control", "set wr_singlescale", "set wr_vecnames"]
     for t in EARLY_TEMPERATURES:
         lines += [f"option temp={t}", f"alter iq1 dc={ptat_current(resistor, t):.9e}",
                   f"dc vcb1 {start} {stop} {step}",
@@ -180,14 +189,13 @@ def fixture_text(name, units1=None, units2=None):
     lines = []
     for side, count in ((1, units1), (2, units2)):
         if count is None:
-            lines.append(f"xrc{side} D{side} T{side} 0 rppd w=2u l={6.2 * decks.UNITS['rc']:g}u")
+            lines.append(f"xrc{side} D{side} T{side} 0 rppd w=2u l={6.2 * CIRCUIT.rc:g}u")
             continue
         nodes = [f"D{side}"] + [f"S{side}_{k}" for k in range(1, count)] + [f"T{side}"]
         lines += [f"xrc{side}_{k} {nodes[k]} {nodes[k + 1]} 0 {decks.UNIT_RPPD}"
                   for k in range(count)]
-    circuit = bm.Circuit()
     return FIXTURE.format(name=name, sense="\n".join(lines),
-                          load_length=f"{6.2 * (circuit.r3 + circuit.r4):g}")
+                          load_length=f"{6.2 * (CIRCUIT.r3 + CIRCUIT.r4):g}")
 
 
 def check_offset(name, offsets):
@@ -212,7 +220,7 @@ def fixture_copy(index, vdd, current, name="brukaz_mirror_bench"):
 def run_mirror(folder, header, netlist, vdd, currents):
     """IC1/IC2 - 1 and the collector voltage over temperature. A second copy
     with RC1 one unit long gives the offset per relative error of RC1/RC2."""
-    rc = decks.UNITS["rc"]
+    rc = CIRCUIT.rc
     lines = [f".include {netlist}",
              fixture_text("brukaz_mirror_bench", rc, rc),
              fixture_text("brukaz_mirror_bench_long", rc + 1, rc),
@@ -291,21 +299,10 @@ def run_unit_mismatch(folder, header_text, temperatures):
 def run_tolerance(folder, header_text):
     """Unit resistance in the kit's typical, low and high resistor sections at T0."""
     values = {}
-    for section in ("typ", "bcs", "wcs"):
-        lines = []
-        for line in header_text.splitlines():
-            words = line.split()
-            if len(words) == 3 and words[0].lower() == ".lib" and words[2].lower().startswith("res_"):
-                line = f".lib {words[1]} res_{section}"
-            lines.append(line)
-        header = Path(folder) / f"res_{section}.header.spice"
-        header.write_text("\n".join(lines) + "\n")
-        steps = [(["option temp=27"], {"temp": "27", "res": "0.5/(-i(vr))"})] * 2
-        text = deck(f"Brukaz model: rppd unit, res_{section}", str(header),
-                    "vr r 0 dc 0.5", f"xr r 0 0 {decks.UNIT_RPPD}",
-                    *collect(["temp", "res"], steps, "resistor.dat"))
-        out = decks.run(folder, f"res_{section}", text)
-        values[section] = read_columns(out / "resistor.dat", ["temp", "res"], minimum=1)["res"][0]
+    for corner in ("typ", "bcs", "wcs"):
+        header = Path(folder) / f"res_{corner}.header.spice"
+        header.write_text(decks.switch_sections(header_text, {"res"}, lambda _: f"res_{corner}"))
+        values[corner] = resistor_values(folder, f"res_{corner}", header, [27], minimum=1)["res"][0]
     return [values["bcs"] / values["typ"] - 1, values["wcs"] / values["typ"] - 1]
 
 
@@ -320,24 +317,23 @@ def run_reference(folder, header, netlist, nominal):
             ".control", "set wr_singlescale", "set wr_vecnames",
             # Both sweeps start from the nodesets at 25 C and step away from it,
             # so each point starts from the live state of the one before.
-            f"dc temp 25 -40 -{SWEEP_STEP}", "let vbg = v(vbg)", "let idd = -i(vdd)",
-            "wrdata cold.dat vbg idd",
-            f"dc temp 25 125 {SWEEP_STEP}", "let vbg = v(vbg)", "let idd = -i(vdd)",
-            "wrdata hot.dat vbg idd", ".endc"]
+            f"dc temp 25 -40 -{SWEEP_STEP}", "let vbg = v(vbg)",
+            "wrdata cold.dat vbg",
+            f"dc temp 25 125 {SWEEP_STEP}", "let vbg = v(vbg)",
+            "wrdata hot.dat vbg", ".endc"]
     out = decks.run(folder, "reference", deck("Brukaz model: VBG over temperature", header, *body))
-    cold = read_columns(out / "cold.dat", ["temp-sweep", "vbg", "idd"])
-    hot = read_columns(out / "hot.dat", ["temp-sweep", "vbg", "idd"])
+    cold = read_columns(out / "cold.dat", ["temp-sweep", "vbg"])
+    hot = read_columns(out / "hot.dat", ["temp-sweep", "vbg"])
     temps = np.concatenate([cold["temp-sweep"][::-1], hot["temp-sweep"][1:]])
     vbg = np.concatenate([cold["vbg"][::-1], hot["vbg"][1:]])
-    idd = np.concatenate([cold["idd"][::-1], hot["idd"][1:]])
     if not np.allclose(temps, sweep_temperatures()):
         raise SimulationError(f"reference: temperatures {temps.tolist()} are not the sweep's")
     for t, value in zip(temps, vbg):
         try:
             nominal.check(value, where=f"reference at {t:g} C: ")
-        except Exception as exc:
+        except NoValue as exc:
             raise SimulationError(f"{exc}; the sweep left the live operating point")
-    return temps, vbg, idd
+    return temps, vbg
 
 
 # NOISE
@@ -375,7 +371,7 @@ def build(folder, header, netlist, vdd):
     mirror = run_mirror(folder, header, netlist, vdd, currents)
     parameters.offset = interpolator(mirror["temp"], mirror["offset"])
     parameters.collector = interpolator(mirror["temp"], 0.5 * (mirror["vc1"] + mirror["vc2"]))
-    return parameters, header_text, units, mirror
+    return parameters, header_text, mirror
 
 
 def budget(folder, header_text, netlist, parameters, mirror):
@@ -387,13 +383,14 @@ def budget(folder, header_text, netlist, parameters, mirror):
     spread = run_unit_mismatch(folder, header_text, [27, BUDGET_TEMP])
     tag = f"{BUDGET_TEMP}".replace("-", "m")
     r27, rcold = spread["res_27"], spread[f"res_{tag}"]
+    r_unit = float(np.std(np.log(r27), ddof=1))
     mismatch = {
         "offset_mos": float(np.std(offset_mos, ddof=1)),
         # RC1 against RC2: each the sum of RC units
         "offset_res": abs(float(np.interp(BUDGET_TEMP, mirror["temp"], mirror["per_rc"])))
-                      * float(np.std(np.log(r27), ddof=1)) * math.sqrt(2 / decks.UNITS["rc"]),
+                      * r_unit * math.sqrt(2 / CIRCUIT.rc),
         "is_unit": float(np.std(np.log(spread[f"ic_{tag}"]), ddof=1)),
-        "r_unit": float(np.std(np.log(r27), ddof=1)),
+        "r_unit": r_unit,
         "tc_unit": float(np.std(np.log(rcold / r27), ddof=1)),
         "tolerance": run_tolerance(folder, header_text),
         "offset_mos_mean": float(np.mean(offset_mos)),
@@ -539,12 +536,12 @@ def main(argv=None):
     try:
         folder = Path(env("SIGNOFF_DIR"))
         header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+        nominal = Nominal(PROJECT / "design" / "nominal.spice")
         context = {"corner": env("SIGNOFF_CORNER"), "process": env("SIGNOFF_PROCESS"),
                    "vdd": float(env("SIGNOFF_VDD")), "temp": float(env("SIGNOFF_TEMP")),
-                   "nominal": Nominal(PROJECT / "design" / "nominal.spice").vbg}
-        parameters, header_text, units, mirror = build(folder, header, netlist, context["vdd"])
-        temps, simulated, _ = run_reference(folder, header, netlist,
-                                            Nominal(PROJECT / "design" / "nominal.spice"))
+                   "nominal": nominal.vbg}
+        parameters, header_text, mirror = build(folder, header, netlist, context["vdd"])
+        temps, simulated = run_reference(folder, header, netlist, nominal)
         predicted = [bm.vbg(parameters, t) for t in temps]
         terms, mismatch = budget(folder, header_text, netlist, parameters, mirror)
         context["noise"] = run_noise(folder, header, netlist)

@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -46,7 +46,7 @@ def brokaw_r1_r2(gain):
 
 # FIT INPUTS
 
-def checked_sweep(name, temperature, *columns, monotonic=True):
+def checked_sweep(name, temperature, *columns):
     """Arrays of equal length, finite, enough points, temperature strictly rising."""
     arrays = []
     for column in (temperature,) + columns:
@@ -65,7 +65,7 @@ def checked_sweep(name, temperature, *columns, monotonic=True):
     for array in arrays:
         if not np.all(np.isfinite(array)):
             raise FitError(f"{name}: NaN or infinite value")
-    if monotonic and np.any(np.diff(arrays[0]) <= 0):
+    if np.any(np.diff(arrays[0]) <= 0):
         raise FitError(f"{name}: sweep is not strictly rising")
     return arrays
 
@@ -233,6 +233,7 @@ class Circuit:
     r2: int = 13
     r3: int = 16
     r4: int = 104
+    rc: int = 36             # RC1 and RC2 each
 
 
 @dataclass

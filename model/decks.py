@@ -5,10 +5,8 @@ from pathlib import Path
 
 PROJECT = Path(__file__).resolve().parent.parent
 TOP = PROJECT / "design" / "brukaz.spice"
-TEMPERATURES = [-40, -25, -10, 0, 10, 27, 40, 55, 70, 85, 100, 115, 125]
 UNIT_NPN = "npn13G2 Nx=1 selft=0"
 UNIT_RPPD = "rppd w=2u l=6.2u"
-UNITS = {"r1": 50, "r2": 13, "rc": 36, "r3": 16, "r4": 104, "q1": 32, "q2": 256}
 
 
 class SimulationError(Exception):
@@ -24,17 +22,17 @@ def read_header(path):
     return text
 
 
-def mismatch_header(text, families):
-    """Switch the named model families (mos, res, hbt) to the kit's mismatch sections."""
+def switch_sections(text, families, section_of):
+    """Point the header's .lib lines of the named model families (mos, res, hbt)
+    at other sections of the same files; section_of maps the old name to the new."""
     lines = []
     switched = set()
     for line in text.splitlines():
         words = line.split()
         if len(words) == 3 and words[0].lower() == ".lib":
-            section = words[2]
-            family = section.split("_")[0].lower()
+            family = words[2].split("_")[0].lower()
             if family in families:
-                wanted = section + "_mismatch"
+                wanted = section_of(words[2])
                 if not re.search(rf"^\.lib\s+{re.escape(wanted)}\s*$",
                                  Path(words[1]).read_text(), re.I | re.M):
                     raise SimulationError(f"{words[1]} has no section {wanted}")
@@ -45,6 +43,11 @@ def mismatch_header(text, families):
     if missing:
         raise SimulationError(f"header has no .lib line for {', '.join(sorted(missing))}")
     return "\n".join(lines) + "\n"
+
+
+def mismatch_header(text, families):
+    """The kit's mismatch sections for the named model families."""
+    return switch_sections(text, families, lambda section: section + "_mismatch")
 
 
 def top_subcircuit():
@@ -79,6 +82,8 @@ def bench_body(path):
 # NGSPICE
 
 def spiceinit():
+    if not os.environ.get("PDK_ROOT"):
+        raise SimulationError("$PDK_ROOT is not set")
     osdi = sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
     if not osdi:
         raise SimulationError("no OSDI models under $PDK_ROOT/ihp-sg13g2")
@@ -105,7 +110,7 @@ def run(folder, name, text, timeout=1800):
     # only a final failure counts
     errors = [line for line in log.splitlines()
               if re.search(r"\berror\b|aborted|iteration limit|timestep too small"
-                           r"|source stepping failed|simulation\(s\) aborted", line, re.I)]
+                           r"|source stepping failed", line, re.I)]
     if result.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit {result.returncode}"
         raise SimulationError(f"{name}: {detail} (see {folder / (name + '.log')})")

@@ -625,15 +625,24 @@ def parse_arguments(argv):
     return args
 
 
-def main(argv=None):
-    args = parse_arguments(argv)
-    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+def command_folder(given, program, option):
+    """The run folder named on the command line or in $SIGNOFF_DIR, or None
+    after saying on stderr why there is none."""
+    folder = given or os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print("figures.py: no run folder, give --dir or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
+        print(f"{program}: no run folder, give {option} or set SIGNOFF_DIR", file=sys.stderr)
+        return None
     folder = Path(folder)
     if not folder.is_dir():
-        print(f"figures.py: run folder {folder} not found", file=sys.stderr)
+        print(f"{program}: run folder {folder} not found", file=sys.stderr)
+        return None
+    return folder
+
+
+def main(argv=None):
+    args = parse_arguments(argv)
+    folder = command_folder(args.dir, "figures.py", "--dir")
+    if folder is None:
         return 2
 
     try:

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import os
 import re
 import sys
 from collections import defaultdict
@@ -10,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from figures import FigureError, Table  # noqa: E402
+from figures import FigureError, Table, command_folder  # noqa: E402
 
 SPECTRUM = "noise.dat"
 PARTS = {"0p1_10hz": "noise_parts_0p1_10hz.txt", "10hz_100khz": "noise_parts_10hz_100khz.txt"}
@@ -156,13 +155,8 @@ def main(argv=None):
                         help="also list the largest contributions to each band")
     args = parser.parse_args(argv)
 
-    folder = args.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("noise.py: no run folder, give FOLDER or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    folder = Path(folder)
-    if not folder.is_dir():
-        print(f"noise.py: run folder {folder} not found", file=sys.stderr)
+    folder = command_folder(args.folder, "noise.py", "FOLDER")
+    if folder is None:
         return 2
 
     try:
