@@ -48,7 +48,7 @@ schematics, unless a row says otherwise.
      - R1/R2 = 50/13 = 3.85 puts the bases at 1.04 V. The model fits NF(T)
        from the simulated dVBE(T) of two npn13G2 units at a current ratio
        of 8 (167 ppm/K at tt) and agrees with the transistors within
-       0.11 mV over -40 to 125 C (doc/model.md).
+       0.095 mV over -40 to 125 C (M against X, doc/model.md).
      - model_agreement row; tests/test_model.py
    * - R5
      - MO carrying only the divider current puts its pole near 1 MHz, and
@@ -183,9 +183,9 @@ schematics, unless a row says otherwise.
      - The model's mean includes IC1/IC2 - 1 from a block bench of the
        schematic mirror, amplifier and start-up with the extracted cascodes,
        where two collector sinks and a transconductor stand in for the core.
-       With P2 5 % wider the model's VBG at 27 C moves by -14.9 mV and the
-       transistors' with it (model against transistors 0.12 mV), from a run
-       of the model bench on a patched netlist at tt.
+       With P2 5 % wider the model's VBG at 27 C moves by -14.9 mV (M) and
+       the transistors' with it (X, model against transistors 0.11 mV), in
+       the faults check of ``signoff run signoff/brukaz.toml``.
      - [[fault]] mirror_p2_wide fails model_vbg (project row, ±5 mV at tt)
    * - C4
      - Counting npn13G2 in the extracted core counts the dummies too.

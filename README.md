@@ -59,9 +59,9 @@ run (doc/model.md). The mismatch row uses 30 fixed-seed samples at each corner.
 | Supply current with EN low (project row) | ≤ 1 uA | 0.0028 uA | fast worst | met (X) |
 
 The loop bench also prints the margin with 1 pF (85.4 to 89.3 degrees) and the DC
-loop gain (47.5 to 51.0 dB). The drawn blocks are signed off on their own
+loop gain (47.5 to 51.0 dB) in the same run (X). The drawn blocks are signed off on their own
 configurations in the same run, each with SIGNOFF PASS: zero DRC errors in the
-kit's deck, an LVS match, and their rows on Magic's extraction.
+kit's deck, an LVS match, and their rows on Magic's extraction (X).
 
 | Block | Row | Limit | Result |
 |---|---|---|---|
@@ -69,35 +69,39 @@ kit's deck, an LVS match, and their rows on Magic's extraction.
 | brukaz_cascode | highest collector voltage, 3.0 and 3.6 V, -40 and 125 C | ≤ 1.4 V | 1.228 V |
 
 tools/rules.py measures LU.b and the wide-metal spacing rules on both GDS files
-in CI. The worst tie distance is 2.1 um in the core and 7.3 um in the cascodes,
+in CI. On the drawn GDS the worst tie distance is 2.1 um in the core and 7.3 um in the cascodes,
 and no wide line is closer to its neighbour than its rule allows.
 
-All four planted faults are caught: cascode_bias_from_vdd fails vce_max,
+All four planted faults are caught by the faults check of the same run:
+cascode_bias_from_vdd fails vce_max,
 injector_disconnected fails startup_vbg, r4_unit_shorted (a Metal1 jumper
 across one of R4's 104 units, which LVS's 1% tolerance passes) fails
-vbg_typical, since it lifts VBG by 1.55 mV at tt, and mirror_p2_wide (P2 drawn
+vbg_typical, since it lifts VBG by 1.55 mV at tt (X), and mirror_p2_wide (P2 drawn
 5 % wider than P1) fails model_vbg, because the model takes the mirror's offset
-from its block bench and its VBG at 27 C moves by -14.9 mV (the transistors'
-with it, within 0.11 mV).
+from its block bench and its VBG at 27 C moves by -14.9 mV (M), the transistors'
+with it (X, model against transistors 0.11 mV).
 
-The error model agrees with the transistors within 0.095 mV from -40 to 125 C
-at tt. Its six error sources at 3.0 V and -40 C add to a sigma of 4.4 mV,
-against 3.84 mV from the 200-sample mismatch run, and collector-current
-mismatch dominates. Its noise figures are .noise estimates: 1.76 uV/sqrt(Hz)
-at 10 Hz and 13.7 uV rms from 0.1 to 10 Hz, mostly flicker noise of P1 and P2
-(doc/noise.md). The datasheet is doc/datasheet.md.
+In the same run the error model agrees with the transistors within 0.095 mV
+from -40 to 125 C at tt (M against X). Its six error sources at 3.0 V and
+-40 C add to a sigma of 4.4 mV (M), against 3.84 mV from the 200-sample
+mismatch run at tt (`make mc`, X), and collector-current mismatch dominates.
+Its noise figures are .noise estimates of the whole reference at tt (X):
+1.76 uV/sqrt(Hz) at 10 Hz and 13.7 uV rms from 0.1 to 10 Hz, mostly flicker
+noise of P1 and P2 (doc/noise.md). The datasheet is doc/datasheet.md.
 
 The trim bench runs in `signoff run` under the project row trim_lsb, at 3.0 V,
--40 and 125 C, at every corner. The step is 1.80 to 1.81 mV at -40 C and 3.62
+-40 and 125 C, at every corner. In that run (X) the step is 1.80 to 1.81 mV at -40 C and 3.62
 to 3.64 mV at 125 C, because the trim sinks are PTAT copies. At -40 C, where
 the accuracy row takes its spread, codes +7 and -7 move VBG by +12.7 to +12.8
-and -12.4 mV. That covers the 30-sample spread at tt (-11.3 to +8.3 mV), but not
-its edges at fast (-14.1 mV) and slow (+13.0 mV), nor the -13.1 mV edge of the
-200-sample run at tt, which stay 0.3 to 1.3 mV outside. The specification leaves the trim procedure for later, so no row
-holds the trim range, and the datasheet states the coverage at each corner.
+and -12.4 mV. That covers the 30-sample spread of the accuracy row at tt
+(-11.3 to +8.3 mV), but not its edges at fast (-14.1 mV) and slow (+13.0 mV),
+nor the -13.1 mV edge of the 200-sample run at tt (`make mc`, X), which stay
+0.3 to 1.3 mV outside. The specification leaves the trim procedure for later,
+so no row holds the trim range, and the datasheet states the coverage at each
+corner.
 
-Open items would be listed in `signoff/pending`, which CI prints; it is empty. The mismatch run of
-200 samples is recorded in doc/mismatch.md, the runs at the range crossings in
+Open items would be listed in `signoff/pending`, which CI prints; it is empty.
+The mismatch run of 200 samples is recorded in doc/mismatch.md, the runs at the range crossings in
 doc/crossings.md, the error model in doc/model.md, the noise bench in
 doc/noise.md, the design review in doc/design_review.rst and the failures met
 in doc/failures.md.
@@ -119,7 +123,8 @@ every active rppd unit is extracted as its own instance (32 on C1, 256 on C2,
 255 rppd units), so each keeps its own mismatch draw. The whole reference
 simulates Magic's extraction of the core less its capacitors under 1 fF (225
 of 2,881 fF, `tools/parasitics.py`), because the few-aF couplings between the
-resistor nodes slowed a transient from 17 s to over 6 minutes. Pictures of the
+resistor nodes slowed the op bench at tt on the full extraction (X) from 17 s
+to over 6 minutes. Pictures of the
 cells are in doc/brukaz_core.png and doc/brukaz_cascode.png.
 
 ## Getting started

@@ -22,8 +22,10 @@ unchanged. The accuracy row needs the mismatch run and is not part of it.
 The op bench also runs each of them at -40 and 125 C and at 3.0 and 3.6 V for
 the collector-emitter row.
 
-The run below (`make crossings`) used the extracted core and cascodes, with the
-follower output stage and the amplifier, start-up and PTAT blocks as schematics.
+The run below (`make crossings`) used the extracted core and cascodes (X), with
+the follower output stage and the amplifier, start-up and PTAT blocks as
+schematics. It was made before the npn13G2 units of the extracted core were
+given selft=0, which moved VBG at tt by 0.02 mV, and was not repeated.
 
 | Row | Limit | Worst at a crossing | Where |
 |---|---|---|---|

@@ -29,7 +29,7 @@ Brukaz is a 1.2 V Brokaw bandgap reference, hard IP on IHP SG13G2, for a supply 
 | EN | input | VSS or VDD | high enables the reference; low leaves leakage only |
 | TRIM3..0 | input | VSS or VDD | static trim, sign on TRIM3 (high lowers VBG), 0000 untrimmed |
 | VBG | output | 1.2 V | 10 pF load, DC load below 100 nA |
-| IPTAT | output | 0 to 2.55 V at VDD = 3.0 V | PTAT current source, 5.06 uA into 0 V at tt and 3.0 V |
+| IPTAT | output | 0 to 2.55 V at VDD = 3.0 V | PTAT current source, 5.06 uA into 0 V at tt and 3.0 V (iptat bench, X) |
 
 ## Electrical characteristics
 

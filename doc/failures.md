@@ -62,6 +62,8 @@ The first cascode layout drew NWell 0.5 um around PF's n-tap ring, inside ThickG
 
 ## Error model
 
+The figures here come from runs of the model bench at tt, with the core and the cascodes extracted and the other blocks as schematics: the model's VBG (M) against the transistors' (X).
+
 ### Model 1.8 mV low at 125 C
 The first fit took each unit's collector current as the forced current less its base current. The model then agreed with the transistors within 0.14 mV up to 95 C and fell 1.84 mV below them at 125 C, close to the 2 mV of model_agreement. The NF(T) fit showed why: its residual was linear from -40 to 90 C and then rose steeply, because each npn13G2 unit leaks 86 pA from collector to substrate at 125 C (1 pA below 60 C). The sense resistors see collector current including that leak, so Q2's 256 units carry less transport current than Q1's 32 at equal sensed currents, and dVBE grows. The unit benches now measure the substrate current, the fits use the transport current, and the model adds the leak of each unit, fitted as T^3 exp(-EL/kT) above a floor. The worst difference fell to 0.11 mV at tt.
 

@@ -56,7 +56,8 @@ so the blocks settle where their own offset puts them.
 Figures at tt come from the model bench in `signoff run signoff/brukaz.toml`
 (`make test`), those at slow from `make model CORNER=ss`. Both simulate the core
 and the cascodes from their extracted layout and the other blocks as
-schematics.
+schematics (X), and every fitted value, error term and model VBG below is a
+model figure (M).
 
 | Fit | tt | slow |
 |---|---|---|
@@ -100,15 +101,17 @@ sigma assumes that the spreads add independently and linearly. The tolerance
 and TC terms bound shifts that every part on a wafer shares, not spreads
 between parts, so they are not part of the total.
 
-Noise of the whole reference, from .noise at tt (estimates): 1763 nV/sqrt(Hz)
+Noise of the whole reference (X), from .noise at tt in the same model bench
+run (estimates): 1763 nV/sqrt(Hz)
 at 10 Hz, 185 nV/sqrt(Hz) at 10 kHz, 13.7 uV rms from 0.1 to 10 Hz and 57.9 uV
 rms from 10 Hz to 100 kHz. Flicker noise of P1 and P2 carries most of the low
 band (doc/noise.md).
 
-The planted fault mirror_p2_wide draws P2 5 % wider than P1. The mirror bench
-then gives a current ratio that moves the model's VBG at 27 C by -14.9 mV,
-and the transistors' VBG moves with it (model against transistors 0.11 mV),
-so model_vbg fails.
+The planted fault mirror_p2_wide draws P2 5 % wider than P1. In the faults
+check of `signoff run signoff/brukaz.toml` the mirror bench then gives a
+current ratio that moves the model's VBG at 27 C by -14.9 mV (M), and the
+transistors' VBG moves with it (X, model against transistors 0.11 mV), so
+model_vbg fails.
 
 ## Limits of the model
 
