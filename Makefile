@@ -9,7 +9,7 @@ SIM := signoff sim $(CONFIG) -j $(JOBS)
 GDS := build/gds/brukaz_core.gds build/gds/brukaz_cascode.gds
 CORE_NETLIST := build/extracted/brukaz_core.trimmed.spice
 
-.PHONY: typ corners crossings mc model test gmid gds layout datasheet clean
+.PHONY: typ corners crossings mc model test gmid gds layout datasheet code0 clean
 
 typ: gds
 	$(SIM) op tc startup --corner tt --samples 0 --out build/typ
@@ -38,6 +38,23 @@ model: gds
 	corner=$$(python3 model/bench.py --corner-of $(CORNER)) && \
 	{ $(SIM) model --corner $$corner --samples 0 --out build/model || true; } && \
 	python3 model/bench.py --show build/model/spec/model/$$corner
+
+# Code 0 against the same reference without its trim cells, at 125 C and 3.6 V,
+# where the off switches and sinks leak most (doc/trim.md). The rows held at
+# other points fail here, so only the printed VBG of each run counts.
+code0: gds
+	rm -rf build/code0 && mkdir -p build/code0/without/build
+	cp -r design bench tools signoff build/code0/without/
+	cp -r build/gds build/extracted build/code0/without/build/
+	cd build/code0/without && patch -s -p1 < bench/no_trim_cells.patch
+	-$(SIM) op --corner tt,slow,fast --samples 0 --at vdd=3.6 --at temp=125 --out build/code0/with > build/code0/with.log
+	-cd build/code0/without && signoff sim signoff/brukaz.toml -j $(JOBS) op --corner tt,slow,fast --samples 0 --at vdd=3.6 --at temp=125 --out run > ../without.log
+	@for corner in tt slow fast; do \
+	  with=$$(sed -n "s/^vbg_error_mv = //p" build/code0/with/spec/op/$${corner}_*/post.log); \
+	  without=$$(sed -n "s/^vbg_error_mv = //p" build/code0/without/run/spec/op/$${corner}_*/post.log); \
+	  test -n "$$with" -a -n "$$without" || { echo "code0: no VBG at $$corner" >&2; exit 1; }; \
+	  echo "$$corner, 125 C, 3.6 V: VBG error $$with mV with the trim cells, $$without mV without"; \
+	done
 
 gmid:
 	python3 tools/gmid.py --out build/gmid

@@ -7,19 +7,19 @@ Brukaz loop gain by Tian's method, broken between the amplifier and the output g
 * The blocks are wired as in the top level, except that the enable switch
 * (LX) reaches the output gate (LY) through the probe. Every path from the
 * amplifier to MO passes that gate.
-.subckt brukaz_loop VDD VSS EN TRIM3 TRIM2 TRIM1 TRIM0 VBG IPTAT LX LY
+.subckt brukaz_loop VDD VSS EN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBG IPTAT LX LY
 xcore D1 D2 T1 T2 C1 C2 VBG VSS brukaz_core
 xcasc T1 T2 C1 C2 VBG VCASC VSS brukaz_cascode
 xamp VDD VSS T1 T2 OUT VBN brukaz_amp
 xstart VDD VSS EN D1 D2 OUT LX VBN VCASC brukaz_startup
-xptat VDD VSS D1 D2 T1 T2 VBN VCASC LY VBG IPTAT TRIM3 TRIM2 TRIM1 TRIM0 brukaz_ptat
+xptat VDD VSS D1 D2 T1 T2 VBN VCASC LY VBG IPTAT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 brukaz_ptat
 .ends brukaz_loop
 
 vdd vdd 0 {vdd}
 ren vdd en 1k
 .include trim_code0.spice
 
-xdut vdd 0 en t3 t2 t1 t0 vbg iptat lx ly brukaz_loop
+xdut vdd 0 en t5 t4 t3 t2 t1 t0 vbg iptat lx ly brukaz_loop
 vprobe lx ly dc 0 ac 1
 iprobe 0 lx dc 0 ac 0
 cl vbg 0 {cload}

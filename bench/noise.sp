@@ -11,7 +11,7 @@ rsup vdds vdd 10
 ren vdd en 1k
 .include trim_code0.spice
 
-xdut vdd 0 en t3 t2 t1 t0 vbg iptat brukaz
+xdut vdd 0 en t5 t4 t3 t2 t1 t0 vbg iptat brukaz
 cl vbg 0 {cload}
 rip iptat 0 100k
 

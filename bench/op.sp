@@ -10,7 +10,7 @@ ven enx 0 pwl(0 0 10u {vdd} 40u {vdd} 40.1u 0 50u 0 50.1u {vdd})
 ren enx en 1k
 .include trim_code0.spice
 
-xdut vdd 0 en t3 t2 t1 t0 vbg iptat brukaz
+xdut vdd 0 en t5 t4 t3 t2 t1 t0 vbg iptat brukaz
 cl vbg 0 {cload}
 vip iptat ipl 0
 rip ipl 0 100k

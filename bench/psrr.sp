@@ -10,7 +10,7 @@ vdd vdd 0 dc {vdd} ac 1 pwl(0 0 10u 3.0 40u 3.0 50u 3.6)
 ren vdd en 1k
 .include trim_code0.spice
 
-xdut vdd 0 en t3 t2 t1 t0 vbg iptat brukaz
+xdut vdd 0 en t5 t4 t3 t2 t1 t0 vbg iptat brukaz
 cl vbg 0 {cload}
 rip iptat 0 100k
 

@@ -6,7 +6,7 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 ren vdd en 1k
 .include trim_code0.spice
 
-xdut vdd 0 en t3 t2 t1 t0 vbg iptat brukaz
+xdut vdd 0 en t5 t4 t3 t2 t1 t0 vbg iptat brukaz
 cl vbg 0 {cload}
 rip iptat 0 100k
 

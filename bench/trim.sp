@@ -1,43 +1,82 @@
-Brukaz trim steps over the signed codes -7 to +7
+Brukaz trim steps over the signed codes -31 to +31
 .include ../design/brukaz.spice
 .param vdd=3.3 cload=10p
 
-* SUPPLY AND PINS
-* The code steps every 8 us from -7 at 30 us to +7. TRIM3 high is the
-* negative sign, so +k sinks from T2 and -k from T1.
 vdd vdd 0 pwl(0 0 10u {vdd})
 ren vdd en 1k
-vtrim3 trimx3 0 pwl(0 0 30u 0 30.1u {vdd} 86u {vdd} 86.1u 0)
-vtrim2 trimx2 0 pwl(0 0 30u 0 30.1u {vdd} 62u {vdd} 62.1u 0 118u 0 118.1u {vdd})
-vtrim1 trimx1 0 pwl(0 0 30u 0 30.1u {vdd} 46u {vdd} 46.1u 0 62u 0 62.1u {vdd} 78u {vdd} 78.1u 0 102u 0 102.1u {vdd} 118u {vdd} 118.1u 0 134u 0 134.1u {vdd})
-vtrim0 trimx0 0 pwl(0 0 30u 0 30.1u {vdd} 38u {vdd} 38.1u 0 46u 0 46.1u {vdd} 54u {vdd} 54.1u 0 62u 0 62.1u {vdd} 70u {vdd} 70.1u 0 78u 0 78.1u {vdd} 86u {vdd} 86.1u 0 94u 0 94.1u {vdd} 102u {vdd} 102.1u 0 110u 0 110.1u {vdd} 118u {vdd} 118.1u 0 126u 0 126.1u {vdd} 134u {vdd} 134.1u 0 142u 0 142.1u {vdd})
-rt3 trimx3 t3 1k
-rt2 trimx2 t2 1k
-rt1 trimx1 t1 1k
-rt0 trimx0 t0 1k
+.include trim_sweep.spice
 
-xdut vdd 0 en t3 t2 t1 t0 vbg iptat brukaz
+xdut vdd 0 en t5 t4 t3 t2 t1 t0 vbg iptat brukaz
 cl vbg 0 {cload}
-rip iptat 0 100k
+vip iptat ipl 0
+rip ipl 0 100k
 
+* The first three slots hold codes 0, +31 and -31, so the short runs at -40
+* and 125 C give the full-scale shifts at both ends of the range.
 .control
 set wr_singlescale
 set wr_vecnames
-let codes = vector(15)
-let vbgs = vector(15)
-tran 100n 150u
+let slots = vector(trim_slots)
+let vbgs = vector(trim_slots)
+let iptats = vector(trim_slots)
+let ends_temp = vector(2)
+let ends_zero = vector(2)
+let ends_up = vector(2)
+let ends_down = vector(2)
+let end = 0
+let first_end = trim_start + trim_first_slots * trim_first_slot
+let tstop = first_end + (trim_slots - trim_first_slots) * trim_slot
+tran 100n $&tstop
+* meas keeps 7 digits, so it averages the deviation from 1.2 V
+let vbg_dev = v(vbg) - 1.2
 let k = 0
-while k < 15
-  let start = 30u + k * 8u + 6u
-  let stop = start + 2u
-  meas tran trim_vbg avg v(vbg) from=$&start to=$&stop
-  let codes[k] = k - 7
-  let vbgs[k] = trim_vbg
+while k < trim_slots
+  let stop = first_end + (k + 1 - trim_first_slots) * trim_slot
+  if k < trim_first_slots
+    let stop = trim_start + (k + 1) * trim_first_slot
+  end
+  let start = stop - trim_window
+  meas tran trim_dev avg vbg_dev from=$&start to=$&stop
+  meas tran trim_ip avg i(vip) from=$&start to=$&stop
+  let slots[k] = k
+  let vbgs[k] = 1.2 + trim_dev
+  let iptats[k] = trim_ip
   let k = k + 1
 end
 setplot new
-let code = const.codes
+let slot = const.slots
 let vbg = const.vbgs
-setscale code
-wrdata trim.dat vbg
+let iptat = const.iptats
+setscale slot
+wrdata trim.dat vbg iptat
+
+setplot const
+let tstop = trim_start + 3 * trim_first_slot
+foreach t -40 125
+  option temp=$t
+  tran 100n $&tstop
+  let vbg_dev = v(vbg) - 1.2
+  let stop = trim_start + trim_first_slot
+  let start = stop - trim_window
+  meas tran end_zero avg vbg_dev from=$&start to=$&stop
+  let stop = stop + trim_first_slot
+  let start = stop - trim_window
+  meas tran end_up avg vbg_dev from=$&start to=$&stop
+  let stop = stop + trim_first_slot
+  let start = stop - trim_window
+  meas tran end_down avg vbg_dev from=$&start to=$&stop
+  let ends_temp[end] = $t
+  let ends_zero[end] = 1.2 + end_zero
+  let ends_up[end] = 1.2 + end_up
+  let ends_down[end] = 1.2 + end_down
+  let end = end + 1
+  destroy
+end
+setplot new
+let temp = const.ends_temp
+let vbg_zero = const.ends_zero
+let vbg_up = const.ends_up
+let vbg_down = const.ends_down
+setscale temp
+wrdata trim_ends.dat vbg_zero vbg_up vbg_down
 .endc

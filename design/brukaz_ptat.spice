@@ -1,4 +1,4 @@
-.subckt brukaz_ptat VDD VSS D1 D2 T1 T2 VBN VCASC OUT VBG IPTAT TRIM3 TRIM2 TRIM1 TRIM0
+.subckt brukaz_ptat VDD VSS D1 D2 T1 T2 VBN VCASC OUT VBG IPTAT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 * MIRROR MASTERS
 * 200 um2 each for matching, since P1/P2 mismatch moves VBG about 1.5 mV
@@ -17,26 +17,53 @@ xmbi IPTAT D2 VDD VDD sg13_hv_pmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd
 
 * TAIL BIAS DIODE
 * five 4.5 um fingers against the tail's four, for 4 uA from 5 uA;
-* also the master of the trim sinks and the start-up sense
+* also the master of the start-up sense
 xmnb VBN VBN VSS VSS sg13_hv_nmos w=22.5u l=10u ng=5 as=4.95p ad=4.95p ps=29.2u pd=29.2u
 
 * TRIM CELLS
-* Sign and magnitude. Each NMOS sink sits under its enable switch, so no switch
-* resistance reaches the reference. Sinks of 1/160, 1/80 and 1/40 of the
-* diode give about 28, 56 and 111 nA (3 mV a step at VBG).
-xmt0a TS0 VBN T0A VSS sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmt0b T0A VBN VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmt1 TS1 VBN VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmt2 TS2 VBN VSS VSS sg13_hv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Sign and magnitude. Every bit is whole copies of one sink unit, and the
+* master is a diode of the same units fed by a copy of P2, so each bit is a
+* fixed fraction of the branch current at every temperature. 60 master units
+* at 0.5 uA give about 8 nA a unit, 0.9 to 1.05 mV a step at VBG at 27 C.
+xmbs VSN D2 VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmaster1 VSN VSN VSS brukaz_sink4
+xmaster2 VSN VSN VSS brukaz_sink4
+xmaster3 VSN VSN VSS brukaz_sink4
+xmaster4 VSN VSN VSS brukaz_sink4
+xmaster5 VSN VSN VSS brukaz_sink4
+xmaster6 VSN VSN VSS brukaz_sink4
+xmaster7 VSN VSN VSS brukaz_sink4
+xmaster8 VSN VSN VSS brukaz_sink4
+xmaster9 VSN VSN VSS brukaz_sink4
+xmaster10 VSN VSN VSS brukaz_sink4
+xmaster11 VSN VSN VSS brukaz_sink4
+xmaster12 VSN VSN VSS brukaz_sink4
+xmaster13 VSN VSN VSS brukaz_sink4
+xmaster14 VSN VSN VSS brukaz_sink4
+xmaster15 VSN VSN VSS brukaz_sink4
 
-* enable switches, minimum length, off at code 0
+* binary sinks, 1, 2, 4, 8 and 16 units
+xsink0 TS0 VSN VSS brukaz_sink
+xsink1a TS1 VSN VSS brukaz_sink
+xsink1b TS1 VSN VSS brukaz_sink
+xsink2 TS2 VSN VSS brukaz_sink4
+xsink3a TS3 VSN VSS brukaz_sink4
+xsink3b TS3 VSN VSS brukaz_sink4
+xsink4a TS4 VSN VSS brukaz_sink4
+xsink4b TS4 VSN VSS brukaz_sink4
+xsink4c TS4 VSN VSS brukaz_sink4
+xsink4d TS4 VSN VSS brukaz_sink4
+
+* bit switches, in series with their sinks, off at code 0
 xms0 TSUM TRIM0 TS0 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xms1 TSUM TRIM1 TS1 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xms2 TSUM TRIM2 TS2 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xms3 TSUM TRIM3 TS3 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xms4 TSUM TRIM4 TS4 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* sign: TRIM3 high sinks from T1, low from T2
-xmsn T1 TRIM3 TSUM VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmsp TSUM TRIM3 T2 VDD sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* sign: TRIM5 high sinks from T1 and lowers VBG, low sinks from T2
+xmsn T1 TRIM5 TSUM VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp TSUM TRIM5 T2 VDD sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * OUTPUT STAGE
 * MO is an NMOS follower, so VBG does not follow the supply through it and
@@ -57,5 +84,20 @@ xcw2 VBN VSS cparasitic c=15f
 xcw3 OUT VSS cparasitic c=10f
 xcw4 VBG VSS cparasitic c=20f
 xcw5 TSUM VSS cparasitic c=5f
+xcw7 VSN VSS cparasitic c=20f
 xcw6 IPTAT VSS cparasitic c=5f
 .ends brukaz_ptat
+
+* SINK UNIT
+* Long and narrow, so the unit sits in strong inversion at 10 nA, where its
+* current depends least on threshold mismatch.
+.subckt brukaz_sink D G VSS
+xm D G VSS VSS sg13_hv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends brukaz_sink
+
+.subckt brukaz_sink4 D G VSS
+xu1 D G VSS brukaz_sink
+xu2 D G VSS brukaz_sink
+xu3 D G VSS brukaz_sink
+xu4 D G VSS brukaz_sink
+.ends brukaz_sink4

@@ -175,7 +175,7 @@ FIXTURE = """
 xcasc T1 T2 C1 C2 VBG VCASC 0 brukaz_cascode
 xamp VDD 0 T1 T2 OUT VBN brukaz_amp
 xstart VDD 0 VDD D1 D2 OUT GATE VBN VCASC brukaz_startup
-xptat VDD 0 D1 D2 T1 T2 VBN VCASC GATE VBG IPTAT 0 0 0 0 brukaz_ptat
+xptat VDD 0 D1 D2 T1 T2 VBN VCASC GATE VBG IPTAT 0 0 0 0 0 0 brukaz_ptat
 {sense}
 xload VBG 0 0 rppd w=2u l={load_length}u
 rip IPTAT 0 100k
@@ -313,7 +313,7 @@ def run_reference(folder, header, netlist, nominal):
             f".include {PROJECT / 'bench' / 'nodeset.spice'}",
             "vdd vdd 0 dc {vdd}", "ren vdd en 1k",
             f".include {PROJECT / 'bench' / 'trim_code0.spice'}",
-            "xdut vdd 0 en t3 t2 t1 t0 vbg iptat brukaz", "cl vbg 0 10p", "rip iptat 0 100k",
+            "xdut vdd 0 en t5 t4 t3 t2 t1 t0 vbg iptat brukaz", "cl vbg 0 10p", "rip iptat 0 100k",
             ".control", "set wr_singlescale", "set wr_vecnames",
             # Both sweeps start from the nodesets at 25 C and step away from it,
             # so each point starts from the live state of the one before.

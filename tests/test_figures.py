@@ -700,74 +700,307 @@ def test_loop_garbled(loop_run, tmp_path):
 
 # TRIM
 
-def trim_file(folder, code0=1.2034, lsb=2.1e-3, bow=0.05e-3):
-    code = np.arange(-7, 8, dtype=float)
-    vbg = code0 + lsb * code + bow * code ** 2
-    write_wrdata(folder / "trim.dat", [("code", code), ("vbg", vbg)])
+SEQUENCE = figures.trim_sweep.sequence()
+FULL = figures.trim_sweep.FULL_SCALE
+
+
+def signed(sign, magnitude):
+    return -magnitude if sign else magnitude
+
+
+def trim_files(folder, code0=1.2034, up=1.0e-3, down=0.9e-3, ends=(0.7e-3, 1.2e-3),
+               iptat=5e-6, iptat_step=0.01, change=None):
+    """A trim run whose steps are `up` a code above 0 and `down` below,
+    and whose full-scale step at -40 and 125 C is `ends`."""
+    vbg = []
+    current = []
+    for sign, magnitude in SEQUENCE:
+        code = signed(sign, magnitude)
+        vbg.append(code0 + (up * code if code > 0 else down * code))
+        current.append(iptat * (1 + iptat_step * code / FULL))
+    vbg = np.array(vbg)
+    if change:
+        for slot, delta in change.items():
+            vbg[slot] += delta
+    write_wrdata(folder / "trim.dat", [("slot", np.arange(len(SEQUENCE), dtype=float)),
+                                       ("vbg", vbg), ("iptat", np.array(current))])
+    zero = np.array([code0, code0])
+    step = np.array(ends)
+    write_wrdata(folder / "trim_ends.dat", [("temp", np.array([-40.0, 125.0])),
+                                            ("vbg_zero", zero), ("vbg_up", zero + FULL * step),
+                                            ("vbg_down", zero - FULL * step)])
     return vbg
 
 
-@pytest.mark.parametrize("lsb", [2.1e-3, -1.7e-3])
-def test_trim(tmp_path, lsb):
-    vbg = trim_file(tmp_path, lsb=lsb)
+def test_trim_sequence():
+    codes = [signed(*slot) for slot in SEQUENCE]
+    assert codes[:3] == [0, FULL, -FULL]
+    assert codes[3:] == list(range(-FULL, 1)) + list(range(0, FULL + 1))
+    assert SEQUENCE[3 + FULL] == (1, 0) and SEQUENCE[4 + FULL] == (0, 0)
+
+
+def test_trim_pin_levels():
+    levels = figures.trim_sweep.pin_levels([(1, 22), (0, 5)])
+    assert levels == [[1, 1, 0, 1, 1, 0], [0, 0, 0, 1, 0, 1]]
+    with pytest.raises(ValueError):
+        figures.trim_sweep.pin_levels([(0, FULL + 1)])
+
+
+def test_trim_sweep_file_is_current():
+    assert figures.trim_sweep.main(["--check"]) == 0
+
+
+@pytest.mark.parametrize("up, down", [(1.0e-3, 0.9e-3), (0.85e-3, 1.1e-3)])
+def test_trim(tmp_path, up, down):
+    trim_files(tmp_path, up=up, down=down)
     result = run("trim", folder=tmp_path)
     assert result.code == 0, result.stderr
+    values = result.values
+    assert values["step_max_mv"] == pytest.approx(1000 * max(up, down), rel=1e-6)
+    assert values["step_min_mv"] == pytest.approx(1000 * min(up, down), rel=1e-6)
+    assert values["step_up_mv"] == pytest.approx(1000 * up, rel=1e-6)
+    assert values["step_down_mv"] == pytest.approx(1000 * down, rel=1e-6)
+    assert values["reach_up_mv"] == pytest.approx(1000 * FULL * up, rel=1e-6)
+    assert values["reach_down_mv"] == pytest.approx(-1000 * FULL * down, rel=1e-6)
+    assert values["sign_zero_mv"] == pytest.approx(0, abs=1e-9)
 
-    # the symmetric bow leaves the least-squares slope alone
-    assert result.values["trim_lsb_mv"] == pytest.approx(1000 * lsb, rel=1e-6)
-    assert result.values["trim_range_mv"] == pytest.approx(1000 * (vbg[-1] - vbg[0]), rel=1e-6)
-    assert result.values["trim_range_mv"] == pytest.approx(14000 * lsb, rel=1e-6)
 
-    # the bow lifts both ends, so the two sides differ by 2 * 49 * bow
-    assert result.values["trim_up_mv"] == pytest.approx(1000 * (7 * lsb + 49 * 0.05e-3), rel=1e-6)
-    assert result.values["trim_down_mv"] == pytest.approx(1000 * (7 * lsb - 49 * 0.05e-3), rel=1e-6)
+def test_trim_iptat_and_ends(tmp_path):
+    trim_files(tmp_path, iptat=5e-6, iptat_step=0.08, ends=(0.7e-3, 1.4e-3))
+    values = run("trim", folder=tmp_path).values
+    assert values["iptat_code0_ua"] == pytest.approx(5.0, rel=1e-6)
+    assert values["iptat_up_ua"] == pytest.approx(5.4, rel=1e-6)
+    assert values["iptat_down_ua"] == pytest.approx(4.6, rel=1e-6)
+    assert values["step_cold_mv"] == pytest.approx(0.7, rel=1e-6)
+    assert values["step_hot_mv"] == pytest.approx(1.4, rel=1e-6)
+    assert values["step_ratio"] == pytest.approx(2.0, rel=1e-6)
+    assert values["step_ratio_ptat"] == pytest.approx(398.15 / 233.15, rel=1e-6)
+
+
+@pytest.mark.parametrize("magnitude, sign", [(16, 0), (16, 1), (1, 0), (8, 1)])
+def test_trim_finds_one_wide_step(tmp_path, magnitude, sign):
+    """A bit worth one unit too many widens the step where it switches on and
+    narrows it where it switches off, which the top bit never does within the
+    range; the same fault below zero must be found too."""
+    slots = {index: 0.0 for index in range(len(SEQUENCE))}
+    for index, (slot_sign, slot_magnitude) in enumerate(SEQUENCE):
+        if slot_sign == sign and slot_magnitude & magnitude:
+            slots[index] = (-1 if sign else 1) * 1.0e-3
+    trim_files(tmp_path, up=1.0e-3, down=1.0e-3, change=slots)
+    values = run("trim", folder=tmp_path).values
+    assert values["step_max_mv"] == pytest.approx(2.0, rel=1e-6)
+    narrowest = 1.0 if magnitude == 16 else 0.0
+    assert values["step_min_mv"] == pytest.approx(narrowest, abs=1e-6)
+
+
+def test_trim_reports_a_step_backwards(tmp_path):
+    slot = SEQUENCE.index((0, 16), 3)
+    trim_files(tmp_path, up=1.0e-3, down=1.0e-3, change={slot: -1.5e-3})
+    values = run("trim", folder=tmp_path).values
+    assert values["step_min_mv"] == pytest.approx(-0.5, rel=1e-6)
+    assert values["step_max_mv"] == pytest.approx(2.5, rel=1e-6)
 
 
 def test_trim_two_zeros(tmp_path):
-    code = np.concatenate((np.arange(-7, 1), np.arange(0, 8))).astype(float)
-    vbg = 1.2034 + 2e-3 * code
-    vbg[7] -= 0.4e-3
-    vbg[8] += 0.2e-3
-    write_wrdata(tmp_path / "trim.dat", [("code", code), ("vbg", vbg)])
-    result = run("trim", folder=tmp_path)
-    assert result.code == 0, result.stderr
-    assert result.values["trim_up_mv"] == pytest.approx(14.1, rel=1e-6)
-    assert result.values["trim_down_mv"] == pytest.approx(13.9, rel=1e-6)
+    minus_zero = SEQUENCE.index((1, 0))
+    trim_files(tmp_path, up=1.0e-3, down=1.0e-3, change={minus_zero: -0.2e-3})
+    values = run("trim", folder=tmp_path).values
+    assert values["sign_zero_mv"] == pytest.approx(0.2, rel=1e-6)
+    assert values["step_min_mv"] == pytest.approx(0.8, rel=1e-6)
 
 
-def test_trim_slope_is_least_squares(tmp_path):
-    code = np.arange(-7, 8, dtype=float)
-    vbg = 1.2034 + 2e-3 * code
-    vbg[-1] += 1e-3
-    write_wrdata(tmp_path / "trim.dat", [("code", code), ("vbg", vbg)])
-    result = run("trim", folder=tmp_path)
-    expected = 2.0 + 1.0 * 7 / np.sum(code ** 2)
-    assert result.values["trim_lsb_mv"] == pytest.approx(expected, rel=1e-6)
-    assert result.values["trim_range_mv"] == pytest.approx(29.0, rel=1e-6)
+def test_trim_unsettled_full_scale(tmp_path):
+    trim_files(tmp_path, change={2: 0.05e-3})
+    assert run("trim", folder=tmp_path).no_value()
 
 
 def test_trim_dead_code0(tmp_path):
-    trim_file(tmp_path, code0=VBG_NOMINAL - 0.060)
+    trim_files(tmp_path, code0=VBG_NOMINAL - 0.060)
     assert run("trim", folder=tmp_path).no_value()
 
 
 def test_trim_gates_code0_only(tmp_path):
-    trim_file(tmp_path, lsb=9e-3)
+    trim_files(tmp_path, up=3e-3, down=3e-3)
     result = run("trim", folder=tmp_path)
-    assert result.values["trim_range_mv"] == pytest.approx(126.0, rel=1e-6)
+    assert result.values["reach_up_mv"] == pytest.approx(93.0, rel=1e-6)
 
 
-def test_trim_missing_end_code(tmp_path):
-    code = np.arange(-7, 7, dtype=float)
-    write_wrdata(tmp_path / "trim.dat", [("code", code), ("vbg", 1.2034 + 2e-3 * code)])
+def test_trim_missing_slot(tmp_path):
+    trim_files(tmp_path)
+    lines = (tmp_path / "trim.dat").read_text().splitlines(keepends=True)
+    (tmp_path / "trim.dat").write_text("".join(lines[:-1]))
     assert_fails(run("trim", folder=tmp_path))
 
 
-def test_trim_fractional_code(tmp_path):
-    code = np.arange(-7, 8, dtype=float)
-    code[3] += 0.5
-    write_wrdata(tmp_path / "trim.dat", [("code", code), ("vbg", 1.2034 + 2e-3 * code)])
+def test_trim_wrong_end_temperature(tmp_path):
+    trim_files(tmp_path)
+    text = (tmp_path / "trim_ends.dat").read_text().replace("1.2500000000e+02", "1.0000000000e+02")
+    (tmp_path / "trim_ends.dat").write_text(text)
     assert_fails(run("trim", folder=tmp_path))
+
+
+def test_trim_missing_ends(tmp_path):
+    trim_files(tmp_path)
+    (tmp_path / "trim_ends.dat").unlink()
+    assert_fails(run("trim", folder=tmp_path))
+
+
+def test_trim_garbled(tmp_path):
+    trim_files(tmp_path)
+    text = (tmp_path / "trim.dat").read_text()
+    (tmp_path / "trim.dat").write_text(damage(text, "garbled"))
+    assert_fails(run("trim", folder=tmp_path))
+
+
+# TRIM PROCEDURE
+
+class Part:
+    """VBG of a part against code, temperature and supply, linear on each side of code 0."""
+
+    def __init__(self, error=5.3e-3, up=1.0e-3, down=0.9e-3, cold=-1.0e-3, hot=0.5e-3,
+                 supply=2.5e-3, bend=None):
+        self.error, self.up, self.down = error, up, down
+        self.cold, self.hot, self.supply = cold, hot, supply
+        self.bend = bend or {}
+
+    def vbg(self, code, temp=27.0, vdd=3.3):
+        shift = self.up * code if code > 0 else self.down * code
+        drift = {27.0: 0.0, -40.0: self.cold, 125.0: self.hot}[temp]
+        return (VBG_NOMINAL + self.error + shift + drift + self.supply * (vdd - 3.3)
+                + self.bend.get(code, 0.0))
+
+
+def procedure_readings(part, limit=12, cheat=0):
+    """The readings that bench/trimproc.sp takes of `part`; `cheat` moves the
+    deck's first code away from the procedure's."""
+    rows = []
+    full = FULL
+
+    def read(run, temp, slots):
+        for code, vdd in slots:
+            code = int(np.clip(code, -full, full))
+            rows.append((run, temp, vdd, code, part.vbg(code, temp, vdd)))
+        return [part.vbg(int(np.clip(code, -full, full)), temp, vdd) for code, vdd in slots]
+
+    zero, top, bottom = read(0, 27.0, [(0, 3.3), (full, 3.3), (-full, 3.3)])
+    error = zero - VBG_NOMINAL
+    step = (zero - bottom) / full if error > 0 else (top - zero) / full
+    code = int(np.clip(np.rint(-error / step), -full, full)) + cheat
+    run = 1
+    while run < limit:
+        values = read(run, 27.0, [(code, 3.3), (code + 1, 3.3), (code - 1, 3.3), (code, 3.0), (code, 3.6)])
+        run += 1
+        errors = [abs(value - VBG_NOMINAL) for value in values[:3]]
+        best = code
+        if errors[1] < errors[0]:
+            best = min(code + 1, full)
+        if errors[2] < min(errors[0], errors[1]):
+            best = max(code - 1, -full)
+        if best == code:
+            break
+        code = best
+    read(run, -40.0, [(code, 3.0), (code, 3.6)])
+    read(run + 1, 125.0, [(code, 3.0), (code, 3.6)])
+    return rows
+
+
+def write_procedure(folder, rows):
+    data = np.array(rows, dtype=float)
+    write_wrdata(folder / "trimproc.dat", [("reading", np.arange(len(rows), dtype=float)),
+                                           ("run", data[:, 0]), ("temp", data[:, 1]),
+                                           ("vdd", data[:, 2]), ("code", data[:, 3]),
+                                           ("vbg", data[:, 4])])
+
+
+def test_trimproc_known_part(tmp_path):
+    part = Part(error=5.3e-3, down=0.9e-3)
+    write_procedure(tmp_path, procedure_readings(part))
+    result = run("trimproc", folder=tmp_path)
+    assert result.code == 0, result.stderr
+    values = result.values
+    assert values["trim_code"] == -6
+    assert values["untrimmed_mv"] == pytest.approx(5.3, rel=1e-6)
+    assert values["residual_mv"] == pytest.approx(5.3 - 5.4, abs=1e-6)
+    assert values["step_used_mv"] == pytest.approx(0.9, rel=1e-6)
+
+    # -40 C at 3.0 V is the lowest point, 125 C at 3.6 V the highest
+    assert values["error_min_mv"] == pytest.approx(-0.1 - 1.0 - 0.75, abs=1e-6)
+    assert values["error_max_mv"] == pytest.approx(-0.1 + 0.5 + 0.75, abs=1e-6)
+    assert values["moves"] == 0 and values["saturated"] == 0
+
+
+def test_trimproc_worst_in_both_orders(tmp_path):
+    part = Part(error=5.3e-3, down=0.9e-3, cold=0.8e-3, hot=-1.2e-3, supply=-1.0e-3)
+    write_procedure(tmp_path, procedure_readings(part))
+    values = run("trimproc", folder=tmp_path).values
+    assert values["error_min_mv"] == pytest.approx(-0.1 - 1.2 - 0.3, abs=1e-6)
+    assert values["error_max_mv"] == pytest.approx(-0.1 + 0.8 + 0.3, abs=1e-6)
+
+
+def test_trimproc_low_part_uses_the_upper_step(tmp_path):
+    # with the lower step the code would be +9
+    part = Part(error=-7.0e-3, up=1.0e-3, down=0.78e-3)
+    write_procedure(tmp_path, procedure_readings(part))
+    values = run("trimproc", folder=tmp_path).values
+    assert values["trim_code"] == 7
+    assert values["residual_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert values["step_used_mv"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_trimproc_moves_to_a_better_neighbour(tmp_path):
+    # -6 reads +2.9 mV, -7 +1.0 mV and -8 -0.4 mV, so the walk takes two moves
+    bend = {-5: 1.5e-3, -6: 3.0e-3, -7: 2.0e-3, -8: 1.5e-3}
+    part = Part(error=5.3e-3, down=0.9e-3, bend=bend)
+    write_procedure(tmp_path, procedure_readings(part))
+    values = run("trimproc", folder=tmp_path).values
+    assert values["trim_code"] == -8
+    assert values["moves"] == 2
+    assert values["residual_mv"] == pytest.approx(-0.4, abs=1e-6)
+
+
+def test_trimproc_saturates(tmp_path):
+    part = Part(error=40e-3, down=0.9e-3)
+    write_procedure(tmp_path, procedure_readings(part))
+    values = run("trimproc", folder=tmp_path).values
+    assert values["trim_code"] == -31
+    assert values["residual_mv"] == pytest.approx(40 - 27.9, rel=1e-6)
+    assert values["saturated"] == 1
+
+
+def test_trimproc_refuses_a_wrong_code(tmp_path):
+    write_procedure(tmp_path, procedure_readings(Part(), cheat=2))
+    assert_fails(run("trimproc", folder=tmp_path))
+
+
+def test_trimproc_refuses_an_unfinished_walk(tmp_path):
+    part = Part(error=5.3e-3, down=0.9e-3, bend={-6: 1.5e-3})
+    rows = procedure_readings(part)
+    # drop the run at 27 C where the code settled
+    settled = max(row[0] for row in rows if row[1] == 27.0)
+    rows = [row if row[0] < settled else (row[0] - 1, *row[1:])
+            for row in rows if row[0] != settled]
+    write_procedure(tmp_path, rows)
+    assert_fails(run("trimproc", folder=tmp_path))
+
+
+def test_trimproc_dead_reference(tmp_path):
+    write_procedure(tmp_path, procedure_readings(Part(error=-0.07)))
+    assert run("trimproc", folder=tmp_path).no_value()
+
+
+def test_trimproc_too_few_runs(tmp_path):
+    rows = [row for row in procedure_readings(Part()) if row[1] == 27.0]
+    write_procedure(tmp_path, rows)
+    assert_fails(run("trimproc", folder=tmp_path))
+
+
+def test_trimproc_missing_and_garbled(tmp_path):
+    assert_fails(run("trimproc", folder=tmp_path))
+    write_procedure(tmp_path, procedure_readings(Part()))
+    lines = (tmp_path / "trimproc.dat").read_text().split("\n")
+    lines[5] = lines[5].replace("e+00", "x+00", 1)
+    (tmp_path / "trimproc.dat").write_text("\n".join(lines))
+    assert_fails(run("trimproc", folder=tmp_path))
 
 
 # IPTAT COMPLIANCE

@@ -8,6 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import trim_sweep  # noqa: E402
+
 PROJECT = Path(__file__).resolve().parent.parent
 NOMINAL = PROJECT / "design" / "nominal.spice"
 
@@ -17,7 +20,11 @@ IDD_HIGH = 1.5
 VBG_BAND = 0.01             # settling band, fraction of settled value
 IDD_BAND = 0.20
 PSRR_FREQUENCY = 100e3
-TRIM_LIMIT = 7               # codes run from -7 to +7
+TRIM_SETTLED = 20e-6         # V between two readings of one code
+TRIM_ENDS = (-40.0, 125.0)   # C, the short runs of the full-scale codes
+KELVIN = 273.15
+TRIM_SUPPLY = 3.3             # V, where the part is trimmed
+TRIM_SUPPLIES = (3.0, 3.6)    # V, where the trimmed part is read
 IPTAT_BAND = 0.01           # compliance band, fraction of the current at 0 V
 EN_HIGH = 0.9               # fraction of the supply
 EN_LOW = 0.1
@@ -462,36 +469,152 @@ def bench_loop(folder, nominal, args):
     return figures, notes
 
 
+def trim_slots(table, name):
+    """Codes and readings of the slots of trim.dat, with a check that the slots
+    are exactly those of the sweep that drove the pins."""
+    slots = table.real("slot")
+    expected = trim_sweep.sequence()
+    if slots.size != len(expected) or np.any(slots != np.arange(len(expected))):
+        raise FigureError(f"{name}: slots must be 0 to {len(expected) - 1}, as in the trim sweep")
+    return expected
+
+
 def bench_trim(folder, nominal, args):
     table = Table(folder / "trim.dat", minimum_rows=3)
-    code = table.real("code")
+    slots = trim_slots(table, table.name)
     vbg = table.real("vbg")
+    iptat = table.real("iptat")
+    for index, (sign, magnitude) in enumerate(slots):
+        if magnitude == 0:
+            nominal.check(vbg[index], where=f"at code {'-' if sign else '+'}0: ")
 
-    if np.any(np.abs(code - np.round(code)) > 1e-9) or np.any(np.abs(code) > TRIM_LIMIT):
-        raise FigureError(f"{table.name}: codes must be whole numbers from "
-                          f"-{TRIM_LIMIT} to +{TRIM_LIMIT}")
-    code = np.round(code).astype(int)
-    for value in (-TRIM_LIMIT, 0, TRIM_LIMIT):
-        if value not in code:
-            raise FigureError(f"{table.name}: code {value:+d} missing")
+    # the first three slots are codes 0, +31 and -31, then the sweep from -31 to +31
+    full = trim_sweep.FULL_SCALE
+    reading = {slot: vbg[index] for index, slot in enumerate(slots) if index >= 3}
+    steps = [reading[(1, m - 1)] - reading[(1, m)] for m in range(full, 0, -1)]
+    steps += [reading[(0, m + 1)] - reading[(0, m)] for m in range(full)]
+    zero, up, down = vbg[0], vbg[1], vbg[2]
+    for value, (sign, magnitude) in ((up, (0, full)), (down, (1, full)), (zero, (0, 0))):
+        if abs(value - reading[(sign, magnitude)]) > TRIM_SETTLED:
+            raise NoValue(f"code {code_name(sign, magnitude)} reads {1000 * value:.4f} mV and "
+                          f"{1000 * reading[(sign, magnitude)]:.4f} mV in its two slots, "
+                          "VBG has not settled")
 
-    # sign-magnitude has two zeros, any other repeat is a fault
-    values, counts = np.unique(code, return_counts=True)
-    repeated = values[(counts > 1) & (values != 0)]
-    if repeated.size:
-        raise FigureError(f"{table.name}: code {repeated[0]:+d} appears twice")
+    ends = Table(folder / "trim_ends.dat", minimum_rows=2)
+    temps = ends.real("temp")
+    if temps.size != 2 or not np.allclose(temps, TRIM_ENDS):
+        raise FigureError(f"{ends.name}: temperatures must be {TRIM_ENDS[0]:g} and {TRIM_ENDS[1]:g} C")
+    end_zero, end_up, end_down = ends.real("vbg_zero"), ends.real("vbg_up"), ends.real("vbg_down")
+    for index, temp in enumerate(TRIM_ENDS):
+        nominal.check(end_zero[index], where=f"at code 0, {temp:g} C: ")
+    end_steps = (end_up - end_down) / (2 * full)
 
-    for value in vbg[code == 0]:
-        nominal.check(value, where="at code 0: ")
+    figures = [("step_max_mv", 1000 * max(steps)),
+               ("step_min_mv", 1000 * min(steps)),
+               ("step_up_mv", 1000 * (up - zero) / full),
+               ("step_down_mv", 1000 * (zero - down) / full),
+               ("reach_up_mv", 1000 * (up - zero)),
+               ("reach_down_mv", 1000 * (down - zero)),
+               ("sign_zero_mv", 1000 * (reading[(0, 0)] - reading[(1, 0)])),
+               ("iptat_code0_ua", 1e6 * iptat[0]),
+               ("iptat_up_ua", 1e6 * iptat[1]),
+               ("iptat_down_ua", 1e6 * iptat[2]),
+               ("step_cold_mv", 1000 * end_steps[0]),
+               ("step_hot_mv", 1000 * end_steps[1]),
+               ("step_ratio", end_steps[1] / end_steps[0]),
+               ("step_ratio_ptat", (TRIM_ENDS[1] + KELVIN) / (TRIM_ENDS[0] + KELVIN))]
+    return [(name, float(value)) for name, value in figures], []
 
-    slope = np.polyfit(code.astype(float), vbg, 1)[0]
-    top = vbg[code == TRIM_LIMIT][0]
-    bottom = vbg[code == -TRIM_LIMIT][0]
-    middle = float(np.mean(vbg[code == 0]))
-    return [("trim_lsb_mv", 1000 * float(slope)),
-            ("trim_range_mv", 1000 * float(top - bottom)),
-            ("trim_up_mv", 1000 * float(top - middle)),
-            ("trim_down_mv", 1000 * float(middle - bottom))], []
+
+def code_name(sign, magnitude):
+    return f"{'-' if sign else '+'}{magnitude}"
+
+
+class Readings:
+    """The readings of one run of trimproc.dat, keyed by (code, supply)."""
+
+    def __init__(self, table, rows):
+        self.temp = float(table.real("temp")[rows[0]])
+        self.values = {}
+        for row in rows:
+            key = (int(round(table.real("code")[row])), round(float(table.real("vdd")[row]), 3))
+            self.values.setdefault(key, table.real("vbg")[row])
+
+    def get(self, code, supply, what):
+        try:
+            return self.values[(code, supply)]
+        except KeyError:
+            raise FigureError(f"trimproc.dat: no reading of {what} (code {code:+d}, "
+                              f"{supply:g} V, {self.temp:g} C)")
+
+
+def trim_choice(zero, up, down, vbg_nominal):
+    """Code of steps 1 to 3 of the procedure, and the step of the side used."""
+    full = trim_sweep.FULL_SCALE
+    error = zero - vbg_nominal
+    step = (zero - down) / full if error > 0 else (up - zero) / full
+    if not step > 0:
+        raise NoValue(f"the full-scale codes move VBG by {1000 * (up - zero):+.3f} and "
+                      f"{1000 * (down - zero):+.3f} mV, the trim acts the wrong way")
+    return int(np.clip(np.rint(-error / step), -full, full)), step
+
+
+def bench_trimproc(folder, nominal, args):
+    table = Table(folder / "trimproc.dat", minimum_rows=3)
+    runs = table.real("run")
+    codes = table.real("code")
+    if np.any(np.abs(codes - np.round(codes)) > 1e-9) or np.any(np.abs(codes) > trim_sweep.FULL_SCALE):
+        raise FigureError(f"{table.name}: codes must be whole numbers from -31 to +31")
+    if np.any(np.diff(runs) < 0) or np.any(np.abs(runs - np.round(runs)) > 1e-9):
+        raise FigureError(f"{table.name}: runs must be whole numbers in order")
+    groups = [Readings(table, np.nonzero(runs == value)[0]) for value in np.unique(runs)]
+    if len(groups) < 4:
+        raise FigureError(f"{table.name}: {len(groups)} runs, the procedure needs at least four")
+    first, settled, cold, hot = groups[0], groups[-3], groups[-2], groups[-1]
+    for group, temp in zip(groups, [27.0] * (len(groups) - 2) + [-40.0, 125.0]):
+        if group.temp != temp:
+            raise FigureError(f"{table.name}: a run at {group.temp:g} C where {temp:g} C belongs")
+
+    # steps 1 to 3: code 0 and the two full-scale codes at 3.3 V
+    full = trim_sweep.FULL_SCALE
+    zero = first.get(0, TRIM_SUPPLY, "code 0")
+    nominal.check(zero, where="at code 0: ")
+    code, step = trim_choice(zero, first.get(full, TRIM_SUPPLY, "code +31"),
+                             first.get(-full, TRIM_SUPPLY, "code -31"), nominal.vbg)
+
+    # step 4: each run at 27 C holds the code and its neighbours
+    moves = 0
+    for group in groups[1:-2]:
+        here = abs(group.get(code, TRIM_SUPPLY, "the chosen code") - nominal.vbg)
+        best = code
+        for neighbour in (min(code + 1, full), max(code - 1, -full)):
+            error = abs(group.get(neighbour, TRIM_SUPPLY, "a neighbour") - nominal.vbg)
+            if error < here:
+                best, here = neighbour, error
+        if best == code:
+            break
+        code = best
+        moves += 1
+    else:
+        raise FigureError(f"{table.name}: the last run at 27 C still moves the code")
+    if group is not settled:
+        raise FigureError(f"{table.name}: runs follow the one where the code settled at {code:+d}")
+
+    residual = settled.get(code, TRIM_SUPPLY, "the trimmed code") - nominal.vbg
+    points = [group.get(code, supply, "the trimmed part")
+              for group in (cold, settled, hot) for supply in TRIM_SUPPLIES]
+    for value in points:
+        nominal.check(value, where="after trim: ")
+    errors = np.array(points) - nominal.vbg
+    saturated = abs(code) == full and abs(residual) > step / 2
+    return [("trim_code", code),
+            ("untrimmed_mv", 1000 * (zero - nominal.vbg)),
+            ("residual_mv", 1000 * residual),
+            ("error_min_mv", 1000 * float(errors.min())),
+            ("error_max_mv", 1000 * float(errors.max())),
+            ("step_used_mv", 1000 * step),
+            ("moves", moves),
+            ("saturated", int(saturated))], []
 
 
 def bench_iptat(folder, nominal, args):
@@ -573,6 +696,7 @@ BENCHES = {
     "psrr": bench_psrr,
     "loop": bench_loop,
     "trim": bench_trim,
+    "trimproc": bench_trimproc,
     "iptat": bench_iptat,
     "disabled": bench_disabled,
 }
