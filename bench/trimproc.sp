@@ -56,7 +56,7 @@ rip iptat 0 100k
 * A sample takes four runs when the first code holds: 27 C with codes 0,
 * +31, -31, then 27 C with the chosen code, its neighbours and 3.0 and
 * 3.6 V, then -40 and 125 C at 3.0 and 3.6 V. Each move to a neighbour
-* adds one run at 27 C. One sample took 31 s at tt.
+* adds one run at 27 C. One sample took 36 s at tt with its mismatch draw.
 .control
 set wr_singlescale
 set wr_vecnames

@@ -6,7 +6,10 @@ requirements and the plan. A second reading of the plan added S1 to S3. The
 first cut was then reviewed as built (F1 to F3), the changes for the drawn
 core were reviewed (C1 to C6; C3 and C5 concern the error model), and the new
 output stage had one fresh review on its schematic
-before its rows and benches were written (N1, N2). The table keeps each
+before its rows and benches were written (N1, N2). The trim procedure and
+the whole macro were then reviewed on the landed netlists (T1 to T5, M1,
+M2; T4, T5 and the macro part of T3 concern blocks that are not drawn yet,
+so only T1 to T3, M1 and M2 are covered here). The table keeps each
 finding with its failing case, its severity, what we did and the test or run
 that covers it. Figures are from ``signoff run signoff/brukaz.toml`` with the
 core and the cascodes extracted from their layout and the other blocks as
@@ -39,8 +42,8 @@ schematics, unless a row says otherwise.
        1 to 4 mV of sigma.
      - serious
      - Sign and magnitude trim with NMOS sinks under their enable switches.
-       Code 0000 turns every sink off.
-     - trim bench (printed); accuracy row at code 0000
+       Code 0 turns every sink off (now with five magnitude bits, T1).
+     - trim bench; accuracy row at code 0; ``make code0`` (doc/trim.md)
    * - R4
      - With TNF = 1.5e-4/K the zero-TC base voltage is near 1.044 V, so a
        model with fixed NF misses the schematic by up to 9 mV.
@@ -230,4 +233,51 @@ schematics, unless a row says otherwise.
      - No change. DC PSRR holds 6 dB over the 45 dB row and moved by less
        than 0.1 dB over five mismatch samples in the review.
      - psrr_dc row
-
+   * - T1
+     - The sinks were 0.5 um devices mirrored from a 4.5 um finger diode,
+       and their ratio drifted by 24 % from -40 to 125 C, so the step grew
+       by 2.01 instead of the PTAT 1.71 and a trim at 27 C added up to
+       5 mV at the ends.
+     - serious
+     - Every bit is whole copies of one sink unit (w = 1 um, l = 20 um),
+       mirrored from a diode of 60 of the same units fed by a copy of P2.
+       The full-scale step grows by 1.707 from -40 to 125 C at tt, slow
+       and fast, against 398/233 = 1.708 (trim bench, X). The model takes
+       the step's temperature dependence from its own trim deck.
+     - trim bench (step_ratio beside step_ratio_ptat); trimmed_low and
+       trimmed_high rows
+   * - T2
+     - A least-squares step hid a wide code step (code 3 to 4 was 2.81 mV
+       at -40 C against 1.62 mV elsewhere), and a 5-bit MSB sized by W/L
+       would leave a 5.8 mV gap that slope and reach still pass.
+     - serious
+     - The trim bench sweeps every code from -31 to +31 and prints the
+       largest and smallest code step, which the rows hold. Every bit is
+       built from units, so no step is wider than the others by more than
+       the core's own bow (0.91 to 1.01 mV at 27 C and 3.3 V, X). The
+       procedure moves to a neighbour while the error falls.
+     - trim_lsb, trim_step_max, trim_step_min rows; trimproc (moves
+       printed)
+   * - T3
+     - The trim procedure as ten separate transients a sample would cost
+       12 to 13.5 minutes of CI for 90 samples.
+     - serious
+     - trimproc reads codes 0, +31 and -31 in one run, the chosen code, its
+       neighbours and both supplies in the next, and both supplies at -40
+       and at 125 C in one run each, so a sample costs four runs (36 s at
+       tt). The macro's part of T3 is for the macro step.
+     - CI time written in the README
+   * - M1
+     - The plan counted the supply term as the whole 0.6 V at 51 dB
+       (1.7 mV), where a part trimmed at 3.3 V sees only ±0.3 V.
+     - minor
+     - trimproc reads the trimmed part at 3.0 and 3.6 V, so its rows
+       include the supply term as the part sees it.
+     - trimmed_low and trimmed_high rows
+   * - M2
+     - The sinks add to or take from P2's current, so IPTAT and every PTAT
+       copy move with the code.
+     - minor
+     - The trim bench prints IPTAT at codes -31, 0 and +31 (-2.7 and
+       +8.5 % at tt), and the ports table and datasheet state it.
+     - trim bench

@@ -69,3 +69,13 @@ The first fit took each unit's collector current as the forced current less its 
 
 ### Mirror bench stopped at slow
 At the slow corner ngspice printed a singular-matrix warning during gmin stepping on the mirror bench and then converged, and the first runner treated the warning as a failure. The runner now fails on errors, aborted analyses and failed source stepping only, and the mirror bench rejects any copy whose IC1/IC2 - 1 exceeds 5 %, which a copy off its operating point gives.
+
+## Trim
+
+The figures here come from the trim bench at 27 C and 3.3 V, with the core and the cascodes extracted and the other blocks as schematics (X).
+
+### Steps too wide with 48 master units
+The first master diode held 48 sink units, about 10 nA a unit. The steps came out at 1.14 to 1.30 mV at tt, over the 1.2 mV row towards code +31, where sinking from T2 widens them, and the reach was +37.8 and -35.5 mV. With 60 master units the steps are 0.91 to 1.01 mV and the reach +29.8 and -28.4 mV, which keeps margin on both rows.
+
+### Full-scale codes not settled after their jump
+With 6 us for every slot, code -31 read 35 uV apart at slow in the slot after the jump from +31 (58 mV) and in the sweep's first slot, where it follows itself. The bench's post refuses two readings of one code that differ by more than 20 uV, so slow gave no value. The three full-scale slots at the start now last 12 us, and the two readings agree within 0.2 uV at every corner.

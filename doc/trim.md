@@ -1,0 +1,91 @@
+# Trim
+
+Brukaz is trimmed once, at 27 C and 3.3 V, by six static pins. TRIM5 is the
+sign and TRIM4 to TRIM0 switch binary NMOS sinks of 16, 8, 4, 2 and 1 units.
+A negative code (TRIM5 high) sinks from T1 and lowers VBG, a positive one
+sinks from T2 and raises it. Code 0, of either sign, turns every sink off and
+is the untrimmed state.
+
+## Sinks
+
+Every bit is built from whole copies of one sink unit, an sg13_hv NMOS of
+1 um by 20 um. Their gates hang on a diode of 60 of the same units, fed by a
+copy of P2 (2 um by 10 um against P2's 20 um by 10 um). Each unit therefore
+carries a fixed fraction of the branch current, about 1/600 at every
+temperature. That fraction shifts dVBE by a fixed fraction of the thermal
+voltage, so the step is PTAT, and so are the errors that it corrects
+(npn13G2 IS mismatch, the resistor ratio and the current ratio). Each bit's
+switch is in series with its sinks, so its resistance never enters the
+reference, and a PMOS and an NMOS switch on TRIM5 steer the sum into T2 or T1.
+
+The earlier trim took its sinks from the 4.5 um fingers of the tail-bias
+diode with 0.5 um devices. Their ratio drifted by 24 % over temperature, and
+its 4-bit range reached only about ±18 mV at 27 C.
+
+## Step and reach
+
+The trim bench sweeps every code from -31 to +31 (tools/trim_sweep.py writes
+its pin drive) and reads VBG at the end of each 6 us slot. The first three
+slots hold codes 0, +31 and -31, and two short runs repeat them at -40 and
+125 C. The figures below come from
+`signoff sim signoff/brukaz.toml trim --corner tt,slow,fast --samples 0 --at vdd=3.3 --at temp=27`
+with the core and the cascodes extracted and the other blocks as schematics (X).
+
+| Corner | Largest step | Smallest step | Step up | Step down | Code +31 | Code -31 |
+|---|---|---|---|---|---|---|
+| tt | 1.013 mV | 0.913 mV | 0.962 mV | 0.915 mV | +29.83 mV | -28.38 mV |
+| slow | 1.011 mV | 0.911 mV | 0.961 mV | 0.914 mV | +29.79 mV | -28.35 mV |
+| fast | 1.014 mV | 0.914 mV | 0.963 mV | 0.916 mV | +29.85 mV | -28.40 mV |
+
+The steps widen towards +31 and narrow towards -31, because sinking from T2
+raises the current in Q2's branch and sinking from T1 lowers it. Both sides
+stay between the rows' 0.3 and 1.2 mV, and each reaches past ±25 mV, which
+covers the untrimmed mean ±3 sigma at 27 C and 3.3 V at every corner (-15.1
+to +16.1 mV at tt, -8.9 to +22.4 mV at slow, -18.9 to +12.3 mV at fast, from
+30 samples with seed 1).
+
+In the same runs the mean full-scale step grows from 0.732 mV at -40 C to
+1.250 mV at 125 C at tt, a ratio of 1.708, which is 398/233. Slow gives 1.709
+and fast 1.707, so the sinks track the branch current at every corner.
+
+IPTAT moves with the code, because the sinks add to or take from P2's
+current. At tt it is 5.067 uA at code 0, 5.499 uA at +31 (+8.5 %) and
+4.932 uA at -31 (-2.7 %).
+
+## Code 0
+
+The sinks and the off switches still leak at code 0. `make code0` runs the op
+bench at 125 C and 3.6 V, where they leak most, on the reference and on a copy
+whose trim cells are removed (bench/no_trim_cells.patch), at each corner's
+process (X):
+
+| Corner | VBG error with the trim cells | Without | Difference |
+|---|---|---|---|
+| tt | +0.1406 mV | +0.1359 mV | 0.005 mV |
+| slow | +8.8843 mV | +8.8832 mV | 0.001 mV |
+| fast | -5.2189 mV | -5.2363 mV | 0.017 mV |
+
+The largest difference is 1.4 % of the 1.25 mV step at 125 C, well below a
+tenth of a step.
+
+## Procedure
+
+The trim is made at 27 C and 3.3 V with EN high and 10 pF on VBG:
+
+1. Read VBG at code 0. Its error e0 is VBG less the stated nominal.
+2. Read VBG at codes +31 and -31. Each side's step is its change over 31.
+3. Take code = round(-e0 / step) of the side that e0 calls for, limited to ±31.
+4. Apply the code and read VBG again. While a neighbouring code lowers the
+   error, move to it.
+
+The trimproc bench runs this on one mismatch sample a run. Its control block
+sets the codes and supplies of up to five 12 us slots with `alterparam`,
+reruns from a ramped supply, and keeps the sample's mismatch draw across the
+reruns. The first run reads codes 0, +31 and -31, the second the chosen code,
+its neighbours and the chosen code at 3.0 and 3.6 V, and one run each at
+-40 and 125 C reads the chosen code at 3.0 and 3.6 V. A move to a neighbour
+adds a run at 27 C. The post (tools/figures.py trimproc) repeats every step
+of the procedure on the readings and refuses a run whose code differs.
+
+A sample costs 36 s of one core at tt. The 90 samples of the rows at tt,
+slow and fast take about 54 CPU-minutes.
