@@ -1,20 +1,17 @@
 import math
-import os
-import re
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from figure_run import run_tool
 
 ROOT = Path(__file__).resolve().parent.parent
 TOOL = ROOT / "tools" / "amp.py"
 CASES = ROOT / "tests" / "cases" / "amp"
 SWEEPS = 9
 
-FIGURE_LINE = re.compile(r"([a-z0-9_]+) = (\S+)")
 
 # The case files hold a transfer of gain 500, linear about the target, with
 # these offsets in mV (corner 3.3 V, 27 C):
@@ -34,31 +31,8 @@ KNOWN = {
 
 # HELPERS
 
-class Run:
-    def __init__(self, process):
-        self.code = process.returncode
-        self.stderr = process.stderr
-        self.values = {}
-        self.notes = []
-        for line in process.stdout.splitlines():
-            if line.startswith("note:"):
-                self.notes.append(line)
-                continue
-            match = FIGURE_LINE.fullmatch(line)
-            assert match, f"stray line on stdout: {line!r}"
-            self.values[match.group(1)] = float(match.group(2))
-
-
 def run(folder=None, env=None):
-    command = [sys.executable, str(TOOL)]
-    if folder is not None:
-        command += ["--dir", str(folder)]
-    environment = {key: value for key, value in os.environ.items()
-                   if not key.startswith("SIGNOFF_")}
-    environment.update(env or {})
-    process = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True,
-                             text=True, timeout=60)
-    return Run(process)
+    return run_tool(TOOL, folder=folder, env=env)
 
 
 def assert_fails(result, words):

@@ -1,15 +1,14 @@
 import importlib.util
 import math
-import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from figure_run import run_tool
 from wrdata import write_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,8 +18,6 @@ NOMINAL = CASES / "figures_nominal.spice"
 VBG_NOMINAL = 1.2034
 IDD_NOMINAL = 32e-6
 
-FIGURE_LINE = re.compile(r"([a-z0-9_]+) = (\S+)")
-
 spec = importlib.util.spec_from_file_location("figures", TOOL)
 figures = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(figures)
@@ -28,35 +25,8 @@ spec.loader.exec_module(figures)
 
 # HELPERS
 
-class Run:
-    def __init__(self, process):
-        self.code = process.returncode
-        self.stderr = process.stderr
-        self.values = {}
-        self.notes = []
-        for line in process.stdout.splitlines():
-            if line.startswith("note:"):
-                self.notes.append(line)
-                continue
-            match = FIGURE_LINE.fullmatch(line)
-            assert match, f"stray line on stdout: {line!r}"
-            self.values[match.group(1)] = float(match.group(2))
-
-    def no_value(self):
-        return self.code == 0 and not self.values and any("no value" in note for note in self.notes)
-
-
 def run(*args, folder=None, nominal=NOMINAL, env=None):
-    command = [sys.executable, str(TOOL), *args]
-    if folder is not None:
-        command += ["--dir", str(folder)]
-    if nominal is not None:
-        command += ["--nominal", str(nominal)]
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    environment.update(env or {})
-    process = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True,
-                             text=True, timeout=60)
-    return Run(process)
+    return run_tool(TOOL, *args, folder=folder, nominal=nominal, env=env)
 
 
 def assert_fails(result):

@@ -1,12 +1,10 @@
-import os
-import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import figure_run
+from figure_run import run_tool
 from wrdata import write_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,7 +13,6 @@ CASES = ROOT / "tests" / "cases" / "load"
 NOMINAL = CASES / "nominal.spice"
 KEYS = ["dvbg_source_1u_mv", "dvbg_sink_1u_mv", "dvbg_source_10u_mv", "dvbg_sink_10u_mv",
         "rout_ohm"]
-FIGURE_LINE = re.compile(r"([a-z0-9_]+) = (\S+)")
 
 # the known case, against the mean of its two no-load rows
 KNOWN = {"dvbg_source_1u_mv": -0.020, "dvbg_sink_1u_mv": 0.030, "dvbg_source_10u_mv": -0.150,
@@ -24,25 +21,7 @@ KNOWN = {"dvbg_source_1u_mv": -0.020, "dvbg_sink_1u_mv": 0.030, "dvbg_source_10u
 
 # HELPERS
 
-class Run:
-    def __init__(self, process):
-        self.code = process.returncode
-        self.stderr = process.stderr
-        self.values = {}
-        self.notes = []
-        for line in process.stdout.splitlines():
-            if line.startswith("note:"):
-                self.notes.append(line)
-                continue
-            match = FIGURE_LINE.fullmatch(line)
-            assert match, f"stray line on stdout: {line!r}"
-            assert match.group(1) not in self.values, f"{match.group(1)} printed twice"
-            self.values[match.group(1)] = float(match.group(2))
-
-    def no_value(self):
-        return (self.code == 0 and not self.values
-                and any("no value" in note for note in self.notes))
-
+class Run(figure_run.Run):
     def failed(self, *words):
         assert self.code == 1, (self.code, self.stderr)
         assert not self.values
@@ -53,16 +32,7 @@ class Run:
 
 
 def run(folder=None, nominal=NOMINAL, env=None):
-    command = [sys.executable, str(TOOL)]
-    if folder is not None:
-        command += ["--dir", str(folder)]
-    if nominal is not None:
-        command += ["--nominal", str(nominal)]
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    environment.update(env or {})
-    process = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True,
-                             text=True, timeout=60)
-    return Run(process)
+    return run_tool(TOOL, folder=folder, nominal=nominal, env=env, result=Run)
 
 
 def known_rows():

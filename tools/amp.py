@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from figures import FigureError, NoValue, Table, command_folder
+from figures import FigureError, NoValue, Table, command_folder, report
 
 SWEEPS = 9                  # amp_0.dat, the corner's own, to amp_8.dat
 MINIMUM_POINTS = 21
@@ -146,18 +146,7 @@ def main(argv=None):
     if folder is None:
         return 2
 
-    try:
-        results = figures(folder)
-    except NoValue as reason:
-        print(f"note: no value, {reason}")
-        return 0
-    except FigureError as exc:
-        print(f"amp.py: {exc}", file=sys.stderr)
-        return 1
-
-    for name, value in results:
-        print(f"{name} = {value:.7g}")
-    return 0
+    return report("amp.py", lambda: (figures(folder), []))
 
 
 if __name__ == "__main__":

@@ -763,20 +763,16 @@ def command_folder(given, program, option):
     return folder
 
 
-def main(argv=None):
-    args = parse_arguments(argv)
-    folder = command_folder(args.dir, "figures.py", "--dir")
-    if folder is None:
-        return 2
-
+def report(program, compute):
+    """Print the figures and notes that compute() returns, or why there is no
+    value, and return the exit code."""
     try:
-        nominal = Nominal(args.nominal or NOMINAL)
-        figures, notes = BENCHES[args.bench](folder, nominal, args)
+        figures, notes = compute()
     except NoValue as reason:
         print(f"note: no value, {reason}")
         return 0
     except FigureError as exc:
-        print(f"figures.py: {args.bench}: {exc}", file=sys.stderr)
+        print(f"{program}: {exc}", file=sys.stderr)
         return 1
 
     for note in notes:
@@ -784,6 +780,16 @@ def main(argv=None):
     for name, value in figures:
         print(f"{name} = {value:.7g}")
     return 0
+
+
+def main(argv=None):
+    args = parse_arguments(argv)
+    folder = command_folder(args.dir, "figures.py", "--dir")
+    if folder is None:
+        return 2
+
+    return report(f"figures.py: {args.bench}",
+                  lambda: BENCHES[args.bench](folder, Nominal(args.nominal or NOMINAL), args))
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ from collections import namedtuple
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from figures import NOMINAL, FigureError, Nominal, NoValue, Table, command_folder  # noqa: E402
+from figures import NOMINAL, FigureError, Nominal, NoValue, Table, command_folder, report  # noqa: E402
 
 TABLE = "load.dat"
 STEPS = (("source_1u", 1e-6), ("sink_1u", -1e-6), ("source_10u", 10e-6), ("sink_10u", -10e-6))
@@ -98,20 +98,8 @@ def main(argv=None):
     if folder is None:
         return 2
 
-    try:
-        nominal = Nominal(args.nominal or NOMINAL)
-        figures = load_figures(folder / TABLE, nominal)
-    except NoValue as reason:
-        print(f"note: no value, {reason}")
-        return 0
-    except FigureError as exc:
-        print(f"load.py: {exc}", file=sys.stderr)
-        return 1
-
-    for name, value in figures:
-        print(f"{name} = {value:.7g}")
-    return 0
-
+    return report("load.py",
+                  lambda: (load_figures(folder / TABLE, Nominal(args.nominal or NOMINAL)), []))
 
 if __name__ == "__main__":
     sys.exit(main())

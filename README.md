@@ -8,7 +8,7 @@ that drives VBG. Because npn13G2 breaks down
 near 1.6 V, every collector sits under an sg13_hv NMOS cascode whose gate
 follows VBG, which holds every collector-emitter voltage near 1 V at any supply.
 The block also gives a PTAT current (IPTAT, 5 uA at 27 C), a static
-sign-and-magnitude trim on TRIM3..0 and an enable.
+sign-and-magnitude trim on TRIM5..0 and an enable.
 
 ```
  VDD ──┬───────────────┬──────────────────┬────────────────────┐
@@ -54,7 +54,18 @@ run (doc/model.md). The mismatch row uses 30 fixed-seed samples at each corner.
 | Highest VBG, every start and EN edge, 10 pF and 1 pF (project row) | ≤ 1.32 V | 1.208 V | slow, 1 pF | met (X) |
 | Model against the transistors, -40 to 125 C | ≤ 2 mV | 0.095 mV | tt | met (M) |
 | Model's VBG at 27 C against the nominal (project row) | ±5 mV | -0.056 mV | tt | met (M) |
-| Trim step, codes -7 to +7, 3.0 V, -40 and 125 C (project row) | ≤ 4 mV | 1.80 to 3.64 mV | slow, 125 C worst | met (X) |
+| Largest trim code step, -31 to +31, 3.0 V, -40 and 125 C (project row) | ≤ 4 mV | 0.79 to 1.35 mV | tt, 125 C worst | met (X) |
+| Largest trim code step, 3.3 V, 27 C (project row) | ≤ 1.2 mV | 1.011 to 1.014 mV | fast worst | met (X) |
+| Smallest trim code step, 3.3 V, 27 C (project row) | ≥ 0.3 mV | 0.911 to 0.914 mV | slow worst | met (X) |
+| VBG shift of code +31, 3.3 V, 27 C (project row) | ≥ +25 mV | +29.79 to +29.85 mV | slow worst | met (X) |
+| VBG shift of code -31, 3.3 V, 27 C (project row) | ≤ -25 mV | -28.35 to -28.40 mV | slow worst | met (X) |
+| Lowest VBG error after trim, -40 to 125 C, 3.0 and 3.6 V, mean -3 sigma (project row) | ≥ -5 mV | -3.45 mV | fast worst | met (X) |
+| Highest VBG error after trim, mean +3 sigma (project row) | ≤ +5 mV | +2.00 mV | slow worst | met (X) |
+| VBG change, 10 uA of DC load sourced (project row) | ≥ -0.5 mV | -0.10 to -0.17 mV | fast worst | met (X) |
+| VBG change, 10 uA of DC load pushed into VBG (project row) | ≤ +0.5 mV | +0.22 to +0.34 mV | fast worst | met (X) |
+| Amplifier offset change from 3.0 to 3.6 V, amplifier alone (stretch) | ±0.4 mV | -1.06 to -1.26 mV | fast worst | missed (S) |
+| Lowest VBG error after trim (stretch) | ≥ -2 mV | -3.45 mV | fast worst | missed (X) |
+| Highest VBG error after trim (stretch) | ≤ +2 mV | +2.00 mV | slow worst | missed (X) |
 | IPTAT compliance at 3.0 V, within 1 % (project row) | ≥ 2.4 V | 2.55 to 2.75 V | fast worst | met (X) |
 | Supply current with EN low (project row) | ≤ 1 uA | 0.0028 uA | fast worst | met (X) |
 
@@ -89,16 +100,37 @@ Its noise figures are .noise estimates of the whole reference at tt (X):
 1.76 uV/sqrt(Hz) at 10 Hz and 13.7 uV rms from 0.1 to 10 Hz, mostly flicker
 noise of P1 and P2 (doc/noise.md). The datasheet is doc/datasheet.md.
 
-The trim bench runs in `signoff run` under the project row trim_lsb, at 3.0 V,
--40 and 125 C, at every corner. In that run (X) the step is 1.80 to 1.81 mV at -40 C and 3.62
-to 3.64 mV at 125 C, because the trim sinks are PTAT copies. At -40 C, where
-the accuracy row takes its spread, codes +7 and -7 move VBG by +12.7 to +12.8
-and -12.4 mV. That covers the 30-sample spread of the accuracy row at tt
-(-11.3 to +8.3 mV), but not its edges at fast (-14.1 mV) and slow (+13.0 mV),
-nor the -13.1 mV edge of the 200-sample run at tt (`make mc`, X), which stay
-0.3 to 1.3 mV outside. The specification leaves the trim procedure for later,
-so no row holds the trim range, and the datasheet states the coverage at each
-corner.
+The trim has a sign and five magnitude bits. Every bit is whole copies of
+one NMOS sink unit mirrored from a diode of 60 such units fed by a copy of
+P2, so each unit carries about 1/600 of the branch current at every
+temperature, and the step is PTAT. The trim bench sweeps every code from -31
+to +31 at 3.0 V at -40 and 125 C and at 3.3 V at 27 C, at every corner. At
+27 C and 3.3 V the code steps are 0.91 to 1.01 mV and the full-scale codes
+reach +29.8 and -28.4 mV (X), which covers the untrimmed mean ±3 sigma at
+27 C at every corner (at most +22.4 mV at slow). The full-scale step grows by
+1.707 to 1.711 from -40 to 125 C, against 398/233 = 1.708 for a step that
+tracks the branch current. IPTAT moves with the code, by +8.5 % at +31 and
+-2.7 % at -31 at tt. Code 0 moves VBG by at most 0.017 mV against the same
+reference without its trim cells at 125 C and 3.6 V (`make code0`), 1.4 % of
+a step (doc/trim.md).
+
+The trim procedure is a bench of its own, trimproc. Each of 30 mismatch
+samples at tt, slow and fast is trimmed at 27 C and 3.3 V by the procedure of
+the datasheet and read at -40, 27 and 125 C at 3.0 and 3.6 V. No sample's
+code saturates. The residual at 27 C and 3.3 V is at most 0.53 mV, and the
+lowest and highest errors over the six points reach -3.45 mV (fast) and
++2.00 mV (slow) at mean ±3 sigma (X), inside the ±5 mV rows. The ±2 mV stretch
+rows are missed at fast (-3.45 mV) and slow (+2.003 mV), because the trimmed
+part keeps the temperature drift of its corner's nominal and about 1.5 mV of
+VBG from 3.0 to 3.6 V, which the amplifier's systematic offset sets.
+
+VBG moves by -0.10 to -0.17 mV when the reference sources 10 uA to a DC load
+and by +0.22 to +0.34 mV when 10 uA is pushed into it, an output resistance of
+12 to 21 Ohm at 1 uA (load bench, X). The amplifier bench holds the amplifier
+alone at the loop's operating point (S): 51.8 to 55.9 dB of DC gain, and a
+systematic offset that moves by -1.06 to -1.26 mV from 3.0 to 3.6 V, which
+sets the DC PSRR of 51 to 52 dB. Its stretch row holds the 0.4 mV that 60 dB
+of PSRR needs, and is missed.
 
 Open items would be listed in `signoff/pending`, which CI prints; it is empty.
 The mismatch run of 200 samples is recorded in doc/mismatch.md, the runs at the range crossings in
@@ -156,6 +188,7 @@ Other targets:
 | `make mc VDD=3.0 TEMP=-40` | the op bench over 200 fixed-seed mismatch samples (CORNER=tt by default) |
 | `make gmid` | gm/ID tables of sg13_hv_nmos and sg13_hv_pmos into build/gmid |
 | `make gds` | build/gds/brukaz_core.gds and brukaz_cascode.gds, and the core's netlist that the reference simulates |
+| `make code0` | VBG at code 0 against the reference without its trim cells, 125 C and 3.6 V (doc/trim.md) |
 
 ## Files
 
@@ -168,7 +201,9 @@ Other targets:
 | design/brukaz_startup.spice | enable clamps, start-up sense and injector |
 | design/brukaz_ptat.spice | P1, P2, PTAT copies, trim cells, the output follower MO, Cc and Rz |
 | design/nominal.spice | typical VBG and supply current that every bench is held to |
-| bench/*.sp | op, tc, psrr, startup, loop, trim, iptat, disabled and noise benches, noise_devices for the devices' noise in ngspice, core and cascode for the drawn blocks alone, and amp_open_loop for the amplifier alone |
+| bench/*.sp | op, tc, psrr, startup, loop, trim, trimproc, iptat, disabled, load and noise benches, noise_devices for the devices' noise in ngspice, core and cascode for the drawn blocks alone, and amp for the amplifier alone |
+| bench/trim_sweep.spice | the trim bench's pin drive, written by tools/trim_sweep.py |
+| bench/no_trim_cells.patch | removes the trim cells from a copy, for `make code0` |
 | tools/layout_core.py | gdstk script of the core (npn array, rppd string, wiring, ties) and its PNG |
 | tools/layout_cascode.py | gdstk script of the cascodes and its PNG |
 | tools/pcells.py | draws one kit PCell into a GDS, under `$PYTHON_EXE` |
@@ -176,7 +211,9 @@ Other targets:
 | tools/rules.py | own measure of LU.b and the wide-metal spacing rules on a GDS |
 | model/brukaz_model.py | the error model: fits, VBG(T) and the six error sources |
 | model/bench.py, model/decks.py | the `model` command bench: block simulations through signoff's header and netlist |
-| tools/figures.py | turns bench waveforms into figures |
+| tools/figures.py | turns bench waveforms into figures, and repeats the trim procedure on trimproc's readings |
+| tools/trim_sweep.py | writes bench/trim_sweep.spice |
+| tools/load.py, tools/amp.py | figures of the load and amplifier benches |
 | tools/noise.py | density and integrated noise of the noise bench |
 | tools/datasheet.py | writes doc/datasheet.md and its plots from the last sign-off run |
 | tools/gmid.py | gm/ID table generator |
@@ -190,9 +227,9 @@ Other targets:
 | VDD | supply | 3.0 to 3.6 V | single supply |
 | VSS | ground | 0 V | substrate and ground |
 | EN | input | VSS or VDD | high enables the reference |
-| TRIM3..0 | input | VSS or VDD | static trim, sign on TRIM3, 0000 untrimmed |
-| VBG | output | 1.2 V | 10 pF load, DC load below 100 nA |
-| IPTAT | output | 0 to VDD - 0.6 V | PTAT current source, 5 uA at 27 C |
+| TRIM5..0 | input | VSS or VDD | static trim, sign on TRIM5 (high lowers VBG), code 0 untrimmed, about 0.95 mV a code at 27 C |
+| VBG | output | 1.2 V | 10 pF load; ±10 uA of DC load moves it by at most 0.34 mV |
+| IPTAT | output | 0 to VDD - 0.6 V | PTAT current source, 5 uA at 27 C; it moves with the trim code, +8.5 % at +31 and -2.7 % at -31 |
 
 ## CI
 
