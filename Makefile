@@ -21,7 +21,7 @@ corners: gds
 
 crossings: gds
 	python3 tools/crossings.py --out build/crossings
-	signoff sim build/crossings/crossings.toml -j $(JOBS) op tc psrr startup loop --samples 0 --out build/crossings/run
+	signoff sim build/crossings/crossings.toml -j $(JOBS) op tc psrr startup loop trim --samples 0 --out build/crossings/run
 
 # Every row of the op bench is run at VDD and TEMP, so only the accuracy row decides.
 mc: gds

@@ -3,6 +3,7 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -10,12 +11,28 @@ import pytest
 from wrdata import write_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import datasheet  # noqa: E402
+import figures  # noqa: E402
+
 TOOL = ROOT / "tools" / "datasheet.py"
 CASE = ROOT / "tests" / "cases" / "datasheet"
 CORNERS = ("tt", "slow", "fast")
 SAMPLES = {"tt": [-3.0, -1.0, 0.5, 1.5], "slow": [1.0, 3.0, 4.5, 6.5], "fast": [-7.0, -5.0, -3.5, -2.5]}
-TRIM = {"tt": (2.5, 17.5, 17.0), "slow": (1.8, 12.5, 12.5), "fast": (3.6, 25.5, 25.0)}
 VBE = {"tt": (0.5615, 0.6165), "slow": (0.6761, 0.7184), "fast": (0.3876, 0.4620)}
+NOMINAL = figures.Nominal(figures.NOMINAL).vbg
+SEQUENCE = figures.trim_sweep.sequence()
+FULL = figures.trim_sweep.FULL_SCALE
+
+# trim at 27 C: step of each side in mV and the extra height of the + side's 15 to 16 step
+TRIM = {"tt": (0.95, 0.92, 0.3), "slow": (1.0, 0.64, 0.0), "fast": (0.64, 1.0, 0.0)}
+TRIM_SCALE = {"-40": 0.8, "27": 1.0, "125": 1.36}    # of the steps in the runs at each temperature
+IPTAT = (4.85e-6, 5.0e-6, 5.45e-6)                   # A at codes -31, 0 and +31
+
+# trimproc: untrimmed error of each sample, and the sigma of the trimmed errors
+UNTRIMMED = {"tt": (-3.8, 0.2, 4.2), "slow": (5.2, 9.2, 13.2), "fast": (-13.2, -9.2, -5.2)}
+SIGMA = {"tt": 0.5, "slow": 0.4, "fast": 0.6}
+PATTERN = np.array([[-1.5, -0.5], [-0.3, 0.4], [0.2, 1.0]])   # mV at -40, 27, 125 C and 3.0, 3.6 V
 
 
 # CASE TREE
@@ -25,9 +42,66 @@ def write_figures(folder, **values):
     (folder / "post.log").write_text("".join(f"{name} = {value:.7g}\n" for name, value in values.items()))
 
 
+def case_figures_of(path):
+    pairs = (line.split(" = ") for line in Path(path).read_text().splitlines())
+    return {key: float(value) for key, value in pairs}
+
+
+def case_figures(name):
+    return case_figures_of(CASE / name)
+
+
 def copy(source, target):
     target.parent.mkdir(parents=True, exist_ok=True)
     shutil.copy(source, target)
+
+
+def trim_curve(code, up, down, jump):
+    """VBG - VBG at code 0 in mV."""
+    if code >= 0:
+        return up * code + (jump if code >= 16 else 0.0)
+    return down * code
+
+
+def trim_run(folder, up, down, jump, **figures_override):
+    zero = NOMINAL + 0.3e-3
+    codes = [figures.trim_sweep.code(sign, magnitude) for sign, magnitude in SEQUENCE]
+    vbg = np.array([zero + 1e-3 * trim_curve(code, up, down, jump) for code in codes])
+    iptat = np.interp(codes, (-FULL, 0, FULL), IPTAT)
+    write_wrdata(folder / "trim.dat", [("slot", np.arange(len(SEQUENCE), dtype=float)),
+                                       ("vbg", vbg), ("iptat", iptat)])
+    steps = [trim_curve(code + 1, up, down, jump) - trim_curve(code, up, down, jump)
+             for code in range(-FULL, FULL)]
+    reach_up, reach_down = trim_curve(FULL, up, down, jump), trim_curve(-FULL, up, down, jump)
+    values = dict(step_max_mv=max(steps), step_min_mv=min(steps), step_up_mv=reach_up / FULL,
+                  step_down_mv=-reach_down / FULL, reach_up_mv=reach_up, reach_down_mv=reach_down,
+                  sign_zero_mv=0.0, iptat_code0_ua=1e6 * IPTAT[1], iptat_up_ua=1e6 * IPTAT[2],
+                  iptat_down_ua=1e6 * IPTAT[0], step_cold_mv=0.732, step_hot_mv=1.25,
+                  step_ratio=1.25 / 0.732, step_ratio_ptat=398.15 / 233.15)
+    values.update(figures_override)
+    write_figures(folder, **values)
+
+
+def trimproc_run(folder, untrimmed, offset, moves=0):
+    """One sample, trimmed with a step of 1 mV, whose errors after trim are PATTERN + offset."""
+    code = int(np.clip(-round(untrimmed), -FULL, FULL))
+    residual = untrimmed + code
+    errors = PATTERN + offset
+    rows = [(0, 27, 3.3, 0, untrimmed), (0, 27, 3.3, FULL, untrimmed + FULL),
+            (0, 27, 3.3, -FULL, untrimmed - FULL),
+            (1, 27, 3.3, code, residual), (1, 27, 3.3, code + 1, residual + 1),
+            (1, 27, 3.3, code - 1, residual - 1),
+            (1, 27, 3.0, code, errors[1, 0]), (1, 27, 3.6, code, errors[1, 1]),
+            (2, -40, 3.0, code, errors[0, 0]), (2, -40, 3.6, code, errors[0, 1]),
+            (3, 125, 3.0, code, errors[2, 0]), (3, 125, 3.6, code, errors[2, 1])]
+    table = np.array(rows, dtype=float)
+    write_wrdata(folder / "trimproc.dat", [("reading", np.arange(len(rows), dtype=float)),
+                                           ("run", table[:, 0]), ("temp", table[:, 1]),
+                                           ("vdd", table[:, 2]), ("code", table[:, 3]),
+                                           ("vbg", NOMINAL + 1e-3 * table[:, 4])])
+    write_figures(folder, trim_code=code, untrimmed_mv=untrimmed, residual_mv=residual,
+                  error_min_mv=errors.min(), error_max_mv=errors.max(), step_used_mv=1.0,
+                  moves=moves, saturated=0)
 
 
 def loop_files(folder, dc):
@@ -67,12 +141,15 @@ def tree(tmp_path):
     for corner in CORNERS:
         copy(CASE / "tc.dat", spec / "tc" / corner / "tc.dat")
         copy(CASE / "psrr_ac.dat", spec / "psrr" / corner / "psrr_ac.dat")
-        lsb, up, down = TRIM[corner]
-        for temp, scale in (("-40", 1.0), ("125", 1.7)):
-            trim = spec / "trim" / f"{corner}_temp_{temp}_vdd_3.0"
-            copy(CASE / "trim.dat", trim / "trim.dat")
-            write_figures(trim, trim_lsb_mv=scale * lsb, trim_range_mv=scale * (up + down),
-                          trim_up_mv=scale * up, trim_down_mv=scale * down)
+        up, down, jump = TRIM[corner]
+        for temp, vdd in (("-40", "3.0"), ("125", "3.0"), ("27", "3.3")):
+            scale = TRIM_SCALE[temp]
+            trim_run(spec / "trim" / f"{corner}_temp_{temp}_vdd_{vdd}",
+                     scale * up, scale * down, scale * jump)
+        for seed, untrimmed in enumerate(UNTRIMMED[corner], start=1):
+            trimproc_run(spec / "trimproc" / f"{corner}_sample_{seed}", untrimmed,
+                         (seed - 2) * SIGMA[corner], moves=int(corner == "tt" and seed == 2))
+        copy(CASE / "load.log", spec / "load" / corner / "post.log")
 
         iptat = spec / "iptat" / f"{corner}_vdd_3.0"
         pin = np.linspace(-0.1, 3.0, 32)
@@ -143,32 +220,116 @@ def test_datasheet(tree):
     assert "output voltage at which the collector currents balance, core alone" in text
     assert "highest collector voltage under the cascodes" in text
     assert "| ±20 mV | -5.6 mV | fast | -5.6 to 3.4 mV | X |" in text
-    assert "| ≥ 14.1 mV | 12.5 mV | slow |" in text
+    assert "| ≥ 25 mV | 19.84 mV | fast temp=27 vdd=3.3 |" in text
     assert "| ≤ 2 mV | 0.75 mV | tt | 0.75 mV | M |" in text
     assert "missed on the schematic (pending)" in text
+
+    # two rows with the same words, each with its own line of table.md
+    assert ("| largest VBG step between neighbouring trim codes, -31 to +31, 3.0 V, -40 and 125 C | "
+            "≤ 4 mV | 1.7 mV | tt temp=125 vdd=3.0 |") in text
+    assert ("| largest VBG step between neighbouring trim codes, -31 to +31, 3.3 V, 27 C | "
+            "≤ 1.2 mV | 1.25 mV | tt temp=27 vdd=3.3 |") in text
 
     assert "Package stress is not simulated" in text
     assert ".noise estimates" in text
     assert "0.39 to 0.72 V of VBE" in text and "0.65 to 0.96 V" in text
     assert "240 x 202 um" in text
     assert "0 to 2.75 V at VDD = 3.0 V" in text
-
-    # slow reaches 12.5 mV down against +13.5 mV of spread
-    trim = {line.split("|")[1].strip(): line for line in text.splitlines()
-            if line.split("|")[1:2] and line.split("|")[1].strip() in CORNERS and "+" in line}
-    assert trim["slow"].rstrip().endswith("| no |")
-    assert trim["tt"].rstrip().endswith("| yes |")
-    # coverage from the run at -40 C, the larger step from the one at 125 C
-    assert "| tt | 2.50 mV | 4.25 mV | +17.5 mV | -17.0 mV |" in trim["tt"]
+    assert "TRIM5..0" in text and "| TRIM5 | input |" in text and "| TRIM4..0 | input |" in text
+    assert "TRIM3" not in text and "+7" not in text
 
     pictures = sorted((tree / "doc").glob("datasheet_*.png"))
-    assert len(pictures) == 10
+    assert len(pictures) == 12
     for picture in pictures:
         assert picture.name in text
         assert 0 < picture.stat().st_size < 60_000
     assert "brukaz_core.png" in text
     assert "signoff run signoff/brukaz.toml, model bench, tt, error model (M)" in text
     assert "tc bench, tt, slow, fast, core and cascodes extracted (X)." in text
+
+
+def lines_of(text, corner):
+    return [line for line in text.splitlines() if line.startswith(f"| {corner} |")]
+
+
+def test_trim_tables(tree):
+    process = generate(tree)
+    assert process.returncode == 0, process.stderr
+    text = (tree / "doc" / "datasheet.md").read_text()
+    assert "error e0 from the typical nominal, 1.20049 V" in text
+    assert "trim bench, tt, slow, fast, 27 C, 3.3 V, core and cascodes extracted (X)." in text
+    tt = lines_of(text, "tt")
+
+    # each side's step and reach, + side above the - side
+    assert ("| tt | 1.250 mV | 0.920 mV | 0.960 mV | 0.920 mV | +29.75 mV | -28.52 mV | +0.00 uV |"
+            in tt)
+    assert "| fast | 1.000 mV | 0.640 mV | 0.640 mV | 1.000 mV | +19.84 mV | -31.00 mV |" in text
+
+    # mean steps at 3.3 V from the 27 C run, largest steps from the runs at 3.0 V
+    assert "| tt | 0.732 mV | 1.250 mV | 1.708 | 1.708 | 1.000 mV | 1.700 mV |" in tt
+    assert "398/233 = 1.71" in text
+
+    assert "| tt | 4.850 uA | 5.000 uA | 5.450 uA | -3.0 % | +9.0 % |" in tt
+
+
+def test_trim_coverage(tree):
+    process = generate(tree)
+    assert process.returncode == 0, process.stderr
+    text = (tree / "doc" / "datasheet.md").read_text()
+
+    # slow lacks reach below, fast above
+    assert "| tt | -11.8 to +12.2 mV | +29.8 and -28.5 mV | yes |" in text
+    assert "| slow | -2.8 to +21.2 mV | +31.0 and -19.8 mV | no |" in text
+    assert "| fast | -21.2 to +2.8 mV | +19.8 and -31.0 mV | no |" in text
+    assert ("The reach does not cover the spread at slow, where the mean +3 sigma calls for "
+            "-21.2 mV and code -31 gives -19.8 mV.") in text
+    assert ("The reach does not cover the spread at fast, where the mean -3 sigma calls for "
+            "+21.2 mV and code +31 gives +19.8 mV.") in text
+    assert "at tt, where" not in text
+
+
+def test_trimmed_band(tree):
+    process = generate(tree)
+    assert process.returncode == 0, process.stderr
+    text = (tree / "doc" / "datasheet.md").read_text()
+    assert "trimproc bench, tt, slow, fast, 3 samples each, core and cascodes extracted (X)." in text
+    assert "| tt | -4 to +4 | 1 of 3 | 0 | 0.200 mV | -3.000 mV | +2.500 mV |" in text
+    assert "| slow | -13 to -5 | 0 of 3 | 0 | 0.200 mV | -2.700 mV | +2.200 mV |" in text
+    assert "| fast | +5 to +13 | 0 of 3 | 0 | 0.200 mV | -3.300 mV | +2.800 mV |" in text
+    assert "(≥ -5 mV and ≤ 5 mV, stretch goal ≤ 2 mV)" in text
+
+
+@pytest.mark.parametrize("residuals", [(0.1, -0.4, 0.3), (0.4, -0.1, 0.3)])
+def test_largest_residual(tree, residuals):
+    for seed, residual in enumerate(residuals, start=1):
+        path = tree / f"build/signoff/brukaz/spec/trimproc/tt_sample_{seed}/post.log"
+        lines = [f"residual_mv = {residual}" if line.startswith("residual_mv") else line
+                 for line in path.read_text().splitlines()]
+        path.write_text("\n".join(lines) + "\n")
+    process = generate(tree)
+    assert process.returncode == 0, process.stderr
+    assert "| tt | -4 to +4 | 1 of 3 | 0 | 0.400 mV |" in (tree / "doc" / "datasheet.md").read_text()
+
+
+@pytest.mark.parametrize("corner, figure, value, words", [
+    ("slow", "dvbg_source_10u_mv", -0.5, "at most 0.500 mV (source, slow, load bench, X)"),
+    ("fast", "dvbg_sink_10u_mv", 0.6, "at most 0.600 mV (sink, fast, load bench, X)"),
+])
+def test_load(tree, corner, figure, value, words):
+    write_figures(tree / f"build/signoff/brukaz/spec/load/{corner}",
+                  **dict(case_figures("load.log"), **{figure: value}))
+    process = generate(tree)
+    assert process.returncode == 0, process.stderr
+    text = (tree / "doc" / "datasheet.md").read_text()
+    assert "| VBG | output | 1.2 V | 10 pF load. A DC load of ±10 uA moves VBG by " + words in text
+    assert "| tt | -14.0 uV | +14.9 uV | -116.5 uV | +241.7 uV | 14.5 Ohm |" in text
+
+
+def test_load_unchanged(tree):
+    process = generate(tree)
+    assert process.returncode == 0, process.stderr
+    text = (tree / "doc" / "datasheet.md").read_text()
+    assert "at most 0.242 mV (sink, tt, load bench, X)" in text
 
 
 def test_mismatch_from_signoff_samples(tree):
@@ -189,7 +350,6 @@ def test_mismatch_from_mc(tree):
     assert process.returncode == 0, process.stderr
     text = (tree / "doc" / "datasheet.md").read_text()
     assert "make mc, 3 samples, fast corner, 3.0 V, -40 C" in text
-    assert "The mismatch run of 3 samples at fast gives -7.0 to -1.0 mV, which the trim at fast covers." in text
 
     (mc / "op" / "fast_temp_-40.0_vdd_3.0_sample_2" / "post.log").unlink()
     (tree / "doc" / "datasheet.md").unlink()
@@ -213,6 +373,11 @@ def test_mismatch_from_mc(tree):
     "build/signoff/brukaz/spec/disabled/slow/disabled.dat",
     "build/signoff/brukaz/spec/startup/tt_cload_1e-12_vdd_3.0/startup.dat",
     "build/signoff/brukaz/spec/op/tt_temp_-40_vdd_3.0_sample_3/post.log",
+    "build/signoff/brukaz/spec/trim/tt_temp_27_vdd_3.3/trim.dat",
+    "build/signoff/brukaz/spec/trim/slow_temp_125_vdd_3.0/post.log",
+    "build/signoff/brukaz/spec/trimproc/fast_sample_3/trimproc.dat",
+    "build/signoff/brukaz/spec/trimproc/tt_sample_1/post.log",
+    "build/signoff/brukaz/spec/load/slow/post.log",
     "build/signoff/brukaz_core/spec/values.csv",
     "build/gds/brukaz_core.gds",
     "doc/brukaz_core.png",
@@ -232,13 +397,153 @@ def test_missing_hot_trim_run(tree):
     assert_fails(tree, "fast temp=125")
 
 
+def test_missing_trim_point_run(tree):
+    shutil.rmtree(tree / "build/signoff/brukaz/spec/trim/slow_temp_27_vdd_3.3")
+    assert_fails(tree, "slow temp=27 vdd=3.3")
+
+
+def test_missing_trimproc_sample(tree):
+    shutil.rmtree(tree / "build/signoff/brukaz/spec/trimproc/slow_sample_2")
+    assert_fails(tree, "trimproc", "slow sample=2")
+
+
+def test_missing_load_run(tree):
+    shutil.rmtree(tree / "build/signoff/brukaz/spec/load")
+    assert_fails(tree, "load bench has not run")
+
+
+TRIM_POINT = "build/signoff/brukaz/spec/trim/tt_temp_27_vdd_3.3"
+
+
+def test_trim_run_of_old_bench(tree):
+    write_figures(tree / TRIM_POINT, trim_lsb_mv=1.8, trim_up_mv=12.7, trim_down_mv=12.4,
+                  trim_range_mv=25.1)
+    assert_fails(tree, "reach_up_mv", "step_ratio_ptat")
+
+
+@pytest.mark.parametrize("change, word", [
+    ({"reach_up_mv": 2 * 29.75}, "reach_up_mv"),
+    ({"reach_down_mv": 29.75, "reach_up_mv": -28.52}, "reach_up_mv"),
+    ({"step_min_mv": 0.46}, "step_min_mv"),
+    ({"iptat_up_ua": 4.85, "iptat_down_ua": 5.45}, "iptat_up_ua"),
+])
+def test_trim_figures_against_sweep(tree, change, word):
+    up, down, jump = TRIM["tt"]
+    trim_run(tree / TRIM_POINT, up, down, jump, **change)
+    assert_fails(tree, word, "trim.dat", "not from one run")
+
+
+def test_trim_acting_the_wrong_way(tree):
+    up, down, jump = TRIM["tt"]
+    trim_run(tree / TRIM_POINT, -down, -up, 0.0)
+    assert_fails(tree, "wrong way")
+
+
+def test_trim_sweep_with_a_slot_missing(tree):
+    path = tree / TRIM_POINT / "trim.dat"
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[:-1]))
+    assert_fails(tree, "slots")
+
+
+SAMPLE = "build/signoff/brukaz/spec/trimproc/tt_sample_2"
+
+
+def test_trimproc_without_final_code(tree):
+    path = tree / SAMPLE / "post.log"
+    path.write_text(path.read_text().replace("trim_code = 0", "trim_code = 7"))
+    assert_fails(tree, "the trimmed code", "code +7")
+
+
+def test_trimproc_without_its_last_run(tree):
+    path = tree / SAMPLE / "trimproc.dat"
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[:-2]))
+    assert_fails(tree, "trimproc.dat", "3 runs")
+
+
+def test_trimproc_last_run_at_another_temperature(tree):
+    path = tree / SAMPLE / "trimproc.dat"
+    lines = path.read_text().splitlines(keepends=True)
+    hot = f"{125.0: .10e}"
+    assert lines[-1].count(hot) == 1
+    path.write_text("".join(lines[:-2] + [line.replace(hot, f"{85.0: .10e}") for line in lines[-2:]]))
+    assert_fails(tree, "trimproc.dat", "27, -40 and 125 C")
+
+
+@pytest.mark.parametrize("figure", ["error_min_mv", "error_max_mv", "untrimmed_mv"])
+def test_trimproc_figures_against_readings(tree, figure):
+    path = tree / SAMPLE / "post.log"
+    values = case_figures_of(path)
+    values[figure] *= 2 if values[figure] else 1
+    values[figure] += 0.5
+    write_figures(tree / SAMPLE, **values)
+    assert_fails(tree, figure, "not from one run")
+
+
+@pytest.mark.parametrize("old, new, word", [
+    ('trimmed_low,"slow, 3sigma of 3 samples",-2.7', 'trimmed_low,"slow, 3sigma of 3 samples",-5.4',
+     "trimmed_low at slow"),
+    ('trimmed_high,"slow, 3sigma of 3 samples",2.2', 'trimmed_high,"slow, 3sigma of 3 samples",1.1',
+     "trimmed_high at slow"),
+    ('trimmed_low,"tt, 3sigma of 3 samples",0.0,mV,schematic\n', "", "trimmed_low at tt"),
+    ('trimmed_high,"tt, 3sigma', 'trimmed_high,"tt 3sigma', "cannot read"),
+])
+def test_trimproc_rows_against_samples(tree, old, new, word):
+    path = tree / "build/signoff/brukaz/spec/values.csv"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    assert_fails(tree, "values.csv", word)
+
+
+def test_table_with_one_of_two_alike_rows(tree):
+    path = tree / "build/signoff/brukaz/spec/table.md"
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(line for line in lines if "| at most 1.2 |" not in line))
+    assert_fails(tree, "table.md", "1 lines for", "2 rows")
+
+
+def test_load_run_without_resistance(tree):
+    values = case_figures("load.log")
+    del values["rout_ohm"]
+    write_figures(tree / "build/signoff/brukaz/spec/load/fast", **values)
+    assert_fails(tree, "rout_ohm")
+
+
+# RUNS OF THE BENCHES
+
+def test_trim_sweep_of_a_run(tmp_path):
+    copy(CASE / "trim.dat", tmp_path / "trim.dat")
+    copy(CASE / "trim.log", tmp_path / "post.log")
+    values = datasheet.read_figures(tmp_path, *datasheet.TRIM_FIGURES)
+    sweep = datasheet.read_trim_sweep(tmp_path, values)
+    assert len(sweep["step"]) == 2 * FULL
+    assert list(sweep["code"][[0, FULL, FULL + 1, -1]]) == [-FULL, 0, 0, FULL]
+    assert sweep["vbg"][-1] == pytest.approx(values["reach_up_mv"], abs=1e-4)
+    assert sweep["vbg"][0] == pytest.approx(values["reach_down_mv"], abs=2e-3)
+
+
+def test_trimproc_sample_of_a_run(tmp_path):
+    copy(CASE / "trimproc.dat", tmp_path / "trimproc.dat")
+    copy(CASE / "trimproc.log", tmp_path / "post.log")
+    values, errors = datasheet.read_trimproc_sample(tmp_path, SimpleNamespace(vbg=1.20049))
+    assert values["trim_code"] == 12
+    assert errors.shape == (3, 2)
+    assert errors.min() == pytest.approx(-2.174586, abs=1e-5)
+    assert errors[0, 0] == pytest.approx(errors.min())     # -40 C, 3.0 V
+    assert errors.max() == pytest.approx(1.484455, abs=1e-5)
+    assert errors[2, 1] == pytest.approx(errors.max())     # 125 C, 3.6 V
+
+
 def test_op_without_vbe(tree):
     write_figures(tree / "build/signoff/brukaz/spec/op/slow", vbg_error_mv=3.0)
     assert_fails(tree, "vbe_min_v", "vbe_max_v")
 
 
 @pytest.mark.parametrize("old, new, word", [
-    ("trim_up,slow,12.5,mV", "trim_up,slow,12.5.1,mV", "not a number"),
+    ("trim_reach_up,slow temp=27 vdd=3.3,31.0,mV", "trim_reach_up,slow temp=27 vdd=3.3,31.0.1,mV",
+     "not a number"),
     ("psrr_100k,tt,44.5,dB,schematic", "psrr_100k,tt,44.5,dB", "missing"),
     ("psrr_100k,tt,44.5,dB", "psrr_10k,tt,44.5,dB", "psrr_10k"),
     ("model_agreement,tt,0.75,mV,schematic\n", "", "model_agreement"),
@@ -267,3 +572,35 @@ def test_garbled_model(tree, damage):
     text = json.dumps(model) if damage != "not json" else path.read_text()[:-20]
     path.write_text(text)
     assert_fails(tree, "model.json")
+
+
+# SOURCE OF A ROW
+
+@pytest.mark.parametrize("includes, expected", [
+    ([".include ../design/brukaz.spice"], "X"),
+    ([".include ../design/brukaz_core.spice"], "X"),
+    ([".include ../design/brukaz_amp.spice"], "S"),
+    ([".include ../design/brukaz_amp.spice", ".include ../design/nominal.spice"], "S"),
+])
+def test_source_of_deck(tmp_path, includes, expected):
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "bench" / "deck.sp").write_text("Title\n" + "\n".join(includes) + "\n")
+    config = {"cell": [{"name": "brukaz_core", "layout": "build/gds/brukaz_core.gds"}],
+              "bench": [{"name": "deck", "deck": "bench/deck.sp"}]}
+    report = {"inputs": ["build/gds/brukaz_core.gds"]}
+    row = {"figure": "deck.gain_db"}
+    assert datasheet.source_of(config, report, row, root=tmp_path) == expected
+
+
+def test_source_of_schematic_run_and_model(tmp_path):
+    config = {"cell": [{"name": "brukaz_core", "layout": "build/gds/brukaz_core.gds"}], "bench": []}
+    assert datasheet.source_of(config, {"inputs": []}, {"figure": "op.vbg_v"}, root=tmp_path) == "S"
+    assert datasheet.source_of(config, {"inputs": ["build/gds/brukaz_core.gds"]},
+                               {"figure": "model.model_error_mv"}, root=tmp_path) == "M"
+
+
+def test_source_of_missing_deck(tmp_path):
+    config = {"cell": [{"name": "brukaz_core", "layout": "x.gds"}],
+              "bench": [{"name": "deck", "deck": "bench/missing.sp"}]}
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.source_of(config, {"inputs": ["x.gds"]}, {"figure": "deck.gain_db"}, root=tmp_path)

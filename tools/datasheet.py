@@ -18,6 +18,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 PROJECT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(PROJECT / "tools"))
 import figures  # noqa: E402
+import trim_sweep  # noqa: E402
 
 TOP = "brukaz"
 BLOCKS = ("brukaz_core", "brukaz_cascode")
@@ -27,8 +28,19 @@ ACCURACY_ROW = "accuracy"
 LOAD = "1e-11"                  # cload of the rows with the 10 pF load
 LIGHT_LOAD = "1e-12"
 IPTAT_SUPPLY = "3.0"
-TRIM_COLD = {"temp": "-40", "vdd": "3.0"}   # the accuracy row's conditions
+TRIM_POINT = {"temp": "27", "vdd": "3.3"}   # where the part is trimmed
+TRIM_COLD = {"temp": "-40", "vdd": "3.0"}   # the trim_lsb row's conditions
 TRIM_HOT = {"temp": "125", "vdd": "3.0"}
+TRIM_FIGURES = ("step_max_mv", "step_min_mv", "step_up_mv", "step_down_mv", "reach_up_mv",
+                "reach_down_mv", "sign_zero_mv", "iptat_code0_ua", "iptat_up_ua", "iptat_down_ua",
+                "step_cold_mv", "step_hot_mv", "step_ratio", "step_ratio_ptat")
+TRIMPROC_FIGURES = ("trim_code", "untrimmed_mv", "residual_mv", "error_min_mv", "error_max_mv",
+                    "step_used_mv", "moves", "saturated")
+TRIMPROC_ROWS = {"trimmed_low": "error_min_mv", "trimmed_high": "error_max_mv"}
+TRIMPROC_TEMPS = (-40.0, 27.0, 125.0)
+LOAD_FIGURES = ("dvbg_source_1u_mv", "dvbg_sink_1u_mv", "dvbg_source_10u_mv",
+                "dvbg_sink_10u_mv", "rout_ohm")
+AGREE_MV = 1e-5                 # post.log keeps 7 digits
 DPI = 80
 PNG_LIMIT = 60_000              # bytes
 
@@ -99,7 +111,7 @@ def read_table(path):
     for row in cells[2:]:
         if len(row) != len(TABLE_HEADER):
             raise DatasheetError(f"{path}: a row has {len(row)} cells, {len(TABLE_HEADER)} expected")
-        table[row[0]] = dict(zip(TABLE_HEADER, row))
+        table.setdefault(row[0], []).append(dict(zip(TABLE_HEADER, row)))
     return table
 
 
@@ -170,6 +182,83 @@ def table_of(folder, name):
         raise DatasheetError(f"{folder}: {exc}")
 
 
+# TRIM
+
+def check_printed(path, name, printed, value, source):
+    if not math.isclose(printed, value, rel_tol=AGREE_MV, abs_tol=AGREE_MV):
+        raise DatasheetError(f"{path}: {name} = {printed:.7g}, but {source} gives {value:.7g}, "
+                             "so they are not from one run")
+
+
+def read_trim_sweep(folder, values):
+    """The sweep from -31 to +31 in trim.dat, checked against the run's own figures."""
+    table = table_of(folder, "trim.dat")
+    try:
+        slots = figures.trim_slots(table, table.name)
+        vbg, iptat = table.real("vbg"), table.real("iptat")
+    except figures.FigureError as exc:
+        raise DatasheetError(f"{folder}: {exc}")
+    first = trim_sweep.FIRST_SLOTS
+    codes = np.array([trim_sweep.code(sign, magnitude) for sign, magnitude in slots[first:]])
+    sweep = vbg[first:]
+
+    # -0 and +0 sit side by side in the sweep and make no step
+    steps = np.diff(sweep)
+    between = ~((codes[:-1] == 0) & (codes[1:] == 0))
+    step_codes = (codes[:-1] + codes[1:])[between] / 2
+    steps = 1000 * steps[between]
+
+    post = Path(folder) / "post.log"
+    for name, value in (("reach_up_mv", 1000 * (vbg[1] - vbg[0])),
+                        ("reach_down_mv", 1000 * (vbg[2] - vbg[0])),
+                        ("step_max_mv", steps.max()), ("step_min_mv", steps.min()),
+                        ("iptat_code0_ua", 1e6 * iptat[0]), ("iptat_up_ua", 1e6 * iptat[1]),
+                        ("iptat_down_ua", 1e6 * iptat[2])):
+        check_printed(post, name, values[name], value, "trim.dat")
+    if not values["reach_up_mv"] > 0 > values["reach_down_mv"]:
+        raise DatasheetError(f"{post}: codes +31 and -31 move VBG by {values['reach_up_mv']:+.3f} "
+                             f"and {values['reach_down_mv']:+.3f} mV, the trim acts the wrong way")
+    return {"code": codes, "vbg": 1000 * (sweep - vbg[0]), "step_code": step_codes, "step": steps}
+
+
+def read_trimproc_sample(folder, nominal):
+    """Figures of one trimmed sample and its errors in mV at TRIMPROC_TEMPS (rows)
+    and figures.TRIM_SUPPLIES (columns), the last three runs of trimproc.dat."""
+    values = read_figures(folder, *TRIMPROC_FIGURES)
+    code = values["trim_code"]
+    if code != round(code) or abs(code) > trim_sweep.FULL_SCALE:
+        raise DatasheetError(f"{folder / 'post.log'}: trim_code {code:g} is not a code of the trim")
+    table = table_of(folder, "trimproc.dat")
+    try:
+        runs = table.real("run")
+        groups = [figures.Readings(table, np.nonzero(runs == run)[0]) for run in np.unique(runs)]
+        if len(groups) < 4:
+            raise figures.FigureError(f"trimproc.dat: {len(groups)} runs, at least four expected")
+        temps = tuple(group.temp for group in groups[-3:])
+        if temps != (27.0, -40.0, 125.0):
+            raise figures.FigureError(f"trimproc.dat: the last runs are at {temps} C, "
+                                      "27, -40 and 125 C expected")
+        zero = groups[0].get(0, figures.TRIM_SUPPLY, "code 0")
+        readings = {group.temp: [group.get(int(code), supply, "the trimmed code")
+                                 for supply in figures.TRIM_SUPPLIES] for group in groups[-3:]}
+    except figures.FigureError as exc:
+        raise DatasheetError(f"{folder}: {exc}")
+
+    errors = 1000 * (np.array([readings[temp] for temp in TRIMPROC_TEMPS]) - nominal.vbg)
+    post = folder / "post.log"
+    source = "trimproc.dat with the nominal of design/nominal.spice"
+    check_printed(post, "untrimmed_mv", values["untrimmed_mv"], 1000 * (zero - nominal.vbg), source)
+    check_printed(post, "error_min_mv", values["error_min_mv"], errors.min(), source)
+    check_printed(post, "error_max_mv", values["error_max_mv"], errors.max(), source)
+    return values, errors
+
+
+def spread(values):
+    values = np.asarray(values, dtype=float)
+    sigma = values.std(ddof=1)
+    return values.mean() - 3 * sigma, values.mean() + 3 * sigma
+
+
 # ELECTRICAL TABLE
 
 def limit_text(row):
@@ -191,15 +280,25 @@ def number(value, digits=4):
     return f"{value:.2e}"
 
 
-def source_of(config, report, row):
-    """M for a model figure, X where a drawn block ran from its layout, else S."""
+def source_of(config, report, row, root=PROJECT):
+    """M for a model figure, X where a drawn block ran from its layout, else S.
+    A deck that includes neither the top level nor a drawn block simulates
+    schematics only, whatever else the run had."""
     if row["figure"].startswith("model."):
         return "M"
     drawn = {path for cell in config.get("cell", [])
              for path in (cell.get("layout"), cell.get("extracted")) if path}
-    if drawn & set(report["inputs"]):
+    if not drawn & set(report["inputs"]):
+        return "S"
+    bench = row["figure"].split(".")[0]
+    entry = next((entry for entry in config.get("bench", []) if entry.get("name") == bench), None)
+    if entry is None or "deck" not in entry:
         return "X"
-    return "S"
+    deck = need(Path(root) / entry["deck"], f"the deck of bench {bench}")
+    included = {Path(path).stem for path in
+                re.findall(r"^\s*\.include\s+\"?([^\s\"]+)", deck.read_text(), re.M | re.I)}
+    drawn_cells = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    return "X" if TOP in included or included & drawn_cells else "S"
 
 
 def electrical_rows(name, config, build):
@@ -214,13 +313,21 @@ def electrical_rows(name, config, build):
         raise DatasheetError(f"{spec / 'values.csv'}: rows {', '.join(strange)} are not in "
                              f"the configuration of {name}")
 
+    # rows that share their words have a line each in table.md, in the order of the configuration
+    abouts = [row.get("about", row["name"]) for row in rows]
+    for about in set(abouts):
+        if about in table and len(table[about]) != abouts.count(about):
+            raise DatasheetError(f"{spec / 'table.md'}: {len(table[about])} lines for '{about}', "
+                                 f"the configuration has {abouts.count(about)} rows")
+    taken = {}
+
     result = []
-    for row in rows:
+    for row, about in zip(rows, abouts):
         found = [line for line in values if line["row"] == row["name"]]
-        about = row.get("about", row["name"])
-        status = table.get(about)
-        if status is None:
+        if about not in table:
             raise DatasheetError(f"{spec / 'table.md'}: no line for row {row['name']}")
+        status = table[about][taken.get(about, 0)]
+        taken[about] = taken.get(about, 0) + 1
         if not found:
             raise DatasheetError(f"{spec / 'values.csv'}: row {row['name']} has no value "
                                  f"({status['Status']})")
@@ -237,12 +344,31 @@ def electrical_rows(name, config, build):
             source = "X"
         else:
             source = source_of(config, report, row)
-        result.append({"name": row["name"], "about": re.sub(r"\s*\([^)]*\)$", "", about),
+        words = re.sub(r"\s*\([^)]*\)$", "", about)
+        if abouts.count(about) > 1:
+            words += f", {conditions_text(row)}"
+        result.append({"name": row["name"], "about": words,
                        "limit": limit_text(row), "worst": worst, "unit": row.get("unit", ""),
                        "where": status["Where"], "least": min(numbers), "greatest": max(numbers),
                        "source": source, "status": status["Status"],
                        "stretch": bool(row.get("stretch"))})
     return result, report
+
+
+def conditions_text(row):
+    """The at conditions of a row in words, such as 3.0 V, -40 and 125 C."""
+    units = {"vdd": "V", "temp": "C", "cload": "F"}
+    words = []
+    for key, value in row.get("at", {}).items():
+        values = value if isinstance(value, list) else [value]
+        shape = ".1f" if key == "vdd" else "g"
+        text = " and ".join(f"{item:{shape}}" if isinstance(item, (int, float)) else str(item)
+                            for item in values)
+        words.append(f"{text} {units[key]}" if key in units else f"{key} {text}")
+    if not words:
+        raise DatasheetError(f"row {row['name']} shares its words with another row and has no "
+                             "conditions to tell them apart")
+    return ", ".join(words)
 
 
 def rows_markdown(rows):
@@ -332,11 +458,18 @@ class Datasheet:
             self.block_rows += [dict(row, block=block) for row in rows]
         self.read_model()
         self.vbe = self.read_vbe()
-        self.trim = {corner: read_figures(run_folder(self.spec, "trim", corner, **TRIM_COLD),
-                                          "trim_lsb_mv", "trim_up_mv", "trim_down_mv",
-                                          "trim_range_mv") for corner in self.corners}
-        self.trim_hot = {corner: read_figures(run_folder(self.spec, "trim", corner, **TRIM_HOT),
-                                              "trim_lsb_mv") for corner in self.corners}
+        self.nominal = self.read_nominal()
+        self.trim, self.sweep = {}, {}
+        for corner in self.corners:
+            folder = run_folder(self.spec, "trim", corner, **TRIM_POINT)
+            self.trim[corner] = read_figures(folder, *TRIM_FIGURES)
+            self.sweep[corner] = read_trim_sweep(folder, self.trim[corner])
+        self.trim_ends = {corner: [read_figures(run_folder(self.spec, "trim", corner, **conditions),
+                                                "step_max_mv")["step_max_mv"]
+                                   for conditions in (TRIM_COLD, TRIM_HOT)] for corner in self.corners}
+        self.trimproc = self.read_trimproc()
+        self.load = {corner: read_figures(run_folder(self.spec, "load", corner), *LOAD_FIGURES)
+                     for corner in self.corners}
         self.iptat = {corner: read_figures(run_folder(self.spec, "iptat", corner, vdd=IPTAT_SUPPLY),
                                            "iptat_0v_ua", "iptat_1v_ua", "iptat_compliance_v")
                       for corner in self.corners}
@@ -356,6 +489,8 @@ class Datasheet:
         self.figure_psrr = self.plot_psrr()
         self.figure_noise = self.plot_noise()
         self.figure_trim = self.plot_trim()
+        self.figure_trim_codes = self.plot_trim_codes()
+        self.figure_trimmed = self.plot_trimmed()
         self.figure_iptat = self.plot_iptat()
         self.figure_disabled = self.plot_disabled()
         self.figure_model = self.plot_model()
@@ -412,6 +547,62 @@ class Datasheet:
         self.noise_frequency = self.noise.frequency()
         self.noise_density = self.noise.real(columns[0])
 
+    def read_nominal(self):
+        try:
+            return figures.Nominal(figures.NOMINAL)
+        except figures.FigureError as exc:
+            raise DatasheetError(str(exc))
+
+    def trimproc_rows(self):
+        rows = {row["name"]: row for row in self.config.get("spec", [])}
+        missing = [name for name in TRIMPROC_ROWS if name not in rows]
+        if missing:
+            raise DatasheetError(f"{self.signoff / TOP}.toml: no row {', '.join(missing)}")
+        return rows
+
+    def read_trimproc(self):
+        """Every sample of the trim procedure at the corners of its rows, checked
+        against the rows' mean -3 and +3 sigma in values.csv."""
+        path = self.spec / "values.csv"
+        config = self.trimproc_rows()
+        found, counts = {}, {}
+        for line in read_values(path):
+            if line["row"] not in TRIMPROC_ROWS:
+                continue
+            match = re.fullmatch(r"(\S+), 3sigma of (\d+) samples", line["where"])
+            if not match:
+                raise DatasheetError(f"{path}: cannot read '{line['where']}' of row {line['row']}")
+            corner, count = match.group(1), int(match.group(2))
+            if counts.setdefault(corner, count) != count:
+                raise DatasheetError(f"{path}: the trimproc rows at {corner} differ in their samples")
+            found.setdefault((line["row"], corner), []).append(line["value"])
+
+        result = {}
+        for corner in config["trimmed_low"].get("corners", self.corners):
+            for row in TRIMPROC_ROWS:
+                if len(found.get((row, corner), [])) != 2:
+                    raise DatasheetError(f"{path}: row {row} at {corner} needs its mean -3 and "
+                                         "+3 sigma, two values")
+            if counts[corner] < 2:
+                raise DatasheetError(f"{path}: {counts[corner]} samples at {corner}, a sigma needs two")
+            samples, errors = [], []
+            for seed in range(1, counts[corner] + 1):
+                values, error = read_trimproc_sample(
+                    run_folder(self.spec, "trimproc", corner, sample=str(seed)), self.nominal)
+                samples.append(values)
+                errors.append(error)
+            for row, figure in TRIMPROC_ROWS.items():
+                low, high = spread([values[figure] for values in samples])
+                given = sorted(found[(row, corner)])
+                if not all(math.isclose(a, b, abs_tol=1e-6) for a, b in zip(given, (low, high))):
+                    raise DatasheetError(f"{path}: row {row} at {corner} is {given[0]:.6g} to "
+                                         f"{given[1]:.6g} mV, but its {len(samples)} samples give "
+                                         f"{low:.6g} to {high:.6g} mV")
+            result[corner] = {"samples": samples, "errors": np.array(errors),
+                              "low": min(found[("trimmed_low", corner)]),
+                              "high": max(found[("trimmed_high", corner)])}
+        return result
+
     def read_vbe(self):
         parent = need(self.spec / "op", "the op bench has not run")
         low, high = [], []
@@ -459,12 +650,10 @@ class Datasheet:
         if (mc / "values.csv").exists():
             rows = [line for line in read_values(mc / "values.csv") if line["row"] == ACCURACY_ROW]
             spec, label = mc, "make mc, {count} samples, {corner} corner, {where}"
-            self.from_mc = True
         else:
             rows = [line for line in read_values(self.spec / "values.csv")
                     if line["row"] == ACCURACY_ROW]
             spec, label = self.spec, SIGNOFF_RUN.format(name=TOP) + ", {count} samples, {corner}, {where}"
-            self.from_mc = False
         if not rows:
             raise DatasheetError(f"{spec / 'values.csv'}: no {ACCURACY_ROW} row")
 
@@ -561,17 +750,65 @@ class Datasheet:
         axis.set_ylabel("VBG noise (nV/sqrt(Hz))")
         return self.plot(plot)
 
+    def trim_label(self):
+        return run_label(TOP, self.corners + ["27 C, 3.3 V"], self.source, "trim")
+
+    def trimproc_label(self):
+        count = len(next(iter(self.trimproc.values()))["samples"])
+        return run_label(TOP, list(self.trimproc) + [f"{count} samples each"], self.source,
+                         "trimproc")
+
     def plot_trim(self):
-        plot = Plot("trim", run_label(TOP, self.corners, self.source, "trim"))
-        axis = plot.axes[0]
+        plot = Plot("trim", self.trim_label(), rows=2, height=4.4)
         for corner in self.corners:
-            table = table_of(run_folder(self.spec, "trim", corner, **TRIM_COLD), "trim.dat")
-            code, vbg = table.real("code"), table.real("vbg")
-            middle = np.mean(vbg[np.round(code) == 0])
-            axis.plot(code, 1000 * (vbg - middle), marker="o", markersize=3,
-                      label=f"{corner}, LSB {self.trim[corner]['trim_lsb_mv']:.2f} mV")
-        axis.set_xlabel("trim code (sign and magnitude)")
-        axis.set_ylabel("VBG - VBG at code 0 (mV)")
+            sweep, values = self.sweep[corner], self.trim[corner]
+            plot.axes[0].plot(sweep["code"], sweep["vbg"], marker="o", markersize=2, linewidth=0.8,
+                              label=f"{corner}, {values['reach_up_mv']:+.1f} and "
+                                    f"{values['reach_down_mv']:+.1f} mV")
+            plot.axes[1].plot(sweep["step_code"], sweep["step"], marker="o", markersize=2,
+                              linewidth=0.8, label=corner)
+        plot.axes[0].set_ylabel("VBG - VBG at code 0 (mV)")
+        plot.axes[1].set_ylabel("step (mV)")
+        plot.axes[1].set_xlabel("trim code, TRIM5 high below 0")
+        return self.plot(plot)
+
+    def plot_trim_codes(self):
+        plot = Plot("trim_codes", self.trimproc_label())
+        axis = plot.axes[0]
+        full = trim_sweep.FULL_SCALE
+        bins = np.arange(-full, full + 2) - 0.5
+        for corner, run in self.trimproc.items():
+            codes = [values["trim_code"] for values in run["samples"]]
+            axis.hist(codes, bins=bins, histtype="step", linewidth=1.2,
+                      label=f"{corner}, {min(codes):+.0f} to {max(codes):+.0f}")
+        axis.set_xlim(-full - 1, full + 1)
+        axis.set_xlabel("trim code after the procedure")
+        axis.set_ylabel("samples")
+        return self.plot(plot)
+
+    def plot_trimmed(self):
+        plot = Plot("trimmed", self.trimproc_label(), rows=len(self.trimproc),
+                    height=1.2 + 1.2 * len(self.trimproc))
+        rows = self.trimproc_rows()
+        for axis, (corner, run) in zip(plot.axes, self.trimproc.items()):
+            errors = run["errors"]
+            mean = errors.mean(axis=0)
+            sigma = errors.std(axis=0, ddof=1)
+            for column, supply in enumerate(figures.TRIM_SUPPLIES):
+                color = f"C{column}"
+                axis.plot(TRIMPROC_TEMPS, mean[:, column], marker="o", markersize=3, color=color,
+                          label=f"{supply:.1f} V" if axis is plot.axes[0] else None)
+                axis.fill_between(TRIMPROC_TEMPS, mean[:, column] - 3 * sigma[:, column],
+                                  mean[:, column] + 3 * sigma[:, column], color=color, alpha=0.2)
+            for row in rows.values():
+                if row.get("figure", "").startswith("trimproc.error_"):
+                    bound = row.get("min", row.get("max"))
+                    axis.axhline(bound, color="0.4", linewidth=1,
+                                 linestyle=":" if row.get("stretch") else "--")
+            axis.set_ylabel(f"{corner}, error (mV)")
+        plot.axes[-1].set_xticks(TRIMPROC_TEMPS)
+        plot.axes[-1].set_xlabel("temperature (C), mean and mean ±3 sigma, limits dashed, "
+                                 "stretch dotted")
         return self.plot(plot)
 
     def plot_iptat(self):
@@ -629,47 +866,151 @@ class Datasheet:
                          f"{corner['vdd']} V | {corner['temp']} C |")
         return "\n".join(lines)
 
-    def accuracy_spread(self):
-        spread = {}
-        self.signoff_samples = None
-        for line in read_values(self.spec / "values.csv"):
-            if line["row"] == ACCURACY_ROW:
-                corner = line["where"].split()[0]
-                self.signoff_samples = int(re.search(r"of (\d+) samples", line["where"]).group(1))
-                low, high = spread.get(corner, (math.inf, -math.inf))
-                spread[corner] = (min(low, line["value"]), max(high, line["value"]))
-        if not spread:
-            raise DatasheetError(f"{self.spec / 'values.csv'}: no {ACCURACY_ROW} row")
-        return spread
-
     def trim_text(self):
-        spread = self.accuracy_spread()
-        lines = ["| Corner | LSB at -40 C | LSB at 125 C | Code 0 to +7 | Code 0 to -7 | "
-                 "Untrimmed spread (30 samples) | Covered |",
-                 "|---|---|---|---|---|---|---|"]
-        lines[0] = lines[0].replace("(30 samples)", f"({self.signoff_samples} samples)")
-        for corner in self.corners:
-            trim = self.trim[corner]
-            low, high = spread.get(corner, (math.nan, math.nan))
-            covered = trim["trim_up_mv"] >= -low and trim["trim_down_mv"] >= high
-            lines.append(f"| {corner} | {trim['trim_lsb_mv']:.2f} mV | "
-                         f"{self.trim_hot[corner]['trim_lsb_mv']:.2f} mV | +{trim['trim_up_mv']:.1f} mV | "
-                         f"-{trim['trim_down_mv']:.1f} mV | {low:+.1f} to {high:+.1f} mV | "
-                         f"{'yes' if covered else 'no'} |")
+        nominal = self.nominal.vbg
+        full = trim_sweep.FULL_SCALE
+        cold, hot = (temp + figures.KELVIN for temp in figures.TRIM_ENDS)
+        lines = ["The part is trimmed once at 27 C and 3.3 V with EN high and 10 pF on VBG:",
+                 "",
+                 f"1. Read VBG at code 0 and its error e0 from the typical nominal, {nominal:.5f} V.",
+                 f"2. Read VBG at codes +{full} and -{full}. The step of each side is its change "
+                 f"from code 0 divided by {full}.",
+                 f"3. Set the code to round(-e0 / step) with the step of the side that e0 calls for, "
+                 f"the + side for a negative e0 and the - side for a positive one, limited to ±{full}.",
+                 "4. Apply the code and move to a neighbouring code while that lowers the error.",
+                 "",
+                 f"![Trim transfer]({self.figure_trim})",
+                 "",
+                 f"VBG against the trim code at each corner's process, and the step between "
+                 f"neighbouring codes. {caption(self.trim_label())} The step of a side is its reach "
+                 f"over {full} codes, the figure that step 3 uses.",
+                 "",
+                 "| Corner | Largest step | Smallest step | Step, + side | Step, - side | "
+                 f"Reach, code +{full} | Reach, code -{full} | +0 against -0 |",
+                 "|---|---|---|---|---|---|---|---|"]
+        for corner, values in self.trim.items():
+            lines.append(f"| {corner} | {values['step_max_mv']:.3f} mV | {values['step_min_mv']:.3f} mV | "
+                         f"{values['step_up_mv']:.3f} mV | {values['step_down_mv']:.3f} mV | "
+                         f"{values['reach_up_mv']:+.2f} mV | {values['reach_down_mv']:+.2f} mV | "
+                         f"{1000 * values['sign_zero_mv']:+.2f} uV |")
 
-        # the longer mismatch run, where there is one
-        if self.from_mc:
-            lines.append("")
-            for corner, values in self.samples.items():
-                sigma = values.std(ddof=1)
-                low, high = values.mean() - 3 * sigma, values.mean() + 3 * sigma
-                trim = self.trim.get(corner)
-                if trim is None:
-                    continue
-                covered = trim["trim_up_mv"] >= -low and trim["trim_down_mv"] >= high
-                lines.append(f"The mismatch run of {len(values)} samples at {corner} gives {low:+.1f} to "
-                             f"{high:+.1f} mV, which the trim at {corner} "
-                             f"{'covers' if covered else 'does not cover'}.")
+        lines += ["",
+                  f"The sinks are PTAT copies, so the step follows the absolute temperature, whose "
+                  f"ratio from {figures.TRIM_ENDS[0]:g} to {figures.TRIM_ENDS[1]:g} C is "
+                  f"{hot:.0f}/{cold:.0f} = {hot / cold:.2f}. The mean step at each end is the change "
+                  f"from code -{full} to +{full} over {2 * full} codes at 3.3 V, from the same runs. "
+                  f"The trim_lsb row takes the largest step between neighbouring codes at 3.0 V at "
+                  f"both ends, from runs of the trim bench at those conditions. "
+                  f"{caption(run_label(TOP, self.corners, self.source, 'trim'))}",
+                  "",
+                  f"| Corner | Mean step, {figures.TRIM_ENDS[0]:g} C | Mean step, "
+                  f"{figures.TRIM_ENDS[1]:g} C | Ratio | Absolute temperature ratio | "
+                  f"Largest step, 3.0 V, {figures.TRIM_ENDS[0]:g} C | "
+                  f"Largest step, 3.0 V, {figures.TRIM_ENDS[1]:g} C |",
+                  "|---|---|---|---|---|---|---|"]
+        for corner, values in self.trim.items():
+            step_cold, step_hot = self.trim_ends[corner]
+            lines.append(f"| {corner} | {values['step_cold_mv']:.3f} mV | {values['step_hot_mv']:.3f} mV | "
+                         f"{values['step_ratio']:.3f} | {values['step_ratio_ptat']:.3f} | "
+                         f"{step_cold:.3f} mV | {step_hot:.3f} mV |")
+
+        lines += ["",
+                  f"The sinks add to or take from the current of P2, so IPTAT moves with the code. "
+                  f"The table gives IPTAT into 100 kOhm. {caption(self.trim_label())}",
+                  "",
+                  f"| Corner | Code -{full} | Code 0 | Code +{full} | Change at -{full} | "
+                  f"Change at +{full} |",
+                  "|---|---|---|---|---|---|"]
+        for corner, values in self.trim.items():
+            zero = values["iptat_code0_ua"]
+            lines.append(f"| {corner} | {values['iptat_down_ua']:.3f} uA | {zero:.3f} uA | "
+                         f"{values['iptat_up_ua']:.3f} uA | "
+                         f"{100 * (values['iptat_down_ua'] / zero - 1):+.1f} % | "
+                         f"{100 * (values['iptat_up_ua'] / zero - 1):+.1f} % |")
+        return "\n".join(lines)
+
+    def trimproc_text(self):
+        count = len(next(iter(self.trimproc.values()))["samples"])
+        full = trim_sweep.FULL_SCALE
+        rows = self.trimproc_rows()
+        temps = ", ".join(f"{temp:g}" for temp in TRIMPROC_TEMPS[:-1]) + f" and {TRIMPROC_TEMPS[-1]:g}"
+        lines = [f"The trimproc bench applies the procedure to {count} mismatch samples at each "
+                 f"corner's process and then reads every sample at {temps} C "
+                 f"and at {' and '.join(f'{v:.1f}' for v in figures.TRIM_SUPPLIES)} V, whatever "
+                 "the corner's own temperature and supply.",
+                 "",
+                 f"![Trim codes]({self.figure_trim_codes})",
+                 "",
+                 f"Trim codes that the procedure sets. {caption(self.trimproc_label())}",
+                 "",
+                 "The reach of the full-scale codes at each corner, from the trim bench, is compared "
+                 "with the untrimmed spread of the samples at 27 C and 3.3 V (mean ±3 sigma of "
+                 f"their error at code 0). {caption(self.trimproc_label())} The reach comes from "
+                 "the trim bench of the same run.",
+                 "",
+                 f"| Corner | Untrimmed, mean ±3 sigma | Reach, codes +{full} and -{full} | Covered |",
+                 "|---|---|---|---|"]
+        short = []
+        for corner, run in self.trimproc.items():
+            low, high = spread([values["untrimmed_mv"] for values in run["samples"]])
+            trim = self.trim[corner]
+            up, down = trim["reach_up_mv"], trim["reach_down_mv"]
+            covered = up >= -low and down <= -high
+            lines.append(f"| {corner} | {low:+.1f} to {high:+.1f} mV | {up:+.1f} and {down:+.1f} mV | "
+                         f"{'yes' if covered else 'no'} |")
+            if up < -low:
+                short.append(f"The reach does not cover the spread at {corner}, where the mean -3 sigma "
+                             f"calls for {-low:+.1f} mV and code +{full} gives {up:+.1f} mV.")
+            if down > -high:
+                short.append(f"The reach does not cover the spread at {corner}, where the mean +3 sigma "
+                             f"calls for {-high:+.1f} mV and code -{full} gives {down:+.1f} mV.")
+        lines += ["", " ".join(short) if short else "The reach covers the spread at every corner."]
+
+        bounds = [row for row in rows.values() if row.get("figure", "").startswith("trimproc.error_")]
+        limits = " and ".join(limit_text(row) for row in bounds if not row.get("stretch"))
+        stretch = " and ".join(limit_text(row) for row in bounds if row.get("stretch"))
+        if stretch:
+            limits += f", stretch goal {stretch}"
+        lines += ["",
+                  f"![Trimmed VBG]({self.figure_trimmed})",
+                  "",
+                  f"VBG error of the trimmed samples from the typical nominal, the mean and the mean "
+                  f"±3 sigma at each temperature and supply. {caption(self.trimproc_label())}",
+                  "",
+                  "The rows take each sample's lowest and highest error of the six readings and "
+                  f"bound the mean -3 and +3 sigma over the samples ({limits}). The residual is the "
+                  f"error at 27 C and 3.3 V at the final code. {caption(self.trimproc_label())}",
+                  "",
+                  "| Corner | Codes | Moved in step 4 | Saturated | Largest residual | "
+                  "Lowest error, mean -3 sigma | Highest error, mean +3 sigma |",
+                  "|---|---|---|---|---|---|---|"]
+        for corner, run in self.trimproc.items():
+            samples = run["samples"]
+            codes = [values["trim_code"] for values in samples]
+            moved = sum(1 for values in samples if values["moves"] > 0)
+            saturated = sum(1 for values in samples if values["saturated"])
+            residual = max(abs(values["residual_mv"]) for values in samples)
+            lines.append(f"| {corner} | {min(codes):+.0f} to {max(codes):+.0f} | {moved} of {len(samples)} | "
+                         f"{saturated} | {residual:.3f} mV | {run['low']:+.3f} mV | {run['high']:+.3f} mV |")
+        return "\n".join(lines)
+
+    def load_worst(self):
+        worst = None
+        for corner, values in self.load.items():
+            for side in ("source", "sink"):
+                change = values[f"dvbg_{side}_10u_mv"]
+                if worst is None or abs(change) > abs(worst[0]):
+                    worst = (change, side, corner)
+        return worst
+
+    def load_text(self):
+        lines = ["| Corner | Source 1 uA | Sink 1 uA | Source 10 uA | Sink 10 uA | Output resistance |",
+                 "|---|---|---|---|---|---|"]
+        for corner, values in self.load.items():
+            lines.append(f"| {corner} | {1000 * values['dvbg_source_1u_mv']:+.1f} uV | "
+                         f"{1000 * values['dvbg_sink_1u_mv']:+.1f} uV | "
+                         f"{1000 * values['dvbg_source_10u_mv']:+.1f} uV | "
+                         f"{1000 * values['dvbg_sink_10u_mv']:+.1f} uV | {values['rout_ohm']:.1f} Ohm |")
         return "\n".join(lines)
 
     def model_text(self):
@@ -721,6 +1062,7 @@ class Datasheet:
             block_lines.append(f"| {row['block']} | {row['about']} | {row['limit']} | "
                                f"{number(row['worst'])} {row['unit']} | {row['where']} | "
                                f"{row['source']} | {row['status']} |")
+        load, load_side, load_corner = self.load_worst()
         margins = ", ".join(f"{corner} {values['pm_deg']:.1f} deg ({values['pm_1p_deg']:.1f} deg "
                             f"with 1 pF)" for corner, values in self.loop.items())
 
@@ -728,7 +1070,7 @@ class Datasheet:
 
 # Brukaz datasheet
 
-Brukaz is a 1.2 V Brokaw bandgap reference, hard IP on IHP SG13G2, for a supply of 3.0 to 3.6 V over -40 to 125 C. Two npn13G2 groups at an emitter ratio of 8 share their bases, and a five-transistor hv amplifier forces their collector currents equal through an NMOS follower that drives VBG. Every collector sits under an sg13_hv NMOS cascode whose gate follows VBG, which holds each collector-emitter voltage near 1 V at any supply, below the npn13G2 breakdown. The block also gives a PTAT current (IPTAT), a static sign-and-magnitude trim on TRIM3..0 and an enable.
+Brukaz is a 1.2 V Brokaw bandgap reference, hard IP on IHP SG13G2, for a supply of 3.0 to 3.6 V over -40 to 125 C. Two npn13G2 groups at an emitter ratio of 8 share their bases, and a five-transistor hv amplifier forces their collector currents equal through an NMOS follower that drives VBG. Every collector sits under an sg13_hv NMOS cascode whose gate follows VBG, which holds each collector-emitter voltage near 1 V at any supply, below the npn13G2 breakdown. The block also gives a PTAT current (IPTAT), a static sign-and-magnitude trim on TRIM5..0 and an enable.
 
 ```
 {self.diagram}
@@ -741,9 +1083,10 @@ Brukaz is a 1.2 V Brokaw bandgap reference, hard IP on IHP SG13G2, for a supply 
 | VDD | supply | 3.0 to 3.6 V | single supply |
 | VSS | ground | 0 V | substrate and ground |
 | EN | input | VSS or VDD | high enables the reference; low leaves leakage only |
-| TRIM3..0 | input | VSS or VDD | static trim, sign on TRIM3 (high lowers VBG), 0000 untrimmed |
-| VBG | output | 1.2 V | 10 pF load, DC load below 100 nA |
-| IPTAT | output | 0 to {worst_compliance:.2f} V at VDD = 3.0 V | PTAT current source, {iptat_typical:.2f} uA into 0 V at {self.corners[0]} and 3.0 V (iptat bench, {self.source}) |
+| TRIM5 | input | VSS or VDD | static trim sign, high lowers VBG |
+| TRIM4..0 | input | VSS or VDD | static trim magnitude, 0 to {trim_sweep.FULL_SCALE}, 00000 untrimmed with either sign |
+| VBG | output | 1.2 V | 10 pF load. A DC load of ±10 uA moves VBG by at most {abs(load):.3f} mV ({load_side}, {load_corner}, load bench, {self.source}) |
+| IPTAT | output | 0 to {worst_compliance:.2f} V at VDD = 3.0 V | PTAT current source, {iptat_typical:.2f} uA into 0 V at {self.corners[0]} and 3.0 V (iptat bench, {self.source}), moves with the trim code (see Trim) |
 
 ## Electrical characteristics
 
@@ -787,6 +1130,12 @@ Loop gain of the amplifier loop by Tian's method with 10 pF (solid) and 1 pF (da
 
 Supply rejection at each corner's supply. {caption(run_label(TOP, self.corners, self.source, 'psrr'))}
 
+## Load regulation
+
+The load bench sources 1 and 10 uA from VBG and sinks the same into it, 16 us each, and takes the change of VBG from its value without load. It runs at each corner's supply and temperature with 10 pF. The output resistance is the slope between the two 1 uA steps. {caption(run_label(TOP, self.corners, self.source, 'load'))}
+
+{self.load_text()}
+
 ## Noise
 
 ![Noise density]({self.figure_noise})
@@ -795,11 +1144,13 @@ Output noise density of VBG, a .noise estimate that the error model carries. {ca
 
 ## Trim
 
-![Trim transfer]({self.figure_trim})
-
-VBG against the trim code at 3.0 V and -40 C at each corner's process. {caption(run_label(TOP, self.corners, self.source, 'trim'))} The table compares the trim with the untrimmed spread, the accuracy row's mean ±3 sigma, both at 3.0 V and -40 C. The trim sinks are PTAT copies, so the step grows with absolute temperature, and the table also gives it at 125 C.
+TRIM5 sets the sign and TRIM4..0 switch binary NMOS sinks of 16, 8, 4, 2 and 1 units, which gives codes -{trim_sweep.FULL_SCALE} to +{trim_sweep.FULL_SCALE}. A high TRIM5 lowers VBG, and code 0 with either sign is the untrimmed state.
 
 {self.trim_text()}
+
+### Trim over mismatch
+
+{self.trimproc_text()}
 
 ## IPTAT output
 

@@ -61,11 +61,59 @@ stretch = true
 about = "supply rejection at 100 kHz (X, stretch)"
 
 [[spec]]
-name = "trim_up"
-figure = "trim.trim_up_mv"
-min = 14.1
+name = "trim_lsb"
+figure = "trim.step_max_mv"
+max = 4
 unit = "mV"
-about = "VBG rise from code 0 to code +7 (X)"
+at = {vdd = 3.0, temp = [-40, 125]}
+about = "largest VBG step between neighbouring trim codes, -31 to +31 (X)"
+
+[[spec]]
+name = "trim_step_max"
+figure = "trim.step_max_mv"
+max = 1.2
+unit = "mV"
+at = {vdd = 3.3, temp = 27}
+about = "largest VBG step between neighbouring trim codes, -31 to +31 (X)"
+
+[[spec]]
+name = "trim_reach_up"
+figure = "trim.reach_up_mv"
+min = 25
+unit = "mV"
+at = {vdd = 3.3, temp = 27}
+about = "VBG shift of code +31 against code 0 (X)"
+
+[[spec]]
+name = "trimmed_low"
+figure = "trimproc.error_min_mv"
+min = -5
+unit = "mV"
+samples = 3
+statistic = "3sigma"
+corners = ["tt", "slow", "fast"]
+about = "lowest VBG error after trim, mean -3 sigma of mismatch (X)"
+
+[[spec]]
+name = "trimmed_high"
+figure = "trimproc.error_max_mv"
+max = 5
+unit = "mV"
+samples = 3
+statistic = "3sigma"
+corners = ["tt", "slow", "fast"]
+about = "highest VBG error after trim, mean +3 sigma of mismatch (X)"
+
+[[spec]]
+name = "trimmed_high_stretch"
+figure = "trimproc.error_max_mv"
+max = 2
+unit = "mV"
+samples = 3
+statistic = "3sigma"
+corners = ["tt", "slow", "fast"]
+stretch = true
+about = "highest VBG error after trim, mean +3 sigma of mismatch (X, stretch)"
 
 [[spec]]
 name = "idd_disabled"
