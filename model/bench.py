@@ -18,6 +18,7 @@ PROJECT = decks.PROJECT
 sys.path.insert(0, str(PROJECT / "tools"))
 from figures import FigureError, NoValue, Nominal, Table  # noqa: E402
 import noise  # noqa: E402
+import trim_sweep  # noqa: E402
 
 VCB_FIT = 0.4                # unit benches: collector 0.4 V above the base
 VCB_SWEEP = (0.2, 0.7, 0.05) # collector sweep for the Early voltage
@@ -25,10 +26,20 @@ EARLY_TEMPERATURES = (-40, 27, 125)
 SAMPLES = 200                # unit instances of a mismatch deck
 COPIES = 40                  # mirror benches of a mismatch deck
 LOOP_GM = 1e-4               # S, the mirror bench's stand-in for the core
+AMP_OFFSET = 1e-3            # V, in series with the amplifier's input in one mirror copy
 MAX_OFFSET = 0.05            # IC1/IC2 - 1 beyond which a mirror bench is dead
 BUDGET_TEMP = -40
 BUDGET_VDD = 3.0
 SWEEP_STEP = 5
+TRIM_TEMPERATURES = (-40, 0, 27, 75, 125)
+SUPPLY_RANGE = (3.0, 3.6)
+READ_TEMPERATURES = (-40, 27, 125)
+TRIM_START = 25e-6           # after the 10 us ramp and the start-up
+# A full-scale code change settles to 4 uV in 6 us at tt, 0.015 % of its shift.
+TRIM_SLOT = 6e-6
+TRIM_WINDOW = 2e-6           # averaged at the end of each slot
+TRIM_EDGE = 0.1e-6
+SUPPLY_EDGE = 0.5e-6
 CIRCUIT = bm.Circuit()
 
 
@@ -173,7 +184,7 @@ FIXTURE = """
 * own offset puts them, and IC1/IC2 - 1 = gm (VBG - REF) / I.
 .subckt {name} VDD REF VBG C1 C2
 xcasc T1 T2 C1 C2 VBG VCASC 0 brukaz_cascode
-xamp VDD 0 T1 T2 OUT VBN brukaz_amp
+xamp VDD 0 {amp_input} T2 OUT VBN brukaz_amp{amp_offset}
 xstart VDD 0 VDD D1 D2 OUT GATE VBN VCASC brukaz_startup
 xptat VDD 0 D1 D2 T1 T2 VBN VCASC GATE VBG IPTAT 0 0 0 0 0 0 brukaz_ptat
 {sense}
@@ -183,9 +194,10 @@ rip IPTAT 0 100k
 """
 
 
-def fixture_text(name, units1=None, units2=None):
+def fixture_text(name, units1=None, units2=None, amp_offset=0.0):
     """The mirror bench with RC1 and RC2 of the given unit counts, or, with
-    None, each as one long rppd, which the mismatch copies use for speed."""
+    None, each as one long rppd, which the mismatch copies use for speed.
+    amp_offset puts a voltage source in series with the amplifier's T1 input."""
     lines = []
     for side, count in ((1, units1), (2, units2)):
         if count is None:
@@ -194,8 +206,9 @@ def fixture_text(name, units1=None, units2=None):
         nodes = [f"D{side}"] + [f"S{side}_{k}" for k in range(1, count)] + [f"T{side}"]
         lines += [f"xrc{side}_{k} {nodes[k]} {nodes[k + 1]} 0 {decks.UNIT_RPPD}"
                   for k in range(count)]
-    return FIXTURE.format(name=name, sense="\n".join(lines),
-                          load_length=f"{6.2 * (CIRCUIT.r3 + CIRCUIT.r4):g}")
+    offset = f"\nvos T1S T1 dc {amp_offset:g}" if amp_offset else ""
+    return FIXTURE.format(name=name, sense="\n".join(lines), amp_input="T1S" if amp_offset else "T1",
+                          amp_offset=offset, load_length=f"{6.2 * (CIRCUIT.r3 + CIRCUIT.r4):g}")
 
 
 def check_offset(name, offsets):
@@ -244,6 +257,37 @@ def run_mirror(folder, header, netlist, vdd, currents):
     check_offset("mirror", np.concatenate([data["offset"], data["long"]]))
     data["per_rc"] = (data["long"] - data["offset"]) * rc
     return data
+
+
+def run_amp_offset(folder, header, netlist, vdd, currents, mirror):
+    """IC1/IC2 - 1 per volt at the amplifier's input over TRIM_TEMPERATURES,
+    from a mirror copy with AMP_OFFSET in series with its T1 input, against
+    the plain copy of the mirror bench."""
+    # 27 C falls between the sweep's temperatures
+    temps, values = zip(*currents)
+    currents = {t: float(np.interp(t, temps, values)) for t in TRIM_TEMPERATURES}
+    lines = [f".include {netlist}",
+             fixture_text("brukaz_mirror_bench_shifted", CIRCUIT.rc, CIRCUIT.rc, AMP_OFFSET),
+             f"vdd vdd 0 dc {vdd}", "vref ref 0 dc 1.2",
+             *fixture_copy(1, vdd, currents[TRIM_TEMPERATURES[0]], "brukaz_mirror_bench_shifted")]
+    steps = []
+    for t in TRIM_TEMPERATURES:
+        current = currents[t]
+        steps.append(([f"option temp={t}"] + [f"alter is{side}_1 dc={current:.9e}" for side in (1, 2)],
+                      {"temp": str(t), "shifted": f"{LOOP_GM}*(v(vbg1)-v(ref))/{current:.9e}"}))
+    text = deck("Brukaz model: mirror offset with a voltage at the amplifier's input", header,
+                *lines, *collect(["temp", "shifted"], steps, "amp_offset.dat"))
+    out = decks.run(folder, "amp_offset", text)
+    data = read_columns(out / "amp_offset.dat", ["temp", "shifted"])
+    check_offset("amp_offset", data["shifted"])
+    if not np.allclose(data["temp"], TRIM_TEMPERATURES):
+        raise SimulationError(f"amp_offset: temperatures {data['temp'].tolist()} are not "
+                              f"{list(TRIM_TEMPERATURES)}")
+    plain = np.interp(data["temp"], mirror["temp"], mirror["offset"])
+    per_volt = (data["shifted"] - plain) / AMP_OFFSET
+    if np.any(per_volt * per_volt[0] <= 0):
+        raise SimulationError("amp_offset: the offset per volt changes sign over temperature")
+    return data["temp"], per_volt
 
 
 def run_mirror_mismatch(folder, name, header, netlist, vdd, current):
@@ -336,6 +380,121 @@ def run_reference(folder, header, netlist, nominal):
     return temps, vbg
 
 
+# TRIM STEP AND SUPPLY
+
+def trim_slots():
+    """(code, supply) of each slot: codes 0, +31 and -31 at the trim supply,
+    then code 0 at both ends of the supply range."""
+    full, trim = bm.FULL_SCALE, bm.TRIM_VDD
+    return [(0, trim), (full, trim), (-full, trim)] + [(0, vdd) for vdd in SUPPLY_RANGE]
+
+
+def trim_levels(code):
+    """Levels of TRIM5..TRIM0 for a signed code; TRIM5 high for a negative one."""
+    try:
+        return trim_sweep.pin_levels([(int(code < 0), abs(code))])[0]
+    except ValueError as exc:
+        raise SimulationError(f"trim code {code:+d}: {exc}")
+
+
+def slot_pwl(values, edge):
+    """A source that holds values[k] through slot k and follows the supply
+    ramp in the first slot."""
+    points = [(0.0, 0.0), (10e-6, values[0])]
+    for slot in range(1, len(values)):
+        if values[slot] != values[slot - 1]:
+            time = TRIM_START + slot * TRIM_SLOT
+            points += [(time, values[slot - 1]), (time + edge, values[slot])]
+    return "pwl(" + " ".join(f"{time * 1e6:.6g}u {value:g}" for time, value in points) + ")"
+
+
+def run_trim(folder, header, netlist, nominal):
+    """VBG of the whole reference in each slot at each of TRIM_TEMPERATURES."""
+    slots = trim_slots()
+    supplies = [vdd for _, vdd in slots]
+    levels = [trim_levels(code) for code, _ in slots]
+    body = [f".include {netlist}", decks.top_subcircuit(),
+            f"vdd vdd 0 {slot_pwl(supplies, SUPPLY_EDGE)}", "ren vdd en 1k"]
+    for pin in range(6):
+        name = 5 - pin
+        drive = [vdd * level[pin] for vdd, level in zip(supplies, levels)]
+        body += [f"vtrim{name} trimx{name} 0 {slot_pwl(drive, TRIM_EDGE)}",
+                 f"rt{name} trimx{name} t{name} 1k"]
+    body += ["xdut vdd 0 en t5 t4 t3 t2 t1 t0 vbg iptat brukaz", "cl vbg 0 10p",
+             "rip iptat 0 100k"]
+
+    names = ["temp", "zero", "up", "down", "low", "high"]
+    stop = TRIM_START + len(slots) * TRIM_SLOT
+    lines = [".control", "set wr_singlescale", "set wr_vecnames",
+             f"let count = {len(TRIM_TEMPERATURES)}"]
+    lines += [f"let c_{name} = vector(count)" for name in names]
+    for index, t in enumerate(TRIM_TEMPERATURES):
+        # meas keeps 7 digits, so it averages the deviation from 1.2 V
+        lines += [f"option temp={t}", f"tran 100n {stop * 1e6:g}u", "let dev = v(vbg) - 1.2",
+                  f"let c_temp[{index}] = {t}"]
+        for slot, name in enumerate(names[1:]):
+            end = TRIM_START + (slot + 1) * TRIM_SLOT
+            lines += [f"meas tran slot{slot} avg dev from={(end - TRIM_WINDOW) * 1e6:g}u "
+                      f"to={end * 1e6:g}u", f"let c_{name}[{index}] = 1.2 + slot{slot}"]
+        lines.append("destroy")
+    lines += ["setplot new"] + [f"let {name} = const.c_{name}" for name in names]
+    lines += ["setscale temp", f"wrdata trim.dat {' '.join(names[1:])}", ".endc"]
+    out = decks.run(folder, "trim", deck("Brukaz model: trim step and supply over temperature",
+                                         header, *body, *lines))
+    data = read_columns(out / "trim.dat", names)
+    if not np.allclose(data["temp"], TRIM_TEMPERATURES):
+        raise SimulationError(f"trim: temperatures {data['temp'].tolist()} are not "
+                              f"{list(TRIM_TEMPERATURES)}")
+    for name in ("zero", "low", "high"):
+        for t, value in zip(data["temp"], data[name]):
+            try:
+                nominal.check(value, where=f"trim bench, code 0, {t:g} C: ")
+            except NoValue as exc:
+                raise SimulationError(f"{exc}; the reference did not start")
+    return data
+
+
+def supply_shift(data):
+    """VBG at code 0 less VBG at the trim supply, against temperature and supply."""
+    supplies = [SUPPLY_RANGE[0], bm.TRIM_VDD, SUPPLY_RANGE[1]]
+    shifts = [data["low"] - data["zero"], np.zeros_like(data["zero"]), data["high"] - data["zero"]]
+
+    def shift(celsius, vdd):
+        if not supplies[0] - 1e-9 <= vdd <= supplies[-1] + 1e-9:
+            raise SimulationError(f"supply {vdd:g} V is outside the simulated "
+                                  f"{supplies[0]:g} to {supplies[-1]:g} V")
+        at = [float(np.interp(celsius, data["temp"], column)) for column in shifts]
+        return float(np.interp(vdd, supplies, at))
+    return shift
+
+
+def predict_trimmed(parameters, mismatch, mirror, trim_data, context):
+    """The model's error after a trim at 27 C and 3.3 V."""
+    trim = bm.fit_trim_step(trim_data["temp"], trim_data["zero"], trim_data["up"],
+                            trim_data["down"])
+    shift = supply_shift(trim_data)
+
+    def normalised(temps, values):
+        reference = float(np.interp(BUDGET_TEMP, temps, values))
+        return interpolator(temps, values / reference)
+
+    # The kit's MOS mismatch is mostly a threshold shift, so the mirror's
+    # offset follows a fixed voltage at the amplifier's input, not a fixed
+    # current ratio. A unit's TC spread grows from nothing at T0.
+    shapes = bm.Shapes(offset_mos=normalised(*mirror["amp_offset"]),
+                       offset_res=normalised(mirror["temp"], mirror["per_rc"]),
+                       tc_unit=lambda celsius: (celsius - 27.0) / (BUDGET_TEMP - 27.0))
+
+    def systematic(celsius, vdd):
+        return (bm.vbg(parameters, celsius) - context["nominal"]
+                + shift(celsius, vdd) - shift(celsius, context["vdd"]))
+
+    points = [(t, vdd) for t in READ_TEMPERATURES for vdd in SUPPLY_RANGE]
+    result = bm.trimmed_error(parameters, mismatch, trim, systematic, sweep_temperatures(),
+                              points, shapes)
+    return result, trim, shift
+
+
 # NOISE
 
 def run_noise(folder, header, netlist):
@@ -369,6 +528,7 @@ def build(folder, header, netlist, vdd):
     # the mirror bench runs at the branch currents of the model without offset
     currents = [(t, bm.reference(parameters, t)["ic2"]) for t in temps]
     mirror = run_mirror(folder, header, netlist, vdd, currents)
+    mirror["amp_offset"] = run_amp_offset(folder, header, netlist, vdd, currents, mirror)
     parameters.offset = interpolator(mirror["temp"], mirror["offset"])
     parameters.collector = interpolator(mirror["temp"], 0.5 * (mirror["vc1"] + mirror["vc2"]))
     return parameters, header_text, mirror
@@ -443,6 +603,8 @@ def report(parameters, temps, simulated, predicted, terms, mismatch, context):
     for term in terms:
         figures[keys[term.name]] = 1e3 * term.volts
     figures["total_sigma_mv"] = 1e3 * bm.total_sigma(terms)
+    trimmed, trim, shift = context["trimmed"]
+    figures.update(trimmed_figures(trimmed, trim, shift, keys))
 
     document = {
         "corner": context["corner"], "process": context["process"], "vdd": context["vdd"],
@@ -469,10 +631,47 @@ def report(parameters, temps, simulated, predicted, terms, mismatch, context):
                 "model_v": [float(v) for v in predicted]},
         "model_error_mv": figures["model_error_mv"], "vbg_error_mv": figures["vbg_error_mv"],
     }
+    document["trimmed"] = {
+        "trim_celsius": bm.TRIM_CELSIUS, "trim_vdd": bm.TRIM_VDD,
+        "step_celsius": [float(t) for t in trim.celsius],
+        "step_up_mv": [1e3 * float(v) for v in trim.up],
+        "step_down_mv": [1e3 * float(v) for v in trim.down],
+        "supply_shift_mv": {f"{vdd:g}": [1e3 * shift(float(t), vdd) for t in trim.celsius]
+                            for vdd in SUPPLY_RANGE},
+        "terms": [{"name": term.name, "kind": term.kind, "mv": 1e3 * trimmed.terms[term.name]}
+                  for term in terms],
+        "quantisation_mv": 1e3 * trimmed.quantisation,
+        "untrimmed_27c_sigma_mv": 1e3 * trimmed.untrimmed,
+        "sigma_mv": 1e3 * trimmed.sigma, "sigma_celsius": trimmed.sigma_celsius,
+        "low_mv": 1e3 * trimmed.low, "high_mv": 1e3 * trimmed.high,
+        "points": [{"temp": row["celsius"], "vdd": row["vdd"], "side": row["side"],
+                    "mean_mv": 1e3 * row["mean"], "sigma_mv": 1e3 * row["sigma"]}
+                   for row in trimmed.points],
+    }
     if context.get("noise"):
         document["noise"] = context["noise"]
         figures.update(context["noise"])
     return figures, document
+
+
+def trimmed_figures(trimmed, trim, shift, keys):
+    cold, hot = TRIM_TEMPERATURES[0], TRIM_TEMPERATURES[-1]
+    figures = {
+        "trim_step_up_mv": 1e3 * trim.step("up", bm.TRIM_CELSIUS),
+        "trim_step_down_mv": 1e3 * trim.step("down", bm.TRIM_CELSIUS),
+        "trim_step_ratio": np.mean([trim.step(side, hot) / trim.step(side, cold)
+                                    for side in bm.SIDES]),
+        "supply_low_mv": 1e3 * shift(bm.TRIM_CELSIUS, SUPPLY_RANGE[0]),
+        "supply_high_mv": 1e3 * shift(bm.TRIM_CELSIUS, SUPPLY_RANGE[1]),
+        "untrimmed_27c_sigma_mv": 1e3 * trimmed.untrimmed,
+    }
+    for name, volts in trimmed.terms.items():
+        figures[keys[name].replace("_mv", "_trimmed_mv")] = 1e3 * volts
+    figures["quantisation_sigma_mv"] = 1e3 * trimmed.quantisation
+    figures["trimmed_sigma_mv"] = 1e3 * trimmed.sigma
+    figures["trimmed_low_mv"] = 1e3 * trimmed.low
+    figures["trimmed_high_mv"] = 1e3 * trimmed.high
+    return figures
 
 
 def show(folder):
@@ -498,6 +697,17 @@ def show(folder):
         print(f"    {term['name']:28s} {term['kind']:5s} {term['mv']:7.3f} mV "
               f"({term['process']}, {term['vdd']:.1f} V, {term['temp']:g} C)")
     print(f"    {'total of the sigmas':28s} {'':5s} {document['total_sigma_mv']:7.3f} mV")
+    if "trimmed" in document:
+        trimmed = document["trimmed"]
+        print(f"  after a trim at {trimmed['trim_celsius']:g} C and {trimmed['trim_vdd']:g} V, "
+              "worst over -40 to 125 C:")
+        for term in trimmed["terms"]:
+            print(f"    {term['name']:28s} {term['kind']:5s} {term['mv']:7.3f} mV")
+        print(f"    {'quantisation':28s} {'sigma':5s} {trimmed['quantisation_mv']:7.3f} mV")
+        print(f"    {'total of the sigmas':28s} {'':5s} {trimmed['sigma_mv']:7.3f} mV "
+              f"(at {trimmed['sigma_celsius']:g} C)")
+        print(f"    mean -3 sigma to mean +3 sigma, 3.0 and 3.6 V: {trimmed['low_mv']:+.2f} to "
+              f"{trimmed['high_mv']:+.2f} mV")
     if "noise" in document:
         noise_figures = document["noise"]
         print(f"  noise (.noise estimates): {noise_figures['density_10hz_nv']:.0f} nV/rtHz at 10 Hz, "
@@ -544,6 +754,8 @@ def main(argv=None):
         temps, simulated = run_reference(folder, header, netlist, nominal)
         predicted = [bm.vbg(parameters, t) for t in temps]
         terms, mismatch = budget(folder, header_text, netlist, parameters, mirror)
+        trim_data = run_trim(folder, header, netlist, nominal)
+        context["trimmed"] = predict_trimmed(parameters, mismatch, mirror, trim_data, context)
         context["noise"] = run_noise(folder, header, netlist)
     except (SimulationError, bm.FitError, FigureError, OSError) as exc:
         print(f"model: {exc}", file=sys.stderr)

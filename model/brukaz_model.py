@@ -362,48 +362,215 @@ class Term:
     volts: float
 
 
-def error_budget(parameters, celsius, mismatch):
-    """The six error sources at VBG, as in the bandgap simulation reference's list.
+@dataclass
+class Shapes:
+    """Each simulated spread against temperature, 1 where it was simulated.
+    None keeps the spread constant."""
+    offset_mos: object = None    # mirror and amplifier offset, IC1/IC2 - 1
+    offset_res: object = None    # the RC1/RC2 part of that offset
+    tc_unit: object = None       # a unit's change from T0
 
+    def at(self, name, celsius):
+        shape = getattr(self, name)
+        return 1.0 if shape is None else float(shape(celsius))
+
+
+def error_parts(parameters, celsius, mismatch, shapes=None):
+    """Signed errors at VBG of the independent parts of each source at one temperature.
+
+    A spread's parts are one-sigma draws of its independent devices, each with
+    the sign of its sensitivity, so the same draw can be followed over
+    temperature. A bound's parts are its alternative shifts.
     mismatch holds the simulated spreads: offset_mos (sigma of IC1/IC2 - 1 from
     the MOS of mirror and amplifier), offset_res (the same from RC1/RC2),
     is_unit (sigma of one npn13G2's IS), r_unit (sigma of one rppd unit),
     tc_unit (sigma of one unit's change from T0 to the budget temperature),
     tolerance (relative shifts of the kit's resistor corners, low and high).
     """
+    shapes = shapes or Shapes()
     circuit = parameters.circuit
     slope_delta = sensitivity(parameters, celsius, "delta")
+    offset_mos = mismatch["offset_mos"] * shapes.at("offset_mos", celsius)
+    offset_res = mismatch["offset_res"] * shapes.at("offset_res", celsius)
+    tc_unit = mismatch["tc_unit"] * shapes.at("tc_unit", celsius)
 
-    mirror = abs(slope_delta) * mismatch["offset_mos"]
+    collector = [mismatch["is_unit"] * sensitivity(parameters, celsius, "is1") / math.sqrt(circuit.q1),
+                 mismatch["is_unit"] * sensitivity(parameters, celsius, "is2") / math.sqrt(circuit.q2)]
 
-    collector = mismatch["is_unit"] * math.hypot(
-        sensitivity(parameters, celsius, "is1") / math.sqrt(circuit.q1),
-        sensitivity(parameters, celsius, "is2") / math.sqrt(circuit.q2))
-
-    def ratio_spread(unit_sigma, rc_spread):
-        terms = [sensitivity(parameters, celsius, name) * unit_sigma
+    def ratio_parts(unit_sigma, rc_spread):
+        parts = [sensitivity(parameters, celsius, name) * unit_sigma
                  / math.sqrt(getattr(circuit, name)) for name in ("r1", "r2", "r3", "r4")]
-        terms.append(slope_delta * rc_spread)
-        return math.sqrt(sum(term ** 2 for term in terms))
-
-    resistor = ratio_spread(mismatch["r_unit"], mismatch["offset_res"])
+        parts.append(slope_delta * rc_spread)
+        return parts
 
     # RC1/RC2 carries the TC spread as it carries the value spread
-    rc_tc = mismatch["offset_res"] * mismatch["tc_unit"] / mismatch["r_unit"]
-    tc_mismatch = ratio_spread(mismatch["tc_unit"], rc_tc)
+    rc_tc = offset_res * tc_unit / mismatch["r_unit"]
 
     nominal = vbg(parameters, celsius)
-    tolerance = max(abs(vbg(parameters, celsius, {"scale": shift}) - nominal)
-                    for shift in mismatch["tolerance"])
-    tc = abs(vbg(parameters, celsius, {"flat_tc": True}) - nominal)
+    tolerance = [vbg(parameters, celsius, {"scale": shift}) - nominal
+                 for shift in mismatch["tolerance"]]
+    tc = [vbg(parameters, celsius, {"flat_tc": True}) - nominal]
 
-    return [Term("mirror mismatch", "sigma", mirror),
-            Term("collector-current mismatch", "sigma", collector),
-            Term("resistor mismatch", "sigma", resistor),
-            Term("resistor tolerance", "bound", tolerance),
-            Term("resistor TC", "bound", tc),
-            Term("resistor TC mismatch", "sigma", tc_mismatch)]
+    return {"mirror mismatch": ("sigma", [slope_delta * offset_mos]),
+            "collector-current mismatch": ("sigma", collector),
+            "resistor mismatch": ("sigma", ratio_parts(mismatch["r_unit"], offset_res)),
+            "resistor tolerance": ("bound", tolerance),
+            "resistor TC": ("bound", tc),
+            "resistor TC mismatch": ("sigma", ratio_parts(tc_unit, rc_tc))}
+
+
+def combine(kind, parts):
+    """A spread's parts add as independent draws, a bound takes its worst shift."""
+    parts = np.asarray(parts, dtype=float)
+    if kind == "sigma":
+        return float(np.sqrt(np.sum(parts ** 2)))
+    return float(np.max(np.abs(parts)))
+
+
+def terms_of(parts):
+    return [Term(name, kind, combine(kind, values)) for name, (kind, values) in parts.items()]
+
+
+def error_budget(parameters, celsius, mismatch, shapes=None):
+    """The six error sources at VBG, as in the bandgap simulation reference's list."""
+    return terms_of(error_parts(parameters, celsius, mismatch, shapes))
 
 
 def total_sigma(terms):
     return math.sqrt(sum(term.volts ** 2 for term in terms if term.kind == "sigma"))
+
+
+# TRIM AT 27 C
+
+TRIM_CELSIUS = 27.0
+TRIM_VDD = 3.3
+FULL_SCALE = 31              # codes either side of 0
+SIDES = ("up", "down")       # positive codes raise VBG, negative ones lower it
+
+
+@dataclass
+class TrimStep:
+    celsius: np.ndarray
+    up: np.ndarray           # V a code, positive side
+    down: np.ndarray         # V a code, negative side, as a magnitude
+
+    def step(self, side, celsius):
+        """Step of one side at a temperature, interpolated as step/T, which
+        is flat for a PTAT step."""
+        if side not in SIDES:
+            raise FitError(f"trim step: side '{side}', not one of {', '.join(SIDES)}")
+        if not self.celsius[0] <= celsius <= self.celsius[-1]:
+            raise FitError(f"trim step: {celsius:g} C is outside the simulated "
+                           f"{self.celsius[0]:g} to {self.celsius[-1]:g} C")
+        temperature = kelvin(self.celsius)
+        steps = getattr(self, side)
+        return float(np.interp(celsius, self.celsius, steps / temperature) * kelvin(celsius))
+
+    def ratio(self, side, celsius):
+        """s(T)/s(27 C) of one side."""
+        return self.step(side, celsius) / self.step(side, TRIM_CELSIUS)
+
+
+def fit_trim_step(celsius, zero, up, down, codes=FULL_SCALE):
+    """Each side's step over temperature from VBG at code 0 and at both full-scale codes."""
+    celsius, zero, up, down = checked_sweep("trim step(T)", celsius, zero, up, down)
+    if not celsius[0] <= TRIM_CELSIUS <= celsius[-1]:
+        raise FitError(f"trim step(T): {celsius[0]:g} to {celsius[-1]:g} C does not "
+                       f"span {TRIM_CELSIUS:g} C, where the part is trimmed")
+    rise = (up - zero) / codes
+    fall = (zero - down) / codes
+    for steps, name, verb in ((rise, f"+{codes}", "raise"), (fall, f"-{codes}", "lower")):
+        wrong = celsius[steps <= 0]
+        if wrong.size:
+            raise FitError(f"trim step(T): code {name} does not {verb} VBG at {wrong[0]:g} C")
+    return TrimStep(celsius=celsius, up=rise, down=fall)
+
+
+def trimmed(error, error_at_trim, ratio):
+    """What a trim at 27 C leaves of an error: e(T) - e(27 C) s(T)/s(27 C)."""
+    return np.asarray(error, dtype=float) - np.asarray(error_at_trim, dtype=float) * ratio
+
+
+def trimmed_terms(parts, parts_at_trim, ratio):
+    """Each source after the trim, from its parts at T and at 27 C."""
+    return [Term(name, kind, combine(kind, trimmed(values, parts_at_trim[name][1], ratio)))
+            for name, (kind, values) in parts.items()]
+
+
+def quantisation_sigma(step):
+    """The code leaves up to half a step at 27 C, uniform either way."""
+    return step / math.sqrt(12)
+
+
+def worst_term(values):
+    """(key, value) of the largest value; the first such key on a tie."""
+    values = dict(values)
+    if not values:
+        raise FitError("no values to pick the worst from")
+    key = max(values, key=lambda name: values[name])
+    return key, values[key]
+
+
+def spread_limits(points):
+    """Lowest mean - 3 sigma and highest mean + 3 sigma over (mean, sigma) pairs."""
+    points = [(float(mean), float(sigma)) for mean, sigma in points]
+    if not points:
+        raise FitError("no points to take the spread from")
+    if any(sigma < 0 or not math.isfinite(mean + sigma) for mean, sigma in points):
+        raise FitError("a point has a negative or non-finite sigma")
+    return (min(mean - 3 * sigma for mean, sigma in points),
+            max(mean + 3 * sigma for mean, sigma in points))
+
+
+@dataclass
+class Trimmed:
+    sigma: float             # worst over temperature, V
+    sigma_celsius: float
+    low: float               # lowest mean - 3 sigma over the points, V
+    high: float
+    terms: dict              # each source's worst over temperature, V
+    quantisation: float      # worst over temperature, V
+    untrimmed: float         # sigma of the spreads at 27 C before the trim, V
+    points: list             # celsius, vdd, side, mean and sigma of every point
+
+
+def trimmed_error(parameters, mismatch, trim, systematic, temps, points, shapes=None):
+    """Mean and sigma of the error that a trim at 27 C and 3.3 V leaves.
+
+    systematic(celsius, vdd) is the nominal part's error at code 0. The sigma
+    is taken over temps, and the mean -3 sigma and +3 sigma at points, pairs
+    of temperature and supply. The bounds are reported apart, as in the
+    untrimmed budget. A part's error decides which side trims it, so every
+    figure keeps the worse side.
+    """
+    at_trim = error_parts(parameters, TRIM_CELSIUS, mismatch, shapes)
+    parts = {float(celsius): error_parts(parameters, celsius, mismatch, shapes)
+             for celsius in sorted(set(temps) | {celsius for celsius, _ in points})}
+    trim_error = systematic(TRIM_CELSIUS, TRIM_VDD)
+
+    sigma = {}
+    worst = {}
+    quantisation = {}
+    for side in SIDES:
+        step = trim.step(side, TRIM_CELSIUS)
+        for celsius, here in parts.items():
+            ratio = trim.ratio(side, celsius)
+            terms = trimmed_terms(here, at_trim, ratio)
+            quantisation[(side, celsius)] = quantisation_sigma(step) * ratio
+            sigma[(side, celsius)] = math.hypot(total_sigma(terms), quantisation[(side, celsius)])
+            for term in terms:
+                worst[term.name] = max(worst.get(term.name, 0.0), term.volts)
+
+    grid = {key: value for key, value in sigma.items() if key[1] in {float(t) for t in temps}}
+    (_, sigma_celsius), largest = worst_term(grid)
+
+    rows = []
+    for side in SIDES:
+        for celsius, vdd in points:
+            mean = float(trimmed(systematic(celsius, vdd), trim_error, trim.ratio(side, celsius)))
+            rows.append({"celsius": float(celsius), "vdd": float(vdd), "side": side,
+                         "mean": mean, "sigma": sigma[(side, float(celsius))]})
+    low, high = spread_limits((row["mean"], row["sigma"]) for row in rows)
+    return Trimmed(sigma=largest, sigma_celsius=sigma_celsius, low=low, high=high,
+                   terms=worst, quantisation=max(quantisation.values()),
+                   untrimmed=total_sigma(terms_of(at_trim)), points=rows)

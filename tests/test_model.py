@@ -283,6 +283,205 @@ def test_worst_difference_either_sign_and_order():
         bm.worst_difference([1.0, 2.0], [1.0])
 
 
+# TRIM AT 27 C
+# A PTAT step: s(T)/s(27 C) = T/T0
+
+PTAT_RATIO_HOT = (125 + bm.KELVIN) / bm.T0
+PTAT_RATIO_COLD = (-40 + bm.KELVIN) / bm.T0
+TRIM_TEMPS = np.array([-40.0, 0.0, 27.0, 75.0, 125.0])
+
+
+def ptat_trim(up=0.96e-3, down=0.92e-3):
+    ratio = bm.kelvin(TRIM_TEMPS) / bm.T0
+    zero = np.full_like(TRIM_TEMPS, 1.2005)
+    return bm.fit_trim_step(TRIM_TEMPS, zero, zero + 31 * up * ratio, zero - 31 * down * ratio)
+
+
+def test_trim_step_fit_returns_both_sides():
+    trim = ptat_trim()
+    assert trim.step("up", 27.0) == pytest.approx(0.96e-3, rel=1e-9)
+    assert trim.step("down", 27.0) == pytest.approx(0.92e-3, rel=1e-9)
+    for side in bm.SIDES:
+        assert trim.ratio(side, 125.0) == pytest.approx(PTAT_RATIO_HOT, rel=1e-9)
+        assert trim.ratio(side, -40.0) == pytest.approx(PTAT_RATIO_COLD, rel=1e-9)
+        # between the simulated temperatures as well
+        assert trim.ratio(side, 100.0) == pytest.approx((100 + bm.KELVIN) / bm.T0, rel=1e-9)
+
+
+def test_trim_step_outside_the_sweep_fails():
+    with pytest.raises(bm.FitError, match="outside"):
+        ptat_trim().ratio("up", 150.0)
+    with pytest.raises(bm.FitError, match="side"):
+        ptat_trim().ratio("sideways", 27.0)
+
+
+def read_trim(name):
+    data = bench.read_columns(CASES / name, ["temp", "zero", "up", "down"])
+    return bm.fit_trim_step(data["temp"], data["zero"], data["up"], data["down"])
+
+
+def test_trim_case_fits():
+    assert read_trim("trim_good.dat").ratio("up", 125.0) == pytest.approx(1.327, rel=0.01)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("trim_missing_column.dat", "vector down missing"),
+    ("trim_text.dat", "line 3 is not numeric"),
+    ("trim_wrong_sign.dat", r"code -31 does not lower VBG at 75 C"),
+    ("trim_no_27c.dat", "does not span 27 C"),
+    ("trim_short.dat", "at least 5 needed"),
+    ("no_such_file.dat", "file not found"),
+])
+def test_garbled_trim_input_fails(name, message):
+    with pytest.raises(bm.FitError, match=message):
+        read_trim(name)
+
+
+def test_trim_step_with_a_dead_side_fails():
+    zero = np.full_like(TRIM_TEMPS, 1.2)
+    with pytest.raises(bm.FitError, match=r"code \+31 does not raise VBG at -40 C"):
+        bm.fit_trim_step(TRIM_TEMPS, zero, zero, zero - 0.03)
+
+
+def test_trim_removes_an_exactly_ptat_error():
+    error = 5e-3 * bm.kelvin(TEMPS) / bm.T0
+    ratio = bm.kelvin(TEMPS) / bm.T0
+    assert np.max(np.abs(bm.trimmed(error, 5e-3, ratio))) < 1e-15
+
+
+def test_trim_leaves_a_constant_error_scaled():
+    # 2 mV at every temperature: -0.6531 mV left at 125 C, +0.4464 mV at -40 C
+    assert bm.trimmed(2e-3, 2e-3, PTAT_RATIO_HOT) == pytest.approx(-0.65305e-3, rel=1e-4)
+    assert bm.trimmed(2e-3, 2e-3, PTAT_RATIO_COLD) == pytest.approx(0.44644e-3, rel=1e-4)
+
+
+def test_trim_of_an_error_that_only_grows_away_from_27c():
+    assert bm.trimmed(1e-3, 0.0, PTAT_RATIO_HOT) == pytest.approx(1e-3)
+
+
+def test_trimmed_terms_follow_each_part():
+    # a PTAT part, a constant part of opposite sign and a bound that is zero at 27 C
+    here = {"a": ("sigma", [3e-3 * PTAT_RATIO_HOT, -1e-3]), "b": ("bound", [0.4e-3, -0.1e-3])}
+    at_trim = {"a": ("sigma", [3e-3, -1e-3]), "b": ("bound", [0.0, 0.0])}
+    terms = {term.name: term for term in bm.trimmed_terms(here, at_trim, PTAT_RATIO_HOT)}
+    assert terms["a"].volts == pytest.approx(1e-3 * (PTAT_RATIO_HOT - 1), rel=1e-9)
+    assert terms["b"].volts == pytest.approx(0.4e-3)
+    assert [terms["a"].kind, terms["b"].kind] == ["sigma", "bound"]
+
+
+def test_budget_parts_add_to_the_terms():
+    parts = bm.error_parts(ideal_parameters(), CELSIUS, MISMATCH)
+    for term in bm.error_budget(ideal_parameters(), CELSIUS, MISMATCH):
+        kind, values = parts[term.name]
+        assert kind == term.kind
+        assert bm.combine(kind, values) == term.volts
+
+
+def test_collector_mismatch_of_an_ideal_core_is_trimmed_away():
+    # with TNF = 0 every IS error of the ideal core moves VBG in proportion to VT
+    parameters = ideal_parameters()
+    parameters.emission = bm.Emission(nf0=NF0, tnf=0.0, residual=0.0)
+    at_trim = bm.error_parts(parameters, 27.0, MISMATCH)
+    for celsius in (-40.0, 125.0):
+        here = bm.error_parts(parameters, celsius, MISMATCH)
+        ratio = bm.kelvin(celsius) / bm.T0
+        terms = {term.name: term for term in bm.trimmed_terms(here, at_trim, ratio)}
+        untrimmed = bm.combine(*here["collector-current mismatch"])
+        assert terms["collector-current mismatch"].volts < 1e-6 * untrimmed
+
+
+def test_shapes_scale_the_spreads():
+    doubled = bm.Shapes(offset_mos=lambda celsius: 2.0)
+    plain = bm.error_parts(ideal_parameters(), CELSIUS, MISMATCH)["mirror mismatch"][1][0]
+    scaled = bm.error_parts(ideal_parameters(), CELSIUS, MISMATCH, doubled)["mirror mismatch"][1][0]
+    assert scaled == pytest.approx(2 * plain)
+    assert plain > 0
+
+
+def test_tc_spread_that_starts_at_27c_is_never_trimmed():
+    shapes = bm.Shapes(tc_unit=lambda celsius: (celsius - 27.0) / (CELSIUS - 27.0))
+    at_trim = bm.error_parts(ideal_parameters(), 27.0, MISMATCH, shapes)
+    assert bm.combine(*at_trim["resistor TC mismatch"]) == 0.0
+    here = bm.error_parts(ideal_parameters(), CELSIUS, MISMATCH, shapes)
+    terms = {term.name: term for term in bm.trimmed_terms(here, at_trim, PTAT_RATIO_COLD)}
+    assert terms["resistor TC mismatch"].volts == pytest.approx(
+        bm.combine(*here["resistor TC mismatch"]))
+
+
+def test_quantisation_of_a_step():
+    assert bm.quantisation_sigma(1e-3) == pytest.approx(0.28868e-3, rel=1e-4)
+
+
+def test_worst_term_in_either_order():
+    assert bm.worst_term({"cold": 0.4, "hot": 0.6}) == ("hot", 0.6)
+    assert bm.worst_term({"hot": 0.6, "cold": 0.4}) == ("hot", 0.6)
+    with pytest.raises(bm.FitError):
+        bm.worst_term({})
+
+
+def test_spread_limits_in_either_order():
+    # the low edge comes from the first point, the high edge from the second
+    points = [(-1.0e-3, 0.5e-3), (0.5e-3, 0.4e-3), (0.0, 0.6e-3)]
+    for order in (points, points[::-1]):
+        low, high = bm.spread_limits(order)
+        assert low == pytest.approx(-2.5e-3)
+        assert high == pytest.approx(1.8e-3)
+    with pytest.raises(bm.FitError):
+        bm.spread_limits([])
+    with pytest.raises(bm.FitError, match="negative"):
+        bm.spread_limits([(0.0, -1e-3)])
+
+
+def test_trimmed_error_of_an_ideal_core():
+    """A flat systematic error and a PTAT step: the mean at 125 C is what
+    the trim leaves of the flat part, and the sigma at 27 C is the quantisation."""
+    parameters = ideal_parameters()
+    trim = ptat_trim(up=1e-3, down=1e-3)
+
+    def systematic(celsius, vdd):
+        return 2e-3 + (vdd - bm.TRIM_VDD) * 1e-3
+
+    result = bm.trimmed_error(parameters, MISMATCH, trim, systematic, [-40.0, 27.0, 125.0],
+                              [(125.0, 3.0), (125.0, 3.6)])
+    means = {(row["vdd"], row["side"]): row["mean"] for row in result.points}
+    assert means[(3.6, "up")] == pytest.approx(2e-3 * (1 - PTAT_RATIO_HOT) + 0.3e-3, rel=1e-6)
+    assert means[(3.0, "down")] == pytest.approx(2e-3 * (1 - PTAT_RATIO_HOT) - 0.3e-3, rel=1e-6)
+    hot = [row["sigma"] for row in result.points]
+    assert result.high == pytest.approx(means[(3.6, "up")] + 3 * max(hot), rel=1e-6)
+    assert result.low == pytest.approx(means[(3.0, "up")] - 3 * max(hot), rel=1e-6)
+    assert result.sigma >= max(hot)
+    assert result.quantisation == pytest.approx(bm.quantisation_sigma(1e-3) * PTAT_RATIO_HOT)
+    # untrimmed sigma at 27 C is that of the budget there
+    assert result.untrimmed == pytest.approx(
+        bm.total_sigma(bm.error_budget(parameters, 27.0, MISMATCH)))
+
+
+def test_trim_pins_of_a_code():
+    assert bench.trim_levels(0) == [0, 0, 0, 0, 0, 0]
+    assert bench.trim_levels(31) == [0, 1, 1, 1, 1, 1]
+    assert bench.trim_levels(-31) == [1, 1, 1, 1, 1, 1]
+    assert bench.trim_levels(-18) == [1, 1, 0, 0, 1, 0]
+    with pytest.raises(decks.SimulationError):
+        bench.trim_levels(32)
+
+
+def test_trim_slots_start_with_the_procedure_codes():
+    assert [code for code, _ in bench.trim_slots()[:3]] == [0, 31, -31]
+    assert [vdd for _, vdd in bench.trim_slots()] == [3.3, 3.3, 3.3, 3.0, 3.6]
+
+
+def test_supply_shift_interpolates_and_stays_in_range():
+    data = {"temp": np.array([-40.0, 27.0, 125.0]), "zero": np.array([1.2, 1.2, 1.2]),
+            "low": np.array([1.1992, 1.1993, 1.1994]), "high": np.array([1.2008, 1.2008, 1.2008])}
+    shift = bench.supply_shift(data)
+    assert shift(27.0, 3.3) == pytest.approx(0.0)
+    assert shift(27.0, 3.0) == pytest.approx(-0.7e-3)
+    assert shift(76.0, 3.0) == pytest.approx(-0.65e-3)
+    assert shift(27.0, 3.45) == pytest.approx(0.4e-3)
+    with pytest.raises(decks.SimulationError, match="outside"):
+        shift(27.0, 3.7)
+
+
 # DECKS
 
 def test_mismatch_header_switches_only_the_named_family(tmp_path):

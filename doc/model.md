@@ -44,6 +44,8 @@ with every resistor a count of rppd units of R(T) = R0 (1 + TC1 dT + TC2 dT^2).
 | 200 rppd and 200 npn13G2 units in the kit's mismatch sections, 27 and -40 C | sigma of one unit's R, of its change from 27 to -40 C, and of one unit's IS |
 | rppd unit in the kit's res_bcs and res_wcs sections | the resistor's absolute tolerance |
 | whole reference, DC temperature sweep from 25 C both ways | VBG(T) of the transistors |
+| the same mirror bench with 1 mV in series with the amplifier's T1 input, -40, 0, 27, 75 and 125 C | the mirror offset per volt at the amplifier's input |
+| whole reference, transients at -40, 0, 27, 75 and 125 C, 6 us slots at codes 0, +31 and -31 at 3.3 V and at code 0 at 3.0 and 3.6 V | the trim step of each side over temperature and the supply shift |
 | bench/noise.sp on the same netlist | the noise figures |
 
 The unit benches instantiate the kit's devices, not the project's unit
@@ -113,11 +115,113 @@ current ratio that moves the model's VBG at 27 C by -14.9 mV (M), and the
 transistors' VBG moves with it (X, model against transistors 0.11 mV), so
 model_vbg fails.
 
+## Trimmed prediction
+
+Every part is trimmed once at 27 C and 3.3 V (Trim, section Procedure). The
+code cancels the whole error read at 27 C, and its correction then moves with
+the trim step, so of every error e(T) the trim leaves
+
+- r(T) = e(T) - e(27 C) s(T)/s(27 C)
+
+where s(T) is the step of the side that the part uses. The model follows each
+independent part of every source over temperature with its own sign (the two
+IS draws, the four resistor ratios and RC1/RC2, the mirror offset, the TC
+spread), takes its sensitivity at each temperature from the model's
+equations, and adds the residuals of a source as independent draws. An error
+that grows as T is removed completely by a PTAT step. One that is constant in
+temperature leaves e(27 C)(1 - s(T)/s(27 C)), which is -33 % of it at 125 C
+and +22 % at -40 C.
+
+The simulated spreads are given a temperature shape:
+
+- The mirror offset is taken as a fixed voltage at the amplifier's input,
+  because the kit's MOS mismatch is almost all threshold shift. The copy of
+  the mirror bench with 1 mV at the amplifier's input gives its offset per
+  volt, which falls to 0.56 of its -40 C value at 125 C. Its error at VBG is
+  therefore nearly flat in temperature, and it is the largest residual.
+- The RC1/RC2 part follows the mirror bench's offset per relative error of
+  RC1/RC2.
+- A unit's TC spread is zero at 27 C and grows linearly away from it, so the
+  trim removes none of it.
+
+The step comes from the trim transients of the whole reference at the corner
+and is interpolated as s(T)/T between their temperatures. The mean is the
+nominal part's error after the same trim, from the model's VBG(T) against the
+typical nominal, moved at 3.0 and 3.6 V by the simulated supply shift. The
+sigma adds the trimmed spreads and the quantisation, which is uniform within
+half the step at 27 C (a sigma of s/√12) and scales with s(T). The tolerance
+and TC bounds are given after the trim but are not part of the sigma, as in
+the untrimmed budget. Each figure keeps the worse of the two sides, whose
+steps differ by 5 %. The figure trimmed_sigma_mv is the worst sigma from -40
+to 125 C, and trimmed_low_mv and trimmed_high_mv are the lowest mean -3 sigma
+and highest mean +3 sigma at -40, 27 and 125 C and 3.0 and 3.6 V. They are
+printed by the model bench and hold no row.
+
+The figures below are model figures (M) from
+`signoff sim signoff/brukaz.toml model --corner tt --samples 0`, whose block
+simulations ran on the extracted core and cascodes and the other blocks as
+schematics.
+
+| Figure | tt |
+|---|---|
+| trim step at 27 C and 3.3 V, codes +31 and -31 over 31 | 0.962 and 0.915 mV |
+| step at 125 C over step at -40 C | 1.708 |
+| VBG at 3.0 and 3.6 V against 3.3 V, 27 C, code 0 | -0.730 and +0.822 mV |
+| sigma at 27 C and 3.3 V before the trim | 5.74 mV |
+
+| Source | Kind | Untrimmed, -40 C, 3.0 V | Trimmed, worst over -40 to 125 C |
+|---|---|---|---|
+| mirror mismatch | sigma | 1.33 mV | 0.461 mV |
+| collector-current mismatch | sigma | 4.24 mV | 0.083 mV |
+| resistor mismatch | sigma | 0.64 mV | 0.068 mV |
+| resistor tolerance | bound | 2.36 mV | 0.147 mV |
+| resistor TC | bound | 0.15 mV | 0.612 mV |
+| resistor TC mismatch | sigma | 0.002 mV | 0.005 mV |
+| quantisation | sigma | | 0.370 mV |
+| total of the sigmas | | 4.49 mV | 0.600 mV (125 C) |
+
+We compare them with the trim procedure bench on 30 fixed-seed mismatch
+samples at tt (X), from
+`signoff sim signoff/brukaz.toml trimproc --corner tt --samples 30`, which
+trims each sample by the procedure and reads it after the trim. Its mean and
+sigma at each point are taken over the 30 samples:
+
+| Point | Mean (M) | Mean (X) | Sigma (M) | Sigma (X) |
+|---|---|---|---|---|
+| -40 C, 3.0 V | -1.52 mV | -1.56 mV | 0.373 mV | 0.366 mV |
+| -40 C, 3.6 V | +0.06 mV | +0.02 mV | 0.373 mV | 0.363 mV |
+| 27 C, 3.0 V | -0.73 mV | -0.71 mV | 0.278 mV | 0.246 mV |
+| 27 C, 3.6 V | +0.82 mV | +0.84 mV | 0.278 mV | 0.245 mV |
+| 125 C, 3.0 V | -1.48 mV | -1.32 mV | 0.600 mV | 0.699 mV |
+| 125 C, 3.6 V | +0.08 mV | +0.25 mV | 0.600 mV | 0.699 mV |
+
+The means agree within 0.17 mV and the sigmas within 14 %, which is about
+the sampling error of a sigma from 30 samples (13 %). Over these points the
+model gives -3.28 to +1.88 mV and the samples -3.41 to +2.35 mV. The rows
+trimmed_low and trimmed_high of the same run read -2.82 and +1.80 mV (X),
+because they take each sample's lowest and highest error over the points
+first and only then the mean ∓ 3 sigma. A sample's lowest error comes from
+-40 C or from 125 C, whichever is lower, and it spreads by 0.33 mV, half as
+much as the error at 125 C.
+
+Before the trim the model's sigma at 27 C and 3.3 V is 5.74 mV, against
+4.11 mV at code 0 of the same 30 samples (X). That gap of 40 % is the model's
+excess at -40 C over the 200-sample mismatch run (4.49 mV in this run
+against 3.84 mV, 17 %) together with the sampling error of 30 samples. It
+hardly enters the trimmed figures, because the collector-current mismatch
+that carries most of it is close to PTAT and is trimmed out.
+
 ## Limits of the model
 
 - Package stress is not modelled.
-- The supply enters only through the mirror bench, which runs at the corner's
-  supply.
+- The supply enters the untrimmed model only through the mirror bench, which
+  runs at the corner's supply. The trimmed prediction takes the supply shift
+  of the nominal part from the trim transients and keeps the spreads at their
+  budget supply.
+- The trimmed prediction assumes that no part needs more than ±31 codes
+  (+29.8 and -28.4 mV at tt). It does not model the spread of the trim step
+  itself or the differences between neighbouring codes, and its mirror shape
+  assumes that every MOS mismatch acts as a threshold shift.
 - The error terms are linearised about the nominal part by central
   differences of the model, each applied to its simulated spread.
 - The noise figures are .noise estimates of the whole reference (doc/noise.md).
