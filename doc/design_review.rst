@@ -109,7 +109,7 @@ schematics, unless a row says otherwise.
    * - R12
      - Supply current grows about 1.5 times at the fast corner and 125 C.
      - minor
-     - Budget restated. IDD is 38.9 uA at typical and 52.1 uA at the fast
+     - Budget restated. IDD is 39.4 uA at typical and 52.9 uA at the fast
        corner, 125 C and 3.6 V.
      - supply_current row; idd_ua at every corner
    * - S1

@@ -503,8 +503,8 @@ class Datasheet:
         return tuple(figures.spice_number(text) for text in match.groups())
 
     def rows_source(self):
-        sources = {row["source"] for row in self.rows if row["source"] != "M"}
-        return "X" if sources == {"X"} else "S"
+        """X or S for the benches of the whole reference, as for a row of the op bench."""
+        return source_of(self.config, self.report, {"figure": "op.vbg_error_mv"})
 
     def read_model(self):
         folder = self.build / MODEL_RUN

@@ -42,15 +42,15 @@ run (doc/model.md). The mismatch row uses 30 fixed-seed samples at each corner.
 | VBG error at each corner | ±20 mV | -5.2 to +3.3 mV | fast, slow | met (X) |
 | VBG error, mean ±3 sigma, untrimmed, 3.0 V, -40 C | ±20 mV | -14.1 to +13.0 mV | fast worst | met (X) |
 | Worst VCE, whole transient with ramp and EN cycle | ≤ 1.4 V | 1.13 V | fast, -40 C, 3.6 V | met (X) |
-| Supply current | ≤ 60 uA | 38.9 uA | tt | met (X) |
+| Supply current | ≤ 60 uA | 39.4 uA | tt | met (X) |
 | Box TC, -40 to 125 C | ≤ 60 ppm/C | 7.3 to 20.8 ppm/C | slow worst | met (X) |
 | Box TC at typical (stretch) | ≤ 30 ppm/C | 7.3 ppm/C | tt | met (X) |
 | DC PSRR, 3.0 to 3.6 V | ≥ 45 dB | 51.1 to 52.2 dB | fast worst | met (X) |
-| PSRR at 100 kHz (stretch) | ≥ 30 dB | 43.1 to 44.7 dB | slow worst | met (X) |
+| PSRR at 100 kHz (stretch) | ≥ 30 dB | 43.0 to 44.6 dB | slow worst | met (X) |
 | VBG settling, worst of ramp and EN starts | ≤ 20 us | 4.5 to 6.3 us | slow worst | met (X) |
-| IDD settling, worst of ramp and EN starts | ≤ 20 us | 2.9 to 4.6 us | slow worst | met (X) |
-| Phase margin, 10 pF | ≥ 50 deg | 79.9 to 86.2 deg | fast worst | met (X) |
-| Lowest VBG, every start and EN edge, 10 pF and 1 pF (project row) | ≥ -50 mV | -2.3 mV | slow, 1 pF | met (X) |
+| IDD settling, worst of ramp and EN starts | ≤ 20 us | 2.8 to 4.6 us | slow worst | met (X) |
+| Phase margin, 10 pF | ≥ 50 deg | 80.1 to 86.3 deg | fast worst | met (X) |
+| Lowest VBG, every start and EN edge, 10 pF and 1 pF (project row) | ≥ -50 mV | -2.2 mV | slow, 1 pF | met (X) |
 | Highest VBG, every start and EN edge, 10 pF and 1 pF (project row) | ≤ 1.32 V | 1.208 V | slow, 1 pF | met (X) |
 | Model against the transistors, -40 to 125 C | ≤ 2 mV | 0.095 mV | tt | met (M) |
 | Model's VBG at 27 C against the nominal (project row) | ±5 mV | -0.056 mV | tt | met (M) |
@@ -67,9 +67,9 @@ run (doc/model.md). The mismatch row uses 30 fixed-seed samples at each corner.
 | Lowest VBG error after trim (stretch) | ≥ -2 mV | -3.45 mV | fast worst | missed (X) |
 | Highest VBG error after trim (stretch) | ≤ +2 mV | +2.00 mV | slow worst | missed (X) |
 | IPTAT compliance at 3.0 V, within 1 % (project row) | ≥ 2.4 V | 2.55 to 2.75 V | fast worst | met (X) |
-| Supply current with EN low (project row) | ≤ 1 uA | 0.0028 uA | fast worst | met (X) |
+| Supply current with EN low (project row) | ≤ 1 uA | 0.0030 uA | fast worst | met (X) |
 
-The loop bench also prints the margin with 1 pF (85.4 to 89.3 degrees) and the DC
+The loop bench also prints the margin with 1 pF (85.5 to 89.3 degrees) and the DC
 loop gain (47.5 to 51.0 dB) in the same run (X). The drawn blocks are signed off on their own
 configurations in the same run, each with SIGNOFF PASS: zero DRC errors in the
 kit's deck, an LVS match, and their rows on Magic's extraction (X).
@@ -94,7 +94,7 @@ with it (X, model against transistors 0.11 mV).
 
 In the same run the error model agrees with the transistors within 0.095 mV
 from -40 to 125 C at tt (M against X). Its six error sources at 3.0 V and
--40 C add to a sigma of 4.4 mV (M), against 3.84 mV from the 200-sample
+-40 C add to a sigma of 4.5 mV (M), against 3.84 mV from the 200-sample
 mismatch run at tt (`make mc`, X), and collector-current mismatch dominates.
 Its noise figures are .noise estimates of the whole reference at tt (X):
 1.76 uV/sqrt(Hz) at 10 Hz and 13.7 uV rms from 0.1 to 10 Hz, mostly flicker
@@ -107,7 +107,8 @@ temperature, and the step is PTAT. The trim bench sweeps every code from -31
 to +31 at 3.0 V at -40 and 125 C and at 3.3 V at 27 C, at every corner. At
 27 C and 3.3 V the code steps are 0.91 to 1.01 mV and the full-scale codes
 reach +29.8 and -28.4 mV (X), which covers the untrimmed mean ±3 sigma at
-27 C at every corner (at most +22.4 mV at slow). The full-scale step grows by
+27 C and 3.3 V of trimproc's 30 samples at every corner (-16.0 mV at fast and
++18.7 mV at slow at the edges). The full-scale step grows by
 1.707 to 1.711 from -40 to 125 C, against 398/233 = 1.708 for a step that
 tracks the branch current. IPTAT moves with the code, by +8.5 % at +31 and
 -2.7 % at -31 at tt. Code 0 moves VBG by at most 0.017 mV against the same
@@ -234,12 +235,18 @@ Other targets:
 ## CI
 
 `.ci/run` installs the Python packages (numpy, pytest, gdstk, klayout,
-matplotlib) and runs `make test`, which builds both GDS files and the core's
-netlist, runs the unit tests and tools/rules.py, and then `signoff run` on each
-configuration. One mismatch sample of the op bench on the extracted core takes
-about 20 s of one core. A run of `.ci/run` in a clean clone with an empty HOME
-(365 unit tests, `signoff run` on the three configurations with 90 mismatch
-samples, the model bench and the four planted faults) took 13.1 minutes and
-56 CPU-minutes on 8 cores, with every configuration ending in SIGNOFF PASS.
-`make datasheet`, `make model` and `make mc` are not part of CI. The first two
-also ran in that clone afterwards.
+matplotlib) into a virtual environment under build/, because a Debian python3
+refuses pip installs into the system, puts it first on PATH and runs
+`make test`. That builds both GDS files and the core's netlist, runs the unit
+tests and tools/rules.py, and then `signoff run` on each configuration. One
+mismatch sample of the op bench on the extracted core takes about 20 s of one
+core, and one sample of trimproc about 36 s. A run of `.ci/run` in a clean
+clone beside shared/ with an empty HOME (514 unit tests, `signoff run` on the
+three configurations with 180 mismatch samples, the model bench and the four
+planted faults) took 22.0 minutes and 112 CPU-minutes on 8 cores, with every
+configuration ending in SIGNOFF PASS. During its unit tests and the first
+minutes of its sign-off, one run of `make model CORNER=ss` (about 3.5 minutes)
+shared the machine. `make
+datasheet`, `make model`, `make mc`, `make code0` and `make crossings` are not
+part of CI. The datasheet was written from that run's build/ folder
+(`python3 tools/datasheet.py --build`).

@@ -86,19 +86,23 @@ operating point:
 
 | Source | Kind | tt | slow | From |
 |---|---|---|---|---|
-| mirror mismatch (P1, P2, amplifier) | sigma | 1.13 mV | 1.15 mV | sigma of IC1/IC2 - 1 over 40 mirror benches, 0.28 % at tt |
+| mirror mismatch (P1, P2, amplifier) | sigma | 1.33 mV | 1.34 mV | sigma of IC1/IC2 - 1 over 40 mirror benches, 0.33 % at tt |
 | collector-current mismatch | sigma | 4.24 mV | 4.24 mV | sigma of one unit's IS, 10.6 % over 200 units, averaged over 32 and 256 |
 | resistor mismatch (R1/R2, RC1/RC2, R3/R4) | sigma | 0.64 mV | 0.64 mV | sigma of one rppd unit, 0.47 % over 200 units |
 | resistor tolerance | bound | 2.36 mV | 2.36 mV | the kit's res_bcs and res_wcs, -9.6 and +9.6 % |
 | resistor TC | bound | 0.15 mV | 0.16 mV | VBG with and without the TC of rppd at -40 C |
 | resistor TC mismatch | sigma | 0.002 mV | 0.002 mV | sigma of one unit's change from 27 to -40 C, 15 ppm |
-| total of the sigmas | | 4.44 mV | 4.44 mV | |
+| total of the sigmas | | 4.49 mV | 4.49 mV | |
 
 The 200-sample mismatch run at 3.0 V and -40 C gives a sigma of 3.84 mV at tt
 (`make mc CORNER=tt` on the current netlist) and 3.85 mV at slow (an earlier
 run on the same extracted core before its npn13G2 units were given selft=0,
 which moved VBG at tt by 0.02 mV; doc/mismatch.md). The model's
-total is 15 % above it at tt, within the 20 % we hold it to. The model's
+total is 17 % above it at tt, within the 20 % we hold it to. The mirror term
+rose from 1.13 to 1.33 mV at tt when the five-bit trim cells went in, while
+the mirror bench's mean offset stayed at +935 ppm. Its 40 copies now draw
+mismatch for about a hundred more devices each. We have not separated a real
+change from the sampling spread of a 40-copy sigma (about 11 %). The model's
 sigma assumes that the spreads add independently and linearly. The tolerance
 and TC terms bound shifts that every part on a wafer shares, not spreads
 between parts, so they are not part of the total.

@@ -40,9 +40,11 @@ with the core and the cascodes extracted and the other blocks as schematics (X).
 The steps widen towards +31 and narrow towards -31, because sinking from T2
 raises the current in Q2's branch and sinking from T1 lowers it. Both sides
 stay between the rows' 0.3 and 1.2 mV, and each reaches past ±25 mV, which
-covers the untrimmed mean ±3 sigma at 27 C and 3.3 V at every corner (-15.1
-to +16.1 mV at tt, -8.9 to +22.4 mV at slow, -18.9 to +12.3 mV at fast, from
-30 samples with seed 1).
+covers the untrimmed mean ±3 sigma at 27 C and 3.3 V at every corner. The
+trimproc bench reads it at code 0 on its 30 samples in `signoff run
+signoff/brukaz.toml` (X): -12.2 to +12.4 mV at tt, -6.0 to +18.7 mV at slow
+and -16.0 to +8.6 mV at fast. A 30-sample 3 sigma moves with the seed by a
+few mV, which the 25 mV rows leave room for.
 
 In the same runs the mean full-scale step grows from 0.732 mV at -40 C to
 1.250 mV at 125 C at tt, a ratio of 1.708, which is 398/233. Slow gives 1.709
