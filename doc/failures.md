@@ -79,3 +79,11 @@ The first master diode held 48 sink units, about 10 nA a unit. The steps came ou
 
 ### Full-scale codes not settled after their jump
 With 6 us for every slot, code -31 read 35 uV apart at slow in the slot after the jump from +31 (58 mV) and in the sweep's first slot, where it follows itself. The bench's post refuses two readings of one code that differ by more than 20 uV, so slow gave no value. The three full-scale slots at the start now last 12 us, and the two readings agree within 0.2 uV at every corner.
+
+## Load and amplifier benches
+
+### Load steps too short at slow
+With 12 us a load step, the load bench gave no value at slow, because VBG at -40 C still moved by more than its settling limit inside the averaging window after a 10 uA step. Each step now lasts 16 us.
+
+### Amplifier bench on a servo
+The first amplifier bench held OUT at its target with a high-gain servo around the amplifier. The operating point then converged only through ngspice's fallback and landed on a false solution. The bench now sweeps the input difference with a DC sweep and takes the offset where OUT crosses the gate voltage of a diode-connected copy of MO, which converges with no warning.
