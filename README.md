@@ -243,10 +243,9 @@ mismatch sample of the op bench on the extracted core takes about 20 s of one
 core, and one sample of trimproc about 36 s. A run of `.ci/run` in a clean
 clone beside shared/ with an empty HOME (514 unit tests, `signoff run` on the
 three configurations with 180 mismatch samples, the model bench and the four
-planted faults) took 22.0 minutes and 112 CPU-minutes on 8 cores, with every
-configuration ending in SIGNOFF PASS. During its unit tests and the first
-minutes of its sign-off, one run of `make model CORNER=ss` (about 3.5 minutes)
-shared the machine. `make
-datasheet`, `make model`, `make mc`, `make code0` and `make crossings` are not
-part of CI. The datasheet was written from that run's build/ folder
-(`python3 tools/datasheet.py --build`).
+planted faults) took 22.1 minutes and 113 CPU-minutes on 8 cores, with every
+configuration ending in SIGNOFF PASS. The datasheet was written with
+`python3 tools/datasheet.py --build` from the build/ folder of an earlier
+clean-clone run, made before the last changes to the datasheet generator and
+to the rows' reasons, and this run repeats its figures. `make datasheet`,
+`make model`, `make mc`, `make code0` and `make crossings` are not part of CI.
