@@ -35,6 +35,12 @@ def run(folder=None, env=None):
     return run_tool(TOOL, folder=folder, env=env)
 
 
+def assert_values(result, expected):
+    assert result.code == 0, result.stderr
+    for name, value in expected.items():
+        assert result.values[name] == pytest.approx(value, abs=1e-5), name
+
+
 def assert_fails(result, words):
     assert result.code != 0
     assert not result.values
@@ -68,8 +74,7 @@ def test_known_answer():
     result = run(CASES)
     assert result.code == 0, result.stderr
     assert result.values.keys() == KNOWN.keys()
-    for name, value in KNOWN.items():
-        assert result.values[name] == pytest.approx(value, abs=1e-5), name
+    assert_values(result, KNOWN)
 
 
 def test_files_in_any_order(tmp_path):
@@ -77,19 +82,14 @@ def test_files_in_any_order(tmp_path):
     # 3.0 and 3.6 V and -40 and 125 C come in reverse order
     folder = copy_known(tmp_path / "run", order=[0, 2, 1, 4, 3, 8, 7, 6, 5])
     result = run(folder)
-    assert result.code == 0, result.stderr
-    for name, value in KNOWN.items():
-        assert result.values[name] == pytest.approx(value, abs=1e-5), name
+    assert_values(result, KNOWN)
 
 
 def test_corner_at_high_supply(tmp_path):
     # a 3.6 V corner repeats its own sweeps, as the deck does
     folder = copy_known(tmp_path / "run", order=[2, 1, 2, 6, 8, 5, 6, 7, 8])
     result = run(folder)
-    assert result.code == 0, result.stderr
-    expected = dict(KNOWN, offset_mv=0.97, offset_temp_mv=0.58)
-    for name, value in expected.items():
-        assert result.values[name] == pytest.approx(value, abs=1e-5), name
+    assert_values(result, dict(KNOWN, offset_mv=0.97, offset_temp_mv=0.58))
 
 
 def test_signoff_corner_matches():

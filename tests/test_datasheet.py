@@ -195,6 +195,13 @@ def generate(tree):
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
 
 
+def generated(tree):
+    """The datasheet that a run of the generator on `tree` writes."""
+    process = generate(tree)
+    assert process.returncode == 0, process.stderr
+    return (tree / "doc" / "datasheet.md").read_text()
+
+
 def assert_fails(tree, *words):
     process = generate(tree)
     assert process.returncode != 0
@@ -208,9 +215,7 @@ def assert_fails(tree, *words):
 # WHOLE DATASHEET
 
 def test_datasheet(tree):
-    process = generate(tree)
-    assert process.returncode == 0, process.stderr
-    text = (tree / "doc" / "datasheet.md").read_text()
+    text = generated(tree)
     first = text.splitlines()[0]
     assert "Generated" in first and "make datasheet" in first and "tools/datasheet.py" in first
 
@@ -253,9 +258,7 @@ def lines_of(text, corner):
 
 
 def test_trim_tables(tree):
-    process = generate(tree)
-    assert process.returncode == 0, process.stderr
-    text = (tree / "doc" / "datasheet.md").read_text()
+    text = generated(tree)
     assert "error e0 from the typical nominal, 1.20049 V" in text
     assert "trim bench, tt, slow, fast, 27 C, 3.3 V, core and cascodes extracted (X)." in text
     tt = lines_of(text, "tt")
@@ -273,9 +276,7 @@ def test_trim_tables(tree):
 
 
 def test_trim_coverage(tree):
-    process = generate(tree)
-    assert process.returncode == 0, process.stderr
-    text = (tree / "doc" / "datasheet.md").read_text()
+    text = generated(tree)
 
     # slow lacks reach below, fast above
     assert "| tt | -11.8 to +12.2 mV | +29.8 and -28.5 mV | yes |" in text
@@ -289,9 +290,7 @@ def test_trim_coverage(tree):
 
 
 def test_trimmed_band(tree):
-    process = generate(tree)
-    assert process.returncode == 0, process.stderr
-    text = (tree / "doc" / "datasheet.md").read_text()
+    text = generated(tree)
     assert "trimproc bench, tt, slow, fast, 3 samples each, core and cascodes extracted (X)." in text
     assert "| tt | -4 to +4 | 1 of 3 | 0 | 0.200 mV | -3.000 mV | +2.500 mV |" in text
     assert "| slow | -13 to -5 | 0 of 3 | 0 | 0.200 mV | -2.700 mV | +2.200 mV |" in text
@@ -318,17 +317,13 @@ def test_largest_residual(tree, residuals):
 def test_load(tree, corner, figure, value, words):
     write_figures(tree / f"build/signoff/brukaz/spec/load/{corner}",
                   **dict(case_figures("load.log"), **{figure: value}))
-    process = generate(tree)
-    assert process.returncode == 0, process.stderr
-    text = (tree / "doc" / "datasheet.md").read_text()
+    text = generated(tree)
     assert "| VBG | output | 1.2 V | 10 pF load. A DC load of ±10 uA moves VBG by " + words in text
     assert "| tt | -14.0 uV | +14.9 uV | -116.5 uV | +241.7 uV | 14.5 Ohm |" in text
 
 
 def test_load_unchanged(tree):
-    process = generate(tree)
-    assert process.returncode == 0, process.stderr
-    text = (tree / "doc" / "datasheet.md").read_text()
+    text = generated(tree)
     assert "at most 0.242 mV (sink, tt, load bench, X)" in text
 
 
@@ -346,9 +341,7 @@ def test_mismatch_from_mc(tree):
     for seed, value in enumerate([-5.0, -4.0, -3.0], start=1):
         write_figures(mc / "op" / f"fast_temp_-40.0_vdd_3.0_sample_{seed}", vbg_error_mv=value)
     write_figures(mc / "op" / "fast_temp_-40.0_vdd_3.0", vbg_error_mv=-4.0)
-    process = generate(tree)
-    assert process.returncode == 0, process.stderr
-    text = (tree / "doc" / "datasheet.md").read_text()
+    text = generated(tree)
     assert "make mc, 3 samples, fast corner, 3.0 V, -40 C" in text
 
     (mc / "op" / "fast_temp_-40.0_vdd_3.0_sample_2" / "post.log").unlink()
