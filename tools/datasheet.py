@@ -198,15 +198,9 @@ def read_trim_sweep(folder, values):
         vbg, iptat = table.real("vbg"), table.real("iptat")
     except figures.FigureError as exc:
         raise DatasheetError(f"{folder}: {exc}")
-    first = trim_sweep.FIRST_SLOTS
-    codes = np.array([trim_sweep.code(sign, magnitude) for sign, magnitude in slots[first:]])
-    sweep = vbg[first:]
-
-    # -0 and +0 sit side by side in the sweep and make no step
-    steps = np.diff(sweep)
-    between = ~((codes[:-1] == 0) & (codes[1:] == 0))
-    step_codes = (codes[:-1] + codes[1:])[between] / 2
-    steps = 1000 * steps[between]
+    codes, step_codes, steps = figures.sweep_steps(slots, vbg)
+    sweep = vbg[trim_sweep.FIRST_SLOTS:]
+    steps = 1000 * steps
 
     post = Path(folder) / "post.log"
     for name, value in (("reach_up_mv", 1000 * (vbg[1] - vbg[0])),

@@ -479,6 +479,16 @@ def trim_slots(table, name):
     return expected
 
 
+def sweep_steps(slots, vbg):
+    """Codes of the sweep from -31 to +31, and the code between each pair of
+    neighbours with the step of VBG between them; -0 to +0 is no step."""
+    first = trim_sweep.FIRST_SLOTS
+    codes = np.array([trim_sweep.code(sign, magnitude) for sign, magnitude in slots[first:]])
+    steps = np.diff(vbg[first:])
+    between = ~((codes[:-1] == 0) & (codes[1:] == 0))
+    return codes, (codes[:-1] + codes[1:])[between] / 2, steps[between]
+
+
 def bench_trim(folder, nominal, args):
     table = Table(folder / "trim.dat", minimum_rows=3)
     slots = trim_slots(table, table.name)
@@ -491,8 +501,7 @@ def bench_trim(folder, nominal, args):
     # the first three slots are codes 0, +31 and -31, then the sweep from -31 to +31
     full = trim_sweep.FULL_SCALE
     reading = {slot: vbg[index] for index, slot in enumerate(slots) if index >= 3}
-    steps = [reading[(1, m - 1)] - reading[(1, m)] for m in range(full, 0, -1)]
-    steps += [reading[(0, m + 1)] - reading[(0, m)] for m in range(full)]
+    _, _, steps = sweep_steps(slots, vbg)
     zero, up, down = vbg[0], vbg[1], vbg[2]
     for value, (sign, magnitude) in ((up, (0, full)), (down, (1, full)), (zero, (0, 0))):
         if abs(value - reading[(sign, magnitude)]) > TRIM_SETTLED:
@@ -509,8 +518,8 @@ def bench_trim(folder, nominal, args):
         nominal.check(end_zero[index], where=f"at code 0, {temp:g} C: ")
     end_steps = (end_up - end_down) / (2 * full)
 
-    figures = [("step_max_mv", 1000 * max(steps)),
-               ("step_min_mv", 1000 * min(steps)),
+    figures = [("step_max_mv", 1000 * steps.max()),
+               ("step_min_mv", 1000 * steps.min()),
                ("step_up_mv", 1000 * (up - zero) / full),
                ("step_down_mv", 1000 * (zero - down) / full),
                ("reach_up_mv", 1000 * (up - zero)),
