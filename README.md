@@ -243,9 +243,8 @@ mismatch sample of the op bench on the extracted core takes about 20 s of one
 core, and one sample of trimproc about 36 s. A run of `.ci/run` in a clean
 clone beside shared/ with an empty HOME (514 unit tests, `signoff run` on the
 three configurations with 180 mismatch samples, the model bench and the four
-planted faults) took 22.1 minutes and 113 CPU-minutes on 8 cores, with every
-configuration ending in SIGNOFF PASS. The datasheet was written with
-`python3 tools/datasheet.py --build` from the build/ folder of an earlier
-clean-clone run, made before the last changes to the datasheet generator and
-to the rows' reasons, and this run repeats its figures. `make datasheet`,
+planted faults) took 22.9 minutes and 118 CPU-minutes on 8 cores, with every
+configuration ending in SIGNOFF PASS. The datasheet (`python3
+tools/datasheet.py --build`) written from that run's build/ folder is the
+committed one, unchanged. `make datasheet`,
 `make model`, `make mc`, `make code0` and `make crossings` are not part of CI.
