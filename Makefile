@@ -61,15 +61,15 @@ gmid:
 
 # The drawn blocks, and the core's netlist that every configuration simulates.
 gds:
-	python3 tools/layout_core.py
-	python3 tools/layout_cascode.py
+	python3 layout/core.py
+	python3 layout/cascode.py
 	signoff extract signoff/brukaz_core.toml brukaz_core
-	python3 tools/parasitics.py build/extracted/brukaz_core.spice $(CORE_NETLIST)
+	python3 layout/parasitics.py build/extracted/brukaz_core.spice $(CORE_NETLIST)
 
 layout: gds
-	python3 tools/layout_core.py --png doc/brukaz_core.png
-	python3 tools/layout_cascode.py --png doc/brukaz_cascode.png
-	python3 tools/rules.py $(GDS)
+	python3 layout/core.py --png doc/brukaz_core.png
+	python3 layout/cascode.py --png doc/brukaz_cascode.png
+	python3 layout/rules.py $(GDS)
 	signoff run signoff/brukaz_core.toml
 	signoff run signoff/brukaz_cascode.toml
 	$(SIM) op tc psrr startup loop --corner tt --samples 0 --out build/layout
@@ -80,7 +80,7 @@ datasheet:
 
 test: gds
 	python3 -m pytest -q
-	python3 tools/rules.py $(GDS)
+	python3 layout/rules.py $(GDS)
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \

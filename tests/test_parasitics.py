@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-TOOL = Path(__file__).resolve().parent.parent / "tools" / "parasitics.py"
+TOOL = Path(__file__).resolve().parent.parent / "layout" / "parasitics.py"
 spec = importlib.util.spec_from_file_location("parasitics", TOOL)
 parasitics = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(parasitics)

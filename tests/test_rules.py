@@ -11,7 +11,7 @@ import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-TOOL = ROOT / "tools" / "rules.py"
+TOOL = ROOT / "layout" / "rules.py"
 
 spec = importlib.util.spec_from_file_location("rules", TOOL)
 rules = importlib.util.module_from_spec(spec)

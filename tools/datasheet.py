@@ -1166,7 +1166,7 @@ Supply current before and after EN falls through 1 kOhm at 40 us. The figure is 
 
 ![Core layout]({name})
 
-The drawn core (brukaz_core) measures {width:.0f} x {height:.0f} um, the bounding box of its GDS from `make gds`. Picture: `make layout` (tools/layout_core.py), drawn layout (X). It holds the npn13G2 array in common centroid with a ring of dummies and the rppd string. The cascodes are a separate drawn block.
+The drawn core (brukaz_core) measures {width:.0f} x {height:.0f} um, the bounding box of its GDS from `make gds`. Picture: `make layout` (layout/core.py), drawn layout (X). It holds the npn13G2 array in common centroid with a ring of dummies and the rppd string. The cascodes are a separate drawn block.
 
 ## Error model
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Drop extracted capacitors below a floor from a Magic netlist.
 
-usage: python3 tools/parasitics.py IN.spice OUT.spice [--floor 1f]
+usage: python3 layout/parasitics.py IN.spice OUT.spice [--floor 1f]
 
 Coupling capacitors of a few aF between the core's many inner resistor nodes
 hold ngspice's transient step to femtoseconds (an op run grew from 17 s to

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Draw one IHP SG13G2 PCell into its own GDS, under $PYTHON_EXE (the kit's klayout module).
 
-usage: $PYTHON_EXE tools/pcells.py OUT.gds CELL NAME=VALUE ...   e.g. rppd w=2u l=6.2u
+usage: $PYTHON_EXE layout/pcells.py OUT.gds CELL NAME=VALUE ...   e.g. rppd w=2u l=6.2u
 """
 import os
 import sys

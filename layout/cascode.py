@@ -34,7 +34,7 @@ def pcell(name, device, *params):
     path = PCELLS / f"{name}.gds"
     PCELLS.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, KLAYOUT_PATH=os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout"))
-    subprocess.run([os.environ["PYTHON_EXE"], str(ROOT / "tools/pcells.py"), str(path), device, *params], check=True, env=env)
+    subprocess.run([os.environ["PYTHON_EXE"], str(ROOT / "layout/pcells.py"), str(path), device, *params], check=True, env=env)
     return gdstk.read_gds(str(path)).top_level()[0]
 
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Draw brukaz_core: the npn13G2 array, the rppd string, their wiring and substrate ties.
 
-usage: python3 tools/layout_core.py [--out build/gds] [--png doc/brukaz_core.png]
+usage: python3 layout/core.py [--out build/gds] [--png doc/brukaz_core.png]
 """
 import argparse
 import os
@@ -128,7 +128,7 @@ def kit_cells(build):
     pcell.parent.mkdir(parents=True, exist_ok=True)
     python = os.environ.get("PYTHON_EXE", "python3")
     environment = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech/klayout"))
-    subprocess.run([python, str(PROJECT / "tools/pcells.py"), str(pcell), "rppd", "w=2u", "l=6.2u"],
+    subprocess.run([python, str(PROJECT / "layout/pcells.py"), str(pcell), "rppd", "w=2u", "l=6.2u"],
                    check=True, env=environment)
     rppd = gdstk.read_gds(str(pcell)).top_level()[0]
     rppd.name = "rppd_unit"

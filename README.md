@@ -79,7 +79,7 @@ kit's deck, an LVS match, and their rows on Magic's extraction (X).
 | brukaz_core | output at which the collector currents balance, core alone, -40 and 125 C | ±20 mV | -7.1 to +7.6 mV |
 | brukaz_cascode | highest collector voltage, 3.0 and 3.6 V, -40 and 125 C | ≤ 1.4 V | 1.228 V |
 
-tools/rules.py measures LU.b and the wide-metal spacing rules on both GDS files
+layout/rules.py measures LU.b and the wide-metal spacing rules on both GDS files
 in CI. On the drawn GDS the worst tie distance is 2.1 um in the core and 7.3 um in the cascodes,
 and no wide line is closer to its neighbour than its rule allows.
 
@@ -155,7 +155,7 @@ R3/R4 is 16/104 units, which keeps both counts even for that. Every npn13G2 and
 every active rppd unit is extracted as its own instance (32 on C1, 256 on C2,
 255 rppd units), so each keeps its own mismatch draw. The whole reference
 simulates Magic's extraction of the core less its capacitors under 1 fF (225
-of 2,881 fF, `tools/parasitics.py`), because the few-aF couplings between the
+of 2,881 fF, `layout/parasitics.py`), because the few-aF couplings between the
 resistor nodes slowed the op bench at tt on the full extraction (X) from 17 s
 to over 6 minutes. Pictures of the
 cells are in doc/brukaz_core.png and doc/brukaz_cascode.png.
@@ -205,11 +205,11 @@ Other targets:
 | bench/*.sp | op, tc, psrr, startup, loop, trim, trimproc, iptat, disabled, load and noise benches, noise_devices for the devices' noise in ngspice, core and cascode for the drawn blocks alone, and amp for the amplifier alone |
 | bench/trim_sweep.spice | the trim bench's pin drive, written by tools/trim_sweep.py |
 | bench/no_trim_cells.patch | removes the trim cells from a copy, for `make code0` |
-| tools/layout_core.py | gdstk script of the core (npn array, rppd string, wiring, ties) and its PNG |
-| tools/layout_cascode.py | gdstk script of the cascodes and its PNG |
-| tools/pcells.py | draws one kit PCell into a GDS, under `$PYTHON_EXE` |
-| tools/parasitics.py | drops extracted capacitors under 1 fF from the core's netlist |
-| tools/rules.py | own measure of LU.b and the wide-metal spacing rules on a GDS |
+| layout/core.py | gdstk script of the core (npn array, rppd string, wiring, ties) and its PNG |
+| layout/cascode.py | gdstk script of the cascodes and its PNG |
+| layout/pcells.py | draws one kit PCell into a GDS, under `$PYTHON_EXE` |
+| layout/parasitics.py | drops extracted capacitors under 1 fF from the core's netlist |
+| layout/rules.py | own measure of LU.b and the wide-metal spacing rules on a GDS |
 | model/brukaz_model.py | the error model: fits, VBG(T) and the six error sources |
 | model/bench.py, model/decks.py | the `model` command bench: block simulations through signoff's header and netlist |
 | tools/figures.py | turns bench waveforms into figures, and repeats the trim procedure on trimproc's readings |
@@ -238,7 +238,7 @@ Other targets:
 matplotlib) into a virtual environment under build/, because a Debian python3
 refuses pip installs into the system, puts it first on PATH and runs
 `make test`. That builds both GDS files and the core's netlist, runs the unit
-tests and tools/rules.py, and then `signoff run` on each configuration. One
+tests and layout/rules.py, and then `signoff run` on each configuration. One
 mismatch sample of the op bench on the extracted core takes about 20 s of one
 core, and one sample of trimproc about 36 s. A run of `.ci/run` in a clean
 clone beside shared/ with an empty HOME (514 unit tests, `signoff run` on the

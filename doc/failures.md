@@ -40,7 +40,7 @@ An input pair of W/L = 20/10 at the same area, meant to recover loop gain, gave 
 
 ## Layout
 
-The core and the cascodes are drawn by tools/layout_core.py and tools/layout_cascode.py and judged by `signoff run` on their own configurations (kit DRC deck, Magic and netgen LVS).
+The core and the cascodes are drawn by layout/core.py and layout/cascode.py and judged by `signoff run` on their own configurations (kit DRC deck, Magic and netgen LVS).
 
 ### npn13G2 cells 0.3 um apart (pSD.b)
 The first npn array used a column pitch of 7.0 um. The kit's npn13G2 cell carries pSD 6.7 um wide, so neighbouring cells left 0.30 um of pSD space against the 0.31 um of pSD.b, 340 times. The pitch is now 7.1 um, which leaves 0.4 um.
@@ -55,7 +55,7 @@ The first resistor wiring ran every node that leaves the array to the first marg
 The first version of the planted layout fault put its Metal1 jumper through the middle of the unit, 0.05 um from the via pad of the unit's own stub, and the kit deck flagged M1.b instead of the fault reaching the row it aims at. The jumper now runs 0.6 um to the side of the head's centre.
 
 ### Extracted core too slow to simulate
-With Magic's full extraction the op bench took about 6 minutes a run at tt, against 17 s for the same deck with the capacitors under 1 fF dropped. The extraction holds 2,107 coupling capacitors of a few aF between the inner nodes of the resistor string, which hold the transient step to femtoseconds, while together they are under a tenth of the wiring capacitance (225 of 2,881 fF). The whole reference now simulates Magic's netlist less those capacitors (tools/parasitics.py, `make gds`), which signoff accepts as the project's own extraction because it matches the schematic and holds more than half of Magic's capacitance. The core's own configuration still simulates Magic's full netlist.
+With Magic's full extraction the op bench took about 6 minutes a run at tt, against 17 s for the same deck with the capacitors under 1 fF dropped. The extraction holds 2,107 coupling capacitors of a few aF between the inner nodes of the resistor string, which hold the transient step to femtoseconds, while together they are under a tenth of the wiring capacitance (225 of 2,881 fF). The whole reference now simulates Magic's netlist less those capacitors (layout/parasitics.py, `make gds`), which signoff accepts as the project's own extraction because it matches the schematic and holds more than half of Magic's capacitance. The core's own configuration still simulates Magic's full netlist.
 
 ### Cascode n-well enclosure (NW.e1)
 The first cascode layout drew NWell 0.5 um around PF's n-tap ring, inside ThickGateOx, where NW.e1 asks for 0.62 um (4 errors). NWell and ThickGateOx now reach 0.7 um past the ring.
