@@ -3,11 +3,11 @@ Brukaz amplifier DC gain and systematic offset at the loop's operating point
 .param vdd=3.3
 
 * SUPPLY AND TAIL BIAS
-* The PTAT copy into the VBN diode is 5 uA at 27 C and scales with absolute
-* temperature, as the copy from the PTAT block does.
+* A copy of P2 as a diode carries the branch current, 5 uA at 27 C scaled with
+* absolute temperature, and gives the tail its gate voltage as D2 does.
 vdd vdd 0 {vdd}
-bbias vdd vbn i = 5u * (temper + 273.15) / 300.15
-xmnb vbn vbn 0 0 sg13_hv_nmos w=22.5u l=10u ng=5 as=4.95p ad=4.95p ps=29.2u pd=29.2u
+xmp2 vbp vbp vdd vdd sg13_hv_pmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+bbias vbp 0 i = 5u * (temper + 273.15) / 300.15
 btemp celsius 0 v = temper
 
 * INPUTS
@@ -18,7 +18,7 @@ vdiff inpx cm dc 0
 rinp inpx inp 10k
 rinn cm inn 10k
 
-xamp vdd 0 inp inn out vbn brukaz_amp
+xamp vdd 0 inp inn out vbp brukaz_amp
 
 * OUTPUT TARGET
 * A copy of the follower MO with its source on 1.2 V and 11 uA through it.
@@ -29,7 +29,7 @@ imo vdd gate 11u
 emo drain gate vdd gate 1
 xmo drain gate vs 0 sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
-.nodeset v(out)=2.15 v(gate)=2.15 v(vbn)=0.79
+.nodeset v(out)=2.15 v(gate)=2.15
 
 * The corner's own supply and temperature come first (amp_0.dat), then 3.0
 * and 3.6 V at each of the three temperatures.

@@ -10,7 +10,7 @@ Brukaz loop gain by Tian's method, broken between the amplifier and the output g
 .subckt brukaz_loop VDD VSS EN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBG IPTAT LX LY
 xcore D1 D2 T1 T2 C1 C2 VBG VSS brukaz_core
 xcasc T1 T2 C1 C2 VBG VCASC VSS brukaz_cascode
-xamp VDD VSS T1 T2 OUT VBN brukaz_amp
+xamp VDD VSS T1 T2 OUT D2 brukaz_amp
 xstart VDD VSS EN D1 D2 OUT LX VBN VCASC brukaz_startup
 xptat VDD VSS D1 D2 T1 T2 VBN VCASC LY VBG IPTAT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 brukaz_ptat
 .ends brukaz_loop

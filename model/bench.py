@@ -184,7 +184,7 @@ FIXTURE = """
 * own offset puts them, and IC1/IC2 - 1 = gm (VBG - REF) / I.
 .subckt {name} VDD REF VBG C1 C2
 xcasc T1 T2 C1 C2 VBG VCASC 0 brukaz_cascode
-xamp VDD 0 {amp_input} T2 OUT VBN brukaz_amp{amp_offset}
+xamp VDD 0 {amp_input} T2 OUT D2 brukaz_amp{amp_offset}
 xstart VDD 0 VDD D1 D2 OUT GATE VBN VCASC brukaz_startup
 xptat VDD 0 D1 D2 T1 T2 VBN VCASC GATE VBG IPTAT 0 0 0 0 0 0 brukaz_ptat
 {sense}
