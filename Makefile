@@ -6,7 +6,8 @@ CORNER ?= tt
 SAMPLES ?= 200
 SIM := signoff sim $(CONFIG) -j $(JOBS)
 
-GDS := build/gds/brukaz_core.gds build/gds/brukaz_cascode.gds
+LEAVES := core cascode startup
+GDS := $(LEAVES:%=build/gds/brukaz_%.gds)
 CORE_NETLIST := build/extracted/brukaz_core.trimmed.spice
 
 .PHONY: typ corners crossings mc model test gmid gds layout datasheet code0 clean
@@ -61,17 +62,14 @@ gmid:
 
 # The drawn blocks, and the core's netlist that every configuration simulates.
 gds:
-	python3 layout/core.py
-	python3 layout/cascode.py
+	for leaf in $(LEAVES); do python3 layout/$$leaf.py || exit 1; done
 	signoff extract signoff/brukaz_core.toml brukaz_core
 	python3 layout/parasitics.py build/extracted/brukaz_core.spice $(CORE_NETLIST)
 
 layout: gds
-	python3 layout/core.py --png doc/brukaz_core.png
-	python3 layout/cascode.py --png doc/brukaz_cascode.png
+	for leaf in $(LEAVES); do python3 layout/$$leaf.py --png doc/brukaz_$$leaf.png || exit 1; done
 	python3 layout/rules.py $(GDS)
-	signoff run signoff/brukaz_core.toml
-	signoff run signoff/brukaz_cascode.toml
+	for leaf in $(LEAVES); do signoff run signoff/brukaz_$$leaf.toml || exit 1; done
 	$(SIM) op tc psrr startup loop --corner tt --samples 0 --out build/layout
 
 # Reads the last signoff run in build/, so it runs after make test.

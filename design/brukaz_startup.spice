@@ -49,10 +49,4 @@ xmg4 GS ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u p
 * amplifier, with its tail on, drives the output up. Long L holds the
 * injected current to a few uA.
 xminj D2 GS VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* WIRE LOADS
-xcw1 GS VSS cparasitic c=5f
-xcw2 ENB VSS cparasitic c=5f
-xcw4 ENBUF VSS cparasitic c=5f
-xcw3 SNS VSS cparasitic c=5f
 .ends brukaz_startup
