@@ -14,14 +14,15 @@ rip iptat 0 100k
 
 * LOAD STEPS
 * Positive iload is drawn from VBG, so the reference sources it. The steps
-* are +1, -1, +10 and -10 uA, then no load again, 16 us each from 36 us, and
+* are +1, -1, +10 and -10 uA, then no load again, 20 us each from 36 us, and
 * each is averaged over its last 4 us. The no-load state is also averaged over
-* 32 to 36 us. At the slow corner VBG needs about 12 us after a 10 uA step to
-* come within 10 nV, which sets the step length. The 1 GOhm is the output
+* 32 to 36 us. At the slow corner the loop settles with a time constant of
+* about 1 us, and VBG needs about 16 us after a 10 uA step to come within
+* 10 nV, which sets the step length. The 1 GOhm is the output
 * impedance of the load source.
 vsense vbg nload 0
-iload nload 0 pwl(0 0 36u 0 36.1u 1u 52u 1u 52.1u -1u 68u -1u 68.1u 10u
-+ 84u 10u 84.1u -10u 100u -10u 100.1u 0)
+iload nload 0 pwl(0 0 36u 0 36.1u 1u 56u 1u 56.1u -1u 76u -1u 76.1u 10u
++ 96u 10u 96.1u -10u 116u -10u 116.1u 0)
 rsource nload 0 1g
 
 .control
@@ -31,35 +32,35 @@ let load_i = vector(6)
 let load_vbg = vector(6)
 let load_pp = vector(6)
 let load_idd = vector(6)
-tran 50n 116u
+tran 50n 136u
 
 * meas keeps only 7 digits, which is 1 uV of VBG itself, so it averages the
 * deviation from 1.2 V and the offset is added back
 let vbg_dev = v(vbg) - 1.2
 meas tran load_dev0 avg vbg_dev from=32u to=36u
-meas tran load_dev1 avg vbg_dev from=48u to=52u
-meas tran load_dev2 avg vbg_dev from=64u to=68u
-meas tran load_dev3 avg vbg_dev from=80u to=84u
-meas tran load_dev4 avg vbg_dev from=96u to=100u
-meas tran load_dev5 avg vbg_dev from=112u to=116u
+meas tran load_dev1 avg vbg_dev from=52u to=56u
+meas tran load_dev2 avg vbg_dev from=72u to=76u
+meas tran load_dev3 avg vbg_dev from=92u to=96u
+meas tran load_dev4 avg vbg_dev from=112u to=116u
+meas tran load_dev5 avg vbg_dev from=132u to=136u
 meas tran load_pp0 pp vbg_dev from=32u to=36u
-meas tran load_pp1 pp vbg_dev from=48u to=52u
-meas tran load_pp2 pp vbg_dev from=64u to=68u
-meas tran load_pp3 pp vbg_dev from=80u to=84u
-meas tran load_pp4 pp vbg_dev from=96u to=100u
-meas tran load_pp5 pp vbg_dev from=112u to=116u
+meas tran load_pp1 pp vbg_dev from=52u to=56u
+meas tran load_pp2 pp vbg_dev from=72u to=76u
+meas tran load_pp3 pp vbg_dev from=92u to=96u
+meas tran load_pp4 pp vbg_dev from=112u to=116u
+meas tran load_pp5 pp vbg_dev from=132u to=136u
 meas tran load_i0 avg i(vsense) from=32u to=36u
-meas tran load_i1 avg i(vsense) from=48u to=52u
-meas tran load_i2 avg i(vsense) from=64u to=68u
-meas tran load_i3 avg i(vsense) from=80u to=84u
-meas tran load_i4 avg i(vsense) from=96u to=100u
-meas tran load_i5 avg i(vsense) from=112u to=116u
+meas tran load_i1 avg i(vsense) from=52u to=56u
+meas tran load_i2 avg i(vsense) from=72u to=76u
+meas tran load_i3 avg i(vsense) from=92u to=96u
+meas tran load_i4 avg i(vsense) from=112u to=116u
+meas tran load_i5 avg i(vsense) from=132u to=136u
 meas tran load_idd0 avg i(vdd) from=32u to=36u
-meas tran load_idd1 avg i(vdd) from=48u to=52u
-meas tran load_idd2 avg i(vdd) from=64u to=68u
-meas tran load_idd3 avg i(vdd) from=80u to=84u
-meas tran load_idd4 avg i(vdd) from=96u to=100u
-meas tran load_idd5 avg i(vdd) from=112u to=116u
+meas tran load_idd1 avg i(vdd) from=52u to=56u
+meas tran load_idd2 avg i(vdd) from=72u to=76u
+meas tran load_idd3 avg i(vdd) from=92u to=96u
+meas tran load_idd4 avg i(vdd) from=112u to=116u
+meas tran load_idd5 avg i(vdd) from=132u to=136u
 
 let load_i[0] = load_i0
 let load_i[1] = load_i1

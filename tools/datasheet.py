@@ -1126,7 +1126,7 @@ Supply rejection at each corner's supply. {caption(run_label(TOP, self.corners, 
 
 ## Load regulation
 
-The load bench sources 1 and 10 uA from VBG and sinks the same into it, 16 us each, and takes the change of VBG from its value without load. It runs at each corner's supply and temperature with 10 pF. The output resistance is the slope between the two 1 uA steps. {caption(run_label(TOP, self.corners, self.source, 'load'))}
+The load bench sources 1 and 10 uA from VBG and sinks the same into it, 20 us each, and takes the change of VBG from its value without load. It runs at each corner's supply and temperature with 10 pF. The output resistance is the slope between the two 1 uA steps. {caption(run_label(TOP, self.corners, self.source, 'load'))}
 
 {self.load_text()}
 

@@ -83,7 +83,23 @@ With 6 us for every slot, code -31 read 35 uV apart at slow in the slot after th
 ## Load and amplifier benches
 
 ### Load steps too short at slow
-With 12 us a load step, the load bench gave no value at slow, because VBG at -40 C still moved by more than its settling limit inside the averaging window after a 10 uA step. Each step now lasts 16 us.
+With 12 us a load step, the load bench gave no value at slow, because VBG at -40 C still moved by more than its settling limit inside the averaging window after a 10 uA step. Each step then lasted 16 us. With the PMOS input pair the loop's crossover at slow fell to about 150 kHz, its settling time constant rose to about 1 us, and 16 us was again too short (0.67 uV of movement against the 46 nV limit). Each step now lasts 20 us.
 
 ### Amplifier bench on a servo
 The first amplifier bench held OUT at its target with a high-gain servo around the amplifier. The operating point then converged only through ngspice's fallback and landed on a false solution. The bench now sweeps the input difference with a DC sweep and takes the offset where OUT crosses the gate voltage of a diode-connected copy of MO, which converges with no warning.
+
+## Supply rejection of the amplifier
+
+The figures here come from `signoff sim` of the amp and psrr benches, with the core and the cascodes extracted and the other blocks as schematics.
+
+### DC PSRR of 51 dB with an NMOS input pair
+The first amplifier had an NMOS input pair under a PMOS mirror. Its inputs T1 and T2 follow VDD, so its tail did too, while OUT stays one follower VGS above VBG. From 3.0 to 3.6 V the OUT-side input device lost 0.49 V of VDS and the diode side gained 0.11 V. At L = 5 um that device's gds is 53 to 74 nS, ten times the mirror's, so its current fell by about 40 nA, which is 1.1 mV of input offset at 36 uS and 51 to 52 dB of DC PSRR. A cascode on the mirror side would not have helped, because the input device sets the term.
+
+### Longer input pair
+At tt the offset change falls with the pair's length: 0.58 mV at 80/10 um, 0.45 mV at 80/15 um and 0.39 mV at 80/20 um (amplifier alone, op points at 3.0 and 3.6 V). The last one needs 1600 um2 a device, and its gate capacitance sits on the sense nodes, so we did not take it.
+
+### PMOS input pair with its well on the tail
+A PMOS input pair under an NMOS mirror moves both input drains with the supply together, since the sources follow T1 and T2 while MIR and OUT stay referred to VSS. With the pair's n-well on its own tail, DC PSRR was 61.2 to 70.0 dB at the three corners, but 48.7 dB at slow and 125 C, with 25 dB at 100 kHz. There, at 3.0 V, TAIL sat only 0.18 V above OUT, and the OUT-side device left saturation.
+
+### Pair's bodies on VDD
+With the bodies on VDD the body effect lifts the pair's VSG, and TAIL with it, by about 0.2 V. The OUT-side device keeps at least 0.39 V of VSD at 3.0 V (slow, 125 C) and the tail keeps 0.25 V (slow, -40 C). A 5/20 um mirror in place of 10/10 um puts MIR near 1 V, closer to OUT, and lifts the gain to 62 to 65 dB. DC PSRR is 65.5 to 74.3 dB at tt, slow and fast, each at -40 and 125 C.
