@@ -6,7 +6,7 @@ CORNER ?= tt
 SAMPLES ?= 200
 SIM := signoff sim $(CONFIG) -j $(JOBS)
 
-LEAVES := core cascode startup
+LEAVES := core cascode startup amp
 GDS := $(LEAVES:%=build/gds/brukaz_%.gds)
 CORE_NETLIST := build/extracted/brukaz_core.trimmed.spice
 

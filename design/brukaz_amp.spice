@@ -19,9 +19,4 @@ xma4 OUT MIR VSS VSS sg13_hv_nmos w=5u l=20u ng=1 as=1.7p ad=1.7p ps=10.68u pd=1
 * TAIL
 * a copy of P2 (20/10 at 5 uA) at 16/10, 4 uA; VSD is 0.25 V at slow, 3.0 V and -40 C
 xmat TAIL VBP VDD VDD sg13_hv_pmos w=16u l=10u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-
-* WIRE LOADS
-xcw1 OUT VSS cparasitic c=5f
-xcw2 MIR VSS cparasitic c=4f
-xcw3 TAIL VSS cparasitic c=3f
 .ends brukaz_amp

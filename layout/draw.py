@@ -81,6 +81,9 @@ class Drawing:
         for layer in (ACTIV, METAL[1]):
             self.rect(layer, x0 - width, y0 - width + 0.05, x0, y1 + width - 0.05)
             self.rect(layer, x1, y0 - width + 0.05, x1 + width, y1 + width - 0.05)
+        # implant over the whole side, or the Activ that joins the corners is n-type
+        self.rect(implant, x0 - width - 0.03, y0 - width - 0.03, x0 + 0.03, y1 + width + 0.03)
+        self.rect(implant, x1 - 0.03, y0 - width - 0.03, x1 + width + 0.03, y1 + width + 0.03)
 
     def label(self, level, text, x, y, port=True):
         """Port label with its pin shape, or a plain text for a probed inner node."""
