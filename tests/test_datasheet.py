@@ -123,6 +123,7 @@ def tree(tmp_path):
     for name in ("brukaz.toml", "brukaz_core.toml", "brukaz_cascode.toml"):
         copy(CASE / name, signoff / name)
     copy(CASE / "brukaz_core.png", doc / "brukaz_core.png")
+    copy(CASE / "brukaz_core.png", doc / "brukaz_cascode.png")
 
     top = build / "signoff" / "brukaz"
     spec = top / "spec"
@@ -186,6 +187,9 @@ def tree(tmp_path):
     cell.add(gdstk.rectangle((-14.5, -32.0), (225.5, 170.0)))
     (build / "gds").mkdir(parents=True)
     library.write_gds(str(build / "gds" / "brukaz_core.gds"))
+    library = gdstk.Library()
+    library.new_cell("brukaz_cascode").add(gdstk.rectangle((0, 0), (29.0, 19.0)))
+    library.write_gds(str(build / "gds" / "brukaz_cascode.gds"))
     return tmp_path
 
 
@@ -238,7 +242,8 @@ def test_datasheet(tree):
     assert "Package stress is not simulated" in text
     assert ".noise estimates" in text
     assert "0.39 to 0.72 V of VBE" in text and "0.65 to 0.96 V" in text
-    assert "240 x 202 um" in text
+    assert "| brukaz_core | 240.0 x 202.0 um | 0.0485 mm2 |" in text
+    assert "| brukaz_cascode | 29.0 x 19.0 um |" in text
     assert "0 to 2.75 V at VDD = 3.0 V" in text
     assert "TRIM5..0" in text and "| TRIM5 | input |" in text and "| TRIM4..0 | input |" in text
     assert "TRIM3" not in text and "+7" not in text
@@ -250,7 +255,7 @@ def test_datasheet(tree):
         assert 0 < picture.stat().st_size < 60_000
     assert "brukaz_core.png" in text
     assert "signoff run signoff/brukaz.toml, model bench, tt, error model (M)" in text
-    assert "tc bench, tt, slow, fast, core and cascodes extracted (X)." in text
+    assert "tc bench, tt, slow, fast, drawn leaves extracted (X)." in text
 
 
 def lines_of(text, corner):
@@ -259,8 +264,8 @@ def lines_of(text, corner):
 
 def test_trim_tables(tree):
     text = generated(tree)
-    assert "error e0 from the typical nominal, 1.20049 V" in text
-    assert "trim bench, tt, slow, fast, 27 C, 3.3 V, core and cascodes extracted (X)." in text
+    assert f"error e0 from the typical nominal, {NOMINAL:.5f} V" in text
+    assert "trim bench, tt, slow, fast, 27 C, 3.3 V, drawn leaves extracted (X)." in text
     tt = lines_of(text, "tt")
 
     # each side's step and reach, + side above the - side
@@ -291,7 +296,7 @@ def test_trim_coverage(tree):
 
 def test_trimmed_band(tree):
     text = generated(tree)
-    assert "trimproc bench, tt, slow, fast, 3 samples each, core and cascodes extracted (X)." in text
+    assert "trimproc bench, tt, slow, fast, 3 samples each, drawn leaves extracted (X)." in text
     assert "| tt | -4 to +4 | 1 of 3 | 0 | 0.200 mV | -3.000 mV | +2.500 mV |" in text
     assert "| slow | -13 to -5 | 0 of 3 | 0 | 0.200 mV | -2.700 mV | +2.200 mV |" in text
     assert "| fast | +5 to +13 | 0 of 3 | 0 | 0.200 mV | -3.300 mV | +2.800 mV |" in text

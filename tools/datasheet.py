@@ -21,7 +21,6 @@ import figures  # noqa: E402
 import trim_sweep  # noqa: E402
 
 TOP = "brukaz"
-BLOCKS = ("brukaz_core", "brukaz_cascode")
 MODEL_RUN = Path("signoff/brukaz/spec/model/tt")
 VBE_CARD = (0.65, 0.96)         # V, npn13G2 model card's stated range
 ACCURACY_ROW = "accuracy"
@@ -295,6 +294,10 @@ def source_of(config, report, row, root=PROJECT):
     return "X" if TOP in included or included & drawn_cells else "S"
 
 
+def drawn_leaves(config):
+    return [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+
+
 def electrical_rows(name, config, build):
     spec = build / "signoff" / name / "spec"
     values = read_values(spec / "values.csv")
@@ -402,7 +405,7 @@ class Plot:
         return f"datasheet_{self.name}.png", data
 
 
-SOURCES = {"X": "core and cascodes extracted (X)", "S": "schematic (S)", "M": "error model (M)"}
+SOURCES = {"X": "drawn leaves extracted (X)", "S": "schematic (S)", "M": "error model (M)"}
 
 
 def run_label(name, corners, source, bench=None):
@@ -447,7 +450,7 @@ class Datasheet:
         self.rows, self.report = electrical_rows(TOP, self.config, self.build)
         self.source = self.rows_source()
         self.block_rows = []
-        for block in BLOCKS:
+        for block in drawn_leaves(self.config):
             rows, _ = electrical_rows(block, read_config(self.signoff / f"{block}.toml"), self.build)
             self.block_rows += [dict(row, block=block) for row in rows]
         self.read_model()
@@ -611,15 +614,18 @@ class Datasheet:
         return min(low), max(high)
 
     def read_layout(self):
-        picture = need(self.doc / "brukaz_core.png", "make layout draws it")
-        gds = need(self.build / "gds" / "brukaz_core.gds", "make gds draws it")
+        """Name, picture and size of every drawn leaf, in the configuration's order."""
         import gdstk
-        library = gdstk.read_gds(str(gds))
-        cells = [cell for cell in library.top_level() if cell.name == "brukaz_core"]
-        if not cells:
-            raise DatasheetError(f"{gds}: no top cell brukaz_core")
-        (left, bottom), (right, top) = cells[0].bounding_box()
-        return picture.name, right - left, top - bottom
+        leaves = []
+        for name in drawn_leaves(self.config):
+            picture = need(self.doc / f"{name}.png", "make layout draws it")
+            gds = need(self.build / "gds" / f"{name}.gds", "make gds draws it")
+            cells = [cell for cell in gdstk.read_gds(str(gds)).top_level() if cell.name == name]
+            if not cells:
+                raise DatasheetError(f"{gds}: no top cell {name}")
+            (left, bottom), (right, top) = cells[0].bounding_box()
+            leaves.append((name, picture.name, right - left, top - bottom))
+        return leaves
 
     def read_diagram(self):
         readme = need(PROJECT / "README.md").read_text()
@@ -1045,7 +1051,13 @@ class Datasheet:
         worst_compliance = min(values["iptat_compliance_v"] for values in self.iptat.values())
         worst_disabled = max(values["idd_disabled_ua"] for values in self.disabled.values())
         iptat_typical = self.iptat[self.corners[0]]["iptat_0v_ua"]
-        name, width, height = self.layout
+        drawn = drawn_leaves(self.config)
+        schematic = [name for name in self.config["library"]["cells"] if name not in drawn]
+        rest = (f" and {', '.join(schematic)} as schematics" if schematic else "")
+        layout_lines = ["| Cell | Size | Area |", "|---|---|---|"]
+        layout_lines += [f"| {name} | {width:.1f} x {height:.1f} um | {width * height / 1e6:.4f} mm2 |"
+                         for name, _, width, height in self.layout]
+        pictures = "\n\n".join(f"![{name}]({picture})" for name, picture, _, _ in self.layout)
         low, high = self.vbe
         verdict = self.report["verdict"]
         pending = "" if verdict == "PASS" else (
@@ -1064,7 +1076,7 @@ class Datasheet:
 
 # Brukaz datasheet
 
-Brukaz is a 1.2 V Brokaw bandgap reference, hard IP on IHP SG13G2, for a supply of 3.0 to 3.6 V over -40 to 125 C. Two npn13G2 groups at an emitter ratio of 8 share their bases, and a five-transistor hv amplifier forces their collector currents equal through an NMOS follower that drives VBG. Every collector sits under an sg13_hv NMOS cascode whose gate follows VBG, which holds each collector-emitter voltage near 1 V at any supply, below the npn13G2 breakdown. The block also gives a PTAT current (IPTAT), a static sign-and-magnitude trim on TRIM5..0 and an enable.
+Brukaz is a 1.2 V Brokaw bandgap reference, hard IP on IHP SG13G2, for a supply of 3.0 to 3.6 V over -40 to 125 C. Two npn13G2 groups at an emitter ratio of 8 share their bases, and a five-transistor hv amplifier with a PMOS input pair forces their collector currents equal through an NMOS follower that drives VBG. Every collector sits under an sg13_hv NMOS cascode whose gate follows VBG, which holds each collector-emitter voltage near 1 V at any supply, below the npn13G2 breakdown. The block also gives a PTAT current (IPTAT), a static sign-and-magnitude trim on TRIM5..0 and an enable.
 
 ```
 {self.diagram}
@@ -1084,7 +1096,7 @@ Brukaz is a 1.2 V Brokaw bandgap reference, hard IP on IHP SG13G2, for a supply 
 
 ## Electrical characteristics
 
-Every row below comes from `{SIGNOFF_RUN.format(name=TOP)}` (verdict {verdict}) at the corners in the next table.{pending} Source X means that the core and the cascodes were simulated from their extracted layout and the amplifier, start-up and PTAT blocks as schematics, which are not drawn. signoff's status words such a row "on the schematic", because part of its netlist is schematic. S would mark a run on schematics alone, and M marks a figure of the error model.
+Every row below comes from `{SIGNOFF_RUN.format(name=TOP)}` (verdict {verdict}) at the corners in the next table.{pending} Source X means that the drawn leaves ({', '.join(drawn)}) were simulated from their extracted layout{rest}. S would mark a run on schematics alone, and M marks a figure of the error model.
 
 {self.corner_text()}
 
@@ -1164,9 +1176,11 @@ Supply current before and after EN falls through 1 kOhm at 40 us. The figure is 
 
 ## Layout
 
-![Core layout]({name})
+Every leaf is drawn by its own gdstk script in layout/ (`make gds`), and each size is the bounding box of its GDS. Pictures: `make layout`, drawn layout (X).
 
-The drawn core (brukaz_core) measures {width:.0f} x {height:.0f} um, the bounding box of its GDS from `make gds`. Picture: `make layout` (layout/core.py), drawn layout (X). It holds the npn13G2 array in common centroid with a ring of dummies and the rppd string. The cascodes are a separate drawn block.
+{chr(10).join(layout_lines)}
+
+{pictures}
 
 ## Error model
 

@@ -4,10 +4,17 @@ kit = "ihp-sg13g2"
 [models]
 no_liberty = "test case"
 
+[library]
+cells = ["brukaz_core", "brukaz_cascode", "brukaz_amp", "brukaz_startup", "brukaz_ptat"]
+
 [[cell]]
 name = "brukaz_core"
 layout = "build/gds/brukaz_core.gds"
 extracted = "build/extracted/brukaz_core.trimmed.spice"
+
+[[cell]]
+name = "brukaz_cascode"
+layout = "build/gds/brukaz_cascode.gds"
 
 [[corner]]
 name = "tt"
