@@ -19,14 +19,13 @@ xmk4 VBN ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u 
 xmk5 VCASC ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * OUTPUT GATE SWITCH
-* The output gate is cut from the amplifier while disabled. Both amplifier
-* inputs then sit at VDD, so a clamp on the amplifier output itself would
-* draw about 190 uA from VDD through the load diode and the input pair.
+* The output gate is cut from the amplifier while disabled, so the clamp
+* holds only the gate and Cc, and the amplifier's output is left free.
 xmsw OUT ENB GATE VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * START-UP SENSE
 * A copy of P1 proves that Q1 conducts. P1 is not on the injector's path,
-* so the sense sees core current only. Its load is a copy of the tail bias at
+* so the sense sees core current only. Its load is a copy of the VBN diode at
 * a quarter of the sense current, so the injector stays on until Q1 carries
 * a quarter of P2's current. The sense copy is short, because D1 lies on the
 * negative-feedback side of the loop, where added capacitance costs phase margin.
