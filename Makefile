@@ -6,7 +6,7 @@ CORNER ?= tt
 SAMPLES ?= 200
 SIM := signoff sim $(CONFIG) -j $(JOBS)
 
-LEAVES := core cascode startup amp
+LEAVES := core cascode startup amp ptat
 GDS := $(LEAVES:%=build/gds/brukaz_%.gds)
 CORE_NETLIST := build/extracted/brukaz_core.trimmed.spice
 
@@ -41,17 +41,25 @@ model: gds
 	python3 model/bench.py --show build/model/spec/model/$$corner
 
 # Code 0 against the same reference without its trim cells, at 125 C and 3.6 V,
-# where the off switches and sinks leak most (doc/trim.md). The rows held at
-# other points fail here, so only the printed VBG of each run counts.
+# where the off switches and sinks leak most (doc/trim.md). Both copies run the
+# PTAT block from its schematic, since only the schematic can lose its trim
+# cells. The rows held at other points fail here, so only the printed VBG of
+# each run counts.
 code0: gds
-	rm -rf build/code0 && mkdir -p build/code0/without/build
-	cp -r design bench tools signoff build/code0/without/
-	cp -r build/gds build/extracted build/code0/without/build/
+	rm -rf build/code0
+	for copy in with without; do \
+	  mkdir -p build/code0/$$copy/build && \
+	  cp -r design bench tools layout signoff build/code0/$$copy/ && \
+	  cp -r build/gds build/extracted build/code0/$$copy/build/ && \
+	  (cd build/code0/$$copy && patch -s -p1 < bench/ptat_schematic.patch) || exit 1; \
+	done
 	cd build/code0/without && patch -s -p1 < bench/no_trim_cells.patch
-	-$(SIM) op --corner tt,slow,fast --samples 0 --at vdd=3.6 --at temp=125 --out build/code0/with > build/code0/with.log
-	-cd build/code0/without && signoff sim signoff/brukaz.toml -j $(JOBS) op --corner tt,slow,fast --samples 0 --at vdd=3.6 --at temp=125 --out run > ../without.log
+	-for copy in with without; do \
+	  (cd build/code0/$$copy && signoff sim signoff/brukaz.toml -j $(JOBS) op --corner tt,slow,fast \
+	    --samples 0 --at vdd=3.6 --at temp=125 --out run > ../$$copy.log); \
+	done
 	@for corner in tt slow fast; do \
-	  with=$$(sed -n "s/^vbg_error_mv = //p" build/code0/with/spec/op/$${corner}_*/post.log); \
+	  with=$$(sed -n "s/^vbg_error_mv = //p" build/code0/with/run/spec/op/$${corner}_*/post.log); \
 	  without=$$(sed -n "s/^vbg_error_mv = //p" build/code0/without/run/spec/op/$${corner}_*/post.log); \
 	  test -n "$$with" -a -n "$$without" || { echo "code0: no VBG at $$corner" >&2; exit 1; }; \
 	  echo "$$corner, 125 C, 3.6 V: VBG error $$with mV with the trim cells, $$without mV without"; \

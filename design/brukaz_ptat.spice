@@ -8,16 +8,16 @@ xmp2 D2 D2 VDD VDD sg13_hv_pmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20
 
 * PTAT COPIES
 * All copies take P2's gate, because the start-up injector pulls on D2.
-* tail bias, 5 uA into the NMOS diode
+* VBN diode feed, 5 uA
 xmbt VBN D2 VDD VDD sg13_hv_pmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 * cascode follower bias, 1 uA
 xmbc VCASC D2 VDD VDD sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * IPTAT output, 5 uA at 27 C
 xmbi IPTAT D2 VDD VDD sg13_hv_pmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
-* TAIL BIAS DIODE
-* five 4.5 um fingers against the tail's four, for 4 uA from 5 uA;
-* also the master of the start-up sense
+* VBN DIODE
+* master of the start-up sense load, which copies it at a quarter of the
+* sense current
 xmnb VBN VBN VSS VSS sg13_hv_nmos w=22.5u l=10u ng=5 as=4.95p ad=4.95p ps=29.2u pd=29.2u
 
 * TRIM CELLS
@@ -75,17 +75,11 @@ xmo VDD OUT VBG VSS sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20
 * Rz = 11.6 kOhm adds a left-half-plane zero near 1.2 MHz. The margin would
 * allow 9 pF, but OUT slews at the tail current after an EN edge and VBG
 * overshoots with it, so Cc is 11.9 pF.
+* The kit allows at most 5625 um2 in one MIM device, so the layout draws Cc
+* as two 89 x 44.5 um plates in parallel, which LVS merges into this one.
 xcc OUT NZ cap_cmim w=89u l=89u
 xrz NZ VSS VSS rppd w=1u l=45u
 
-* WIRE LOADS
-xcw1 D2 VSS cparasitic c=20f
-xcw2 VBN VSS cparasitic c=15f
-xcw3 OUT VSS cparasitic c=10f
-xcw4 VBG VSS cparasitic c=20f
-xcw5 TSUM VSS cparasitic c=5f
-xcw7 VSN VSS cparasitic c=20f
-xcw6 IPTAT VSS cparasitic c=5f
 .ends brukaz_ptat
 
 * SINK UNIT

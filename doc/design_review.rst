@@ -8,12 +8,13 @@ core were reviewed (C1 to C6; C3 and C5 concern the error model), and the new
 output stage had one fresh review on its schematic
 before its rows and benches were written (N1, N2). The trim procedure and
 the whole macro were then reviewed on the landed netlists (T1 to T5, M1,
-M2; T4, T5 and the macro part of T3 concern blocks that are not drawn yet,
-so only T1 to T3, M1 and M2 are covered here). The table keeps each
-finding with its failing case, its severity, what we did and the test or run
-that covers it. Figures are from ``signoff run signoff/brukaz.toml`` with the
-core and the cascodes extracted from their layout and the other blocks as
-schematics, unless a row says otherwise.
+M2; the macro part of T3 belongs to the macro). The amplifier's change to a
+PMOS input pair, made for T4, had one fresh review on its schematic across
+21 process, resistor and temperature crossings at 3.0 V (A1 to A4). The table
+keeps each finding with its failing case, its severity, what we did and the
+test or run that covers it. Figures are from ``signoff run
+signoff/brukaz.toml`` with every leaf extracted from its layout, unless a row
+says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -281,3 +282,70 @@ schematics, unless a row says otherwise.
      - The trim bench prints IPTAT at codes -31, 0 and +31 (-2.7 and
        +8.5 % at tt), and the ports table and datasheet state it.
      - trim bench
+   * - T4
+     - The amplifier's block row as first written (systematic offset within
+       ±1 mV) fails at 3.6 V, and what matters is the offset's swing of 1.1
+       to 1.3 mV from 3.0 to 3.6 V, which set 51 to 52 dB of DC PSRR. With
+       an NMOS input pair the tail follows T1 and T2, and so VDD, while OUT
+       stays one follower VGS above VBG, so the OUT-side input device alone
+       loses 0.49 V of VDS.
+     - serious
+     - The pair is PMOS under an NMOS mirror, so both input drains move
+       with the supply together, and its bodies sit on VDD for headroom.
+       The amplifier stays five transistors. The leaf's row holds the
+       offset change to 0.4 mV at -40 and 125 C on the amplifier bench,
+       which now takes its branch current from VT ln 8 across a copy of R2
+       and its inputs from copies of P1 and RC. The project row
+       psrr_dc_goal holds 60 dB at every corner (doc/failures.md records the
+       attempts).
+     - brukaz_amp row amp_supply_offset; psrr_dc and psrr_dc_goal rows
+   * - T5
+     - The start-up block's row as first written (injector below 10 nA at a
+       quarter of the branch current) fails at -40 C, where the injector
+       stops only at 0.28 to 0.47 of the branch.
+     - serious
+     - The leaf's row holds the injector below 10 nA from 0.6 of the branch
+       current, at 3.0 and 3.6 V, -40 and 125 C, and the bench prints the
+       fraction where it crosses 100 nA (0.28 to 0.47 at -40 C, 0.14 to
+       0.20 at 125 C, extracted leaf). Start-up itself stays judged by the
+       reference's rows.
+     - brukaz_startup row injector_off; startup rows
+   * - A1
+     - The first amplifier bench held both inputs at VDD - 1.24 V and fed
+       the tail from an ideal PTAT current. In the reference VDD - T1 runs
+       from 1.10 to 1.43 V over the crossings and the tail current is 9 %
+       low cold and 12 % high hot with bcs resistors. At ss, 125 C and the
+       loop's input voltage the offset change is 41 % larger than the bench
+       showed (-0.255 against -0.181 mV).
+     - minor
+     - The bench takes its branch current from VT ln 8 across a copy of R2
+       and puts its inputs below copies of P1 and RC, so it follows the
+       resistor corner and temperature as the loop does.
+     - brukaz_amp row amp_supply_offset
+   * - A2
+     - At ss, 125 C and 3.0 V the OUT-side input device sits 0.37 V from
+       its source against a saturation voltage of 0.20 V. The amplifier's
+       gain there is 56.9 dB and the loop gain 51.9 dB, under the plan's
+       60 dB budget.
+     - minor
+     - Accepted. DC PSRR there is 64.7 dB, and the offset moves by 0.2 mV
+       over temperature. A longer pair at the same W/L would double its gate
+       area and the capacitance on the sense nodes.
+     - psrr_dc_goal row; amplifier bench gain printed at every corner
+   * - A3
+     - The VBN diode no longer biases the amplifier's tail. Its 5 uA copy
+       now sets only the start-up sense load of 0.3 uA, 13 % of the supply
+       current.
+     - minor
+     - Not changed in this step. The supply current is 39.3 uA against the
+       60 uA row, and the copy also sets the sense threshold, which the
+       start-up leaf's row holds.
+     - supply_current row; injector_off row
+   * - A4
+     - The planted fault injector_disconnected patched the start-up
+       schematic, which no longer reaches the simulation once the leaf is
+       drawn.
+     - serious
+     - The fault now leaves out the via from the injector's drain to the D2
+       track in layout/startup.py and rebuilds the GDS.
+     - fault injector_disconnected
