@@ -1,2 +1,2 @@
-* Brukaz typical figures at 3.3 V and 27 C, from the op bench at the tt corner on the extracted core
-.param vbg_nominal=1.19931 idd_nominal=39.3u
+* Brukaz typical figures at 3.3 V and 27 C, from the op bench at the tt corner with every leaf extracted
+.param vbg_nominal=1.19929 idd_nominal=39.3u
