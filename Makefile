@@ -84,13 +84,24 @@ layout: gds
 datasheet:
 	python3 tools/datasheet.py
 
+# The leaves' configurations are short and mostly single-threaded, so they run
+# side by side; the whole reference then takes every core.
 test: gds
-	python3 -m pytest -q
+	python3 -m pytest -q -n $(JOBS)
 	python3 layout/rules.py $(GDS)
+	@mkdir -p build/leaves
 	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
+	  case $$config in *.limits.toml|$(CONFIG)) continue ;; esac; \
+	  name=$$(basename $$config .toml); \
+	  (signoff run $$config > build/leaves/$$name.log 2>&1; echo $$? > build/leaves/$$name.status) & \
+	done; wait
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|$(CONFIG)) continue ;; esac; \
+	  name=$$(basename $$config .toml); \
+	  cat build/leaves/$$name.log; \
+	  test "$$(cat build/leaves/$$name.status 2>/dev/null)" = 0 || { echo "$$config failed" >&2; exit 1; }; \
 	done
+	signoff run $(CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -4,7 +4,9 @@
 usage: $PYTHON_EXE layout/pcells.py OUT.gds CELL NAME=VALUE ...   e.g. rppd w=2u l=6.2u
 """
 import os
+import shutil
 import sys
+import tempfile
 
 KIT = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")
 
@@ -15,10 +17,17 @@ def main(argv):
     out, device = argv[1], argv[2]
     params = dict(word.split("=", 1) for word in argv[3:])
 
-    # The PCell library registers itself as SG13_dev on import.
+    # The PCell library registers itself as SG13_dev on import. While loading it
+    # writes and deletes fixed file names in the temporary folder, so two runs
+    # at once (the fault builds) each get a folder of their own.
     sys.path[:0] = [f"{KIT}/python", f"{KIT}/python/pycell4klayout-api/source/python"]
-    import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401
+    tempfile.tempdir = tempfile.mkdtemp(prefix="pcells-")
+    try:
+        import klayout.db as db
+        import sg13g2_pycell_lib  # noqa: F401
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+        tempfile.tempdir = None
 
     layout = db.Layout()
     layout.technology_name = "sg13g2"

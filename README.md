@@ -141,24 +141,43 @@ in doc/failures.md.
 
 ## Layout
 
-The core and the cascodes are drawn by short gdstk scripts (`make gds`), which
-place the kit's fixed npn13G2 cell and its rppd, nmosHV and pmosHV PCells.
+Every leaf is drawn by a short gdstk script in layout/ (`make gds`), which
+places the kit's fixed npn13G2 cell and its rppd, nmosHV, pmosHV and cmim
+PCells and wires them with explicit segments. `make layout` also draws each
+cell's picture into doc/. The sizes are the bounding boxes of the GDS files.
 
 | Cell | Size | Contents |
 |---|---|---|
 | brukaz_core | 240 x 202 um | 288 npn13G2 units in an 18 x 20 array with a ring of 72 dummies, Q1's 32 units in 8 rows mirrored through the centre; 299 rppd units in 13 rows of 23 with a dummy at each row end; a substrate tie between every row of npn units and a tie ring around the resistors |
 | brukaz_cascode | 29 x 19 um | MC1 and MC2 as ABBA fingers in a p-tap ring; PF in its own n-well inside an n-tap ring on VCASC |
+| brukaz_amp | 72.8 x 42.8 um | input pair as 10 um fingers in two crossed rows (DABBAD over DBAABD) and the tail above them, in one n-well on VDD; the mirror as 2.5 um fingers stacked DABBAD; one p-tap guard ring around the whole |
+| brukaz_startup | 84.3 x 19.3 um | the 19 small devices in one p-tap ring, the PMOS in an n-well on VDD, a Metal2 channel below them |
+| brukaz_ptat | 186.7 x 121.0 um | P1, P2 and their four copies as 10 um fingers in one row mirrored about its centre, with end dummies; the 60 master and 31 trim sink units in one row with end dummies, the switched units next to their switches; MO, the VBN diode and Rz in one ring; Cc as two MIM plates of 89 x 44.5 um |
 
-Each pair of ratioed resistors shares one centroid in the array, so a linear
-gradient cancels in R1/R2, RC1/RC2 and R3/R4 (the script prints the centroids).
-R3/R4 is 16/104 units, which keeps both counts even for that. Every npn13G2 and
-every active rppd unit is extracted as its own instance (32 on C1, 256 on C2,
-255 rppd units), so each keeps its own mismatch draw. The whole reference
-simulates Magic's extraction of the core less its capacitors under 1 fF (225
-of 2,881 fF, `layout/parasitics.py`), because the few-aF couplings between the
-resistor nodes slowed the op bench at tt on the full extraction (X) from 17 s
-to over 6 minutes. Pictures of the
-cells are in doc/brukaz_core.png and doc/brukaz_cascode.png.
+![brukaz_core](doc/brukaz_core.png)
+![brukaz_amp](doc/brukaz_amp.png)
+![brukaz_ptat](doc/brukaz_ptat.png)
+![brukaz_startup](doc/brukaz_startup.png)
+![brukaz_cascode](doc/brukaz_cascode.png)
+
+Each pair of ratioed resistors shares one centroid in the core's array, so a
+linear gradient cancels in R1/R2, RC1/RC2 and R3/R4 (the script prints the
+centroids). R3/R4 is 16/104 units, which keeps both counts even for that.
+Every npn13G2 and every active rppd unit is extracted as its own instance (32
+on C1, 256 on C2, 255 rppd units), so each keeps its own mismatch draw. The
+whole reference simulates Magic's extraction of the core less its capacitors
+under 1 fF (225 of 2,881 fF, `layout/parasitics.py`), because the few-aF
+couplings between the resistor nodes slowed the op bench at tt on the full
+extraction (X) from 17 s to over 6 minutes. The other four leaves are
+simulated from Magic's full extraction, which slows no bench by more than
+12 %.
+
+The kit allows at most 5,625 um2 of MIM in one device (MIM.g), so Cc (11.9 pF)
+is two plates that LVS merges. In the PTAT leaf the switched trim units sit
+next to their switches with a VSS shield between neighbouring bit lines. With
+the units spread along the whole row, each bit line carried tens of fF and
+coupled into its neighbours, and the trim bench read wrong steps
+(doc/failures.md).
 
 ## Getting started
 

@@ -40,7 +40,7 @@ An input pair of W/L = 20/10 at the same area, meant to recover loop gain, gave 
 
 ## Layout
 
-The core and the cascodes are drawn by layout/core.py and layout/cascode.py and judged by `signoff run` on their own configurations (kit DRC deck, Magic and netgen LVS).
+Every leaf is drawn by its own script in layout/ and judged by `signoff run` on its own configuration (kit DRC deck, Magic and netgen LVS).
 
 ### npn13G2 cells 0.3 um apart (pSD.b)
 The first npn array used a column pitch of 7.0 um. The kit's npn13G2 cell carries pSD 6.7 um wide, so neighbouring cells left 0.30 um of pSD space against the 0.31 um of pSD.b, 340 times. The pitch is now 7.1 um, which leaves 0.4 um.
@@ -59,6 +59,18 @@ With Magic's full extraction the op bench took about 6 minutes a run at tt, agai
 
 ### Cascode n-well enclosure (NW.e1)
 The first cascode layout drew NWell 0.5 um around PF's n-tap ring, inside ThickGateOx, where NW.e1 asks for 0.62 um (4 errors). NWell and ThickGateOx now reach 0.7 um past the ring.
+
+### One MIM plate for Cc (MIM.g)
+Cc of 89 x 89 um as one cmim fails the kit's rule that one MIM device holds at most 5,625 um2. The PTAT leaf draws it as two 89 x 44.5 um plates in parallel, whose top plates join on TopMetal1 and bottom plates on Metal5, and LVS merges them into the schematic's one capacitor.
+
+### Trim bit lines spread along the sink row
+The first PTAT layout interleaved the 31 switched sink units through the 91-unit row for a common centroid with the master. Each bit line then ran the length of the row, carried tens of fF and coupled into its neighbours, and every switched line swings by about 2 V when its switch closes. On the extracted leaf the trim bench read a largest step of 2.29 mV and a smallest of -0.14 mV at tt, and at slow two readings of code +31 differed by 28 uV against the bench's 20 uV. With the bit lines removed from a copy of the extracted netlist the schematic's steps came back. The switched units now sit next to their switches with a VSS shield between neighbouring bit lines (6 to 20 fF a line), and the trim rows are met at every corner. The switched units no longer share the master's centroid, which we estimate costs under 0.5 % of a step from a linear gradient.
+
+### Amplifier leaf spacing (pSD.b, V2.a, LU.b)
+The first amplifier layout put the tail 0.2 um from the pair's pSD (0.31 um needed), let the MIR row bus land a second Via2 on a gate via, and left the far end of the mirror 20.4 um from the guard ring. The tail moved 0.4 um away, the bus moved off the via, and a p-tap strip now runs above the mirror.
+
+### Tap ring corners left n-type
+The shared ring helper implanted its side taps only between the corners, so the Activ that joins each side to the top and bottom taps had no pSD and counted as N+ outside a well in layout/rules.py. The implant now covers each side over its whole length.
 
 ## Error model
 
