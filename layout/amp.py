@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-import argparse
-
 import gdstk
 
 import draw
@@ -202,9 +200,4 @@ def build():
 
 
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--png", help="also draw the cell into this PNG")
-    arguments = parser.parse_args()
-    cell = build()
-    if arguments.png:
-        draw.picture(cell, arguments.png)
+    draw.main(build)

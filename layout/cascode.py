@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-import argparse
 import os
 import subprocess
 from pathlib import Path
 
 import gdstk
+
+import draw
 
 ROOT = Path(__file__).resolve().parent.parent
 PCELLS = ROOT / "build/gds/pcells"
@@ -186,9 +187,4 @@ def picture(cell, path):
 
 
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--png", help="also draw the cell into this PNG")
-    arguments = parser.parse_args()
-    cell = build()
-    if arguments.png:
-        picture(cell, arguments.png)
+    draw.main(build, picture)

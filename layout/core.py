@@ -11,19 +11,12 @@ from pathlib import Path
 
 import gdstk
 
+import draw
+from draw import ACTIV, CONT, METAL, PSD, VIA
+
 PROJECT = Path(__file__).resolve().parent.parent
 KIT = Path(os.path.expandvars("$PDK_ROOT")) / "ihp-sg13g2"
 PRIMITIVES = KIT / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
-
-# LAYERS (IHP SG13G2 layer map)
-ACTIV, PSD, CONT = (1, 0), (14, 0), (6, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
-PIN = {layer: (number, 2) for layer, (number, _) in METAL.items()}
-TEXT = {layer: (number, 25) for layer, (number, _) in METAL.items()}
-
-VIA_SIZE = 0.19
-PAD = 0.4                   # landing pad around a via, 0.105 of enclosure
 
 # NPN ARRAY
 NPN_COLUMNS, NPN_ROWS = 18, 20      # 16 x 18 active units inside a ring of dummies
@@ -61,35 +54,7 @@ BUS_WIDTH = 0.8
 
 # SHAPES
 
-class Drawing:
-    def __init__(self, cell):
-        self.cell = cell
-
-    def rect(self, layer, x0, y0, x1, y1):
-        self.cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
-                                      layer=layer[0], datatype=layer[1]))
-
-    def wire(self, level, x0, y0, x1, y1, width):
-        """Horizontal or vertical metal line between two centres."""
-        half = width / 2
-        if y0 == y1:
-            self.rect(METAL[level], min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
-        elif x0 == x1:
-            self.rect(METAL[level], x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
-        else:
-            raise ValueError("wires run straight")
-
-    def via(self, lower, x, y):
-        """Via from metal `lower` to `lower + 1`, with a pad on both."""
-        half, pad = VIA_SIZE / 2, PAD / 2
-        self.rect(VIA[lower], x - half, y - half, x + half, y + half)
-        self.rect(METAL[lower], x - pad, y - pad, x + pad, y + pad)
-        self.rect(METAL[lower + 1], x - pad, y - pad, x + pad, y + pad)
-
-    def stack(self, lower, upper, x, y):
-        for level in range(lower, upper):
-            self.via(level, x, y)
-
+class Drawing(draw.Drawing):
     def tie(self, x0, y0, x1, y1):
         """Substrate tie: p+ Activ with two rows of contacts along its length."""
         self.rect(ACTIV, x0, y0, x1, y1)
@@ -109,12 +74,6 @@ class Drawing:
             self.rect(METAL[1], x0 + start - 0.05, y0 + 0.14, x1 - start + 0.05, y0 + 0.64)
         else:
             self.rect(METAL[1], x0 + 0.14, y0 + start - 0.05, x0 + 0.64, y1 - start + 0.05)
-
-    def label(self, level, text, x, y, port=True):
-        if port:
-            self.rect(PIN[level], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        layer = PIN[level] if port else TEXT[level]
-        self.cell.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=layer[1]))
 
 
 # KIT CELLS

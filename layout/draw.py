@@ -1,4 +1,5 @@
 """Shapes, kit devices and pictures shared by the leaf scripts in layout/."""
+import argparse
 import os
 import subprocess
 from pathlib import Path
@@ -151,3 +152,13 @@ def picture(cell, path):
     axes.set_title(f"{cell.name}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
     figure.tight_layout()
     figure.savefig(path)
+
+
+def main(build, draw_picture=picture):
+    """Command line of a leaf script: draw the GDS, and the PNG with --png."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--png", help="also draw the cell into this PNG")
+    arguments = parser.parse_args()
+    cell = build()
+    if arguments.png:
+        draw_picture(cell, arguments.png)

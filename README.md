@@ -3,8 +3,8 @@
 Brukaz is a 1.2 V Brokaw bandgap reference, hard IP on IHP SG13G2, for an
 automotive sensor interface. It runs from 3.0 to 3.6 V over -40 to 125 C. Two
 npn13G2 groups at an emitter ratio of 8 share their bases, and a five-transistor
-hv amplifier forces their collector currents equal through an NMOS follower
-that drives VBG. Because npn13G2 breaks down
+hv amplifier with a PMOS input pair forces their collector currents equal
+through an NMOS follower that drives VBG. Because npn13G2 breaks down
 near 1.6 V, every collector sits under an sg13_hv NMOS cascode whose gate
 follows VBG, which holds every collector-emitter voltage near 1 V at any supply.
 The block also gives a PTAT current (IPTAT, 5 uA at 27 C), a static
@@ -29,75 +29,89 @@ sign-and-magnitude trim on TRIM5..0 and an enable.
 ## Results
 
 Figures from `signoff run signoff/brukaz.toml` in a clean clone through
-`.ci/run`. Every row ran with the core and the cascodes extracted from their
-layout and the amplifier, start-up and PTAT blocks as schematics, which are not
-drawn in this design; (X) marks that. signoff's own table words it "met on the
-schematic", because part of the netlist is schematic. (M) marks a figure of the
-error model, which is fitted to block simulations at the same corner on every
-run (doc/model.md). The mismatch row uses 30 fixed-seed samples at each corner.
+`.ci/run`. Every row ran with all five leaves (core, cascodes, amplifier,
+start-up and PTAT block) extracted from their layout, and (X) marks that. The
+rows that the specification marks (S) are simulated the same way. (M) marks a
+figure of the error model, which is fitted to block simulations at the same
+corner on every run (doc/model.md). The mismatch row uses 30 fixed-seed
+samples at each corner.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| VBG at typical against the nominal (1.20049 V) | ±0.5 mV | +0.016 mV | tt, 3.3 V, 27 C | met (X) |
-| VBG error at each corner | ±20 mV | -5.2 to +3.3 mV | fast, slow | met (X) |
-| VBG error, mean ±3 sigma, untrimmed, 3.0 V, -40 C | ±20 mV | -14.1 to +13.0 mV | fast worst | met (X) |
+| VBG at typical against the nominal (1.19929 V) | ±0.5 mV | -0.003 mV | tt, 3.3 V, 27 C | met (X) |
+| VBG error at each corner | ±20 mV | -6.6 to +4.3 mV | fast, slow | met (X) |
+| VBG error, mean ±3 sigma, untrimmed, 3.0 V, -40 C | ±20 mV | -14.2 to +15.2 mV | slow worst | met (X) |
 | Worst VCE, whole transient with ramp and EN cycle | ≤ 1.4 V | 1.13 V | fast, -40 C, 3.6 V | met (X) |
-| Supply current | ≤ 60 uA | 39.4 uA | tt | met (X) |
-| Box TC, -40 to 125 C | ≤ 60 ppm/C | 7.3 to 20.8 ppm/C | slow worst | met (X) |
-| Box TC at typical (stretch) | ≤ 30 ppm/C | 7.3 ppm/C | tt | met (X) |
-| DC PSRR, 3.0 to 3.6 V | ≥ 45 dB | 51.1 to 52.2 dB | fast worst | met (X) |
-| PSRR at 100 kHz (stretch) | ≥ 30 dB | 43.0 to 44.6 dB | slow worst | met (X) |
-| VBG settling, worst of ramp and EN starts | ≤ 20 us | 4.5 to 6.3 us | slow worst | met (X) |
-| IDD settling, worst of ramp and EN starts | ≤ 20 us | 2.8 to 4.6 us | slow worst | met (X) |
-| Phase margin, 10 pF | ≥ 50 deg | 80.1 to 86.3 deg | fast worst | met (X) |
-| Lowest VBG, every start and EN edge, 10 pF and 1 pF (project row) | ≥ -50 mV | -2.2 mV | slow, 1 pF | met (X) |
-| Highest VBG, every start and EN edge, 10 pF and 1 pF (project row) | ≤ 1.32 V | 1.208 V | slow, 1 pF | met (X) |
-| Model against the transistors, -40 to 125 C | ≤ 2 mV | 0.095 mV | tt | met (M) |
-| Model's VBG at 27 C against the nominal (project row) | ±5 mV | -0.056 mV | tt | met (M) |
-| Largest trim code step, -31 to +31, 3.0 V, -40 and 125 C (project row) | ≤ 4 mV | 0.79 to 1.35 mV | tt, 125 C worst | met (X) |
-| Largest trim code step, 3.3 V, 27 C (project row) | ≤ 1.2 mV | 1.011 to 1.014 mV | fast worst | met (X) |
-| Smallest trim code step, 3.3 V, 27 C (project row) | ≥ 0.3 mV | 0.911 to 0.914 mV | slow worst | met (X) |
-| VBG shift of code +31, 3.3 V, 27 C (project row) | ≥ +25 mV | +29.79 to +29.85 mV | slow worst | met (X) |
-| VBG shift of code -31, 3.3 V, 27 C (project row) | ≤ -25 mV | -28.35 to -28.40 mV | slow worst | met (X) |
-| Lowest VBG error after trim, -40 to 125 C, 3.0 and 3.6 V, mean -3 sigma (project row) | ≥ -5 mV | -3.45 mV | fast worst | met (X) |
-| Highest VBG error after trim, mean +3 sigma (project row) | ≤ +5 mV | +2.00 mV | slow worst | met (X) |
-| VBG change, 10 uA of DC load sourced (project row) | ≥ -0.5 mV | -0.10 to -0.17 mV | fast worst | met (X) |
-| VBG change, 10 uA of DC load pushed into VBG (project row) | ≤ +0.5 mV | +0.22 to +0.34 mV | fast worst | met (X) |
-| Amplifier offset change from 3.0 to 3.6 V, amplifier alone (stretch) | ±0.4 mV | -1.06 to -1.26 mV | fast worst | missed (S) |
-| Lowest VBG error after trim (stretch) | ≥ -2 mV | -3.45 mV | fast worst | missed (X) |
-| Highest VBG error after trim (stretch) | ≤ +2 mV | +2.00 mV | slow worst | missed (X) |
+| Supply current | ≤ 60 uA | 39.3 uA | tt | met (X) |
+| Box TC, -40 to 125 C | ≤ 60 ppm/C | 8.5 to 17.9 ppm/C | slow worst | met (X) |
+| Box TC at typical (stretch) | ≤ 30 ppm/C | 8.5 ppm/C | tt | met (X) |
+| DC PSRR, 3.0 to 3.6 V | ≥ 45 dB | 67.5 to 72.7 dB | fast worst | met (X) |
+| DC PSRR, 3.0 to 3.6 V (project goal) | ≥ 60 dB | 67.5 to 72.7 dB | fast worst | met (X) |
+| PSRR at 100 kHz (stretch) | ≥ 30 dB | 43.3 to 45.6 dB | slow worst | met (X) |
+| VBG settling, worst of ramp and EN starts | ≤ 20 us | 7.1 to 7.5 us | tt worst | met (X) |
+| IDD settling, worst of ramp and EN starts | ≤ 20 us | 5.0 to 5.5 us | slow worst | met (X) |
+| Phase margin, 10 pF | ≥ 50 deg | 82.7 to 86.6 deg | fast worst | met (X) |
+| Lowest VBG, every start and EN edge, 10 pF and 1 pF (project row) | ≥ -50 mV | -2.1 mV | slow, 1 pF | met (X) |
+| Highest VBG, every start and EN edge, 10 pF and 1 pF (project row) | ≤ 1.32 V | 1.237 V | slow, 1 pF | met (X) |
+| Model against the transistors, -40 to 125 C | ≤ 2 mV | 0.091 mV | tt | met (M) |
+| Model's VBG at 27 C against the nominal (project row) | ±5 mV | -0.072 mV | tt | met (M) |
+| Largest trim code step, -31 to +31, 3.0 V, -40 and 125 C (project row) | ≤ 4 mV | 0.79 to 1.38 mV | slow, 125 C worst | met (X) |
+| Largest trim code step, 3.3 V, 27 C (project row) | ≤ 1.2 mV | 1.015 to 1.067 mV | slow worst | met (X) |
+| Smallest trim code step, 3.3 V, 27 C (project row) | ≥ 0.3 mV | 0.806 to 0.912 mV | slow worst | met (X) |
+| VBG shift of code +31, 3.3 V, 27 C (project row) | ≥ +25 mV | +29.87 to +29.96 mV | slow worst | met (X) |
+| VBG shift of code -31, 3.3 V, 27 C (project row) | ≤ -25 mV | -28.44 to -28.52 mV | slow worst | met (X) |
+| Lowest VBG error after trim, -40 to 125 C, 3.0 and 3.6 V, mean -3 sigma (project row) | ≥ -5 mV | -3.32 mV | fast worst | met (X) |
+| Highest VBG error after trim, mean +3 sigma (project row) | ≤ +5 mV | +0.99 mV | fast worst | met (X) |
+| VBG change, 10 uA of DC load sourced (project row) | ≥ -0.5 mV | -0.035 to -0.041 mV | slow worst | met (X) |
+| VBG change, 10 uA of DC load pushed into VBG (project row) | ≤ +0.5 mV | +0.067 to +0.080 mV | slow worst | met (X) |
+| Amplifier offset change from 3.0 to 3.6 V, amplifier alone (stretch) | ±0.4 mV | -0.10 to -0.18 mV | fast worst | met (X) |
+| Lowest VBG error after trim (stretch) | ≥ -2 mV | -3.32 mV | fast worst | missed (X) |
+| Highest VBG error after trim (stretch) | ≤ +2 mV | +0.99 mV | fast worst | met (X) |
 | IPTAT compliance at 3.0 V, within 1 % (project row) | ≥ 2.4 V | 2.55 to 2.75 V | fast worst | met (X) |
-| Supply current with EN low (project row) | ≤ 1 uA | 0.0030 uA | fast worst | met (X) |
+| Supply current with EN low (project row) | ≤ 1 uA | 0.0032 uA | fast worst | met (X) |
 
-The loop bench also prints the margin with 1 pF (85.5 to 89.3 degrees) and the DC
-loop gain (47.5 to 51.0 dB) in the same run (X). The drawn blocks are signed off on their own
-configurations in the same run, each with SIGNOFF PASS: zero DRC errors in the
-kit's deck, an LVS match, and their rows on Magic's extraction (X).
+The loop bench also prints the margin with 1 pF (86.2 to 88.7 degrees), the
+DC loop gain (59.1 to 60.6 dB) and the crossover (151 to 217 kHz) in the same
+run (X). Every leaf is also signed off alone in its own configuration in the
+same run, each with SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS
+match, and its row on Magic's extraction (X). The rows of the core and the
+cascodes are locked, the other three are the project's own.
 
-| Block | Row | Limit | Result |
+| Leaf | Row | Limit | Result |
 |---|---|---|---|
-| brukaz_core | output at which the collector currents balance, core alone, -40 and 125 C | ±20 mV | -7.1 to +7.6 mV |
-| brukaz_cascode | highest collector voltage, 3.0 and 3.6 V, -40 and 125 C | ≤ 1.4 V | 1.228 V |
+| brukaz_core | output at which the collector currents balance, core alone, -40 and 125 C | ±20 mV | -5.9 to +8.8 mV |
+| brukaz_cascode | highest collector voltage, 3.0 and 3.6 V, -40 and 125 C | ≤ 1.4 V | 1.227 V |
+| brukaz_amp | change of the systematic offset from 3.0 to 3.6 V at the loop's operating point, -40 and 125 C | ±0.4 mV | -0.08 to -0.21 mV |
+| brukaz_startup | largest injector current from 0.6 to 1 of the branch current, 3.0 and 3.6 V, -40 and 125 C | ≤ 10 nA | 0.0000015 nA |
+| brukaz_ptat | IPTAT against 5 uA forced in P2, into 2.5 V, 3.0 and 3.6 V, -40 and 125 C | ±2 % | -0.27 to +0.03 % |
 
-layout/rules.py measures LU.b and the wide-metal spacing rules on both GDS files
-in CI. On the drawn GDS the worst tie distance is 2.1 um in the core and 7.3 um in the cascodes,
-and no wide line is closer to its neighbour than its rule allows.
+The start-up leaf's injector falls through 100 nA at 0.28 to 0.47 of the
+branch current at -40 C and at 0.14 to 0.19 at 125 C. At 125 C the figure
+reads slightly below zero (-0.09 nA at fast), because the off clamp on D2
+leaks into the same pin. The amplifier alone has 58.7 to 68.8 dB of DC gain at
+its loop's operating point, and its offset moves by 0.09 to 0.21 mV from -40
+to 125 C.
 
-All four planted faults are caught by the faults check of the same run:
-cascode_bias_from_vdd fails vce_max,
-injector_disconnected fails startup_vbg, r4_unit_shorted (a Metal1 jumper
-across one of R4's 104 units, which LVS's 1% tolerance passes) fails
-vbg_typical, since it lifts VBG by 1.55 mV at tt (X), and mirror_p2_wide (P2 drawn
-5 % wider than P1) fails model_vbg, because the model takes the mirror's offset
-from its block bench and its VBG at 27 C moves by -14.9 mV (M), the transistors'
-with it (X, model against transistors 0.11 mV).
+layout/rules.py measures LU.b and the wide-metal spacing rules on all five GDS
+files in CI. The worst tie distance is 2.1 um in the core, 7.3 um in the
+cascodes and the start-up leaf, 13.8 um in the amplifier and 11.4 um in the
+PTAT leaf, and no wide line is closer to its neighbour than its rule allows.
 
-In the same run the error model agrees with the transistors within 0.095 mV
+All four planted faults are caught by the faults check of the same run. Three
+of them are slips in the drawn layout, which the fault rebuilds.
+cascode_bias_from_vdd (the cascode follower's gate on D2 in the top level)
+fails vce_max. injector_disconnected (the via from the injector's drain to
+the D2 track left out) fails startup_vbg, since the reference never starts.
+r4_unit_shorted (a Metal1 jumper across one of R4's 104 units, which LVS's 1 %
+tolerance passes) fails vbg_typical. mirror_p2_wide (P2's fingers drawn 5 %
+wider than P1's) fails model_vbg, because the model takes the mirror's offset
+from its block bench and its VBG at 27 C moves by -15.0 mV (M).
+
+In the same run the error model agrees with the transistors within 0.091 mV
 from -40 to 125 C at tt (M against X). Its six error sources at 3.0 V and
--40 C add to a sigma of 4.5 mV (M), against 3.84 mV from the 200-sample
-mismatch run at tt (`make mc`, X), and collector-current mismatch dominates.
+-40 C add to a sigma of 4.4 mV (M), and collector-current mismatch dominates.
 Its noise figures are .noise estimates of the whole reference at tt (X):
-1.76 uV/sqrt(Hz) at 10 Hz and 13.7 uV rms from 0.1 to 10 Hz, mostly flicker
+1.81 uV/sqrt(Hz) at 10 Hz and 14.4 uV rms from 0.1 to 10 Hz, mostly flicker
 noise of P1 and P2 (doc/noise.md). The datasheet is doc/datasheet.md.
 
 The trim has a sign and five magnitude bits. Every bit is whole copies of
@@ -105,33 +119,38 @@ one NMOS sink unit mirrored from a diode of 60 such units fed by a copy of
 P2, so each unit carries about 1/600 of the branch current at every
 temperature, and the step is PTAT. The trim bench sweeps every code from -31
 to +31 at 3.0 V at -40 and 125 C and at 3.3 V at 27 C, at every corner. At
-27 C and 3.3 V the code steps are 0.91 to 1.01 mV and the full-scale codes
-reach +29.8 and -28.4 mV (X), which covers the untrimmed mean ±3 sigma at
-27 C and 3.3 V of trimproc's 30 samples at every corner (-16.0 mV at fast and
-+18.7 mV at slow at the edges). The full-scale step grows by
-1.707 to 1.711 from -40 to 125 C, against 398/233 = 1.708 for a step that
-tracks the branch current. IPTAT moves with the code, by +8.5 % at +31 and
--2.7 % at -31 at tt. Code 0 moves VBG by at most 0.017 mV against the same
-reference without its trim cells at 125 C and 3.6 V (`make code0`), 1.4 % of
-a step (doc/trim.md).
+27 C and 3.3 V the code steps are 0.81 to 1.07 mV and the full-scale codes
+reach +29.9 and -28.4 mV (X), which covers the untrimmed mean ±3 sigma at
+27 C and 3.3 V of trimproc's 30 samples at every corner (-17.1 mV at fast and
++20.3 mV at slow at the edges). The full-scale step grows by
+1.706 to 1.708 from -40 to 125 C, against 398/233 = 1.708 for a step that
+tracks the branch current. IPTAT moves with the code, by +8.6 % at +31 and
+-2.7 % at -31 at tt. Code 0 moved VBG by at most 0.017 mV against the same
+reference without its trim cells at 125 C and 3.6 V (`make code0`, run on
+the NMOS-input amplifier with the PTAT block as a schematic), 1.4 % of a step
+(doc/trim.md).
 
 The trim procedure is a bench of its own, trimproc. Each of 30 mismatch
 samples at tt, slow and fast is trimmed at 27 C and 3.3 V by the procedure of
 the datasheet and read at -40, 27 and 125 C at 3.0 and 3.6 V. No sample's
-code saturates. The residual at 27 C and 3.3 V is at most 0.53 mV, and the
-lowest and highest errors over the six points reach -3.45 mV (fast) and
-+2.00 mV (slow) at mean ±3 sigma (X), inside the ±5 mV rows. The ±2 mV stretch
-rows are missed at fast (-3.45 mV) and slow (+2.003 mV), because the trimmed
-part keeps the temperature drift of its corner's nominal and about 1.5 mV of
-VBG from 3.0 to 3.6 V, which the amplifier's systematic offset sets.
+code saturates. The residual at 27 C and 3.3 V is at most 0.49 mV, and the
+lowest and highest errors over the six points reach -3.32 mV and +0.99 mV
+(fast) at mean ±3 sigma (X), inside the ±5 mV rows. The high stretch row is
+met and the low one is missed at fast (-3.32 mV), because the trimmed part
+keeps the temperature drift of its corner's nominal, the curvature and the
+leakage rise at 125 C.
 
-VBG moves by -0.10 to -0.17 mV when the reference sources 10 uA to a DC load
-and by +0.22 to +0.34 mV when 10 uA is pushed into it, an output resistance of
-12 to 21 Ohm at 1 uA (load bench, X). The amplifier bench holds the amplifier
-alone at the loop's operating point (S): 51.8 to 55.9 dB of DC gain, and a
-systematic offset that moves by -1.06 to -1.26 mV from 3.0 to 3.6 V, which
-sets the DC PSRR of 51 to 52 dB. Its stretch row holds the 0.4 mV that 60 dB
-of PSRR needs, and is missed.
+VBG moves by -0.035 to -0.041 mV when the reference sources 10 uA to a DC
+load and by +0.067 to +0.080 mV when 10 uA is pushed into it, an output
+resistance of about 4 to 5 Ohm at 1 uA (load bench, X).
+
+The DC PSRR was 51 to 52 dB with the first amplifier, whose NMOS input pair
+left only its OUT-side device to see the supply step. The amplifier now has
+a PMOS input pair over an NMOS mirror, so both input drains move with the
+supply together. Its bodies sit on VDD, which keeps OUT's input device in
+saturation at 3.0 V and 125 C. The amplifier stays five transistors, and its
+tail is a copy of P2 (doc/failures.md has the attempts, doc/design_review.rst
+the review of the change).
 
 Open items would be listed in `signoff/pending`, which CI prints; it is empty.
 The mismatch run of 200 samples is recorded in doc/mismatch.md, the runs at the range crossings in
@@ -189,15 +208,16 @@ pending list.
 
 ```
 make typ     # VBG, its temperature sweep, supply current, start-up and worst VCE at tt, 3.3 V, 27 C
-make layout  # GDS of the core and cascodes, own rule script, their sign-off, then the benches at tt
-make test    # GDS, unit tests, own rule script, then signoff run on each configuration in signoff/
+make layout  # GDS and picture of every leaf, own rule script, each leaf's sign-off, then the benches at tt
+make test    # GDS, unit tests, own rule script, then signoff run on each leaf's configuration and the whole reference
 make model CORNER=ss  # refit the error model at a corner (tt, ss, ff) and plot it against the transistors
 make datasheet  # doc/datasheet.md and its plots from the last signoff run in build/ (after make test)
 ```
 
 The layout scripts need gdstk, matplotlib and the klayout module in `python3`
 (`pip install gdstk klayout matplotlib`), and `$PYTHON_EXE` with the kit's
-klayout, which draws the kit's PCells.
+klayout, which draws the kit's PCells. `make test` also needs pytest and
+pytest-xdist.
 
 Other targets:
 
@@ -207,25 +227,26 @@ Other targets:
 | `make crossings` | the benches at the range crossings (doc/crossings.md) |
 | `make mc VDD=3.0 TEMP=-40` | the op bench over 200 fixed-seed mismatch samples (CORNER=tt by default) |
 | `make gmid` | gm/ID tables of sg13_hv_nmos and sg13_hv_pmos into build/gmid |
-| `make gds` | build/gds/brukaz_core.gds and brukaz_cascode.gds, and the core's netlist that the reference simulates |
-| `make code0` | VBG at code 0 against the reference without its trim cells, 125 C and 3.6 V (doc/trim.md) |
+| `make gds` | the GDS of every leaf in build/gds, and the core's trimmed netlist that the reference simulates |
+| `make code0` | VBG at code 0 against the reference without its trim cells, 125 C and 3.6 V, both with the PTAT block as a schematic (doc/trim.md) |
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | design/brukaz.spice | top level, wiring only |
-| design/brukaz_core.spice | npn groups, R1, R2, RC1, RC2, R3, R4 from one rppd unit (drawn) |
-| design/brukaz_cascode.spice | MC1, MC2 and the follower PF (drawn) |
-| design/brukaz_amp.spice | five-transistor hv error amplifier |
+| design/brukaz_core.spice | npn groups, R1, R2, RC1, RC2, R3, R4 from one rppd unit |
+| design/brukaz_cascode.spice | MC1, MC2 and the follower PF |
+| design/brukaz_amp.spice | five-transistor hv error amplifier, PMOS input pair |
 | design/brukaz_startup.spice | enable clamps, start-up sense and injector |
 | design/brukaz_ptat.spice | P1, P2, PTAT copies, trim cells, the output follower MO, Cc and Rz |
 | design/nominal.spice | typical VBG and supply current that every bench is held to |
-| bench/*.sp | op, tc, psrr, startup, loop, trim, trimproc, iptat, disabled, load and noise benches, noise_devices for the devices' noise in ngspice, core and cascode for the drawn blocks alone, and amp for the amplifier alone |
+| bench/*.sp | op, tc, psrr, startup, loop, trim, trimproc, iptat, disabled, load and noise benches, noise_devices for the devices' noise in ngspice, and core, cascode, amp, startup_block and ptat_block for each leaf alone |
 | bench/trim_sweep.spice | the trim bench's pin drive, written by tools/trim_sweep.py |
-| bench/no_trim_cells.patch | removes the trim cells from a copy, for `make code0` |
+| bench/no_trim_cells.patch, bench/ptat_schematic.patch | remove the trim cells, and the PTAT block's layout key, from copies for `make code0` |
 | layout/core.py | gdstk script of the core (npn array, rppd string, wiring, ties) and its PNG |
-| layout/cascode.py | gdstk script of the cascodes and its PNG |
+| layout/cascode.py, layout/amp.py, layout/startup.py, layout/ptat.py | gdstk scripts of the other four leaves and their PNGs |
+| layout/draw.py | shapes, kit devices and pictures that the leaf scripts share |
 | layout/pcells.py | draws one kit PCell into a GDS, under `$PYTHON_EXE` |
 | layout/parasitics.py | drops extracted capacitors under 1 fF from the core's netlist |
 | layout/rules.py | own measure of LU.b and the wide-metal spacing rules on a GDS |
@@ -238,6 +259,9 @@ Other targets:
 | tools/datasheet.py | writes doc/datasheet.md and its plots from the last sign-off run |
 | tools/gmid.py | gm/ID table generator |
 | tools/crossings.py | writes the configuration of `make crossings` |
+| signoff/brukaz.toml | the whole reference's configuration: every leaf's layout key, the benches, the project's rows and the planted faults |
+| signoff/brukaz_core.toml, brukaz_cascode.toml, brukaz_amp.toml, brukaz_startup.toml, brukaz_ptat.toml | one configuration a leaf, with its one row |
+| signoff/*.limits.toml | exact copies of the locked limits |
 | tests/ | unit tests, their cases and the planted faults |
 
 ## Ports
@@ -248,8 +272,8 @@ Other targets:
 | VSS | ground | 0 V | substrate and ground |
 | EN | input | VSS or VDD | high enables the reference |
 | TRIM5..0 | input | VSS or VDD | static trim, sign on TRIM5 (high lowers VBG), code 0 untrimmed, about 0.95 mV a code at 27 C |
-| VBG | output | 1.2 V | 10 pF load; ±10 uA of DC load moves it by at most 0.34 mV |
-| IPTAT | output | 0 to VDD - 0.6 V | PTAT current source, 5 uA at 27 C; it moves with the trim code, +8.5 % at +31 and -2.7 % at -31 |
+| VBG | output | 1.2 V | 10 pF load; ±10 uA of DC load moves it by at most 0.08 mV |
+| IPTAT | output | 0 to VDD - 0.6 V | PTAT current source, 5 uA at 27 C; it moves with the trim code, +8.6 % at +31 and -2.7 % at -31 |
 
 ## CI
 
