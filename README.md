@@ -103,7 +103,8 @@ cascode_bias_from_vdd (the cascode follower's gate on D2 in the top level)
 fails vce_max. injector_disconnected (the via from the injector's drain to
 the D2 track left out) fails startup_vbg, since the reference never starts.
 r4_unit_shorted (a Metal1 jumper across one of R4's 104 units, which LVS's 1 %
-tolerance passes) fails vbg_typical. mirror_p2_wide (P2's fingers drawn 5 %
+tolerance passes) fails vbg_typical, since it lifts VBG by 1.55 mV at tt (X).
+mirror_p2_wide (P2's fingers drawn 5 %
 wider than P1's) fails model_vbg, because the model takes the mirror's offset
 from its block bench and its VBG at 27 C moves by -15.0 mV (M).
 
@@ -125,10 +126,9 @@ reach +29.9 and -28.4 mV (X), which covers the untrimmed mean ±3 sigma at
 +20.3 mV at slow at the edges). The full-scale step grows by
 1.706 to 1.708 from -40 to 125 C, against 398/233 = 1.708 for a step that
 tracks the branch current. IPTAT moves with the code, by +8.6 % at +31 and
--2.7 % at -31 at tt. Code 0 moved VBG by at most 0.017 mV against the same
-reference without its trim cells at 125 C and 3.6 V (`make code0`, run on
-the NMOS-input amplifier with the PTAT block as a schematic), 1.4 % of a step
-(doc/trim.md).
+-2.7 % at -31 at tt. Code 0 moves VBG by at most 0.017 mV against the same
+reference without its trim cells at 125 C and 3.6 V (`make code0`, with the
+PTAT block as a schematic in both copies), 1.4 % of a step (doc/trim.md).
 
 The trim procedure is a bench of its own, trimproc. Each of 30 mismatch
 samples at tt, slow and fast is trimmed at 27 C and 3.3 V by the procedure of
@@ -277,17 +277,19 @@ Other targets:
 
 ## CI
 
-`.ci/run` installs the Python packages (numpy, pytest, gdstk, klayout,
-matplotlib) into a virtual environment under build/, because a Debian python3
-refuses pip installs into the system, puts it first on PATH and runs
-`make test`. That builds both GDS files and the core's netlist, runs the unit
-tests and layout/rules.py, and then `signoff run` on each configuration. One
-mismatch sample of the op bench on the extracted core takes about 20 s of one
-core, and one sample of trimproc about 36 s. A run of `.ci/run` in a clean
-clone beside shared/ with an empty HOME (514 unit tests, `signoff run` on the
-three configurations with 180 mismatch samples, the model bench and the four
-planted faults) took 22.9 minutes and 118 CPU-minutes on 8 cores, with every
-configuration ending in SIGNOFF PASS. The datasheet (`python3
-tools/datasheet.py --build`) written from that run's build/ folder is the
-committed one, unchanged. `make datasheet`,
-`make model`, `make mc`, `make code0` and `make crossings` are not part of CI.
+`.ci/run` installs the Python packages (numpy, pytest, pytest-xdist, gdstk,
+klayout, matplotlib) into a virtual environment under build/, because a Debian
+python3 refuses pip installs into the system, puts it first on PATH and runs
+`make test`. That builds the five GDS files and the core's trimmed netlist,
+runs the unit tests on every core and layout/rules.py on every GDS, then
+`signoff run` on the five leaves' configurations side by side, and last on
+the whole reference. One mismatch sample of the op bench takes about 20 s of
+one core, and one sample of trimproc about 36 s. A run of `.ci/run` in a
+clean clone beside shared/ with an empty HOME (514 unit tests, `signoff run`
+on the six configurations with 180 mismatch samples, the model bench and the
+four planted faults) took 23.4 minutes and 120 CPU-minutes on 8 cores, with
+every configuration ending in SIGNOFF PASS. On a machine with 2 cores that
+CPU time is at least an hour of wall time, inside CI's 120 minutes (not run
+on such a machine). The datasheet (`python3 tools/datasheet.py`)
+was written from that run's build/ folder. `make datasheet`, `make model`,
+`make mc`, `make code0` and `make crossings` are not part of CI.

@@ -2,11 +2,11 @@
 
 Below about 500 Hz the noise on VBG is flicker noise of the MOS devices that
 set the two branch currents. P1 and P2 (sg13_hv_pmos, 20/10 um, two fingers)
-and the amplifier's input pair and mirror all show up as an imbalance of the
-collector currents, which the loop corrects by moving VBG, just as it does
-for an offset. Above that corner the output sees the thermal noise of the
-rppd string and the shot noise of the npn13G2 groups, at about 185 nV/√Hz,
-and the 10 pF load and the loop roll it off above 100 kHz.
+and the amplifier's PMOS input pair and NMOS mirror all show up as an
+imbalance of the collector currents, which the loop corrects by moving VBG,
+just as it does for an offset. Above that corner the output sees the thermal
+noise of the rppd string and the shot noise of the npn13G2 groups, at about
+188 nV/√Hz, and the 10 pF load and the loop roll it off above 100 kHz.
 
 The specification sets no noise limit. These figures feed the error model and
 the datasheet, and like every noise figure of this design they are .noise
@@ -14,19 +14,19 @@ estimates at one operating point.
 
 ## Figures at typical
 
-The run was `signoff sim signoff/brukaz.toml noise --corner tt` (tt, 3.3 V,
-27 C), with the core and the cascodes extracted from their layout and the
-amplifier, start-up and PTAT blocks as schematics (X). It took 16 s of one core.
+The run was the noise deck inside the model bench of `signoff run
+signoff/brukaz.toml` in the clean-clone CI run of the five drawn leaves (tt,
+3.3 V, 27 C), with every leaf extracted from its layout (X).
 
 | Figure | Result |
 |---|---|
-| Density at 10 Hz | 1763 nV/√Hz |
-| Density at 10 kHz | 185 nV/√Hz |
-| Integrated noise, 0.1 to 10 Hz | 13.7 uV rms |
-| Integrated noise, 10 Hz to 100 kHz | 57.9 uV rms |
+| Density at 10 Hz | 1807 nV/√Hz |
+| Density at 10 kHz | 188 nV/√Hz |
+| Integrated noise, 0.1 to 10 Hz | 14.4 uV rms |
+| Integrated noise, 10 Hz to 100 kHz | 57.8 uV rms |
 
-The operating point of the run had VBG at 1.20048 V and a supply current of
-38.86 uA, the typical nominal.
+With the first amplifier's NMOS input pair the same deck gave 1763 nV/√Hz at
+10 Hz and 13.7 uV rms from 0.1 to 10 Hz.
 
 ## Main contributors
 
@@ -36,18 +36,17 @@ output noise power in the band.
 
 | Source | 0.1 to 10 Hz | 10 Hz to 100 kHz |
 |---|---|---|
-| P1 and P2, flicker | 70.5 % | 2.9 % |
-| P1 and P2, thermal | below 1 % | 8.1 % |
-| Amplifier input pair, flicker | 21.3 % | 2.4 % |
-| Amplifier input pair, thermal | below 1 % | 3.7 % |
-| Amplifier mirror, flicker | 6.9 % | below 1 % |
-| Amplifier mirror, thermal | below 1 % | 1.9 % |
-| Core rppd string, flicker | 1.1 % | below 1 % |
-| Core rppd string, thermal | below 1 % | 54.9 % |
-| Core npn13G2, shot and base resistance | below 1 % | 25.7 % |
+| P1, P2 and their copies (PMOS), flicker | 63.6 % | 2.9 % |
+| P1, P2 and their copies (PMOS), thermal | below 1 % | 7.8 % |
+| Amplifier input pair and tail (PMOS), flicker | 28.1 % | 1.3 % |
+| Amplifier input pair and tail (PMOS), thermal | below 1 % | 6.6 % |
+| Amplifier mirror (NMOS), flicker | 7.1 % | below 1 % |
+| Amplifier mirror (NMOS), thermal | below 1 % | 2.4 % |
+| Core rppd string, thermal | below 1 % | 53.0 % |
+| Core npn13G2, shot and base resistance | below 1 % | 24.9 % |
 
-Any cut of the 0.1 to 10 Hz figure must start at P1 and P2, which carry more
-than two thirds of it. The cascodes, the start-up block, the follower and the
+Any cut of the 0.1 to 10 Hz figure must start at P1 and P2, which carry
+almost two thirds of it. The cascodes, the start-up block, the follower and the
 bench's own resistors add less than 1 % to either band.
 
 ## The testbench
@@ -71,12 +70,10 @@ the only supply noise in the run.
 - tools/noise.py reads noise.dat. Densities between points are interpolated
   on log-log axes, and the power density is integrated exactly as a power law
   between points, which is exact for white and 1/f noise on any grid. It
-  agrees with ngspice's own integral to 4 digits (13.666 against 13.666 uV,
-  57.887 against 57.886 uV).
+  agrees with ngspice's own integral to 4 digits (14.44 uV in both).
 
 The same deck runs inside the model bench of every `signoff run` at tt, on
-the core's netlist with selft=0 on every npn13G2 unit, and gave the same four
-figures there.
+the core's netlist with selft=0 on every npn13G2 unit.
 
 ## Device check
 

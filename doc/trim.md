@@ -59,13 +59,16 @@ current. At tt it is 5.067 uA at code 0, 5.499 uA at +31 (+8.5 %) and
 The sinks and the off switches still leak at code 0. `make code0` runs the op
 bench at 125 C and 3.6 V, where they leak most, on the reference and on a copy
 whose trim cells are removed (bench/no_trim_cells.patch), at each corner's
-process (X):
+process. Only the schematic can lose its trim cells, so both copies simulate
+the PTAT block from its schematic (bench/ptat_schematic.patch) and the other
+four leaves from their layout. The run was `make code0` in the clean clone of
+the CI run with the five drawn leaves:
 
 | Corner | VBG error with the trim cells | Without | Difference |
 |---|---|---|---|
-| tt | +0.1406 mV | +0.1359 mV | 0.005 mV |
-| slow | +8.8843 mV | +8.8832 mV | 0.001 mV |
-| fast | -5.2189 mV | -5.2363 mV | 0.017 mV |
+| tt | -0.8947 mV | -0.8993 mV | 0.005 mV |
+| slow | +8.1296 mV | +8.1285 mV | 0.001 mV |
+| fast | -6.5586 mV | -6.5761 mV | 0.017 mV |
 
 The largest difference is 1.4 % of the 1.25 mV step at 125 C, well below a
 tenth of a step.
