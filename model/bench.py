@@ -609,7 +609,7 @@ def report(parameters, temps, simulated, predicted, terms, mismatch, context):
     document = {
         "corner": context["corner"], "process": context["process"], "vdd": context["vdd"],
         "temp": context["temp"],
-        "source": "extracted core and cascodes, other blocks schematic",
+        "source": "every drawn leaf extracted",
         "fit": {"eg_ev": saturation.eg, "xti": saturation.xti, "nf_27c": emission.nf0,
                 "tnf_per_k": emission.tnf, "vaf_v": early.vaf,
                 "vbe_residual_mv": 1e3 * saturation.residual,

@@ -56,10 +56,10 @@ so the blocks settle where their own offset puts them.
 ## Results
 
 Figures at tt come from the model bench in `signoff run signoff/brukaz.toml`
-(`make test`), those at slow from `make model CORNER=ss`. Both simulate the core
-and the cascodes from their extracted layout and the other blocks as
-schematics (X), and every fitted value, error term and model VBG below is a
-model figure (M).
+of the clean-clone CI run with the five drawn leaves, those at slow from `make
+model CORNER=ss` in the same clone. Both simulate every leaf from its
+extracted layout (X), and every fitted value, error term and model VBG below
+is a model figure (M).
 
 | Fit | tt | slow |
 |---|---|---|
@@ -68,8 +68,8 @@ model figure (M).
 | NF at 27 C, TNF | 1.02329, 167.3 ppm/K | 1.02330, 167.3 ppm/K |
 | VBE misfit, dVBE misfit | 1.8 uV, 3.3 uV | 1.8 uV, 3.4 uV |
 | VAF (misfit) | 189 V (0.017 %) | 170 V (0.11 %) |
-| IC1/IC2 - 1 from the mirror bench, at 27 C | +935 ppm (+0.49 mV at VBG) | -829 ppm (-0.43 mV at VBG) |
-| largest model - transistors, -40 to 125 C | 0.095 mV | 0.070 mV |
+| IC1/IC2 - 1 from the mirror bench, at 27 C | -1383 ppm (-0.73 mV at VBG) | -1652 ppm (-0.87 mV at VBG) |
+| largest model - transistors, -40 to 125 C | 0.091 mV | 0.086 mV |
 
 The fitted EG and XTI are effective values of the kit's HICUM card over this
 range of temperature and current (the card itself states EA = 1.056 eV and
@@ -86,13 +86,13 @@ operating point:
 
 | Source | Kind | tt | slow | From |
 |---|---|---|---|---|
-| mirror mismatch (P1, P2, amplifier) | sigma | 1.33 mV | 1.34 mV | sigma of IC1/IC2 - 1 over 40 mirror benches, 0.33 % at tt |
+| mirror mismatch (P1, P2, amplifier) | sigma | 1.06 mV | 1.07 mV | sigma of IC1/IC2 - 1 over 40 mirror benches |
 | collector-current mismatch | sigma | 4.24 mV | 4.24 mV | sigma of one unit's IS, 10.6 % over 200 units, averaged over 32 and 256 |
 | resistor mismatch (R1/R2, RC1/RC2, R3/R4) | sigma | 0.64 mV | 0.64 mV | sigma of one rppd unit, 0.47 % over 200 units |
 | resistor tolerance | bound | 2.36 mV | 2.36 mV | the kit's res_bcs and res_wcs, -9.6 and +9.6 % |
 | resistor TC | bound | 0.15 mV | 0.16 mV | VBG with and without the TC of rppd at -40 C |
 | resistor TC mismatch | sigma | 0.002 mV | 0.002 mV | sigma of one unit's change from 27 to -40 C, 15 ppm |
-| total of the sigmas | | 4.49 mV | 4.49 mV | |
+| total of the sigmas | | 4.41 mV | 4.42 mV | |
 
 The 200-sample mismatch run at 3.0 V and -40 C gives a sigma of 3.84 mV at tt
 (`make mc CORNER=tt` on the current netlist) and 3.85 mV at slow (an earlier
@@ -108,16 +108,15 @@ and TC terms bound shifts that every part on a wafer shares, not spreads
 between parts, so they are not part of the total.
 
 Noise of the whole reference (X), from .noise at tt in the same model bench
-run (estimates): 1763 nV/sqrt(Hz)
-at 10 Hz, 185 nV/sqrt(Hz) at 10 kHz, 13.7 uV rms from 0.1 to 10 Hz and 57.9 uV
+run (estimates): 1807 nV/sqrt(Hz)
+at 10 Hz, 188 nV/sqrt(Hz) at 10 kHz, 14.4 uV rms from 0.1 to 10 Hz and 57.8 uV
 rms from 10 Hz to 100 kHz. Flicker noise of P1 and P2 carries most of the low
 band (doc/noise.md).
 
-The planted fault mirror_p2_wide draws P2 5 % wider than P1. In the faults
-check of `signoff run signoff/brukaz.toml` the mirror bench then gives a
-current ratio that moves the model's VBG at 27 C by -14.9 mV (M), and the
-transistors' VBG moves with it (X, model against transistors 0.11 mV), so
-model_vbg fails.
+The planted fault mirror_p2_wide draws P2's fingers 5 % wider than P1's in
+layout/ptat.py. In the faults check of `signoff run signoff/brukaz.toml` the
+mirror bench then gives a current ratio that moves the model's VBG at 27 C by
+-15.0 mV (M), so model_vbg fails.
 
 ## Trimmed prediction
 
