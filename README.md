@@ -110,7 +110,8 @@ from its block bench and its VBG at 27 C moves by -15.0 mV (M).
 
 In the same run the error model agrees with the transistors within 0.091 mV
 from -40 to 125 C at tt (M against X). Its six error sources at 3.0 V and
--40 C add to a sigma of 4.4 mV (M), and collector-current mismatch dominates.
+-40 C add to a sigma of 4.4 mV (M), against 3.77 mV from the 200-sample
+mismatch run at tt (`make mc`, X), and collector-current mismatch dominates.
 Its noise figures are .noise estimates of the whole reference at tt (X):
 1.81 uV/sqrt(Hz) at 10 Hz and 14.4 uV rms from 0.1 to 10 Hz, mostly flicker
 noise of P1 and P2 (doc/noise.md). The datasheet is doc/datasheet.md.

@@ -1,10 +1,10 @@
 # Mismatch run
 
 The accuracy row of the specification holds VBG, untrimmed, within ±20 mV of the
-typical nominal (1.20049 V) at 3.0 V and -40 C, as mean ±3 sigma of mismatch at
+typical nominal (1.19929 V) at 3.0 V and -40 C, as mean ±3 sigma of mismatch at
 every corner. CI runs 30 fixed-seed samples a corner. The longer run below was
-made on the extracted core and cascodes, with the amplifier, start-up and PTAT
-blocks as schematics, by
+made with every leaf extracted from its layout (X), in the clean clone of the
+CI run with the five drawn leaves, by
 
 ```
 make mc VDD=3.0 TEMP=-40 CORNER=tt      # and CORNER=slow, CORNER=fast
@@ -22,23 +22,18 @@ wired in parallel are extracted as two instances here as well.
 
 | Corner | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Row |
 |---|---|---|---|---|---|
-| tt | -1.57 mV | 3.84 mV | -13.11 mV | +9.96 mV | met |
-| slow | +3.18 mV | 3.85 mV | -8.37 mV | +14.73 mV | met |
-| fast | -4.44 mV | 3.84 mV | -15.95 mV | +7.07 mV | met |
+| tt | -0.69 mV | 3.77 mV | -11.99 mV | +10.61 mV | met |
+| slow | +4.26 mV | 3.77 mV | -7.05 mV | +15.57 mV | met |
+| fast | -3.77 mV | 3.76 mV | -15.06 mV | +7.52 mV | met |
 
-The core's netlist later gave every npn13G2 unit selft=0, as the schematic
-has. The tt run repeated on that netlist gave a sigma of 3.84 mV again, with a
-mean of -1.56 mV and edges of -13.09 and +9.98 mV, and is the run that the
-datasheet's histogram shows. Slow and fast were not repeated.
+The tt run is the one that the datasheet's histogram shows. The sigma is 3.76
+to 3.77 mV at the three corners, against 3.84 to 3.85 mV with the NMOS-input
+amplifier on the same extracted core and 4.31 mV on the first cut's schematic,
+and inside the 4.4 mV of the plan's budget. The PMOS input pair's offset has
+a sigma of 0.61 mV against 0.80 mV before (60 samples in the review of the
+change, schematic). The mean moves with the corner, which sets the MOS, rppd,
+MIM and npn13G2 models together. The worst edge, 15.57 mV at the slow corner,
+leaves 4.4 mV of margin.
 
-The sigma is 3.84 to 3.85 mV at the three corners, against 4.31 mV on the
-schematic before the core was drawn, and inside the 4.4 mV of the plan's budget.
-The two runs differ in more than the layout: the output stage changed from a
-PMOS with Miller compensation to an NMOS follower, and R3/R4 from 17/111 to
-16/104 units. The mean moves with the corner, which sets the MOS, rppd, MIM and
-npn13G2 models together. The worst edge, 15.95 mV at the fast corner, leaves
-4 mV of margin.
-
-One op bench sample on the extracted core takes about 20 s of one core, and the
-200 samples of a corner took 8.5 minutes on 8 cores (fast) and 14 minutes while
-CI shared the machine (tt).
+One op bench sample takes about 20 s of one core, and the 200 samples of a
+corner took about 11 minutes with six runs at a time.

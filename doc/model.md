@@ -94,15 +94,12 @@ operating point:
 | resistor TC mismatch | sigma | 0.002 mV | 0.002 mV | sigma of one unit's change from 27 to -40 C, 15 ppm |
 | total of the sigmas | | 4.41 mV | 4.42 mV | |
 
-The 200-sample mismatch run at 3.0 V and -40 C gives a sigma of 3.84 mV at tt
-(`make mc CORNER=tt` on the current netlist) and 3.85 mV at slow (an earlier
-run on the same extracted core before its npn13G2 units were given selft=0,
-which moved VBG at tt by 0.02 mV; doc/mismatch.md). The model's
-total is 17 % above it at tt, within the 20 % we hold it to. The mirror term
-rose from 1.13 to 1.33 mV at tt when the five-bit trim cells went in, while
-the mirror bench's mean offset stayed at +935 ppm. Its 40 copies now draw
-mismatch for about a hundred more devices each. We have not separated a real
-change from the sampling spread of a 40-copy sigma (about 11 %). The model's
+The 200-sample mismatch run at 3.0 V and -40 C gives a sigma of 3.77 mV at tt
+and at slow (`make mc`, doc/mismatch.md). The model's total is 17 % above it
+at both, within the 20 % we hold it to. The mirror term fell from 1.33 to
+1.06 mV at tt with the PMOS input pair, whose offset spread is smaller than
+the NMOS pair's. We have not separated that from the sampling spread of a
+40-copy sigma (about 11 %). The model's
 sigma assumes that the spreads add independently and linearly. The tolerance
 and TC terms bound shifts that every part on a wafer shares, not spreads
 between parts, so they are not part of the total.
