@@ -9,6 +9,7 @@ SIM := signoff sim $(CONFIG) -j $(JOBS)
 LEAVES := core cascode startup amp ptat
 GDS := $(LEAVES:%=build/gds/brukaz_%.gds)
 CORE_NETLIST := build/extracted/brukaz_core.trimmed.spice
+LEAF_CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml))
 
 .PHONY: typ corners crossings mc model test gmid gds layout datasheet code0 clean
 
@@ -90,13 +91,11 @@ test: gds
 	python3 -m pytest -q -n $(JOBS)
 	python3 layout/rules.py $(GDS)
 	@mkdir -p build/leaves
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml|$(CONFIG)) continue ;; esac; \
+	@for config in $(LEAF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  (signoff run $$config > build/leaves/$$name.log 2>&1; echo $$? > build/leaves/$$name.status) & \
 	done; wait
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml|$(CONFIG)) continue ;; esac; \
+	@for config in $(LEAF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  cat build/leaves/$$name.log; \
 	  test "$$(cat build/leaves/$$name.status 2>/dev/null)" = 0 || { echo "$$config failed" >&2; exit 1; }; \

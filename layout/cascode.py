@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-import os
-import subprocess
 from pathlib import Path
 
 import gdstk
@@ -8,7 +6,6 @@ import gdstk
 import draw
 
 ROOT = Path(__file__).resolve().parent.parent
-PCELLS = ROOT / "build/gds/pcells"
 OUT = ROOT / "build/gds/brukaz_cascode.gds"
 
 # LAYERS
@@ -24,35 +21,14 @@ NWELL = (31, 0)
 THICKOX = (44, 0)
 LABEL = {METAL1: (8, 25), METAL2: (10, 25)}
 
-CONTACT, CONTACT_PITCH = 0.16, 0.34
+CONTACT = 0.16
 VIA, VIA_PAD = 0.19, 0.29
 FINGER_PITCH = 3.4  # 2.68 um of Activ a finger and 0.72 um between them
 TAP = 0.6  # guard ring Activ width
 
 
-def pcell(name, device, *params):
-    """One kit PCell, drawn by KLayout in its own process."""
-    path = PCELLS / f"{name}.gds"
-    PCELLS.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, KLAYOUT_PATH=os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout"))
-    subprocess.run([os.environ["PYTHON_EXE"], str(ROOT / "layout/pcells.py"), str(path), device, *params], check=True, env=env)
-    return gdstk.read_gds(str(path)).top_level()[0]
-
-
 def rect(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-
-def contacts(cell, layer, x0, y0, x1, y1, size=CONTACT, pitch=CONTACT_PITCH):
-    """A row or column of cuts centred in the box (x0, y0, x1, y1)."""
-    count_x = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
-    count_y = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-    start_x = (x0 + x1 - (count_x - 1) * pitch - size) / 2
-    start_y = (y0 + y1 - (count_y - 1) * pitch - size) / 2
-    for i in range(count_x):
-        for j in range(count_y):
-            x, y = round(start_x + i * pitch, 3), round(start_y + j * pitch, 3)
-            rect(cell, layer, x, y, x + size, y + size)
 
 
 def via(cell, x, y):
@@ -72,10 +48,10 @@ def ring(cell, x0, y0, x1, y1, implant):
             shape = gdstk.offset(shape, grow, join="miter", layer=layer[0], datatype=layer[1])
         cell.add(*shape)
     margin = (TAP - CONTACT) / 2
-    contacts(cell, CONT, x0 - TAP + margin, y1 + margin, x1 + TAP - margin, y1 + TAP - margin)
-    contacts(cell, CONT, x0 - TAP + margin, y0 - TAP + margin, x1 + TAP - margin, y0 - margin)
-    contacts(cell, CONT, x0 - TAP + margin, y0 + 0.2, x0 - margin, y1 - 0.2)
-    contacts(cell, CONT, x1 + margin, y0 + 0.2, x1 + TAP - margin, y1 - 0.2)
+    draw.Drawing(cell).contacts(x0 - TAP + margin, y1 + margin, x1 + TAP - margin, y1 + TAP - margin)
+    draw.Drawing(cell).contacts(x0 - TAP + margin, y0 - TAP + margin, x1 + TAP - margin, y0 - margin)
+    draw.Drawing(cell).contacts(x0 - TAP + margin, y0 + 0.2, x0 - margin, y1 - 0.2)
+    draw.Drawing(cell).contacts(x1 + margin, y0 + 0.2, x1 + TAP - margin, y1 - 0.2)
 
 
 def label(cell, layer, text, x, y):
@@ -84,8 +60,8 @@ def label(cell, layer, text, x, y):
 
 def build():
     top = gdstk.Cell("brukaz_cascode")
-    finger = pcell("cascode_finger", "nmosHV", "w=10u", "l=2u", "ng=1")
-    follower = pcell("cascode_follower", "pmosHV", "w=2.4u", "l=4u", "ng=1")
+    finger = draw.pcell("cascode_finger", "nmosHV", w="10u", l="2u", ng="1")
+    follower = draw.pcell("cascode_follower", "pmosHV", w="2.4u", l="4u", ng="1")
 
     # CASCODE PAIR
     # Each cascode is two 10 um fingers placed A B B A, every finger with its
@@ -103,7 +79,7 @@ def build():
 
         # gate contacts above the Activ
         rect(top, POLY, x + 0.34, 10.0, x + 2.34, 10.62)
-        contacts(top, CONT, x + 0.41, 10.34, x + 2.27, 10.50)
+        draw.Drawing(top).contacts(x + 0.41, 10.34, x + 2.27, 10.50)
     rect(top, THICKOX, -0.27, -0.52, right + 0.27, 11.0)
     rect(top, METAL1, 0.34, 10.27, right - 0.34, 10.57)
     for net, y in buses.items():
@@ -127,7 +103,7 @@ def build():
         rect(top, layer, well_box[0] - edge, well_box[1] - edge, well_box[2] + edge, well_box[3] + edge)
     rect(top, METAL1, well_box[0] - 0.1, fy + 0.9, fx + 0.23, fy + 1.5)
     rect(top, POLY, fx + 0.34, fy + 2.4, fx + 4.34, fy + 3.02)
-    contacts(top, CONT, fx + 1.0, fy + 2.74, fx + 3.68, fy + 2.90)
+    draw.Drawing(top).contacts(fx + 1.0, fy + 2.74, fx + 3.68, fy + 2.90)
     rect(top, METAL1, fx + 0.93, fy + 2.67, fx + 3.75, fy + 2.97)
 
     # ROUTING

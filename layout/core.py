@@ -4,8 +4,6 @@
 usage: python3 layout/core.py [--out build/gds] [--png doc/brukaz_core.png]
 """
 import argparse
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,8 +13,6 @@ import draw
 from draw import ACTIV, CONT, METAL, PSD, VIA
 
 PROJECT = Path(__file__).resolve().parent.parent
-KIT = Path(os.path.expandvars("$PDK_ROOT")) / "ihp-sg13g2"
-PRIMITIVES = KIT / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 
 # NPN ARRAY
 NPN_COLUMNS, NPN_ROWS = 18, 20      # 16 x 18 active units inside a ring of dummies
@@ -78,20 +74,9 @@ class Drawing(draw.Drawing):
 
 # KIT CELLS
 
-def kit_cells(build):
+def kit_cells():
     """npn13G2 from the kit's fixed cells, rppd from its PCell (under $PYTHON_EXE)."""
-    primitives = gdstk.read_gds(str(PRIMITIVES))
-    npn = next(cell for cell in primitives.cells if cell.name == "npn13G2")
-
-    pcell = build / "pcells" / "rppd_unit.gds"
-    pcell.parent.mkdir(parents=True, exist_ok=True)
-    python = os.environ.get("PYTHON_EXE", "python3")
-    environment = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech/klayout"))
-    subprocess.run([python, str(PROJECT / "layout/pcells.py"), str(pcell), "rppd", "w=2u", "l=6.2u"],
-                   check=True, env=environment)
-    rppd = gdstk.read_gds(str(pcell)).top_level()[0]
-    rppd.name = "rppd_unit"
-    return npn, rppd
+    return draw.fixed_cell("npn13G2"), draw.pcell("rppd_unit", "rppd", w="2u", l="6.2u")
 
 
 # NPN ARRAY
@@ -317,7 +302,7 @@ def draw_resistor_array(draw, rppd, x0, y0):
 
 def build(out, png=None):
     build_dir = Path(out)
-    npn, rppd = kit_cells(build_dir)
+    npn, rppd = kit_cells()
     library = gdstk.Library("brukaz", unit=1e-6, precision=1e-9)
     cell = library.new_cell("brukaz_core")
     library.add(npn, *npn.dependencies(True), rppd)

@@ -290,8 +290,7 @@ def source_of(config, report, row, root=PROJECT):
     deck = need(Path(root) / entry["deck"], f"the deck of bench {bench}")
     included = {Path(path).stem for path in
                 re.findall(r"^\s*\.include\s+\"?([^\s\"]+)", deck.read_text(), re.M | re.I)}
-    drawn_cells = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
-    return "X" if TOP in included or included & drawn_cells else "S"
+    return "X" if TOP in included or included & set(drawn_leaves(config)) else "S"
 
 
 def drawn_leaves(config):
@@ -1051,7 +1050,7 @@ class Datasheet:
         worst_compliance = min(values["iptat_compliance_v"] for values in self.iptat.values())
         worst_disabled = max(values["idd_disabled_ua"] for values in self.disabled.values())
         iptat_typical = self.iptat[self.corners[0]]["iptat_0v_ua"]
-        drawn = drawn_leaves(self.config)
+        drawn = [name for name, *_ in self.layout]
         schematic = [name for name in self.config["library"]["cells"] if name not in drawn]
         rest = (f" and {', '.join(schematic)} as schematics" if schematic else "")
         layout_lines = ["| Cell | Size | Area |", "|---|---|---|"]
