@@ -316,7 +316,8 @@ says otherwise.
        from 1.10 to 1.43 V over the crossings and the tail current is 9 %
        low cold and 12 % high hot with bcs resistors. At ss, 125 C and the
        loop's input voltage the offset change is 41 % larger than the bench
-       showed (-0.255 against -0.181 mV).
+       showed (-0.255 against -0.181 mV). These figures are the review's
+       runs on the schematic.
      - minor
      - The bench takes its branch current from VT ln 8 across a copy of R2
        and puts its inputs below copies of P1 and RC, so it follows the
@@ -326,10 +327,10 @@ says otherwise.
      - At ss, 125 C and 3.0 V the OUT-side input device sits 0.37 V from
        its source against a saturation voltage of 0.20 V. The amplifier's
        gain there is 56.9 dB and the loop gain 51.9 dB, under the plan's
-       60 dB budget.
+       60 dB budget (the review's runs on the schematic).
      - minor
-     - Accepted. DC PSRR there is 64.7 dB, and the offset moves by 0.2 mV
-       over temperature. A longer pair at the same W/L would double its gate
+     - Accepted. DC PSRR there is 64.7 dB (schematic), and the offset
+       moves by 0.2 mV over temperature. A longer pair at the same W/L would double its gate
        area and the capacitance on the sense nodes.
      - psrr_dc_goal row; amplifier bench gain printed at every corner
    * - A3

@@ -289,9 +289,10 @@ one core, and one sample of trimproc about 36 s. A run of `.ci/run` in a
 clean clone beside shared/ with an empty HOME (514 unit tests, `signoff run`
 on the six configurations with 180 mismatch samples, the model bench and the
 four planted faults) took 22.5 minutes and 115 CPU-minutes on 8 cores, with
-every configuration ending in SIGNOFF PASS. An earlier run of the same code
-less the last cleanups gave the same result tables in 23.4 minutes and 120
-CPU-minutes. On a machine with 2 cores that
+every configuration ending in SIGNOFF PASS. A later run of `.ci/run` in a
+clone with nothing beside it, after the layout scripts took their kit cells
+from layout/draw.py (every GDS unchanged), took 23.4 minutes and 119
+CPU-minutes, with the same verdicts and signoff's lock check not applicable. On a machine with 2 cores that
 CPU time is at least an hour of wall time, inside CI's 120 minutes (not run
 on such a machine). The datasheet (`python3 tools/datasheet.py`)
 was written from the earlier run's build/ folder, whose tables are the same. `make datasheet`, `make model`,

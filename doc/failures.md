@@ -94,6 +94,8 @@ With 6 us for every slot, code -31 read 35 uV apart at slow in the slot after th
 
 ## Load and amplifier benches
 
+The figures here come from `signoff sim` of the load and amp benches at their corners, with the core and the cascodes extracted and the other blocks as schematics (X).
+
 ### Load steps too short at slow
 With 12 us a load step, the load bench gave no value at slow, because VBG at -40 C still moved by more than its settling limit inside the averaging window after a 10 uA step. Each step then lasted 16 us. With the PMOS input pair the loop's crossover at slow fell to about 150 kHz, its settling time constant rose to about 1 us, and 16 us was again too short (0.67 uV of movement against the 46 nV limit). Each step now lasts 20 us.
 

@@ -27,32 +27,37 @@ its 4-bit range reached only about ±18 mV at 27 C.
 The trim bench sweeps every code from -31 to +31 (tools/trim_sweep.py writes
 its pin drive) and reads VBG at the end of each 6 us slot. The first three
 slots hold codes 0, +31 and -31, and two short runs repeat them at -40 and
-125 C. The figures below come from
-`signoff sim signoff/brukaz.toml trim --corner tt,slow,fast --samples 0 --at vdd=3.3 --at temp=27`
-with the core and the cascodes extracted and the other blocks as schematics (X).
+125 C. The figures below come from the trim bench in `signoff run
+signoff/brukaz.toml` of a clean-clone `.ci/run` with every leaf extracted
+from its layout (X), at 3.3 V and 27 C.
 
 | Corner | Largest step | Smallest step | Step up | Step down | Code +31 | Code -31 |
 |---|---|---|---|---|---|---|
-| tt | 1.013 mV | 0.913 mV | 0.962 mV | 0.915 mV | +29.83 mV | -28.38 mV |
-| slow | 1.011 mV | 0.911 mV | 0.961 mV | 0.914 mV | +29.79 mV | -28.35 mV |
-| fast | 1.014 mV | 0.914 mV | 0.963 mV | 0.916 mV | +29.85 mV | -28.40 mV |
+| tt | 1.015 mV | 0.879 mV | 0.965 mV | 0.919 mV | +29.92 mV | -28.48 mV |
+| slow | 1.067 mV | 0.806 mV | 0.964 mV | 0.917 mV | +29.87 mV | -28.44 mV |
+| fast | 1.018 mV | 0.912 mV | 0.966 mV | 0.920 mV | +29.96 mV | -28.52 mV |
 
 The steps widen towards +31 and narrow towards -31, because sinking from T2
-raises the current in Q2's branch and sinking from T1 lowers it. Both sides
-stay between the rows' 0.3 and 1.2 mV, and each reaches past ±25 mV, which
+raises the current in Q2's branch and sinking from T1 lowers it. The
+switched units of the drawn PTAT leaf sit next to their switches rather than
+on the master's centroid, which widens the spread of single steps at slow
+(0.81 to 1.07 mV) against 0.91 to 1.01 mV with the PTAT block as a
+schematic. Both sides stay
+between the rows' 0.3 and 1.2 mV, and each reaches past ±25 mV, which
 covers the untrimmed mean ±3 sigma at 27 C and 3.3 V at every corner. The
-trimproc bench reads it at code 0 on its 30 samples in `signoff run
-signoff/brukaz.toml` (X): -12.2 to +12.4 mV at tt, -6.0 to +18.7 mV at slow
-and -16.0 to +8.6 mV at fast. A 30-sample 3 sigma moves with the seed by a
-few mV, which the 25 mV rows leave room for.
+trimproc bench reads it at code 0 on its 30 samples in the same run (X):
+-13.1 to +13.8 mV at tt, -6.7 to +20.3 mV at slow and -17.1 to +9.8 mV at
+fast. A 30-sample 3 sigma moves with the seed by a few mV, which the 25 mV
+rows leave room for.
 
-In the same runs the mean full-scale step grows from 0.732 mV at -40 C to
-1.250 mV at 125 C at tt, a ratio of 1.708, which is 398/233. Slow gives 1.709
-and fast 1.707, so the sinks track the branch current at every corner.
+In the same run the mean full-scale step grows from 0.733 mV at -40 C to
+1.251 mV at 125 C at tt, a ratio of 1.707, against 398/233 = 1.708. Slow
+gives 1.708 and fast 1.706, so the sinks track the branch current at every
+corner.
 
 IPTAT moves with the code, because the sinks add to or take from P2's
-current. At tt it is 5.067 uA at code 0, 5.499 uA at +31 (+8.5 %) and
-4.932 uA at -31 (-2.7 %).
+current. At tt it is 5.061 uA at code 0, 5.494 uA at +31 (+8.6 %) and
+4.925 uA at -31 (-2.7 %).
 
 ## Code 0
 
