@@ -38,12 +38,11 @@ from its layout (X), at 3.3 V and 27 C.
 | fast | 1.018 mV | 0.912 mV | 0.966 mV | 0.920 mV | +29.96 mV | -28.52 mV |
 
 The steps widen towards +31 and narrow towards -31, because sinking from T2
-raises the current in Q2's branch and sinking from T1 lowers it. The
-switched units of the drawn PTAT leaf sit next to their switches rather than
-on the master's centroid, which widens the spread of single steps at slow
-(0.81 to 1.07 mV) against 0.91 to 1.01 mV with the PTAT block as a
-schematic. Both sides stay
-between the rows' 0.3 and 1.2 mV, and each reaches past ±25 mV, which
+raises the current in Q2's branch and sinking from T1 lowers it. With the
+PTAT leaf drawn, single steps at slow spread from 0.81 to 1.07 mV, against
+0.91 to 1.01 mV with the PTAT block as a schematic. We have not separated the
+bit lines' capacitance from the switched units' distance to the master's
+centroid as the cause (doc/failures.md). Both sides stay between the rows' 0.3 and 1.2 mV, and each reaches past ±25 mV, which
 covers the untrimmed mean ±3 sigma at 27 C and 3.3 V at every corner. The
 trimproc bench reads it at code 0 on its 30 samples in the same run (X):
 -13.1 to +13.8 mV at tt, -6.7 to +20.3 mV at slow and -17.1 to +9.8 mV at
