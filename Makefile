@@ -7,9 +7,10 @@ SAMPLES ?= 200
 SIM := signoff sim $(CONFIG) -j $(JOBS)
 
 LEAVES := core cascode startup amp ptat
-GDS := $(LEAVES:%=build/gds/brukaz_%.gds)
+GDS := $(LEAVES:%=build/gds/brukaz_%.gds) build/gds/brukaz.gds
 CORE_NETLIST := build/extracted/brukaz_core.trimmed.spice
-LEAF_CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml))
+MACRO_NETLIST := build/extracted/brukaz.trimmed.spice
+BLOCK_CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml))
 
 .PHONY: typ corners crossings mc model test gmid gds layout datasheet code0 clean
 
@@ -69,33 +70,39 @@ code0: gds
 gmid:
 	python3 tools/gmid.py --out build/gmid
 
-# The drawn blocks, and the core's netlist that every configuration simulates.
+# The drawn leaves and the macro, the trimmed netlists of the core and the
+# macro that their configurations simulate, and the macro's LEF.
 gds:
 	for leaf in $(LEAVES); do python3 layout/$$leaf.py || exit 1; done
+	python3 layout/macro.py
 	signoff extract signoff/brukaz_core.toml brukaz_core
 	python3 layout/parasitics.py build/extracted/brukaz_core.spice $(CORE_NETLIST)
+	signoff extract -D netlist= signoff/brukaz_macro.toml brukaz
+	python3 layout/parasitics.py build/extracted/brukaz.spice $(MACRO_NETLIST)
+	python3 layout/lef.py
 
 layout: gds
 	for leaf in $(LEAVES); do python3 layout/$$leaf.py --png doc/brukaz_$$leaf.png || exit 1; done
+	python3 layout/macro.py --png doc/brukaz.png
 	python3 layout/rules.py $(GDS)
-	for leaf in $(LEAVES); do signoff run signoff/brukaz_$$leaf.toml || exit 1; done
+	for leaf in $(LEAVES) macro; do signoff run signoff/brukaz_$$leaf.toml || exit 1; done
 	$(SIM) op tc psrr startup loop --corner tt --samples 0 --out build/layout
 
 # Reads the last signoff run in build/, so it runs after make test.
 datasheet:
 	python3 tools/datasheet.py
 
-# The leaves' configurations are short and mostly single-threaded, so they run
+# The blocks' configurations (the leaves and the macro) are short, so they run
 # side by side; the whole reference then takes every core.
 test: gds
 	python3 -m pytest -q -n $(JOBS)
 	python3 layout/rules.py $(GDS)
 	@mkdir -p build/leaves
-	@for config in $(LEAF_CONFIGS); do \
+	@for config in $(BLOCK_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  (signoff run $$config > build/leaves/$$name.log 2>&1; echo $$? > build/leaves/$$name.status) & \
 	done; wait
-	@for config in $(LEAF_CONFIGS); do \
+	@for config in $(BLOCK_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  cat build/leaves/$$name.log; \
 	  test "$$(cat build/leaves/$$name.status 2>/dev/null)" = 0 || { echo "$$config failed" >&2; exit 1; }; \

@@ -8,7 +8,7 @@ core were reviewed (C1 to C6; C3 and C5 concern the error model), and the new
 output stage had one fresh review on its schematic
 before its rows and benches were written (N1, N2). The trim procedure and
 the whole macro were then reviewed on the landed netlists (T1 to T5, M1,
-M2; the macro part of T3 belongs to the macro). The amplifier's change to a
+M2). The amplifier's change to a
 PMOS input pair, made for T4, had one fresh review on its schematic across
 21 process, resistor and temperature crossings at 3.0 V (A1 to A4). The table
 keeps each finding with its failing case, its severity, what we did and the
@@ -266,8 +266,15 @@ says otherwise.
      - trimproc reads codes 0, +31 and -31 in one run, the chosen code, its
        neighbours and both supplies in the next, and both supplies at -40
        and at 125 C in one run each, so a sample costs four runs (36 s at
-       tt). The macro's part of T3 is for the macro step.
-     - CI time written in the README
+       tt). The review also expected the placed macro's full extraction to
+       slow its op runs as the core's did (17 s to over 6 minutes). The
+       macro's configuration therefore simulates Magic's extraction of the
+       whole macro less its 2,334 capacitors under 1 fF (258 of 4,434 fF),
+       through ``extracted``. One op run at tt, 27 C and 3.3 V took 30 s on
+       one core with it and 6.5 minutes with the full extraction, and VBG
+       differed by 0.021 mV between the two (``signoff sim`` of the op
+       bench, X).
+     - CI time written in the README; macro_vbg row on the extracted macro
    * - M1
      - The plan counted the supply term as the whole 0.6 V at 51 dB
        (1.7 mV), where a part trimmed at 3.3 V sees only ±0.3 V.

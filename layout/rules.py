@@ -120,10 +120,40 @@ def grow(region, radius):
     # with enough vertices that it stays within one database unit of it.
     # A multiple of 8 puts vertices on both axes, so x and y reach is exact.
     sides = 8 * math.ceil(math.pi / math.acos(1 - 1 / radius) / 8) if radius > 1 else 8
-    disk = db.Polygon([db.Point(round(radius * math.cos(2 * math.pi * k / sides)),
+    return region.minkowski_sum(polygon(radius, sides)).merged()
+
+
+def polygon(radius, sides):
+    return db.Polygon([db.Point(round(radius * math.cos(2 * math.pi * k / sides)),
                                 round(radius * math.sin(2 * math.pi * k / sides)))
                        for k in range(sides)])
-    return region.minkowski_sum(disk).merged()
+
+
+def grow_coarse(region, radius):
+    # A regular 32-gon with its vertices on the circle: it lies inside the disk
+    # and holds the disk of radius * cos(pi/32), at a small part of the cost of
+    # the Euclidean sum on a whole core or macro.
+    return region.minkowski_sum(polygon(radius, COARSE_SIDES)).merged()
+
+
+def near(ties, region, radius):
+    """Ties within `radius` of the region, by the 32-gon drawn round the circle."""
+    return ties.interacting(grow_coarse(region, math.ceil(radius / COARSE)))
+
+
+def smallest_cover(nplus, ties, below, above, step, sizing):
+    """Smallest radius in (below, above] whose grown ties cover nplus, by bisection."""
+    while above - below > step:
+        middle = (below + above) // 2
+        if (nplus - sizing(ties, middle)).is_empty():
+            above = middle
+        else:
+            below = middle
+    return above
+
+
+COARSE_SIDES = 32
+COARSE = math.cos(math.pi / COARSE_SIDES)
 
 
 def tie_reach(layout, top):
@@ -155,25 +185,30 @@ def tie_reach(layout, top):
         result.note = "no substrate tie"
         return result
 
+    # Only N+ that the inner 32-gon leaves uncovered can lie beyond the limit,
+    # and only ties near it can cover it.
     limit = micron(TIE_REACH, dbu)
-    beyond = nplus - grow(ties, limit)
+    open_ = nplus - grow_coarse(ties, limit)
+    beyond = open_ - grow(near(ties, open_, limit), limit) if not open_.is_empty() else open_
     result.violations = beyond.count()
     if result.violations:
         result.status = "FAIL"
 
-    # farthest N+ point by bisection on the grown tie
+    # Farthest N+ point: the 32-gon brackets it within cos(pi/32), and the
+    # Euclidean search runs inside that bracket on the N+ and ties concerned.
+    step = max(1, micron(TIE_RESOLUTION, dbu))
     if beyond.is_empty():
-        near, far = 0, limit
+        outer = smallest_cover(nplus, ties, 0, math.ceil(limit / COARSE), step, grow_coarse)
     else:
         box = (nplus + ties).bbox()
-        near, far = limit, math.ceil(math.hypot(box.width(), box.height()))
-    step = max(1, micron(TIE_RESOLUTION, dbu))
-    while far - near > step:
-        middle = (near + far) // 2
-        if (nplus - grow(ties, middle)).is_empty():
-            far = middle
-        else:
-            near = middle
+        outer = smallest_cover(nplus, ties, limit, math.ceil(math.hypot(box.width(), box.height()) / COARSE),
+                               step, grow_coarse)
+    lower = max(0, math.floor((outer - step) * COARSE) - 1)
+    candidates = nplus - grow_coarse(ties, lower) if lower > 0 else nplus
+    if candidates.is_empty():
+        far = lower
+    else:
+        far = smallest_cover(candidates, near(ties, candidates, outer), lower, outer, step, grow)
     result.worst = f"{far * dbu:.3f} um"
     return result
 

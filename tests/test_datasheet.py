@@ -1,3 +1,4 @@
+import hashlib
 import json
 import shutil
 import subprocess
@@ -120,10 +121,10 @@ def tree(tmp_path):
     build = tmp_path / "build"
     signoff = tmp_path / "signoff"
     doc = tmp_path / "doc"
-    for name in ("brukaz.toml", "brukaz_core.toml", "brukaz_cascode.toml"):
+    for name in ("brukaz.toml", "brukaz_core.toml", "brukaz_cascode.toml", "brukaz_macro.toml"):
         copy(CASE / name, signoff / name)
-    copy(CASE / "brukaz_core.png", doc / "brukaz_core.png")
-    copy(CASE / "brukaz_core.png", doc / "brukaz_cascode.png")
+    for picture in ("brukaz_core.png", "brukaz_cascode.png", "brukaz.png"):
+        copy(CASE / "brukaz_core.png", doc / picture)
 
     top = build / "signoff" / "brukaz"
     spec = top / "spec"
@@ -135,6 +136,17 @@ def tree(tmp_path):
         copy(CASE / f"{block}_table.md", build / "signoff" / block / "spec" / "table.md")
         (build / "signoff" / block / "report.json").write_text(
             json.dumps({"verdict": "PASS", "inputs": {f"build/gds/{block}.gds": "0"}}))
+
+    macro = build / "signoff" / "brukaz_macro"
+    copy(CASE / "brukaz_macro_values.csv", macro / "spec" / "values.csv")
+    copy(CASE / "brukaz_macro_table.md", macro / "spec" / "table.md")
+    copy(CASE / "brukaz.lef", build / "lef" / "brukaz.lef")
+    (build / "extracted").mkdir(parents=True)
+    (build / "extracted" / "brukaz.trimmed.spice").write_text("* stand-in for the macro's netlist\n")
+    (macro / "report.json").write_text(json.dumps({"verdict": "PASS", "inputs": {
+        "build/extracted/brukaz.trimmed.spice": "0",
+        "build/lef/brukaz.lef": hashlib.sha256((CASE / "brukaz.lef").read_bytes()).hexdigest()}}))
+
     copy(CASE / "model.json", spec / "model" / "tt" / "model.json")
     copy(CASE / "noise.dat", spec / "model" / "tt" / "noise.dat")
 
@@ -190,6 +202,9 @@ def tree(tmp_path):
     library = gdstk.Library()
     library.new_cell("brukaz_cascode").add(gdstk.rectangle((0, 0), (29.0, 19.0)))
     library.write_gds(str(build / "gds" / "brukaz_cascode.gds"))
+    library = gdstk.Library()
+    library.new_cell("brukaz").add(gdstk.rectangle((0, 0), (100.0, 80.0)))
+    library.write_gds(str(build / "gds" / "brukaz.gds"))
     return tmp_path
 
 
@@ -379,6 +394,11 @@ def test_mismatch_from_mc(tree):
     "build/signoff/brukaz_core/spec/values.csv",
     "build/gds/brukaz_core.gds",
     "doc/brukaz_core.png",
+    "build/signoff/brukaz_macro/spec/values.csv",
+    "build/signoff/brukaz_macro/spec/table.md",
+    "build/signoff/brukaz_macro/report.json",
+    "build/gds/brukaz.gds",
+    "build/extracted/brukaz.trimmed.spice",
 ])
 def test_missing_input(tree, path):
     (tree / path).unlink()
@@ -602,3 +622,183 @@ def test_source_of_missing_deck(tmp_path):
               "bench": [{"name": "deck", "deck": "bench/missing.sp"}]}
     with pytest.raises(datasheet.DatasheetError):
         datasheet.source_of(config, {"inputs": ["x.gds"]}, {"figure": "deck.gain_db"}, root=tmp_path)
+
+
+# MACRO
+
+LEF = "build/lef/brukaz.lef"
+
+
+def change_lef(tree, old, new):
+    """Edit the LEF as if the macro's sign-off had run on the new file."""
+    path = tree / LEF
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    report = tree / "build/signoff/brukaz_macro/report.json"
+    content = json.loads(report.read_text())
+    content["inputs"][LEF] = hashlib.sha256(path.read_bytes()).hexdigest()
+    report.write_text(json.dumps(content))
+
+
+def macro_section(text):
+    return text.split("## Macro\n", 1)[1].split("\n## ", 1)[0]
+
+
+def test_macro(tree):
+    text = generated(tree)
+    section = macro_section(text)
+    assert "![brukaz](brukaz.png)" in section
+    assert "It is 100.0 x 80.0 um, 0.0080 mm2." in section
+    assert "layout/lef.py writes in `make gds` (build/lef/brukaz.lef)" in section
+    assert "`signoff run signoff/brukaz_macro.toml` checked" in section
+    assert text.index("## Macro\n") < text.index("## Layout\n")
+
+    pins = section.split("| Pin | Direction | Use | Metal | Side |\n|---|---|---|---|---|\n", 1)[1]
+    pins = pins.split("\n\n", 1)[0].splitlines()
+    assert pins == ["| VDD | inout | power | TopMetal2 | ring at the edge |",
+                    "| VSS | inout | ground | TopMetal1 | ring 5 um inside the edge |",
+                    "| EN | input | signal | Metal3 | lower edge, x = 21.00 um |",
+                    "| TRIM0 | input | signal | Metal3 | lower edge, x = 34.50 um |",
+                    "| VBG | output | signal | Metal3 | lower edge, x = 61.00 um |",
+                    "| IPTAT | output | signal | Metal3 | lower edge, x = 72.26 um |"]
+
+    views = section.split("| View | File | Made by |\n|---|---|---|\n", 1)[1].strip().splitlines()
+    assert views == ["| Schematic netlist (SPICE) | design/brukaz.spice | source |",
+                     "| Symbol (xschem) | design/brukaz.sym | source |",
+                     "| Layout (GDS) | build/gds/brukaz.gds | `make gds` |",
+                     "| Abstract (LEF) | build/lef/brukaz.lef | `make gds` |",
+                     "| Extracted netlist | build/extracted/brukaz.trimmed.spice | `make gds` |",
+                     "| Error model (Python) | model/ | source, run by `make model` |",
+                     "| Datasheet | doc/datasheet.md | `make datasheet` |"]
+
+    assert "| brukaz (macro) | 100.0 x 80.0 um | 0.0080 mm2 |" in text
+    assert ("The macro's rows come from `signoff run signoff/brukaz_macro.toml` (verdict PASS)"
+            in text)
+
+
+def test_macro_block_row(tree):
+    text = generated(tree)
+    row = ("| brukaz (macro) | VBG error from the typical nominal on the whole extracted macro, "
+           "3.0 and 3.6 V at -40 and 125 C | ±20 mV | 8.13 mV | slow temp=125 vdd=3.6 | X | met |")
+    assert row in text
+    blocks = [line for line in text.splitlines() if line.startswith("| brukaz")
+              and line.count("|") == 8]
+    assert blocks[-1] == row
+    assert blocks[0].startswith("| brukaz_core |")
+
+
+@pytest.mark.parametrize("inputs, expected", [
+    (["build/extracted/brukaz.trimmed.spice", "bench/op.sp"], "X"),
+    (["design/brukaz.spice", "bench/op.sp"], "S"),
+])
+def test_source_of_macro(inputs, expected):
+    config = datasheet.read_config(CASE / "brukaz_macro.toml")
+    row = {"figure": "op.vbg_error_mv"}
+    assert datasheet.source_of(config, {"inputs": inputs}, row, root=ROOT) == expected
+
+
+@pytest.mark.parametrize("rects, side", [
+    (["RECT 20.85 0 21.15 1 ;", "RECT 0 40 1 40.4 ;"], "lower edge, x = 21.00 um, left edge, y = 40.20 um"),
+    (["RECT 0 40 1 40.4 ;", "RECT 20.85 0 21.15 1 ;"], "lower edge, x = 21.00 um, left edge, y = 40.20 um"),
+    (["RECT 20.85 10 21.15 11 ;", "RECT 99 20 100 20.3 ;"], "right edge, y = 20.15 um"),
+    (["RECT 30 79 30.3 80 ;", "RECT 20 79 20.3 80 ;"], "upper edge, x = 20.15 um, upper edge, x = 30.15 um"),
+    (["RECT 0 0 1 1 ;"], "lower edge, x = 0.50 um, left edge, y = 0.50 um"),
+])
+def test_pin_sides(tree, rects, side):
+    change_lef(tree, "        RECT 20.85 0 21.15 1 ;\n", "".join(f"        {rect}\n" for rect in rects))
+    assert f"| EN | input | signal | Metal3 | {side} |" in generated(tree)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 1, 2, 0), (2, 0, 3, 1)])
+def test_ring_in_any_order(tree, order):
+    ring = ["RECT 5 5 95 9 ;", "RECT 5 71 95 75 ;", "RECT 5 9 9 71 ;", "RECT 91 9 95 71 ;"]
+    change_lef(tree, "".join(f"        {rect}\n" for rect in ring),
+               "".join(f"        {ring[index]}\n" for index in order))
+    assert "| VSS | inout | ground | TopMetal1 | ring 5 um inside the edge |" in generated(tree)
+
+
+def test_open_ring(tree):
+    change_lef(tree, "        RECT 91 9 95 71 ;\n", "        RECT 91 9 95 60 ;\n")
+    assert "| VSS | inout | ground | TopMetal1 | inside the outline |" in generated(tree)
+
+
+def test_signal_ring_off_the_edge(tree):
+    change_lef(tree, "    USE GROUND ;", "    USE SIGNAL ;")
+    assert_fails(tree, "signal pin VSS touches no edge")
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("  SIZE 100 BY 80 ;\n", "", ("no SIZE",)),
+    ("  SIZE 100 BY 80 ;", "  SIZE 100 80 ;", ("cannot read", "SIZE 100 80")),
+    ("RECT 20.85 0 21.15 1 ;", "RECT 20.85 10 21.15 11 ;", ("signal pin EN touches no edge",)),
+    ("RECT 60.8 0 61.2 1 ;", "RECT 60.8 0 61.2 ;", ("line 59", "cannot read")),
+    ("RECT 60.8 0 61.2 1 ;", "RECT 60.8 0 6l.2 1 ;", ("line 59", "'6l.2' is not a number")),
+    ("RECT 60.8 0 61.2 1 ;", "RECT 60.8 0 61.2 0 ;", ("line 59", "no area")),
+    ("RECT 60.8 0 61.2 1 ;", "RECT 99.8 0 100.2 1 ;", ("line 59", "outside SIZE 100 BY 80")),
+    ("LAYER TopMetal2 ;", "LAYER TopMetal3 ;", ("line 20", "names no routing layer")),
+    ("    LAYER Metal1 ;", "    LAYER Metal9 ;", ("line 71", "names no routing layer")),
+    ("    LAYER Metal1 ;", "    LAYER Metal1", ("line 71", "cannot read")),
+    ("    DIRECTION OUTPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER Metal3 ;\n        RECT 60.8",
+     "    DIRECTION OUTPUT ;\n    USE SIGNAL ;\n    PORT\n        RECT 60.8", ("RECT before any LAYER",)),
+    ("    USE POWER ;\n", "", ("PIN VDD has no USE",)),
+    ("    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER Metal3 ;\n        RECT 20.85 0 21.15 1 ;\n",
+     "    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER Metal3 ;\n", ("PIN EN has no RECT",)),
+    ("  END IPTAT\n", "", ("line 69", "cannot read 'OBS'")),
+    ("  END IPTAT\n", "  END VBG\n", ("line 69", "'END VBG' closes no open block")),
+    ("END brukaz\n\nEND LIBRARY\n", "", ("ends inside MACRO brukaz",)),
+    ("  ORIGIN 0 0 ;", "  ORIGIN 0 -5 ;", ("ORIGIN 0 -5",)),
+    ("  PIN VBG\n", "  PIN EN\n", ("PIN EN is given twice",)),
+    ("    USE SIGNAL ;\n    PORT\n      LAYER Metal3 ;\n        RECT 60.8",
+     "    USE SIGNAL ;\n    SPARE 1 ;\n    PORT\n      LAYER Metal3 ;\n        RECT 60.8",
+     ("cannot read 'SPARE 1 ;'",)),
+    ("MACRO brukaz\n", "MACRO nokit\n", ("closes no open block",)),
+])
+def test_garbled_lef(tree, old, new, words):
+    change_lef(tree, old, new)
+    assert_fails(tree, "brukaz.lef", *words)
+
+
+def test_lef_of_another_macro(tree):
+    path = tree / LEF
+    path.write_text(path.read_text().replace("brukaz", "nokit"))
+    assert_fails(tree, "no MACRO brukaz, only nokit")
+
+
+def test_missing_lef(tree):
+    (tree / LEF).unlink()
+    assert_fails(tree, "brukaz.lef: not found", "make gds")
+
+
+def test_missing_macro_picture(tree):
+    (tree / "doc" / "brukaz.png").unlink()
+    assert_fails(tree, "brukaz.png: not found", "make layout")
+
+
+def test_lef_changed_since_signoff(tree):
+    path = tree / LEF
+    path.write_text(path.read_text() + "# written again\n")
+    assert_fails(tree, "brukaz.lef has changed since signoff run signoff/brukaz_macro.toml")
+
+
+def test_lef_not_among_run_inputs(tree):
+    report = tree / "build/signoff/brukaz_macro/report.json"
+    content = json.loads(report.read_text())
+    del content["inputs"][LEF]
+    report.write_text(json.dumps(content))
+    assert_fails(tree, "signoff run signoff/brukaz_macro.toml lists no input build/lef/brukaz.lef")
+
+
+def test_lef_size_against_gds(tree):
+    change_lef(tree, "  SIZE 100 BY 80 ;", "  SIZE 100 BY 81 ;")
+    assert_fails(tree, "SIZE 100 BY 81", "differs from the 100 x 80 um")
+
+
+def test_missing_macro_run(tree):
+    shutil.rmtree(tree / "build/signoff/brukaz_macro")
+    assert_fails(tree, "brukaz_macro", "run the sign-off first")
+
+
+def test_missing_macro_configuration(tree):
+    (tree / "signoff" / "brukaz_macro.toml").unlink()
+    assert_fails(tree, "brukaz_macro.toml: not found")

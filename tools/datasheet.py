@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import hashlib
 import io
 import json
 import math
@@ -21,6 +22,10 @@ import figures  # noqa: E402
 import trim_sweep  # noqa: E402
 
 TOP = "brukaz"
+MACRO = "brukaz_macro"          # configuration of the placed macro
+MACRO_BLOCK = f"{TOP} (macro)"
+SYMBOL = Path("design") / f"{TOP}.sym"
+MODEL = Path("model")
 MODEL_RUN = Path("signoff/brukaz/spec/model/tt")
 VBE_CARD = (0.65, 0.96)         # V, npn13G2 model card's stated range
 ACCURACY_ROW = "accuracy"
@@ -46,6 +51,17 @@ PNG_LIMIT = 60_000              # bytes
 FIGURE_LINE = re.compile(r"([a-z0-9_]+) = (\S+)")
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 SIGNOFF_RUN = "signoff run signoff/{name}.toml"
+
+ROUTING_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+LEF_DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
+LEF_USES = ("SIGNAL", "ANALOG", "POWER", "GROUND")
+SUPPLY_USES = ("POWER", "GROUND")
+LEF_OPENS = {None: ("UNITS", "MACRO"), "MACRO": ("PIN", "OBS"), "PIN": ("PORT",)}
+LEF_STATEMENTS = {None: ("VERSION", "BUSBITCHARS", "DIVIDERCHAR"), "UNITS": ("DATABASE",),
+                  "MACRO": ("CLASS", "FOREIGN", "ORIGIN", "SIZE", "SYMMETRY"),
+                  "PIN": ("DIRECTION", "USE", "SHAPE"), "PORT": ("LAYER", "RECT"),
+                  "OBS": ("LAYER", "RECT")}
+ON_EDGE = 1e-6                  # um
 
 
 class DatasheetError(Exception):
@@ -75,6 +91,27 @@ def read_config(path):
                 config[key] = value + config.get(key, [])
             else:
                 config.setdefault(key, value)
+    return expand_vars(config)
+
+
+def expand_vars(config):
+    """Paths of [library] and [[cell]] with the entries of [vars] put in, as signoff reads them."""
+    names = config.get("vars", {})
+
+    def put(value):
+        if isinstance(value, str):
+            return re.sub(r"\$(?:\{(\w+)\}|(\w+))",
+                          lambda match: str(names.get(match.group(1) or match.group(2), match.group(0))),
+                          value)
+        if isinstance(value, list):
+            return [put(item) for item in value]
+        if isinstance(value, dict):
+            return {key: put(item) for key, item in value.items()}
+        return value
+
+    for key in ("library", "cell"):
+        if key in config:
+            config[key] = put(config[key])
     return config
 
 
@@ -250,6 +287,187 @@ def spread(values):
     values = np.asarray(values, dtype=float)
     sigma = values.std(ddof=1)
     return values.mean() - 3 * sigma, values.mean() + 3 * sigma
+
+
+# MACRO ABSTRACT
+
+def lef_number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{where}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{where}: '{text}' is not finite")
+    return value
+
+
+def read_lef(path, cell):
+    """Size and pins of the one MACRO of a LEF in the subset that layout/lef.py
+    writes. Any other statement is refused rather than skipped."""
+    path = need(path, "make gds writes it")
+    macro, size, pins, obstructions = None, None, [], []
+    stack = []
+    layer = None
+    for count, raw in enumerate(path.read_text().splitlines(), start=1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        words = line.split()
+        key = words[0]
+        block = stack[-1][0] if stack else None
+        where = f"{path}: line {count}"
+
+        # blocks
+        if key in LEF_OPENS.get(block, ()):
+            named = key in ("MACRO", "PIN")
+            if len(words) != (2 if named else 1):
+                raise DatasheetError(f"{where}: cannot read '{line}'")
+            closer = [words[1]] if named else (["UNITS"] if key == "UNITS" else [])
+            stack.append((key, closer))
+            if key == "MACRO":
+                if macro is not None:
+                    raise DatasheetError(f"{where}: a second MACRO, {words[1]}")
+                macro = words[1]
+            elif key == "PIN":
+                if any(pin["name"] == words[1] for pin in pins):
+                    raise DatasheetError(f"{where}: PIN {words[1]} is given twice")
+                pins.append({"name": words[1], "direction": None, "use": None, "rects": []})
+            layer = None
+            continue
+        if key == "END":
+            if not stack and words == ["END", "LIBRARY"]:
+                continue
+            if not stack or words[1:] != stack[-1][1]:
+                raise DatasheetError(f"{where}: '{line}' closes no open block")
+            stack.pop()
+            layer = None
+            continue
+
+        # statements
+        if key not in LEF_STATEMENTS.get(block, ()) or len(words) < 2 or words[-1] != ";":
+            raise DatasheetError(f"{where}: cannot read '{line}'")
+        values = words[1:-1]
+        if key == "SIZE":
+            if len(values) != 3 or values[1] != "BY":
+                raise DatasheetError(f"{where}: cannot read '{line}'")
+            size = (lef_number(values[0], where), lef_number(values[2], where))
+            if min(size) <= 0:
+                raise DatasheetError(f"{where}: SIZE {values[0]} BY {values[2]} is not positive")
+        elif key == "ORIGIN":
+            if len(values) != 2 or any(lef_number(value, where) != 0 for value in values):
+                raise DatasheetError(f"{where}: ORIGIN {' '.join(values)} is not 0 0")
+        elif key in ("DIRECTION", "USE"):
+            known = LEF_DIRECTIONS if key == "DIRECTION" else LEF_USES
+            if len(values) != 1 or values[0] not in known:
+                raise DatasheetError(f"{where}: unknown {key} '{' '.join(values)}'")
+            pins[-1][key.lower()] = values[0]
+        elif key == "LAYER":
+            if len(values) != 1 or values[0] not in ROUTING_LAYERS:
+                raise DatasheetError(f"{where}: '{line}' names no routing layer of SG13G2")
+            layer = values[0]
+        elif key == "RECT":
+            if layer is None:
+                raise DatasheetError(f"{where}: RECT before any LAYER")
+            if len(values) != 4:
+                raise DatasheetError(f"{where}: cannot read '{line}'")
+            x0, y0, x1, y1 = (lef_number(value, where) for value in values)
+            box = (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+            if box[0] == box[2] or box[1] == box[3]:
+                raise DatasheetError(f"{where}: RECT {' '.join(values)} has no area")
+            (pins[-1]["rects"] if block == "PORT" else obstructions).append((layer, count, *box))
+
+    if stack:
+        raise DatasheetError(f"{path}: ends inside {stack[-1][0]} {' '.join(stack[-1][1])}".rstrip())
+    if macro != cell:
+        raise DatasheetError(f"{path}: no MACRO {cell}" + (f", only {macro}" if macro else ""))
+    if size is None:
+        raise DatasheetError(f"{path}: MACRO {cell} has no SIZE")
+    if not pins:
+        raise DatasheetError(f"{path}: MACRO {cell} has no PIN")
+    width, height = size
+    for pin in pins:
+        for key in ("direction", "use"):
+            if pin[key] is None:
+                raise DatasheetError(f"{path}: PIN {pin['name']} has no {key.upper()}")
+        if not pin["rects"]:
+            raise DatasheetError(f"{path}: PIN {pin['name']} has no RECT")
+    for _, count, x0, y0, x1, y1 in [rect for pin in pins for rect in pin["rects"]] + obstructions:
+        if x0 < -ON_EDGE or y0 < -ON_EDGE or x1 > width + ON_EDGE or y1 > height + ON_EDGE:
+            raise DatasheetError(f"{path}: line {count}: RECT {x0:g} {y0:g} {x1:g} {y1:g} lies "
+                                 f"outside SIZE {width:g} BY {height:g}")
+    return {"width": width, "height": height,
+            "pins": [dict(pin, rects=[(layer, *box) for layer, _, *box in pin["rects"]])
+                     for pin in pins]}
+
+
+def frame_inset(boxes, width, height):
+    """Distances of a closed ring of rectangles from the outline, or None if they
+    form no ring. A ring covers the bounding box of its rectangles less exactly
+    one rectangular hole that touches none of its sides."""
+    xs = sorted({x for box in boxes for x in (box[0], box[2])})
+    ys = sorted({y for box in boxes for y in (box[1], box[3])})
+    holes = [(row, column)
+             for row, (bottom, top) in enumerate(zip(ys, ys[1:]))
+             for column, (left, right) in enumerate(zip(xs, xs[1:]))
+             if not any(box[0] <= left and right <= box[2] and box[1] <= bottom and top <= box[3]
+                        for box in boxes)]
+    if not holes:
+        return None
+    rows = sorted({row for row, _ in holes})
+    columns = sorted({column for _, column in holes})
+    if (len(holes) != len(rows) * len(columns) or rows[-1] - rows[0] + 1 != len(rows)
+            or columns[-1] - columns[0] + 1 != len(columns)):
+        return None
+    if rows[0] == 0 or columns[0] == 0 or rows[-1] == len(ys) - 2 or columns[-1] == len(xs) - 2:
+        return None
+    return (xs[0], ys[0], width - xs[-1], height - ys[-1])
+
+
+def pin_side(pin, width, height, where):
+    """Where a pin meets the outline, in words. A signal pin must reach an edge."""
+    boxes = [rect[1:] for rect in pin["rects"]]
+    places = set()
+    for x0, y0, x1, y1 in boxes:
+        across, up = (x0 + x1) / 2, (y0 + y1) / 2
+        for order, touches, edge, position in ((0, y0 <= ON_EDGE, "lower", f"x = {across:.2f}"),
+                                               (1, y1 >= height - ON_EDGE, "upper", f"x = {across:.2f}"),
+                                               (2, x0 <= ON_EDGE, "left", f"y = {up:.2f}"),
+                                               (3, x1 >= width - ON_EDGE, "right", f"y = {up:.2f}")):
+            if touches:
+                places.add((order, across if order < 2 else up, f"{edge} edge, {position} um"))
+    if not places and pin["use"] not in SUPPLY_USES:
+        raise DatasheetError(f"{where}: signal pin {pin['name']} touches no edge of the outline, "
+                             "so the next level cannot route to it")
+
+    inset = frame_inset(boxes, width, height) if len(boxes) >= 4 else None
+    if inset is not None:
+        low, high = min(inset), max(inset)
+        if high <= ON_EDGE:
+            return "ring at the edge"
+        if high - low <= ON_EDGE:
+            return f"ring {low:g} um inside the edge"
+        return f"ring {low:g} to {high:g} um inside the edge"
+    if places:
+        return ", ".join(words for *_, words in sorted(places))
+    return "inside the outline"
+
+
+def check_run_input(path, key, report, run):
+    """The run's report holds the hash of exactly this file."""
+    inputs = report.get("inputs")
+    if not isinstance(inputs, dict) or key not in inputs:
+        raise DatasheetError(f"{run} lists no input {key}")
+    if inputs[key] != hashlib.sha256(Path(path).read_bytes()).hexdigest():
+        raise DatasheetError(f"{path} has changed since {run}, run it again")
+
+
+def gds_size(path, name):
+    import gdstk
+    cells = [cell for cell in gdstk.read_gds(str(path)).top_level() if cell.name == name]
+    if not cells:
+        raise DatasheetError(f"{path}: no top cell {name}")
+    (left, bottom), (right, top) = cells[0].bounding_box()
+    return right - left, top - bottom
 
 
 # ELECTRICAL TABLE
@@ -452,6 +670,9 @@ class Datasheet:
         for block in drawn_leaves(self.config):
             rows, _ = electrical_rows(block, read_config(self.signoff / f"{block}.toml"), self.build)
             self.block_rows += [dict(row, block=block) for row in rows]
+        self.macro_config = read_config(self.signoff / f"{MACRO}.toml")
+        rows, self.macro_report = electrical_rows(MACRO, self.macro_config, self.build)
+        self.block_rows += [dict(row, block=MACRO_BLOCK) for row in rows]
         self.read_model()
         self.vbe = self.read_vbe()
         self.nominal = self.read_nominal()
@@ -476,6 +697,7 @@ class Datasheet:
                                           "gain_db", "ugf_hz", "pm_deg", "pm_1p_deg")
                      for corner in self.corners}
         self.layout = self.read_layout()
+        self.macro = self.read_macro()
         self.diagram = self.read_diagram()
 
         self.figure_tc = self.plot_tc()
@@ -614,17 +836,54 @@ class Datasheet:
 
     def read_layout(self):
         """Name, picture and size of every drawn leaf, in the configuration's order."""
-        import gdstk
         leaves = []
         for name in drawn_leaves(self.config):
             picture = need(self.doc / f"{name}.png", "make layout draws it")
             gds = need(self.build / "gds" / f"{name}.gds", "make gds draws it")
-            cells = [cell for cell in gdstk.read_gds(str(gds)).top_level() if cell.name == name]
-            if not cells:
-                raise DatasheetError(f"{gds}: no top cell {name}")
-            (left, bottom), (right, top) = cells[0].bounding_box()
-            leaves.append((name, picture.name, right - left, top - bottom))
+            leaves.append((name, picture.name, *gds_size(gds, name)))
         return leaves
+
+    def built(self, path):
+        """A path of a configuration in build/, found under --build."""
+        parts = Path(path).parts
+        if not parts or parts[0] != "build":
+            raise DatasheetError(f"{self.signoff / MACRO}.toml: {path} is not in build/")
+        return self.build.joinpath(*parts[1:])
+
+    def read_macro(self):
+        """Picture, size, pins and views of the placed macro. The size and pins are
+        the LEF's, which must be the file that the macro's sign-off checked and
+        must agree with the GDS."""
+        config = self.macro_config
+        where = f"{self.signoff / MACRO}.toml"
+        library = config.get("library", {})
+        if library.get("cells") != [TOP]:
+            raise DatasheetError(f"{where}: cells must be [\"{TOP}\"]")
+        lefs = library.get("lef", [])
+        extracted = [cell.get("extracted") for cell in config.get("cell", []) if cell.get("name") == TOP]
+        if len(lefs) != 1 or len(extracted) != 1 or not extracted[0]:
+            raise DatasheetError(f"{where}: one LEF and one extracted netlist of {TOP} expected")
+        views = {"schematic": library.get("schematic", ""), "layout": library.get("layout", "")}
+        if not all(views.values()):
+            raise DatasheetError(f"{where}: [library] needs layout and schematic")
+        views = {key: value.format(cell=TOP) for key, value in views.items()}
+        views.update(lef=lefs[0], extracted=extracted[0])
+
+        picture = need(self.doc / f"{TOP}.png", "make layout draws it")
+        lef = read_lef(self.built(views["lef"]), TOP)
+        check_run_input(self.built(views["lef"]), views["lef"], self.macro_report,
+                        SIGNOFF_RUN.format(name=MACRO))
+        gds = need(self.built(views["layout"]), "make gds draws it")
+        size = gds_size(gds, TOP)
+        if any(abs(drawn - given) > ON_EDGE for drawn, given in zip(size, (lef["width"], lef["height"]))):
+            raise DatasheetError(f"{self.built(views['lef'])}: SIZE {lef['width']:g} BY {lef['height']:g} "
+                                 f"differs from the {size[0]:g} x {size[1]:g} um of {gds}")
+        need(self.built(views["extracted"]), "make gds extracts it")
+        for source in (views["schematic"], SYMBOL, MODEL):
+            need(PROJECT / source)
+        sides = [pin_side(pin, lef["width"], lef["height"], self.built(views["lef"]))
+                 for pin in lef["pins"]]
+        return dict(lef, picture=picture.name, sides=sides, views=views)
 
     def read_diagram(self):
         readme = need(PROJECT / "README.md").read_text()
@@ -1046,6 +1305,39 @@ class Datasheet:
                   f"{number(noise['rms_10hz_100khz_uv'])} uV rms from 10 Hz to 100 kHz."]
         return "\n".join(lines)
 
+    def macro_text(self):
+        width, height = self.macro["width"], self.macro["height"]
+        views = self.macro["views"]
+        lines = ["## Macro",
+                 "",
+                 f"![{TOP}]({self.macro['picture']})",
+                 "",
+                 f"The hard macro {TOP} contains the drawn leaves, placed and wired. It is "
+                 f"{width:.1f} x {height:.1f} um, {width * height / 1e6:.4f} mm2. The size and the "
+                 f"pins below are read from the LEF that layout/lef.py writes in `make gds` "
+                 f"({views['lef']}), the file that `{SIGNOFF_RUN.format(name=MACRO)}` checked. "
+                 "A signal pin must reach an edge of the outline so that the next level can route "
+                 "to it. The position of a pin is its centre, measured from the lower left corner. "
+                 "Picture: `make layout`, drawn layout (X).",
+                 "",
+                 "| Pin | Direction | Use | Metal | Side |",
+                 "|---|---|---|---|---|"]
+        for pin, side in zip(self.macro["pins"], self.macro["sides"]):
+            metals = ", ".join(dict.fromkeys(rect[0] for rect in pin["rects"]))
+            lines.append(f"| {pin['name']} | {pin['direction'].lower()} | {pin['use'].lower()} | "
+                         f"{metals} | {side} |")
+        lines += ["",
+                  "| View | File | Made by |",
+                  "|---|---|---|",
+                  f"| Schematic netlist (SPICE) | {views['schematic']} | source |",
+                  f"| Symbol (xschem) | {SYMBOL} | source |",
+                  f"| Layout (GDS) | {views['layout']} | `make gds` |",
+                  f"| Abstract (LEF) | {views['lef']} | `make gds` |",
+                  f"| Extracted netlist | {views['extracted']} | `make gds` |",
+                  f"| Error model (Python) | {MODEL}/ | source, run by `make model` |",
+                  "| Datasheet | doc/datasheet.md | `make datasheet` |"]
+        return "\n".join(lines)
+
     def text(self):
         worst_compliance = min(values["iptat_compliance_v"] for values in self.iptat.values())
         worst_disabled = max(values["idd_disabled_ua"] for values in self.disabled.values())
@@ -1056,6 +1348,9 @@ class Datasheet:
         layout_lines = ["| Cell | Size | Area |", "|---|---|---|"]
         layout_lines += [f"| {name} | {width:.1f} x {height:.1f} um | {width * height / 1e6:.4f} mm2 |"
                          for name, _, width, height in self.layout]
+        macro_width, macro_height = self.macro["width"], self.macro["height"]
+        layout_lines.append(f"| {MACRO_BLOCK} | {macro_width:.1f} x {macro_height:.1f} um | "
+                            f"{macro_width * macro_height / 1e6:.4f} mm2 |")
         pictures = "\n\n".join(f"![{name}]({picture})" for name, picture, _, _ in self.layout)
         low, high = self.vbe
         verdict = self.report["verdict"]
@@ -1101,7 +1396,7 @@ Every row below comes from `{SIGNOFF_RUN.format(name=TOP)}` (verdict {verdict}) 
 
 {rows_markdown(self.rows)}
 
-The drawn blocks are signed off alone on their extracted layout, each in its own configuration.
+The drawn blocks are signed off alone on their extracted layout, each in its own configuration. The macro's rows come from `{SIGNOFF_RUN.format(name=MACRO)}` (verdict {self.macro_report["verdict"]}) on the placed and wired macro.
 
 {chr(10).join(block_lines)}
 
@@ -1173,9 +1468,11 @@ IPTAT against its pin voltage, driven through 1 kOhm at a 3.0 V supply. {caption
 
 Supply current before and after EN falls through 1 kOhm at 40 us. The figure is the mean from {1e6 * self.disabled_window[0]:g} to {1e6 * self.disabled_window[1]:g} us, at most {number(worst_disabled)} uA. {caption(run_label(TOP, self.corners, self.source, 'disabled'))}
 
+{self.macro_text()}
+
 ## Layout
 
-Every leaf is drawn by its own gdstk script in layout/ (`make gds`), and each size is the bounding box of its GDS. Pictures: `make layout`, drawn layout (X).
+Every leaf is drawn by its own gdstk script in layout/ (`make gds`), and layout/macro.py places them in the macro. Each size is the bounding box of its GDS. Pictures: `make layout`, drawn layout (X).
 
 {chr(10).join(layout_lines)}
 
@@ -1209,7 +1506,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write doc/datasheet.md from the last sign-off run.")
     parser.add_argument("--build", default=str(PROJECT / "build"))
     parser.add_argument("--signoff", default=str(PROJECT / "signoff"), help="folder of the configurations")
-    parser.add_argument("--doc", default=str(PROJECT / "doc"), help="output folder, also holds brukaz_core.png")
+    parser.add_argument("--doc", default=str(PROJECT / "doc"), help="output folder, also holds the layout pictures")
     args = parser.parse_args(argv)
     try:
         sheet = Datasheet(args.build, args.signoff, args.doc)

@@ -1,0 +1,2 @@
+.subckt brukaz
+.ends brukaz

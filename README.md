@@ -199,6 +199,68 @@ the units spread along the whole row, each bit line carried tens of fF and
 coupled into its neighbours, and the trim bench read wrong steps
 (doc/failures.md).
 
+### Macro
+
+The macro `brukaz` places the five leaves and wires them in layout/macro.py,
+from one list of nets, the pin each reaches and the column it drops on. Eight
+Metal4 tracks run in a channel between the core and the lower row, and every
+drop onto them is a Metal3 or Metal5 column, so no router is needed and no
+column touches another net's track. T1 and T2 run side by side between D1 and
+D2, and GATE, the loop's widest swing, at the far edge of the channel. The
+core keeps at least 12 um to the rings and to the PTAT block, because its
+emitter and base spines (E, E2 and VB on Metal4) run down its left side and
+between its two arrays, with their Metal5 bus along its lower edge. The PTAT
+block is turned by 90 degrees, so its port edge faces the channel and its MIM
+plates lie at the far right, 85 um from the core.
+
+VDD runs on TopMetal2 over VSS on TopMetal1 in a 4 um ring along the edge,
+over a substrate tie with a via stack every 40 um. Both rings are joined by
+one bus across the macro between the channel and the lower row, and every
+leaf reaches the bus through one via stack and a short spur. The signal ports
+leave on Metal3 at the lower edge.
+
+![brukaz](doc/brukaz.png)
+
+The macro is 404.0 x 297.5 um (0.1202 mm2). Its LEF (build/lef/brukaz.lef)
+is written by layout/lef.py from the same pin list as the drawing, with the
+rest of every metal layer as obstruction.
+
+| Pin | Direction | Metal | Side | Position |
+|---|---|---|---|---|
+| VDD | inout, power | TopMetal2 | ring | 4 um wide along every edge |
+| VSS | inout, ground | TopMetal1 | ring | 4 um wide along every edge, under VDD |
+| EN | input | Metal3 | lower edge | x = 134.0 um |
+| TRIM5..TRIM0 | input | Metal3 | lower edge | x = 290.82 to 294.02 um, 0.64 um pitch |
+| VBG | output | Metal3 | lower edge | x = 344.0 um, 0.4 um wide |
+| IPTAT | output | Metal3 | lower edge | x = 288.26 um |
+
+The signal pins are 0.3 um wide (VBG 0.4 um) and 1 um long. The views are:
+
+| View | Path | Made by |
+|---|---|---|
+| SPICE | design/brukaz.spice and the leaves' files | hand-written |
+| GDS | build/gds/brukaz.gds | `make gds` (layout/macro.py) |
+| LEF | build/lef/brukaz.lef | `make gds` (layout/lef.py) |
+| Symbol | design/brukaz.sym, pins in the subcircuit's order | hand-written |
+| Model | model/brukaz_model.py | hand-written |
+| Datasheet | doc/datasheet.md | `make datasheet` |
+
+signoff/brukaz_macro.toml signs the macro off on its own: the kit's DRC, LVS
+of the flat macro against design/brukaz.spice (678 devices and 11 ports),
+the LEF check and one row, macro_vbg. The row holds VBG within 20 mV of the
+nominal at 3.0 and 3.6 V, -40 and 125 C at every corner, on Magic's
+extraction of the whole macro less its capacitors under 1 fF (2,334 of them,
+258 of 4,434 fF). It reads -6.81 to +8.13 mV, worst at slow, 125 C and 3.6 V
+(`signoff run signoff/brukaz_macro.toml`, X). In that run DRC took 12 s, LVS
+9 s, extraction 9 s and the row's 12 op runs 44 s, in 45 s of wall time and
+4.0 CPU-minutes on 8 cores. One op run at tt, 27 C and 3.3 V takes 30 s on
+one core and gives -0.003 mV, as the whole reference does with its leaves
+extracted one by one. With Magic's full extraction of the macro the same run
+took 6.5 minutes and gave -0.024 mV (`signoff sim` of the op bench, X), so
+the dropped capacitors are kept out as for the core (doc/design_review.rst,
+T3). layout/rules.py measures LU.b (worst 13.8 um, in the
+amplifier) and the wide-metal rules on the macro as on every leaf.
+
 ## Getting started
 
 The machine needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`
@@ -209,8 +271,8 @@ pending list.
 
 ```
 make typ     # VBG, its temperature sweep, supply current, start-up and worst VCE at tt, 3.3 V, 27 C
-make layout  # GDS and picture of every leaf, own rule script, each leaf's sign-off, then the benches at tt
-make test    # GDS, unit tests, own rule script, then signoff run on each leaf's configuration and the whole reference
+make layout  # GDS and picture of every leaf and the macro, own rule script, each block's sign-off, then the benches at tt
+make test    # GDS, unit tests, own rule script, then signoff run on each block's configuration and the whole reference
 make model CORNER=ss  # refit the error model at a corner (tt, ss, ff) and plot it against the transistors
 make datasheet  # doc/datasheet.md and its plots from the last signoff run in build/ (after make test)
 ```
@@ -228,7 +290,7 @@ Other targets:
 | `make crossings` | the benches at the range crossings (doc/crossings.md) |
 | `make mc VDD=3.0 TEMP=-40` | the op bench over 200 fixed-seed mismatch samples (CORNER=tt by default) |
 | `make gmid` | gm/ID tables of sg13_hv_nmos and sg13_hv_pmos into build/gmid |
-| `make gds` | the GDS of every leaf in build/gds, and the core's trimmed netlist that the reference simulates |
+| `make gds` | the GDS of every leaf and the macro in build/gds, the trimmed netlists of the core and the macro that their configurations simulate, and the macro's LEF |
 | `make code0` | VBG at code 0 against the reference without its trim cells, 125 C and 3.6 V, both with the PTAT block as a schematic (doc/trim.md) |
 
 ## Files
@@ -242,14 +304,17 @@ Other targets:
 | design/brukaz_startup.spice | enable clamps, start-up sense and injector |
 | design/brukaz_ptat.spice | P1, P2, PTAT copies, trim cells, the output follower MO, Cc and Rz |
 | design/nominal.spice | typical VBG and supply current that every bench is held to |
+| design/brukaz.sym | xschem symbol of the macro |
 | bench/*.sp | op, tc, psrr, startup, loop, trim, trimproc, iptat, disabled, load and noise benches, noise_devices for the devices' noise in ngspice, and core, cascode, amp, startup_block and ptat_block for each leaf alone |
 | bench/trim_sweep.spice | the trim bench's pin drive, written by tools/trim_sweep.py |
 | bench/no_trim_cells.patch, bench/ptat_schematic.patch | remove the trim cells, and the PTAT block's layout key, from copies for `make code0` |
 | layout/core.py | gdstk script of the core (npn array, rppd string, wiring, ties) and its PNG |
 | layout/cascode.py, layout/amp.py, layout/startup.py, layout/ptat.py | gdstk scripts of the other four leaves and their PNGs |
-| layout/draw.py | shapes, kit devices and pictures that the leaf scripts share |
+| layout/macro.py | gdstk script of the macro (placement, channel, rings, ports) and its PNG |
+| layout/lef.py | writes the macro's LEF from its pin list |
+| layout/draw.py | shapes, kit devices and pictures that the layout scripts share |
 | layout/pcells.py | draws one kit PCell into a GDS, under `$PYTHON_EXE` |
-| layout/parasitics.py | drops extracted capacitors under 1 fF from the core's netlist |
+| layout/parasitics.py | drops extracted capacitors under 1 fF from the core's and the macro's netlists |
 | layout/rules.py | own measure of LU.b and the wide-metal spacing rules on a GDS |
 | model/brukaz_model.py | the error model: fits, VBG(T) and the six error sources |
 | model/bench.py, model/decks.py | the `model` command bench: block simulations through signoff's header and netlist |
@@ -262,6 +327,7 @@ Other targets:
 | tools/crossings.py | writes the configuration of `make crossings` |
 | signoff/brukaz.toml | the whole reference's configuration: every leaf's layout key, the benches, the project's rows and the planted faults |
 | signoff/brukaz_core.toml, brukaz_cascode.toml, brukaz_amp.toml, brukaz_startup.toml, brukaz_ptat.toml | one configuration a leaf, with its one row |
+| signoff/brukaz_macro.toml | the macro's configuration: DRC, LVS, LEF and its one row on the extracted macro |
 | signoff/*.limits.toml | exact copies of the locked limits |
 | tests/ | unit tests, their cases and the planted faults |
 

@@ -117,3 +117,11 @@ A PMOS input pair under an NMOS mirror moves both input drains with the supply t
 
 ### Pair's bodies on VDD
 With the bodies on VDD the body effect lifts the pair's VSG, and TAIL with it, by about 0.2 V. The OUT-side device keeps at least 0.39 V of VSD at 3.0 V (slow, 125 C) and the tail keeps 0.25 V (slow, -40 C). A 5/20 um mirror in place of 10/10 um puts MIR near 1 V, closer to OUT, and lifts the gain to 62 to 65 dB. DC PSRR is 65.5 to 74.3 dB at tt, slow and fast, each at -40 and 125 C.
+
+## Macro
+
+### Own LU.b measure too slow on the macro
+layout/rules.py found the farthest N+ point by bisection on the ties grown by a Euclidean disk of several hundred sides. On the macro each growth took 20 to 30 s, and LU.b alone took 375 s (the core alone 187 s), which would have added six minutes to CI. The search now brackets the answer with a 32-gon drawn inside the circle, which holds the disk of cos(pi/32) of the radius at a small part of the cost, and runs the Euclidean growth only inside that bracket, on the N+ that the 32-gon leaves open and the ties near it. Every GDS gives the same worst distance within the 2 nm step (macro 13.816 um, core 2.101 um), and the six files take 77 s together.
+
+### Macro extraction before its trimmed netlist exists
+The macro's configuration names its trimmed netlist through `extracted`, and `signoff extract` refused to run on a clean tree because that file did not exist yet. The path is now a variable of the configuration, which `make gds` sets empty for the extraction that writes it.
