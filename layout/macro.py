@@ -9,7 +9,6 @@ from draw import GDS, METAL, PIN, TOPMETAL1, TOPVIA1, Drawing
 NAME = "brukaz"
 TOPVIA2, TOPMETAL2 = (133, 0), (134, 0)
 TOP_PIN = {"TopMetal1": (126, 2), "TopMetal2": (134, 2)}
-LEF_LAYER = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5"}
 
 # OUTLINE AND SUPPLY RINGS
 # The origin is the lower-left corner of the outline. VDD on TopMetal2 runs

@@ -8,7 +8,10 @@ through an NMOS follower that drives VBG. Because npn13G2 breaks down
 near 1.6 V, every collector sits under an sg13_hv NMOS cascode whose gate
 follows VBG, which holds every collector-emitter voltage near 1 V at any supply.
 The block also gives a PTAT current (IPTAT, 5 uA at 27 C), a static
-sign-and-magnitude trim on TRIM5..0 and an enable.
+sign-and-magnitude trim on TRIM5..0 and an enable. It is delivered as the
+placeable macro `brukaz`, 404.0 x 297.5 um, with supply rings on the top
+metals, its signal pins on Metal3 at the lower edge, a LEF and an xschem
+symbol (Layout, Macro).
 
 ```
  VDD ──┬───────────────┬──────────────────┬────────────────────┐
@@ -72,18 +75,20 @@ samples at each corner.
 
 The loop bench also prints the margin with 1 pF (86.2 to 88.7 degrees), the
 DC loop gain (59.1 to 60.6 dB) and the crossover (151 to 217 kHz) in the same
-run (X). Every leaf is also signed off alone in its own configuration in the
-same run, each with SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS
-match, and its row on Magic's extraction (X). The rows of the core and the
-cascodes are locked, the other three are the project's own.
+run (X). Every leaf and the macro are also signed off alone in their own
+configurations in the same run, each with SIGNOFF PASS: zero DRC errors in
+the kit's deck, an LVS match, and its row on Magic's extraction (X), with the
+LEF check on the macro. The rows of the core and the cascodes are locked, the
+other four are the project's own.
 
-| Leaf | Row | Limit | Result |
+| Block | Row | Limit | Result |
 |---|---|---|---|
 | brukaz_core | output at which the collector currents balance, core alone, -40 and 125 C | ±20 mV | -5.9 to +8.8 mV |
 | brukaz_cascode | highest collector voltage, 3.0 and 3.6 V, -40 and 125 C | ≤ 1.4 V | 1.227 V |
 | brukaz_amp | change of the systematic offset from 3.0 to 3.6 V at the loop's operating point, -40 and 125 C | ±0.4 mV | -0.08 to -0.21 mV |
 | brukaz_startup | largest injector current from 0.6 to 1 of the branch current, 3.0 and 3.6 V, -40 and 125 C | ≤ 10 nA | 0.0000015 nA |
 | brukaz_ptat | IPTAT against 5 uA forced in P2, into 2.5 V, 3.0 and 3.6 V, -40 and 125 C | ±2 % | -0.27 to +0.03 % |
+| brukaz (macro) | VBG error from the nominal on the whole extracted macro, 3.0 and 3.6 V, -40 and 125 C | ±20 mV | -6.8 to +8.1 mV |
 
 The start-up leaf's injector falls through 100 nA at 0.28 to 0.47 of the
 branch current at -40 C and at 0.14 to 0.19 at 125 C. At 125 C the figure
@@ -347,19 +352,22 @@ Other targets:
 `.ci/run` installs the Python packages (numpy, pytest, pytest-xdist, gdstk,
 klayout, matplotlib) into a virtual environment under build/, because a Debian
 python3 refuses pip installs into the system, puts it first on PATH and runs
-`make test`. That builds the five GDS files and the core's trimmed netlist,
-runs the unit tests on every core and layout/rules.py on every GDS, then
-`signoff run` on the five leaves' configurations side by side, and last on
-the whole reference. One mismatch sample of the op bench takes about 20 s of
-one core, and one sample of trimproc about 36 s. A run of `.ci/run` in a
-clean clone beside shared/ with an empty HOME (514 unit tests, `signoff run`
-on the six configurations with 180 mismatch samples, the model bench and the
-four planted faults) took 22.5 minutes and 115 CPU-minutes on 8 cores, with
-every configuration ending in SIGNOFF PASS. A later run of `.ci/run` in a
-clone with nothing beside it, after the layout scripts took their kit cells
-from layout/draw.py (every GDS unchanged), took 23.4 minutes and 119
-CPU-minutes, with the same verdicts and signoff's lock check not applicable. On a machine with 2 cores that
-CPU time is at least an hour of wall time, inside CI's 120 minutes (not run
-on such a machine). The datasheet (`python3 tools/datasheet.py`)
-was written from the earlier run's build/ folder, whose tables are the same. `make datasheet`, `make model`,
-`make mc`, `make code0` and `make crossings` are not part of CI.
+`make test`. That builds the six GDS files (five leaves and the macro), the
+trimmed netlists of the core and the macro and the macro's LEF, runs the unit
+tests on every core and layout/rules.py on every GDS, then `signoff run` on
+the six block configurations (five leaves and the macro) side by side, and
+last on the whole reference. One mismatch sample of the op bench takes about
+20 s of one core, and one sample of trimproc about 36 s. A run of `.ci/run`
+in a clean clone beside shared/ with an empty HOME (619 unit tests,
+`signoff run` on the seven configurations with 180 mismatch samples, the
+model bench and the four planted faults) took 25.1 minutes and 147
+CPU-minutes on 8 cores, with every configuration ending in SIGNOFF PASS. In
+that run the macro's configuration took 76 s for its row and 34 s for DRC,
+side by side with the leaves' configurations, and the whole reference took
+15 minutes for its rows and 5 minutes for the faults. The two runs before the
+macro took 22.5 and 23.4 minutes and 115 and 119 CPU-minutes; we have not
+traced how much of the difference is the macro and how much the machine. On
+a machine with 2 cores that CPU time is at least 74 minutes of wall time,
+inside CI's 120 minutes (not run on such a machine). The datasheet
+(`python3 tools/datasheet.py`) was written from that run's build/ folder.
+`make datasheet`, `make model`, `make mc`, `make code0` and `make crossings` are not part of CI.

@@ -76,7 +76,7 @@ Every row below comes from `signoff run signoff/brukaz.toml` (verdict PASS) at t
 | change of VBG when a load pushes 10 uA into VBG | ≤ 0.5 mV | 0.08041 mV | slow | 0.06656 to 0.08041 mV | X | met |
 | change of the amplifier's systematic offset from 3.0 to 3.6 V, amplifier alone (stretch) | ±0.4 mV | -0.1761 mV | fast | -0.1761 to -0.09731 mV | X | met (stretch) |
 
-The drawn blocks are signed off alone on their extracted layout, each in its own configuration.
+The drawn blocks are signed off alone on their extracted layout, each in its own configuration. The macro's rows come from `signoff run signoff/brukaz_macro.toml` (verdict PASS) on the placed and wired macro.
 
 | Block | Parameter | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -85,6 +85,7 @@ The drawn blocks are signed off alone on their extracted layout, each in its own
 | brukaz_startup | largest injector current from 0.6 to 1 of the branch current in the P1 copy, 3.0 and 3.6 V at -40 and 125 C | ≤ 10 nA | 1.50e-06 nA | tt temp=-40 vdd=3.6 | X | met |
 | brukaz_amp | change of the amplifier's systematic offset from 3.0 to 3.6 V, amplifier alone, at -40 and 125 C | ±0.4 mV | -0.212 mV | slow temp=125 | X | met |
 | brukaz_ptat | IPTAT against the 5 uA forced through P2, into 2.5 V, 3.0 and 3.6 V at -40 and 125 C | ±2 % | -0.2682 % | slow temp=125 vdd=3.0 | X | met |
+| brukaz (macro) | VBG error from the typical nominal on the whole extracted macro, 3.0 and 3.6 V at -40 and 125 C | ±20 mV | 8.13 mV | slow temp=125 vdd=3.6 | X | met |
 
 ## Temperature
 
@@ -96,7 +97,7 @@ VBG over temperature at each corner's process and supply. Run: signoff run signo
 
 ![Mismatch histogram](datasheet_mismatch.png)
 
-VBG error from the typical nominal over mismatch, untrimmed. Run: make mc, 200 samples, tt corner, 3.0 V, -40 C, drawn leaves extracted (X).
+VBG error from the typical nominal over mismatch, untrimmed. Run: signoff run signoff/brukaz.toml, 30 samples, tt/slow/fast, 3.0 V, -40 C, drawn leaves extracted (X).
 
 ## Start-up and enable
 
@@ -217,9 +218,39 @@ IPTAT against its pin voltage, driven through 1 kOhm at a 3.0 V supply. Run: sig
 
 Supply current before and after EN falls through 1 kOhm at 40 us. The figure is the mean from 140 to 240 us, at most 0.00317 uA. Run: signoff run signoff/brukaz.toml, disabled bench, tt, slow, fast, drawn leaves extracted (X).
 
+## Macro
+
+![brukaz](brukaz.png)
+
+The hard macro brukaz contains the drawn leaves, placed and wired. It is 404.0 x 297.5 um, 0.1202 mm2. The size and the pins below are read from the LEF that layout/lef.py writes in `make gds` (build/lef/brukaz.lef), the file that `signoff run signoff/brukaz_macro.toml` checked. A signal pin must reach an edge of the outline so that the next level can route to it. The position of a pin is its centre, measured from the lower left corner. Picture: `make layout`, drawn layout (X).
+
+| Pin | Direction | Use | Metal | Side |
+|---|---|---|---|---|
+| VDD | inout | power | TopMetal2 | ring at the edge |
+| VSS | inout | ground | TopMetal1 | ring at the edge |
+| EN | input | signal | Metal3 | lower edge, x = 134.00 um |
+| TRIM5 | input | signal | Metal3 | lower edge, x = 290.82 um |
+| TRIM4 | input | signal | Metal3 | lower edge, x = 291.46 um |
+| TRIM3 | input | signal | Metal3 | lower edge, x = 292.10 um |
+| TRIM2 | input | signal | Metal3 | lower edge, x = 292.74 um |
+| TRIM1 | input | signal | Metal3 | lower edge, x = 293.38 um |
+| TRIM0 | input | signal | Metal3 | lower edge, x = 294.02 um |
+| VBG | output | signal | Metal3 | lower edge, x = 344.00 um |
+| IPTAT | output | signal | Metal3 | lower edge, x = 288.26 um |
+
+| View | File | Made by |
+|---|---|---|
+| Schematic netlist (SPICE) | design/brukaz.spice | source |
+| Symbol (xschem) | design/brukaz.sym | source |
+| Layout (GDS) | build/gds/brukaz.gds | `make gds` |
+| Abstract (LEF) | build/lef/brukaz.lef | `make gds` |
+| Extracted netlist | build/extracted/brukaz.trimmed.spice | `make gds` |
+| Error model (Python) | model/ | source, run by `make model` |
+| Datasheet | doc/datasheet.md | `make datasheet` |
+
 ## Layout
 
-Every leaf is drawn by its own gdstk script in layout/ (`make gds`), and each size is the bounding box of its GDS. Pictures: `make layout`, drawn layout (X).
+Every leaf is drawn by its own gdstk script in layout/ (`make gds`), and layout/macro.py places them in the macro. Each size is the bounding box of its GDS. Pictures: `make layout`, drawn layout (X).
 
 | Cell | Size | Area |
 |---|---|---|
@@ -228,6 +259,7 @@ Every leaf is drawn by its own gdstk script in layout/ (`make gds`), and each si
 | brukaz_startup | 84.3 x 19.3 um | 0.0016 mm2 |
 | brukaz_amp | 72.8 x 42.8 um | 0.0031 mm2 |
 | brukaz_ptat | 186.7 x 121.0 um | 0.0226 mm2 |
+| brukaz (macro) | 404.0 x 297.5 um | 0.1202 mm2 |
 
 ![brukaz_core](brukaz_core.png)
 
@@ -243,9 +275,9 @@ Every leaf is drawn by its own gdstk script in layout/ (`make gds`), and each si
 
 ![Model against transistors](datasheet_model.png)
 
-VBG over temperature from the error model and from the transistors (extracted core and cascodes, other blocks schematic). Run: signoff run signoff/brukaz.toml, model bench, tt, error model (M).
+VBG over temperature from the error model and from the transistors (every drawn leaf extracted). Run: signoff run signoff/brukaz.toml, model bench, tt, error model (M).
 
-The error model computes VBG from the IS(T) relation of npn13G2, with EG and XTI fitted to VBE(T), NF(T) to dVBE(T), the Early voltage to a collector sweep and the collector-substrate leakage to the unit benches, all simulated at the tt corner and 3.3 V. The offset of the mirror and amplifier, from a block bench, puts IC1/IC2 - 1 at -1383 ppm, -0.7254 mV at VBG. The model's VBG(T) lies within 0.09146 mV of the transistors' (extracted core and cascodes, other blocks schematic) from -40 to 125 C.
+The error model computes VBG from the IS(T) relation of npn13G2, with EG and XTI fitted to VBE(T), NF(T) to dVBE(T), the Early voltage to a collector sweep and the collector-substrate leakage to the unit benches, all simulated at the tt corner and 3.3 V. The offset of the mirror and amplifier, from a block bench, puts IC1/IC2 - 1 at -1383 ppm, -0.7254 mV at VBG. The model's VBG(T) lies within 0.09146 mV of the transistors' (every drawn leaf extracted) from -40 to 125 C.
 
 | Fitted parameter | Value |
 |---|---|
