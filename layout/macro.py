@@ -111,12 +111,16 @@ PORT_PIN = 1.0      # length of a signal pin from the edge
 
 # LEAVES
 
-def leaf_pins():
+def leaf_cells():
+    return {leaf: gdstk.read_gds(str(GDS / f"{leaf}.gds")).top_level()[0] for leaf in PLACEMENT}
+
+
+def leaf_pins(cells):
     """Every port label of every leaf, in macro coordinates: {leaf: {name: (x, y, level)}}."""
     levels = {number: level for level, (number, _) in METAL.items()}
     found = {}
     for leaf, ((ox, oy), rotation) in PLACEMENT.items():
-        cell = gdstk.read_gds(str(GDS / f"{leaf}.gds")).top_level()[0]
+        cell = cells[leaf]
         angle = math.radians(rotation)
         pins = {}
         for label in cell.labels:
@@ -131,6 +135,20 @@ def leaf_pins():
 
 
 # SHAPES
+
+def ring_rects(band):
+    """The four sides of a ring band (distances from the edge), without overlap."""
+    outer, inner = band
+    return [(outer, outer, WIDTH - outer, inner), (outer, HEIGHT - inner, WIDTH - outer, HEIGHT - outer),
+            (outer, inner, inner, HEIGHT - inner), (WIDTH - inner, inner, WIDTH - outer, HEIGHT - inner)]
+
+
+def port_column(name, pin, pins):
+    """Centre and width of a signal port's Metal3 column at the lower edge."""
+    leaf, label = pin
+    x = EN_COLUMN if name == "EN" else pins[leaf][label][0]
+    return x, (0.4 if label == "VBG" else COLUMN)
+
 
 def column(drawing, level, x, y0, y1, width=COLUMN):
     drawing.rect(METAL[level], x - width / 2, min(y0, y1) - 0.2, x + width / 2, max(y0, y1) + 0.2)
@@ -162,11 +180,9 @@ def spur(drawing, net, x, y):
 # DRAWING
 
 def draw_rings(drawing):
-    for layer, (outer, inner) in ((TOPMETAL2, VDD_RING), (TOPMETAL1, VSS_RING)):
-        drawing.rect(layer, outer, outer, WIDTH - outer, inner)
-        drawing.rect(layer, outer, HEIGHT - inner, WIDTH - outer, HEIGHT - outer)
-        drawing.rect(layer, outer, outer, inner, HEIGHT - outer)
-        drawing.rect(layer, WIDTH - inner, outer, WIDTH - outer, HEIGHT - outer)
+    for layer, band in ((TOPMETAL2, VDD_RING), (TOPMETAL1, VSS_RING)):
+        for rect in ring_rects(band):
+            drawing.rect(layer, *rect)
     drawing.ring(TIE, TIE, WIDTH - TIE, HEIGHT - TIE)
 
     # tie stacks, clear of the ports' columns at the lower edge
@@ -272,42 +288,36 @@ def draw_ports(drawing, pins):
         if source is None:
             continue
         leaf, pin = source
-        x, y, _ = pins[leaf][pin]
-        width = 0.4 if pin == "VBG" else COLUMN
-        if name == "EN":
-            stub(drawing, x, EN_COLUMN, y, 0.3)
-            drawing.via(2, EN_COLUMN, y)
-            x = EN_COLUMN
+        x_pin, y, _ = pins[leaf][pin]
+        x, width = port_column(name, source, pins)
+        if x != x_pin:
+            stub(drawing, x_pin, x, y, 0.3)
+            drawing.via(2, x, y)
         drawing.rect(METAL[3], x - width / 2, 0.0, x + width / 2, y)
         drawing.rect(PIN[3], x - width / 2, 0.0, x + width / 2, PORT_PIN)
         drawing.cell.add(gdstk.Label(name, (x, PORT_PIN / 2), layer=PIN[3][0], texttype=PIN[3][1]))
 
     for name, layer, (outer, inner) in (("VDD", "TopMetal2", VDD_RING), ("VSS", "TopMetal1", VSS_RING)):
         pin = TOP_PIN[layer]
-        drawing.rect(pin, outer, outer, WIDTH - outer, inner)
-        drawing.rect(pin, outer, HEIGHT - inner, WIDTH - outer, HEIGHT - outer)
-        drawing.rect(pin, outer, inner, inner, HEIGHT - inner)
-        drawing.rect(pin, WIDTH - inner, inner, WIDTH - outer, HEIGHT - inner)
+        for rect in ring_rects((outer, inner)):
+            drawing.rect(pin, *rect)
         drawing.cell.add(gdstk.Label(name, ((outer + inner) / 2, HEIGHT / 2), layer=pin[0], texttype=pin[1]))
 
 
 def build():
     top = gdstk.Cell(NAME)
     drawing = Drawing(top)
-    subcells = []
+    cells = leaf_cells()
     for leaf, (origin, rotation) in PLACEMENT.items():
-        library = gdstk.read_gds(str(GDS / f"{leaf}.gds"))
-        cell = library.top_level()[0]
-        top.add(gdstk.Reference(cell, origin, rotation=math.radians(rotation)))
-        subcells.append(cell)
+        top.add(gdstk.Reference(cells[leaf], origin, rotation=math.radians(rotation)))
 
-    pins = leaf_pins()
+    pins = leaf_pins(cells)
     draw_rings(drawing)
     draw_channel(drawing, pins)
     draw_direct(drawing, pins)
     draw_supplies(drawing, pins)
     draw_ports(drawing, pins)
-    draw.write(top, *subcells)
+    draw.write(top, *cells.values())
     return top
 
 
@@ -358,21 +368,17 @@ def layers():
 
 def pins():
     """Ports in the subcircuit's order, with their shapes, from the same list as the drawing."""
-    found = leaf_pins()
+    found = leaf_pins(leaf_cells())
     result = []
     for name, direction, source in PORTS:
         if source is None:
-            layer, (outer, inner) = ("TopMetal2", VDD_RING) if name == "VDD" else ("TopMetal1", VSS_RING)
-            rects = [(outer, outer, WIDTH - outer, inner, None),
-                     (outer, HEIGHT - inner, WIDTH - outer, HEIGHT - outer, None),
-                     (outer, inner, inner, HEIGHT - inner, None),
-                     (WIDTH - inner, inner, WIDTH - outer, HEIGHT - inner, None)]
+            layer, band = ("TopMetal2", VDD_RING) if name == "VDD" else ("TopMetal1", VSS_RING)
+            rects = [(*rect, None) for rect in ring_rects(band)]
             result.append({"name": name, "direction": direction, "use": "POWER" if name == "VDD" else "GROUND",
                            "layer": layer, "rects": rects})
             continue
-        leaf, pin = source
-        x = EN_COLUMN if name == "EN" else found[leaf][pin][0]
-        half = (0.4 if pin == "VBG" else COLUMN) / 2
+        x, width = port_column(name, source, found)
+        half = width / 2
         result.append({"name": name, "direction": direction, "use": "SIGNAL", "layer": "Metal3",
                        "rects": [(round(x - half, 3), 0.0, round(x + half, 3), PORT_PIN, "N")]})
     return result

@@ -26,6 +26,8 @@ TOPMETAL2 = (134, 0)
 # RULES
 TIE_REACH = 20.0  # um
 TIE_RESOLUTION = 0.002  # um, step of the farthest-point search
+COARSE_SIDES = 32  # sides of the polygon that brackets the tie reach
+COARSE = math.cos(math.pi / COARSE_SIDES)
 
 
 @dataclass(frozen=True)
@@ -150,10 +152,6 @@ def smallest_cover(nplus, ties, below, above, step, sizing):
         else:
             below = middle
     return above
-
-
-COARSE_SIDES = 32
-COARSE = math.cos(math.pi / COARSE_SIDES)
 
 
 def tie_reach(layout, top):
