@@ -97,8 +97,8 @@ leaks into the same pin. The amplifier alone has 58.7 to 68.8 dB of DC gain at
 its loop's operating point, and its offset moves by 0.09 to 0.21 mV from -40
 to 125 C.
 
-layout/rules.py measures LU.b and the wide-metal spacing rules on all five GDS
-files in CI. The worst tie distance is 2.1 um in the core, 7.3 um in the
+layout/rules.py measures LU.b and the wide-metal spacing rules on all six GDS
+files (five leaves and the macro) in CI, on the drawn layout. The worst tie distance is 2.1 um in the core, 7.3 um in the
 cascodes and the start-up leaf, 13.8 um in the amplifier and 11.4 um in the
 PTAT leaf, and no wide line is closer to its neighbour than its rule allows.
 
@@ -258,13 +258,14 @@ extraction of the whole macro less its capacitors under 1 fF (2,334 of them,
 258 of 4,434 fF). It reads -6.81 to +8.13 mV, worst at slow, 125 C and 3.6 V
 (`signoff run signoff/brukaz_macro.toml`, X). In that run DRC took 12 s, LVS
 9 s, extraction 9 s and the row's 12 op runs 44 s, in 45 s of wall time and
-4.0 CPU-minutes on 8 cores. One op run at tt, 27 C and 3.3 V takes 30 s on
-one core and gives -0.003 mV, as the whole reference does with its leaves
-extracted one by one. With Magic's full extraction of the macro the same run
+4.0 CPU-minutes on 8 cores. One op run at tt, 27 C and 3.3 V (`signoff sim`
+of the op bench, X) takes 30 s on one core and gives -0.003 mV, as the whole
+reference does with its leaves extracted one by one. With Magic's full extraction of the macro the same run
 took 6.5 minutes and gave -0.024 mV (`signoff sim` of the op bench, X), so
 the dropped capacitors are kept out as for the core (doc/design_review.rst,
 T3). layout/rules.py measures LU.b (worst 13.8 um, in the
-amplifier) and the wide-metal rules on the macro as on every leaf.
+amplifier) and the wide-metal rules on the macro's drawn GDS as on every
+leaf.
 
 ## Getting started
 
