@@ -367,8 +367,11 @@ that run the macro's configuration took 76 s for its row and 34 s for DRC,
 side by side with the leaves' configurations, and the whole reference took
 15 minutes for its rows and 5 minutes for the faults. The two runs before the
 macro took 22.5 and 23.4 minutes and 115 and 119 CPU-minutes; we have not
-traced how much of the difference is the macro and how much the machine. On
-a machine with 2 cores that CPU time is at least 74 minutes of wall time,
+traced how much of the difference is the macro and how much the machine. A
+last run in a clone with nothing beside it, after the macro script's helpers
+were merged (same merged geometry and LEF), took 25.6 minutes and 147
+CPU-minutes with the same verdicts, and signoff's lock check was not
+applicable there. On a machine with 2 cores that CPU time is at least 74 minutes of wall time,
 inside CI's 120 minutes (not run on such a machine). The datasheet
 (`python3 tools/datasheet.py`) was written from that run's build/ folder.
 `make datasheet`, `make model`, `make mc`, `make code0` and `make crossings` are not part of CI.
