@@ -6,13 +6,14 @@ CORNER ?= tt
 SAMPLES ?= 200
 SIM := signoff sim $(CONFIG) -j $(JOBS)
 
-LEAVES := core cascode startup amp ptat
+LEAVES := core cascode startup amp ptat curv
 GDS := $(LEAVES:%=build/gds/brukaz_%.gds) build/gds/brukaz.gds
 CORE_NETLIST := build/extracted/brukaz_core.trimmed.spice
+CURV_NETLIST := build/extracted/brukaz_curv.trimmed.spice
 MACRO_NETLIST := build/extracted/brukaz.trimmed.spice
 BLOCK_CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml))
 
-.PHONY: typ corners crossings mc model test gmid gds layout datasheet code0 clean
+.PHONY: typ corners crossings mc model test gmid gds layout datasheet code0 uncorrected trimproc6 clean
 
 typ: gds
 	$(SIM) op tc startup --corner tt --samples 0 --out build/typ
@@ -67,6 +68,33 @@ code0: gds
 	  echo "$$corner, 125 C, 3.6 V: VBG error $$with mV with the trim cells, $$without mV without"; \
 	done
 
+# VBG over temperature of the reference without its curvature correction
+# leaf, which the datasheet draws beside the corrected curve. The CSV is kept
+# in doc/, so the datasheet does not need this run.
+uncorrected: gds
+	rm -rf build/uncorrected
+	mkdir -p build/uncorrected/build
+	cp -r design bench tools layout signoff build/uncorrected/
+	cp -r build/gds build/extracted build/uncorrected/build/
+	cd build/uncorrected && patch -s -p1 < bench/no_curvature_leaf.patch
+	cd build/uncorrected && signoff sim signoff/brukaz.toml -j $(JOBS) tc --corner tt,slow,fast \
+	  --samples 0 --out run > ../uncorrected.log 2>&1 || true
+	python3 tools/datasheet.py --uncorrected build/uncorrected/run/spec/tc
+	@cat doc/tc_uncorrected.csv
+
+# The trim procedure read after the trim at six temperatures instead of the
+# four that the sign-off reads. Its rows hold as in the sign-off.
+trimproc6: gds
+	rm -rf build/trimproc6
+	mkdir -p build/trimproc6/build
+	cp -r design bench tools layout signoff build/trimproc6/
+	cp -r build/gds build/extracted build/trimproc6/build/
+	sed -i 's/^set after_trim = .*/set after_trim = ( -40 0 75 100 125 )/' build/trimproc6/bench/trimproc.sp
+	grep -q "^set after_trim = ( -40 0 75 100 125 )" build/trimproc6/bench/trimproc.sp
+	cd build/trimproc6 && signoff sim signoff/brukaz.toml -j $(JOBS) trimproc --corner tt,slow,fast \
+	  --samples 30 --out run > ../trimproc6.log 2>&1 || true
+	@grep -E "^row " build/trimproc6.log
+
 gmid:
 	python3 tools/gmid.py --out build/gmid
 
@@ -77,6 +105,8 @@ gds:
 	python3 layout/macro.py
 	signoff extract signoff/brukaz_core.toml brukaz_core
 	python3 layout/parasitics.py build/extracted/brukaz_core.spice $(CORE_NETLIST)
+	signoff extract -D netlist= signoff/brukaz_curv.toml brukaz_curv
+	python3 layout/parasitics.py build/extracted/brukaz_curv.spice $(CURV_NETLIST)
 	signoff extract -D netlist= signoff/brukaz_macro.toml brukaz
 	python3 layout/parasitics.py build/extracted/brukaz.spice $(MACRO_NETLIST)
 	python3 layout/lef.py

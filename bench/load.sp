@@ -14,15 +14,15 @@ rip iptat 0 100k
 
 * LOAD STEPS
 * Positive iload is drawn from VBG, so the reference sources it. The steps
-* are +1, -1, +10 and -10 uA, then no load again, 20 us each from 36 us, and
+* are +1, -1, +10 and -10 uA, then no load again, 24 us each from 40 us, and
 * each is averaged over its last 4 us. The no-load state is also averaged over
-* 32 to 36 us. At the slow corner the loop settles with a time constant of
-* about 1 us, and VBG needs about 16 us after a 10 uA step to come within
-* 10 nV, which sets the step length. The 1 GOhm is the output
-* impedance of the load source.
+* 36 to 40 us. At the slow corner the loop settles with a time constant of
+* 1.25 us, and VBG needs about 20 us after a 10 uA step to come within 50 nV,
+* which sets the step length. The 1 GOhm is the output impedance of the load
+* source.
 vsense vbg nload 0
-iload nload 0 pwl(0 0 36u 0 36.1u 1u 56u 1u 56.1u -1u 76u -1u 76.1u 10u
-+ 96u 10u 96.1u -10u 116u -10u 116.1u 0)
+iload nload 0 pwl(0 0 40u 0 40.1u 1u 64u 1u 64.1u -1u 88u -1u 88.1u 10u
++ 112u 10u 112.1u -10u 136u -10u 136.1u 0)
 rsource nload 0 1g
 
 .control
@@ -32,35 +32,35 @@ let load_i = vector(6)
 let load_vbg = vector(6)
 let load_pp = vector(6)
 let load_idd = vector(6)
-tran 50n 136u
+tran 50n 160u
 
 * meas keeps only 7 digits, which is 1 uV of VBG itself, so it averages the
 * deviation from 1.2 V and the offset is added back
 let vbg_dev = v(vbg) - 1.2
-meas tran load_dev0 avg vbg_dev from=32u to=36u
-meas tran load_dev1 avg vbg_dev from=52u to=56u
-meas tran load_dev2 avg vbg_dev from=72u to=76u
-meas tran load_dev3 avg vbg_dev from=92u to=96u
-meas tran load_dev4 avg vbg_dev from=112u to=116u
-meas tran load_dev5 avg vbg_dev from=132u to=136u
-meas tran load_pp0 pp vbg_dev from=32u to=36u
-meas tran load_pp1 pp vbg_dev from=52u to=56u
-meas tran load_pp2 pp vbg_dev from=72u to=76u
-meas tran load_pp3 pp vbg_dev from=92u to=96u
-meas tran load_pp4 pp vbg_dev from=112u to=116u
-meas tran load_pp5 pp vbg_dev from=132u to=136u
-meas tran load_i0 avg i(vsense) from=32u to=36u
-meas tran load_i1 avg i(vsense) from=52u to=56u
-meas tran load_i2 avg i(vsense) from=72u to=76u
-meas tran load_i3 avg i(vsense) from=92u to=96u
-meas tran load_i4 avg i(vsense) from=112u to=116u
-meas tran load_i5 avg i(vsense) from=132u to=136u
-meas tran load_idd0 avg i(vdd) from=32u to=36u
-meas tran load_idd1 avg i(vdd) from=52u to=56u
-meas tran load_idd2 avg i(vdd) from=72u to=76u
-meas tran load_idd3 avg i(vdd) from=92u to=96u
-meas tran load_idd4 avg i(vdd) from=112u to=116u
-meas tran load_idd5 avg i(vdd) from=132u to=136u
+meas tran load_dev0 avg vbg_dev from=36u to=40u
+meas tran load_dev1 avg vbg_dev from=60u to=64u
+meas tran load_dev2 avg vbg_dev from=84u to=88u
+meas tran load_dev3 avg vbg_dev from=108u to=112u
+meas tran load_dev4 avg vbg_dev from=132u to=136u
+meas tran load_dev5 avg vbg_dev from=156u to=160u
+meas tran load_pp0 pp vbg_dev from=36u to=40u
+meas tran load_pp1 pp vbg_dev from=60u to=64u
+meas tran load_pp2 pp vbg_dev from=84u to=88u
+meas tran load_pp3 pp vbg_dev from=108u to=112u
+meas tran load_pp4 pp vbg_dev from=132u to=136u
+meas tran load_pp5 pp vbg_dev from=156u to=160u
+meas tran load_i0 avg i(vsense) from=36u to=40u
+meas tran load_i1 avg i(vsense) from=60u to=64u
+meas tran load_i2 avg i(vsense) from=84u to=88u
+meas tran load_i3 avg i(vsense) from=108u to=112u
+meas tran load_i4 avg i(vsense) from=132u to=136u
+meas tran load_i5 avg i(vsense) from=156u to=160u
+meas tran load_idd0 avg i(vdd) from=36u to=40u
+meas tran load_idd1 avg i(vdd) from=60u to=64u
+meas tran load_idd2 avg i(vdd) from=84u to=88u
+meas tran load_idd3 avg i(vdd) from=108u to=112u
+meas tran load_idd4 avg i(vdd) from=132u to=136u
+meas tran load_idd5 avg i(vdd) from=156u to=160u
 
 let load_i[0] = load_i0
 let load_i[1] = load_i1

@@ -13,6 +13,7 @@ xcasc T1 T2 C1 C2 VBG VCASC VSS brukaz_cascode
 xamp VDD VSS T1 T2 OUT D2 brukaz_amp
 xstart VDD VSS EN D1 D2 OUT LX VBN VCASC brukaz_startup
 xptat VDD VSS D1 D2 T1 T2 VBN VCASC LY VBG IPTAT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 brukaz_ptat
+xcurv VDD VSS EN D2 VBG T2 C1 brukaz_curv
 .ends brukaz_loop
 
 vdd vdd 0 {vdd}

@@ -53,21 +53,34 @@ cl vbg 0 {cload}
 rip iptat 0 100k
 
 * One run of the whole reference costs about 0.1 s of CPU a microsecond.
-* A sample takes four runs when the first code holds: 27 C with codes 0,
-* +31, -31, then 27 C with the chosen code, its neighbours and 3.0 and
-* 3.6 V, then -40 and 125 C at 3.0 and 3.6 V. Each move to a neighbour
-* adds one run at 27 C. One sample took 36 s at tt with its mismatch draw.
+* A sample takes two runs at 27 C when the first code holds: codes 0, +31
+* and -31, then the chosen code, its neighbours and 3.0 and 3.6 V. Each move
+* to a neighbour adds one run at 27 C. The trimmed part then gets one run at
+* each temperature of after_trim, at 3.0 and 3.6 V. One sample at tt with its
+* mismatch draw and three temperatures after the trim took 65 s of CPU while
+* other runs shared the machine.
 .control
 set wr_singlescale
 set wr_vecnames
 
+* temperatures after the trim, never 27
+set after_trim = ( -40 100 125 )
+let after_temps = vector(10)
+let after_count = 0
+foreach celsius $after_trim
+  let after_temps[after_count] = $celsius
+  let after_count = after_count + 1
+end
+let after_index = 0
+let run_limit = 10 + after_count
+
 * readings: run, temperature, supply, code and VBG of every slot
 let count = 0
-let runs = vector(40)
-let temps = vector(40)
-let supplies = vector(40)
-let codes = vector(40)
-let vbgs = vector(40)
+let runs = vector(100)
+let temps = vector(100)
+let supplies = vector(100)
+let codes = vector(100)
+let vbgs = vector(100)
 let slot_codes = vector(5)
 let slot_supplies = vector(5)
 let slot_vbgs = vector(5)
@@ -82,7 +95,7 @@ let trimmed = 0
 let final = 0
 let moves = 0
 
-while run_index < 12
+while run_index < run_limit
   * every slot beyond the used ones repeats the last, and no code passes 31
   let slot = slots
   while slot < 5
@@ -123,7 +136,8 @@ while run_index < 12
   reset
   option temp = $&run_temp
   let tstop = slot_start + slots * slot_length
-  tran 100n $&tstop
+  * steps of up to 250 ns inside the slots, for CI's time
+  tran 100n $&tstop 0 250n
 
   * meas keeps 7 digits, so it averages the deviation from 1.2 V
   let vbg_dev = v(vbg) - 1.2
@@ -188,7 +202,7 @@ while run_index < 12
     end
     if next = final
       let trimmed = 2
-      let run_temp = -40
+      let run_temp = after_temps[0]
       let slots = 2
       let slot_codes = final + 0 * slot_codes
       let slot_supplies[0] = 3.0
@@ -205,9 +219,10 @@ while run_index < 12
     continue
   end
 
-  * after trim: -40 C, then 125 C
-  if run_temp = -40
-    let run_temp = 125
+  * after trim: the next temperature of the list
+  let after_index = after_index + 1
+  if after_index < after_count
+    let run_temp = after_temps[after_index]
     continue
   end
   let trimmed = 3

@@ -24,8 +24,9 @@ xmnb VBN VBN VSS VSS sg13_hv_nmos w=22.5u l=10u ng=5 as=4.95p ad=4.95p ps=29.2u 
 * Sign and magnitude. Every bit is whole copies of one sink unit, and the
 * master is a diode of the same units fed by a copy of P2, so each bit is a
 * fixed fraction of the branch current at every temperature. 60 master units
-* at 0.5 uA give about 8 nA a unit, 0.9 to 1.05 mV a step at VBG at 27 C.
-xmbs VSN D2 VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* at 0.46 uA give about 7.7 nA a unit. The curvature leaf follows P2's current,
+* which the trim moves, so a step at VBG is 1.0 to 1.1 mV at 27 C with it.
+xmbs VSN D2 VDD VDD sg13_hv_pmos w=1.85u l=10u ng=1 as=0.63p ad=0.63p ps=4.38u pd=4.38u
 xmaster1 VSN VSN VSS brukaz_sink4
 xmaster2 VSN VSN VSS brukaz_sink4
 xmaster3 VSN VSN VSS brukaz_sink4
@@ -83,8 +84,9 @@ xrz NZ VSS VSS rppd w=1u l=45u
 .ends brukaz_ptat
 
 * SINK UNIT
-* Long and narrow, so the unit sits in strong inversion at 10 nA, where its
-* current depends least on threshold mismatch.
+* Long and narrow, for area at 8 nA. The unit sits in moderate inversion
+* there (gm/ID of 18 /V at 27 C, 21 at -40 C and 15 at 125 C), so its
+* current moves about 1.8 % for each mV of threshold mismatch.
 .subckt brukaz_sink D G VSS
 xm D G VSS VSS sg13_hv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends brukaz_sink

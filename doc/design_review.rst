@@ -8,7 +8,8 @@ core were reviewed (C1 to C6; C3 and C5 concern the error model), and the new
 output stage had one fresh review on its schematic
 before its rows and benches were written (N1, N2). The trim procedure and
 the whole macro were then reviewed on the landed netlists (T1 to T5, M1,
-M2). The amplifier's change to a
+M2), and the curvature and leakage correction on the landed netlists and
+records (CC1 to CC10). The amplifier's change to a
 PMOS input pair, made for T4, had one fresh review on its schematic across
 21 process, resistor and temperature crossings at 3.0 V (A1 to A4). The table
 keeps each finding with its failing case, its severity, what we did and the
@@ -357,3 +358,81 @@ says otherwise.
      - The fault now leaves out the via from the injector's drain to the D2
        track in layout/startup.py and rebuilds the GDS.
      - fault injector_disconnected
+   * - CC1
+     - The first plan for the curvature sink, 0.068 ln(T/Tr) + r0 of the
+       branch current on T2, has a slope at 27 C of 1.5 k/q and adds a
+       PTAT tilt of 22 r0 k/q, which would tilt VBG by about 130 ppm/C and
+       fail the tc row, the accuracy row at fast and trimmed_high.
+     - serious
+     - The leaf's net T2 sink follows 0.068 (ln x - 1 + 1/x), zero with
+       zero slope at 27 C. The flat part is VBG over rppd units, the log
+       part VT ln(IF/IP) over Rx, and the two cancel at 27 C.
+     - curvature_sink row on the leaf; tc and tc_typical_goal rows
+   * - CC2
+     - A trimmed part keeps a slope whose sigma is about 5.7 uV/K from MOS
+       offsets, which the leaf does not touch, so a 10 ppm/C bound on the
+       trimmed box TC at mean +3 sigma cannot be met in this step.
+     - serious
+     - trimmed_tc_stretch is a stretch row at 10 ppm/C, printed each run.
+     - trimmed_tc_stretch row
+   * - CC3
+     - Reading the trimmed part at more temperatures and 224 more npn13G2
+       in every netlist lengthen CI.
+     - serious (budget)
+     - CI's trimproc reads -40, 27, 100 and 125 C. The make target
+       trimproc6 adds 0 and 75 C outside CI. One op sample at tt took
+       24.2 s without and 28.7 s with the 224 leak units (schematic leaf,
+       run side by side), which we accepted. The README gives the timed
+       clean-clone run.
+     - README CI time; make trimproc6
+   * - CC4
+     - VBG or VB across a resistor into a diode is not a flat current, and
+       the correction built on it would reverse sign.
+     - serious
+     - The flat current is VBG across 530 rppd units, with S held at VBG
+       by a small loop in the leaf. A follower copy of MO was tried first
+       and failed the load rows (doc/failures.md).
+     - curvature_sink row at -40 and 125 C
+   * - CC5
+     - The fitted bow was written with +1.154 c.
+     - minor
+     - The model's curvature term carries the minus sign.
+     - model_agreement row
+   * - CC6
+     - A fit up to 100 C takes in the start of the leak, so Rx from the
+       fit alone would leave about 0.2 mV at 125 C.
+     - minor
+     - Rx was set on the tc bench of the whole reference: 7 units of 10.4
+       kOhm over-corrected the bow by about 13 %, and 8 units flattened it.
+       The final leaf has 25 units of the core's length (83 kOhm).
+     - tc_typical_goal row
+   * - CC7
+     - A T2 sink lifts P2 and its copies, so the loop sees more correction
+       than the leaf alone and the positive trim step grows.
+     - minor
+     - Both parts of the correction enter T2, so P2's current moves only
+       by the net sink (under 0.003 of the branch). The leaf's row forces
+       the branch current from a dVBE copy at the core's densities, so the
+       leaf alone reads what it reads in the loop within 1 %.
+     - trim_step_max row; curvature_sink row
+   * - CC8
+     - The corner tilts counted the supply twice.
+     - minor
+     - Plan text only.
+     - plan
+   * - CC9
+     - A smaller leak replica settles for milliseconds and its collector
+       floats high when cold.
+     - minor
+     - The leaf holds 224 npn13G2 units with collector, base and emitter on
+       C1, so each leaks from C1 as Q2's extra units leak from C2, with no
+       mirror and VCE = 0. QP and QF sit at VCB = 0, below Q1's VCE.
+     - vce_max row; curvature bench's printed VCE; trimproc rows
+   * - CC10
+     - A leaf row that compares 224 leak units with the leak of 224 units
+       cannot fail.
+     - minor
+     - The leaf's row holds its net T2 sink at -40, 27 and 125 C. The leak
+       units and the tilt source share C1 and are judged on the whole
+       reference.
+     - curvature_sink row

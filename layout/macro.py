@@ -14,7 +14,7 @@ TOP_PIN = {"TopMetal1": (126, 2), "TopMetal2": (134, 2)}
 # The origin is the lower-left corner of the outline. VDD on TopMetal2 runs
 # over VSS on TopMetal1 along the edge, so a chip's straps reach either ring
 # from outside, and a substrate tie runs under both.
-WIDTH, HEIGHT = 404.0, 297.5
+WIDTH, HEIGHT = 600.0, 297.5
 VDD_RING = (0.0, 4.0)
 VSS_RING = (0.0, 4.0)
 TIE = 2.39          # inner edge of the tie's Activ
@@ -25,12 +25,14 @@ TIE = 2.39          # inner edge of the tie's Activ
 # Metal4) run down its left side and between its two arrays, and their Metal5
 # bus runs along its lower edge. The PTAT block is turned so that its port edge
 # faces the channel and its MIM plates lie at the far right, 85 um from the core.
+# The curvature leaf stands right of it, its port edge on the channel as well.
 PLACEMENT = {
     "brukaz_core": ((33.5, 111.0), 0),
     "brukaz_ptat": ((329.1, 79.1), 90),
     "brukaz_cascode": ((25.7, 20.8), 0),
     "brukaz_amp": ((85.7, 20.0), 0),
     "brukaz_startup": ((147.6, 15.8), 0),
+    "brukaz_curv": ((404.0, 79.1), 0),
 }
 
 # CHANNEL
@@ -38,11 +40,11 @@ PLACEMENT = {
 # a Metal3 or Metal5 column, so a column crosses the other tracks without
 # touching them. T1 and T2, the amplifier's inputs, run side by side between D1
 # and D2, which sit 0.15 V from them through RC; GATE, the loop's widest swing,
-# runs at the far edge. Supplies cross the channel only on the top metals, in
-# three spurs.
+# runs at the far edge. C1 and EN, which reach the curvature leaf, run below
+# it. Supplies cross the channel only on the top metals, in spurs.
 TRACK = 0.4
 TRACKS = {"VCASC": 75.0, "VBN": 74.0, "D1": 73.0, "T1": 72.0, "T2": 71.0, "D2": 70.0,
-          "VBG": 69.0, "GATE": 68.0}
+          "VBG": 69.0, "GATE": 68.0, "C1": 67.0, "EN": 66.0}
 COLUMN = 0.3        # Metal3 column width
 CORE_COLUMN = 0.8   # Metal5 column width under the core's bus pads
 
@@ -58,6 +60,7 @@ SPUR = {"VSS": 1.64, "VDD": 2.0}
 #   up     a pin on a leaf's top edge: Metal2 to Metal3, and up
 #   left   a Metal2 pin on a leaf's left edge: out to the column, then up
 #   right  the same on a leaf's right edge
+#   through  a Metal5 column of draw_direct crosses the track: a via onto it
 # Lower pins of one edge reach further out, so no column crosses another's stub.
 DROPS = {
     "VCASC": [("brukaz_cascode", "VCASC", 39.7, "up"), ("brukaz_startup", "VCASC", 140.0, "left"),
@@ -68,12 +71,16 @@ DROPS = {
     "T1": [("brukaz_cascode", "T1", 17.8, "left"), ("brukaz_amp", "INP", 133.0, "right"),
            ("brukaz_core", "T1", None, "down"), ("brukaz_ptat", "T1", None, "down")],
     "T2": [("brukaz_cascode", "T2", 16.2, "left"), ("brukaz_amp", "INN", 132.0, "right"),
-           ("brukaz_core", "T2", None, "down"), ("brukaz_ptat", "T2", None, "down")],
+           ("brukaz_core", "T2", None, "down"), ("brukaz_ptat", "T2", None, "down"),
+           ("brukaz_curv", "T2", None, "down")],
     "D2": [("brukaz_amp", "VBP", None, "up"), ("brukaz_startup", "D2", 136.0, "left"),
-           ("brukaz_core", "D2", None, "down"), ("brukaz_ptat", "D2", None, "down")],
+           ("brukaz_core", "D2", None, "down"), ("brukaz_ptat", "D2", None, "down"),
+           ("brukaz_curv", "D2", None, "down")],
     "VBG": [("brukaz_cascode", "VBG", None, "up"), ("brukaz_core", "VBG", None, "down"),
-            ("brukaz_ptat", "VBG", None, "down")],
+            ("brukaz_ptat", "VBG", None, "down"), ("brukaz_curv", "VBG", None, "down")],
     "GATE": [("brukaz_startup", "GATE", 137.0, "left"), ("brukaz_ptat", "OUT", None, "down")],
+    "C1": [("brukaz_core", "C1", None, "through"), ("brukaz_curv", "C1", None, "down")],
+    "EN": [("brukaz_startup", "EN", 134.0, "left"), ("brukaz_curv", "EN", None, "down")],
 }
 
 # SUPPLY STACKS
@@ -87,6 +94,8 @@ STACKS = [
     ("brukaz_core", "VSS", "VSS", None, 0.0, "bus end"),
     ("brukaz_ptat", "VSS", "VSS", None, 2.0, "pin"),
     ("brukaz_ptat", "VDD", "VDD", None, 10.0, "pin"),
+    ("brukaz_curv", "VSS", "VSS", None, 0.0, "pin"),
+    ("brukaz_curv", "VDD", "VDD", None, 0.0, "pin"),
 ]
 
 # PORTS
@@ -112,7 +121,22 @@ PORT_PIN = 1.0      # length of a signal pin from the edge
 # LEAVES
 
 def leaf_cells():
-    return {leaf: gdstk.read_gds(str(GDS / f"{leaf}.gds")).top_level()[0] for leaf in PLACEMENT}
+    """The leaves' top cells. A kit cell that two leaves hold (npn13G2 in the core
+    and the curvature leaf) is kept once, because a GDS holds one cell for each name."""
+    cells, known = {}, {}
+    for leaf in PLACEMENT:
+        cells[leaf] = gdstk.read_gds(str(GDS / f"{leaf}.gds")).top_level()[0]
+        share(cells[leaf], known)
+    return cells
+
+
+def share(cell, known):
+    for reference in cell.references:
+        first = known.setdefault(reference.cell.name, reference.cell)
+        if first is reference.cell:
+            share(reference.cell, known)
+        else:
+            reference.cell = first
 
 
 def leaf_pins(cells):
@@ -211,6 +235,9 @@ def draw_channel(drawing, pins):
                     drawing.via(4, x, track)
                 else:
                     drawing.via(3, x, track)
+                xs.append(x)
+            elif how == "through":
+                drawing.via(4, x, track)
                 xs.append(x)
             elif how == "up":
                 # a given column sits on the leaf's own Metal2 at the pin's height

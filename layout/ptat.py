@@ -18,7 +18,7 @@ SPINE = 0.8
 # name: width, gate, drain (a dummy has every pin on VDD)
 FINGERS = {"dummy": (10, None, None), "xmp1": (10, "D1", "D1"), "xmp2": (10, "D2", "D2"),
            "xmbt": (10, "D2", "VBN"), "xmbi": (10, "D2", "IPTAT"), "xmbc": (4, "D2", "VCASC"),
-           "xmbs": (2, "D2", "VSN")}
+           "xmbs": (1.85, "D2", "VSN")}
 PMOS_ROW = ["dummy", "xmp1", "xmp2", "xmbt", "xmbi", "xmbc", "xmbs", "xmbi", "xmbt", "xmp2", "xmp1", "dummy"]
 FINGER_PITCH = 11.68
 XMSP = ("T2", "TRIM5", "TSUM")  # left strip, gate, right strip; at the well's left end
@@ -89,7 +89,7 @@ def build():
     top = gdstk.Cell("brukaz_ptat")
     drawing = Drawing(top)
     finger = {width: draw.pcell(f"ptat_pmos_{width}", "pmosHV", w=f"{width}u", l="10u", ng="1")
-              for width in (10, 4, 2)}
+              for width in (10, 4, 1.85)}
     pswitch = draw.pcell("ptat_pmos_switch", "pmosHV", w="0.5u", l="0.5u", ng="1")
     nswitch = draw.pcell("ptat_nmos_switch", "nmosHV", w="0.5u", l="0.5u", ng="1")
     sink = draw.pcell("ptat_sink", "nmosHV", w="1u", l="20u", ng="1")

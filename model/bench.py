@@ -30,7 +30,7 @@ AMP_OFFSET = 1e-3            # V, in series with the amplifier's input in one mi
 MAX_OFFSET = 0.05            # IC1/IC2 - 1 beyond which a mirror bench is dead
 BUDGET_TEMP = -40
 BUDGET_VDD = 3.0
-SWEEP_STEP = 5
+SWEEP_STEP = 15            # C; each point is its own 35 us transient
 TRIM_TEMPERATURES = (-40, 0, 27, 75, 125)
 SUPPLY_RANGE = (3.0, 3.6)
 READ_TEMPERATURES = (-40, 27, 125)
@@ -67,12 +67,13 @@ def deck(title, header, *parts):
     return "\n".join([title, f".include {header}", *parts, ".end"]) + "\n"
 
 
-def collect(names, steps, outfile):
-    """Control lines that run one op per step and write the named values as columns."""
+def collect(names, steps, outfile, analysis="op"):
+    """Control lines that run one analysis per step (op unless the step's own
+    setup runs it) and write the named values as columns."""
     lines = [".control", "set wr_singlescale", "set wr_vecnames", f"let count = {len(steps)}"]
     lines += [f"let c_{name} = vector(count)" for name in names]
     for index, (setup, values) in enumerate(steps):
-        lines += setup + ["op"]
+        lines += setup + ([analysis] if analysis else [])
         lines += [f"let c_{name}[{index}] = {values[name]}" for name in names]
         lines.append("destroy")
     lines += ["setplot new"] + [f"let {name} = const.c_{name}" for name in names]
@@ -308,6 +309,26 @@ def run_mirror_mismatch(folder, name, header, netlist, vdd, current):
     return data["offset"]
 
 
+# CURVATURE LEAF
+
+def run_leaf(folder, header, netlist, vdd, vbg, currents, collector):
+    """Net T2 sink and net current into C1 of the leaf over temperature, at
+    the model's branch current and collector voltage."""
+    lines = [f".include {netlist}",
+             *decks.leaf_fixture(vdd, vbg, currents[0][1], collector(currents[0][0]))]
+    steps = []
+    for t, current in currents:
+        steps.append(([f"option temp={t}", f"alter ib dc={current:.9e}",
+                       f"alter vc1 dc={collector(t):.4f}"],
+                      {"temp": str(t), "branch": f"{current:.9e}", "sink": "i(vt2)",
+                       "source": "i(vc1)"}))
+    names = ["temp", "branch", "sink", "source"]
+    text = deck("Brukaz model: curvature leaf over temperature", header, *lines,
+                *collect(names, steps, "leaf.dat"))
+    out = decks.run(folder, "leaf", text)
+    return read_columns(out / "leaf.dat", names)
+
+
 # UNIT SPREADS
 
 def run_unit_mismatch(folder, header_text, temperatures):
@@ -353,30 +374,27 @@ def run_tolerance(folder, header_text):
 # WHOLE REFERENCE
 
 def run_reference(folder, header, netlist, nominal):
+    """VBG of the whole reference at each sweep temperature, each from its own
+    ramped start, as the tc bench reads it."""
+    steps = [([f"option temp={t}", "tran 100n 35u 0 250n",
+               "meas tran reference_vbg avg v(vbg) from=30u to=35u"],
+              {"temp": str(t), "vbg": "reference_vbg"})
+             for t in sweep_temperatures()]
     body = [f".include {netlist}", decks.top_subcircuit(),
-            f".include {PROJECT / 'bench' / 'nodeset.spice'}",
-            "vdd vdd 0 dc {vdd}", "ren vdd en 1k",
+            "vdd vdd 0 pwl(0 0 10u {vdd})", "ren vdd en 1k",
             f".include {PROJECT / 'bench' / 'trim_code0.spice'}",
             "xdut vdd 0 en t5 t4 t3 t2 t1 t0 vbg iptat brukaz", "cl vbg 0 10p", "rip iptat 0 100k",
-            ".control", "set wr_singlescale", "set wr_vecnames",
-            # Both sweeps start from the nodesets at 25 C and step away from it,
-            # so each point starts from the live state of the one before.
-            f"dc temp 25 -40 -{SWEEP_STEP}", "let vbg = v(vbg)",
-            "wrdata cold.dat vbg",
-            f"dc temp 25 125 {SWEEP_STEP}", "let vbg = v(vbg)",
-            "wrdata hot.dat vbg", ".endc"]
+            *collect(["temp", "vbg"], steps, "reference.dat", analysis=None)]
     out = decks.run(folder, "reference", deck("Brukaz model: VBG over temperature", header, *body))
-    cold = read_columns(out / "cold.dat", ["temp-sweep", "vbg"])
-    hot = read_columns(out / "hot.dat", ["temp-sweep", "vbg"])
-    temps = np.concatenate([cold["temp-sweep"][::-1], hot["temp-sweep"][1:]])
-    vbg = np.concatenate([cold["vbg"][::-1], hot["vbg"][1:]])
+    data = read_columns(out / "reference.dat", ["temp", "vbg"])
+    temps, vbg = data["temp"], data["vbg"]
     if not np.allclose(temps, sweep_temperatures()):
         raise SimulationError(f"reference: temperatures {temps.tolist()} are not the sweep's")
     for t, value in zip(temps, vbg):
         try:
             nominal.check(value, where=f"reference at {t:g} C: ")
         except NoValue as exc:
-            raise SimulationError(f"{exc}; the sweep left the live operating point")
+            raise SimulationError(f"{exc}; the reference did not settle at its working point")
     return temps, vbg
 
 
@@ -517,7 +535,7 @@ def interpolator(temps, values):
     return lambda celsius: float(np.interp(celsius, temps, values))
 
 
-def build(folder, header, netlist, vdd):
+def build(folder, header, netlist, vdd, nominal_vbg):
     header_text = decks.read_header(header)
     temps = sweep_temperatures()
     resistor = run_resistor(folder, header, temps)
@@ -531,6 +549,11 @@ def build(folder, header, netlist, vdd):
     mirror["amp_offset"] = run_amp_offset(folder, header, netlist, vdd, currents, mirror)
     parameters.offset = interpolator(mirror["temp"], mirror["offset"])
     parameters.collector = interpolator(mirror["temp"], 0.5 * (mirror["vc1"] + mirror["vc2"]))
+
+    leaf = run_leaf(folder, header, netlist, vdd, nominal_vbg, currents,
+                    interpolator(mirror["temp"], mirror["vc1"]))
+    parameters.leaf = bm.fit_leaf(leaf["temp"], leaf["branch"], leaf["sink"], leaf["source"],
+                                  parameters.leakage)
     return parameters, header_text, mirror
 
 
@@ -597,6 +620,7 @@ def report(parameters, temps, simulated, predicted, terms, mismatch, context):
         "early_residual_ppm": 1e6 * early.residual,
         "offset_ppm": 1e6 * parameters.offset(27.0),
     }
+    figures.update(leaf_figures(parameters, temps, simulated))
     keys = {"mirror mismatch": "mirror_sigma_mv", "collector-current mismatch": "collector_sigma_mv",
             "resistor mismatch": "resistor_sigma_mv", "resistor tolerance": "tolerance_bound_mv",
             "resistor TC": "tc_bound_mv", "resistor TC mismatch": "tc_mismatch_sigma_mv"}
@@ -630,6 +654,16 @@ def report(parameters, temps, simulated, predicted, terms, mismatch, context):
         "vbg": {"temp_c": [float(t) for t in temps], "simulated_v": [float(v) for v in simulated],
                 "model_v": [float(v) for v in predicted]},
         "model_error_mv": figures["model_error_mv"], "vbg_error_mv": figures["vbg_error_mv"],
+        "leaf": {"flat": parameters.leaf.flat, "k": parameters.leaf.k,
+                 "tilt": parameters.leaf.tilt, "tilt_slope": parameters.leaf.tilt_slope,
+                 "residual": parameters.leaf.residual,
+                 "k_target": figures["leaf_k_target"],
+                 "unsunk_curvature_c": figures["unsunk_curvature_c"],
+                 "model_curvature_c": figures["model_curvature_c"],
+                 "vbg_curvature_c": figures["vbg_curvature_c"],
+                 "terms_mv": {f"{t:g}": {name: 1e3 * volts for name, volts
+                                         in bm.leaf_terms(parameters, t).items()}
+                              for t in READ_TEMPERATURES}},
     }
     document["trimmed"] = {
         "trim_celsius": bm.TRIM_CELSIUS, "trim_vdd": bm.TRIM_VDD,
@@ -652,6 +686,40 @@ def report(parameters, temps, simulated, predicted, terms, mismatch, context):
         document["noise"] = context["noise"]
         figures.update(context["noise"])
     return figures, document
+
+
+def leaf_figures(parameters, temps, simulated):
+    """The leaf's fit, and the curvature c of VBG(T) without the leaf's T2
+    sink (M), with it (M) and of the transistors (X), with the k that would
+    cancel the first."""
+    leaf = parameters.leaf
+    gain = 1 + parameters.circuit.r3 / parameters.circuit.r4
+
+    def unsunk(celsius):
+        terms = bm.leaf_terms(parameters, celsius)
+        return bm.vbg(parameters, celsius) - terms["curvature"]
+
+    bare = bm.fit_bow(temps, [unsunk(t) for t in temps], gain)
+    model = bm.fit_bow(temps, [bm.vbg(parameters, t) for t in temps], gain)
+    transistors = bm.fit_bow(temps, simulated, gain)
+    levers = bm.lever(parameters, 27.0) / bm.thermal_voltage(bm.T0)
+    hot, cold = READ_TEMPERATURES[-1], READ_TEMPERATURES[0]
+    return {
+        "leaf_k": leaf.k,
+        "leaf_k_target": gain * bare.c / levers,
+        "leaf_flat_ppm": 1e6 * leaf.flat,
+        "leaf_tilt_ppm": 1e6 * leaf.tilt,
+        "leaf_tilt_slope_ppm": 1e6 * leaf.tilt_slope,
+        "leaf_residual_ppm": 1e6 * leaf.residual,
+        "lever_vt": levers,
+        "unsunk_curvature_c": bare.c,
+        "model_curvature_c": model.c,
+        "vbg_curvature_c": transistors.c,
+        "leaf_curvature_cold_mv": 1e3 * bm.leaf_terms(parameters, cold)["curvature"],
+        "leaf_curvature_hot_mv": 1e3 * bm.leaf_terms(parameters, hot)["curvature"],
+        "leaf_tilt_27c_mv": 1e3 * bm.leaf_terms(parameters, 27.0)["tilt"],
+        "leaf_leak_hot_mv": 1e3 * bm.leaf_terms(parameters, hot)["leak"],
+    }
 
 
 def trimmed_figures(trimmed, trim, shift, keys):
@@ -692,6 +760,15 @@ def show(folder):
           f"of IC1/IC2, {document['offset']['vbg_shift_mv']:+.2f} mV at VBG")
     print(f"  model against transistors, -40 to 125 C: {document['model_error_mv']:.3f} mV worst; "
           f"VBG at 27 C {document['vbg_error_mv']:+.3f} mV from the nominal")
+    leaf = document["leaf"]
+    print(f"  curvature leaf: T2 sink {1e6 * leaf['flat']:+.0f} ppm + {leaf['k']:.4f} "
+          f"(ln x - 1 + 1/x) of the branch, tilt {1e6 * leaf['tilt']:.0f} ppm "
+          f"{1e6 * leaf['tilt_slope']:+.2f} ppm/K")
+    print(f"    c without the sink {leaf['unsunk_curvature_c']:.3f} (k {leaf['k_target']:.4f} "
+          f"cancels it), with it {leaf['model_curvature_c']:+.3f}, transistors "
+          f"{leaf['vbg_curvature_c']:+.3f}")
+    for t, terms in leaf["terms_mv"].items():
+        print(f"    {t:>4s} C: " + ", ".join(f"{name} {mv:+.3f} mV" for name, mv in terms.items()))
     print("  error terms at VBG:")
     for term in document["errors"]:
         print(f"    {term['name']:28s} {term['kind']:5s} {term['mv']:7.3f} mV "
@@ -750,7 +827,8 @@ def main(argv=None):
         context = {"corner": env("SIGNOFF_CORNER"), "process": env("SIGNOFF_PROCESS"),
                    "vdd": float(env("SIGNOFF_VDD")), "temp": float(env("SIGNOFF_TEMP")),
                    "nominal": nominal.vbg}
-        parameters, header_text, mirror = build(folder, header, netlist, context["vdd"])
+        parameters, header_text, mirror = build(folder, header, netlist, context["vdd"],
+                                                nominal.vbg)
         temps, simulated = run_reference(folder, header, netlist, nominal)
         predicted = [bm.vbg(parameters, t) for t in temps]
         terms, mismatch = budget(folder, header_text, netlist, parameters, mirror)

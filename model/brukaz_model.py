@@ -229,6 +229,7 @@ def fit_leakage(celsius, current):
 class Circuit:
     q1: int = 32             # unit transistors
     q2: int = 256
+    leak_units: int = 224    # on C1 in the curvature leaf, Q2's units beyond Q1's
     r1: int = 50             # unit resistors
     r2: int = 13
     r3: int = 16
@@ -249,6 +250,7 @@ class Parameters:
     circuit: Circuit = field(default_factory=Circuit)
     offset: object = None    # IC1/IC2 - 1 against temperature, callable, from the mirror bench
     collector: object = None # collector voltage against temperature, callable
+    leaf: object = None      # Leaf, the curvature leaf's currents over the branch current
 
 
 # Relative errors that the error budget applies, all zero for the nominal part.
@@ -333,8 +335,118 @@ def reference(parameters, celsius, errors=None):
             "dvbe": difference, "ic1": (1 + delta) * current2, "ic2": current2}
 
 
+def lever(parameters, celsius, errors=None, step=1e-4):
+    """dVBG per unit IC1/IC2 - 1, which is also the lever of a T2 sink or a
+    C1 source that is a fraction of the branch current, as the trim sinks are."""
+    errors = dict(NO_ERRORS, **(errors or {}))
+    up = reference(parameters, celsius, dict(errors, delta=errors["delta"] + step))["vbg"]
+    down = reference(parameters, celsius, dict(errors, delta=errors["delta"] - step))["vbg"]
+    return (up - down) / (2 * step)
+
+
 def vbg(parameters, celsius, errors=None):
-    return reference(parameters, celsius, errors)["vbg"]
+    node = reference(parameters, celsius, errors)
+    if parameters.leaf is None:
+        return node["vbg"]
+    return node["vbg"] + sum(leaf_terms(parameters, celsius, errors, node).values())
+
+
+# CURVATURE LEAF
+
+def curvature(temperature):
+    """ln x - 1 + 1/x with x = T/T0, zero with zero slope at T0."""
+    ratio = np.asarray(temperature, dtype=float) / T0
+    return np.log(ratio) - 1 + 1 / ratio
+
+
+@dataclass
+class Leaf:
+    flat: float              # net T2 sink at T0, fraction of the branch current
+    k: float                 # sink(T) = flat + k curvature(T)
+    tilt: float              # C1 source at T0, fraction of the branch current
+    tilt_slope: float        # per K; the narrow copy of P2 drifts against P2
+    residual: float          # largest misfit of either fraction
+
+    def sink(self, temperature):
+        return self.flat + self.k * curvature(temperature)
+
+    def source(self, temperature):
+        return self.tilt + self.tilt_slope * (temperature - T0)
+
+
+def fit_leaf(celsius, branch, sink, source, leakage, units=Circuit.leak_units):
+    """The leaf's net T2 sink and C1 source over the branch current.
+
+    source is the net current into C1, the tilt copy less the leak of the
+    units on C1, so their leak is added back from the unit fit first.
+    """
+    celsius, branch, sink, source = checked_sweep("leaf(T)", celsius, branch, sink, source)
+    if np.any(branch <= 0):
+        raise FitError("leaf(T): branch current must be positive")
+    if not celsius[0] <= T0 - KELVIN <= celsius[-1]:
+        raise FitError(f"leaf(T): {celsius[0]:g} to {celsius[-1]:g} C does not span "
+                       f"{T0 - KELVIN:g} C")
+    temperature = kelvin(celsius)
+    fraction = sink / branch
+    basis = np.column_stack([np.ones_like(temperature), curvature(temperature)])
+    (flat, k), *_ = np.linalg.lstsq(basis, fraction, rcond=None)
+    tilt = (source + units * leakage.current(temperature)) / branch
+    if np.any(tilt <= 0):
+        raise FitError("leaf(T): the tilt source does not feed C1")
+    slope, intercept = np.polyfit(temperature - T0, tilt, 1)
+    leaf = Leaf(flat=float(flat), k=float(k), tilt=float(intercept), tilt_slope=float(slope),
+                residual=0.0)
+    leaf.residual = max(float(np.max(np.abs(leaf.sink(temperature) - fraction))),
+                        float(np.max(np.abs(leaf.source(temperature) - tilt))))
+    return leaf
+
+
+def leak_sink(parameters, celsius, current):
+    """Leak of the units on C1 over the branch current."""
+    if parameters.leakage is None:
+        return 0.0
+    temperature = float(kelvin(celsius))
+    return parameters.circuit.leak_units * float(parameters.leakage.current(temperature)) / current
+
+
+def leaf_terms(parameters, celsius, errors=None, node=None):
+    """VBG shift of each of the leaf's currents, through the lever of a
+    fraction of the branch current. A T2 sink and a C1 source raise VBG, and
+    a C1 sink lowers it."""
+    leaf = parameters.leaf
+    node = node or reference(parameters, celsius, errors)
+    gain = lever(parameters, celsius, errors)
+    temperature = float(kelvin(celsius))
+    return {"curvature": gain * float(leaf.sink(temperature)),
+            "tilt": gain * float(leaf.source(temperature)),
+            "leak": -gain * leak_sink(parameters, celsius, node["ic2"])}
+
+
+@dataclass
+class Bow:
+    offset: float            # V at T0
+    slope: float             # V/K
+    c: float                 # VBG bow = ... - gain c (k/q) [T ln(T/T0) - (T - T0)]
+    gain: float
+    residual: float          # largest misfit, V
+
+    @property
+    def coefficient(self):
+        """V/K of T ln(T/T0) - (T - T0), negative for a bow that sags at both ends."""
+        return -self.gain * self.c * BOLTZMANN / CHARGE
+
+
+def fit_bow(celsius, vbg_values, gain):
+    """Offset, slope and curvature c of VBG(T) about T0."""
+    celsius, vbg_values = checked_sweep("VBG(T)", celsius, vbg_values)
+    temperature = kelvin(celsius)
+    shape = temperature * np.log(temperature / T0) - (temperature - T0)
+    basis = np.column_stack([np.ones_like(temperature), temperature - T0, shape])
+    (offset, slope, coefficient), *_ = np.linalg.lstsq(basis, vbg_values, rcond=None)
+    misfit = basis @ [offset, slope, coefficient] - vbg_values
+    return Bow(offset=float(offset), slope=float(slope),
+               c=float(-coefficient / (gain * BOLTZMANN / CHARGE)), gain=gain,
+               residual=float(np.max(np.abs(misfit))))
 
 
 def sensitivity(parameters, celsius, name, step=1e-4):

@@ -50,6 +50,19 @@ def mismatch_header(text, families):
     return switch_sections(text, families, lambda section: section + "_mismatch")
 
 
+def leaf_fixture(vdd, vbg, current, collector):
+    """The curvature leaf alone, D2 set by a copy of P2 at the branch current,
+    T2 and C1 held where the reference holds them. vt2 reads the net T2 sink
+    and vc1 the net current into C1."""
+    return [f"vdd vdd 0 dc {vdd}", f"ven en 0 dc {vdd}",
+            f"ib d2 0 dc {current:.9e}",
+            "xmp2 d2 d2 vdd vdd sg13_hv_pmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u",
+            f"vbg vbg 0 dc {vbg}",
+            f"vtop tops 0 dc {vdd - 1.24:.4f}", "vt2 tops t2 dc 0",
+            f"vc1 c1 0 dc {collector:.4f}",
+            "xleaf vdd 0 en d2 vbg t2 c1 brukaz_curv"]
+
+
 def top_subcircuit():
     """design/brukaz.spice without its block includes, which the netlist brings."""
     lines = [line for line in TOP.read_text().splitlines()
@@ -81,6 +94,8 @@ def bench_body(path):
 
 # NGSPICE
 
+
+
 def spiceinit():
     if not os.environ.get("PDK_ROOT"):
         raise SimulationError("$PDK_ROOT is not set")
@@ -106,11 +121,11 @@ def run(folder, name, text, timeout=1800):
         raise SimulationError(f"{name}: ngspice ran over {timeout} s")
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    # gmin and source stepping print warnings on their way to an answer, so
+    # gmin and source stepping print warnings on their way to an answer, and
+    # the transient op that follows them prints an error if it fails too, so
     # only a final failure counts
     errors = [line for line in log.splitlines()
-              if re.search(r"\berror\b|aborted|iteration limit|timestep too small"
-                           r"|source stepping failed", line, re.I)]
+              if re.search(r"\berror\b|aborted|iteration limit|timestep too small", line, re.I)]
     if result.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit {result.returncode}"
         raise SimulationError(f"{name}: {detail} (see {folder / (name + '.log')})")

@@ -33,7 +33,8 @@ IPTAT = (4.85e-6, 5.0e-6, 5.45e-6)                   # A at codes -31, 0 and +31
 # trimproc: untrimmed error of each sample, and the sigma of the trimmed errors
 UNTRIMMED = {"tt": (-3.8, 0.2, 4.2), "slow": (5.2, 9.2, 13.2), "fast": (-13.2, -9.2, -5.2)}
 SIGMA = {"tt": 0.5, "slow": 0.4, "fast": 0.6}
-PATTERN = np.array([[-1.5, -0.5], [-0.3, 0.4], [0.2, 1.0]])   # mV at -40, 27, 125 C and 3.0, 3.6 V
+PATTERN = np.array([[-1.5, -0.5], [-0.3, 0.4], [-0.9, 0.1], [0.2, 1.0]])   # mV at -40, 27, 100, 125 C
+AFTER_TRIM = (-40, 100, 125)                                                   # and 3.0, 3.6 V
 
 
 # CASE TREE
@@ -92,17 +93,20 @@ def trimproc_run(folder, untrimmed, offset, moves=0):
             (0, 27, 3.3, -FULL, untrimmed - FULL),
             (1, 27, 3.3, code, residual), (1, 27, 3.3, code + 1, residual + 1),
             (1, 27, 3.3, code - 1, residual - 1),
-            (1, 27, 3.0, code, errors[1, 0]), (1, 27, 3.6, code, errors[1, 1]),
-            (2, -40, 3.0, code, errors[0, 0]), (2, -40, 3.6, code, errors[0, 1]),
-            (3, 125, 3.0, code, errors[2, 0]), (3, 125, 3.6, code, errors[2, 1])]
+            (1, 27, 3.0, code, errors[1, 0]), (1, 27, 3.6, code, errors[1, 1])]
+    for run, temp in enumerate(AFTER_TRIM, start=2):
+        row = sorted(AFTER_TRIM + (27,)).index(temp)
+        rows += [(run, temp, 3.0, code, errors[row, 0]), (run, temp, 3.6, code, errors[row, 1])]
     table = np.array(rows, dtype=float)
     write_wrdata(folder / "trimproc.dat", [("reading", np.arange(len(rows), dtype=float)),
                                            ("run", table[:, 0]), ("temp", table[:, 1]),
                                            ("vdd", table[:, 2]), ("code", table[:, 3]),
                                            ("vbg", NOMINAL + 1e-3 * table[:, 4])])
+    curve = NOMINAL + 1e-3 * errors.mean(axis=1)
+    tc = (curve.max() - curve.min()) / (165 * curve[1]) * 1e6
     write_figures(folder, trim_code=code, untrimmed_mv=untrimmed, residual_mv=residual,
                   error_min_mv=errors.min(), error_max_mv=errors.max(), step_used_mv=1.0,
-                  moves=moves, saturated=0)
+                  moves=moves, saturated=0, tc_ppm=tc)
 
 
 def loop_files(folder, dc):
@@ -125,6 +129,7 @@ def tree(tmp_path):
         copy(CASE / name, signoff / name)
     for picture in ("brukaz_core.png", "brukaz_cascode.png", "brukaz.png"):
         copy(CASE / "brukaz_core.png", doc / picture)
+    copy(CASE / "tc_uncorrected.csv", doc / "tc_uncorrected.csv")
 
     top = build / "signoff" / "brukaz"
     spec = top / "spec"
@@ -318,6 +323,80 @@ def test_trimmed_band(tree):
     assert "(≥ -5 mV and ≤ 5 mV, stretch goal ≤ 2 mV)" in text
 
 
+
+def test_trimmed_tc(tree):
+    # the 3.3 V curve of every sample spans 1.6 mV, -40 C lowest and 125 C highest
+    text = generated(tree)
+    low, high = (1.6e-3 / (165 * (NOMINAL + 1e-3 * (0.05 + offset))) * 1e6 for offset in (0.5, -0.5))
+    assert f"| tt | -4 to +4 | 1 of 3 | 0 | 0.200 mV | -3.000 mV | +2.500 mV | {(low + high) / 2:.2f} ppm/C | " \
+           f"{high:.2f} ppm/C |" in text
+    assert "reads every sample at -40, 27, 100 and 125 C" in text
+    assert "of the 8 readings" in text
+
+
+# VBG WITHOUT THE CORRECTION LEAF
+
+def test_uncorrected_curve(tree):
+    text = generated(tree)
+    assert ("with the curvature correction leaf (solid) and without it (dashed)") in text
+    assert "Run: signoff run signoff/brukaz.toml, tc bench, tt, slow, fast, drawn leaves extracted (X)." in text
+    assert "Run: make uncorrected, tc bench, tt, slow, fast, drawn leaves extracted (X)." in text
+
+
+@pytest.mark.parametrize("old, new, word", [
+    ("# make uncorrected: tc bench", "# tc bench", "first line"),
+    ("drawn leaves extracted (X)", "drawn leaves extracted", "first line"),
+    ("temp_c,vbg_tt_v,vbg_slow_v,vbg_fast_v", "temp_c,vbg_tt_v,vbg_fast_v,vbg_slow_v", "columns"),
+    ("100,1.1976440,", "100,1.19764.40,", "could not convert"),
+    ("100,1.1976440,", "100,1.1976440,1.2,", "numbers expected"),
+    ("-20,1.1991100", "-60,1.1991100", "temperatures must rise"),
+    ("100,1.1976440,", "100,nan,", "finite"),
+    ("100,1.1976440,", "100,11.976440,", "from nominal"),
+])
+def test_garbled_uncorrected(tree, old, new, word):
+    path = tree / "doc/tc_uncorrected.csv"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    assert_fails(tree, "tc_uncorrected.csv", word)
+
+
+def test_empty_uncorrected(tree):
+    (tree / "doc/tc_uncorrected.csv").write_text("")
+    assert_fails(tree, "tc_uncorrected.csv", "first line")
+
+
+def uncorrected_runs(folder, extracted=True):
+    temps = np.array([-40.0, 25.0, 125.0])
+    for index, corner in enumerate(CORNERS):
+        run = folder / corner
+        write_wrdata(run / "tc.dat", [("temp", temps), ("vbg", 1.2 + 1e-3 * (index + temps / 100)),
+                                      ("idd", np.full(3, 30e-6))])
+        (run / "cells.spice").write_text("* brukaz_core, extracted by Magic\n" if extracted else "* cells\n")
+
+
+@pytest.mark.parametrize("extracted, source", [(True, "X"), (False, "S")])
+def test_uncorrected_written_and_read(tmp_path, extracted, source):
+    uncorrected_runs(tmp_path / "tc", extracted)
+    process = subprocess.run([sys.executable, str(TOOL), "--signoff", str(CASE), "--doc", str(tmp_path / "doc"),
+                              "--uncorrected", str(tmp_path / "tc")], capture_output=True, text=True)
+    assert process.returncode == 0, process.stderr
+    path = tmp_path / "doc" / "tc_uncorrected.csv"
+    assert path.read_text().splitlines()[0].startswith("# make uncorrected: tc bench")
+    temps, curves, found = datasheet.read_uncorrected(path, CORNERS, SimpleNamespace(vbg=1.2))
+    assert list(temps) == [-40.0, 25.0, 125.0]
+    assert curves["slow"] == pytest.approx([1.2006, 1.20125, 1.20225], abs=1e-9)
+    assert found == source
+
+
+def test_uncorrected_runs_at_other_temperatures(tmp_path):
+    uncorrected_runs(tmp_path / "tc")
+    path = tmp_path / "tc" / "fast" / "tc.dat"
+    path.write_text(path.read_text().replace(f"{125.0: .10e}", f"{100.0: .10e}"))
+    with pytest.raises(datasheet.DatasheetError, match="temperatures differ"):
+        datasheet.write_uncorrected(tmp_path / "tc", CORNERS, tmp_path / "tc_uncorrected.csv")
+    assert not (tmp_path / "tc_uncorrected.csv").exists()
+
 @pytest.mark.parametrize("residuals", [(0.1, -0.4, 0.3), (0.4, -0.1, 0.3)])
 def test_largest_residual(tree, residuals):
     for seed, residual in enumerate(residuals, start=1):
@@ -399,6 +478,7 @@ def test_mismatch_from_mc(tree):
     "build/signoff/brukaz_macro/report.json",
     "build/gds/brukaz.gds",
     "build/extracted/brukaz.trimmed.spice",
+    "doc/tc_uncorrected.csv",
 ])
 def test_missing_input(tree, path):
     (tree / path).unlink()
@@ -470,14 +550,14 @@ SAMPLE = "build/signoff/brukaz/spec/trimproc/tt_sample_2"
 def test_trimproc_without_final_code(tree):
     path = tree / SAMPLE / "post.log"
     path.write_text(path.read_text().replace("trim_code = 0", "trim_code = 7"))
-    assert_fails(tree, "the trimmed code", "code +7")
+    assert_fails(tree, "the trimmed part", "code +7")
 
 
 def test_trimproc_without_its_last_run(tree):
     path = tree / SAMPLE / "trimproc.dat"
     lines = path.read_text().splitlines(keepends=True)
     path.write_text("".join(lines[:-2]))
-    assert_fails(tree, "trimproc.dat", "3 runs")
+    assert_fails(tree, "trimproc.dat", "no run at 125 C")
 
 
 def test_trimproc_last_run_at_another_temperature(tree):
@@ -486,10 +566,27 @@ def test_trimproc_last_run_at_another_temperature(tree):
     hot = f"{125.0: .10e}"
     assert lines[-1].count(hot) == 1
     path.write_text("".join(lines[:-2] + [line.replace(hot, f"{85.0: .10e}") for line in lines[-2:]]))
-    assert_fails(tree, "trimproc.dat", "27, -40 and 125 C")
+    assert_fails(tree, "trimproc.dat", "no run at 125 C")
 
 
-@pytest.mark.parametrize("figure", ["error_min_mv", "error_max_mv", "untrimmed_mv"])
+def test_trimproc_last_run_at_27_c(tree):
+    path = tree / SAMPLE / "trimproc.dat"
+    lines = path.read_text().splitlines(keepends=True)
+    hot = f"{125.0: .10e}"
+    path.write_text("".join(lines[:-2] + [line.replace(hot, f"{27.0: .10e}") for line in lines[-2:]]))
+    assert_fails(tree, "trimproc.dat", "a run at 27 C follows")
+
+
+def test_trimproc_samples_at_other_temperatures(tree):
+    path = tree / SAMPLE / "trimproc.dat"
+    lines = path.read_text().splitlines(keepends=True)
+    warm = f"{100.0: .10e}"
+    assert sum(line.count(warm) for line in lines) == 2
+    path.write_text("".join(line.replace(warm, f"{75.0: .10e}") for line in lines))
+    assert_fails(tree, "trimproc.dat", "the first sample at")
+
+
+@pytest.mark.parametrize("figure", ["error_min_mv", "error_max_mv", "untrimmed_mv", "tc_ppm"])
 def test_trimproc_figures_against_readings(tree, figure):
     path = tree / SAMPLE / "post.log"
     values = case_figures_of(path)
@@ -545,14 +642,15 @@ def test_trim_sweep_of_a_run(tmp_path):
 def test_trimproc_sample_of_a_run(tmp_path):
     copy(CASE / "trimproc.dat", tmp_path / "trimproc.dat")
     copy(CASE / "trimproc.log", tmp_path / "post.log")
-    values, errors = datasheet.read_trimproc_sample(tmp_path, SimpleNamespace(vbg=1.20049))
-    assert values["trim_code"] == 12
-    assert errors.shape == (3, 2)
-    assert errors.min() == pytest.approx(-2.174586, abs=1e-5)
+    values, temps, errors = datasheet.read_trimproc_sample(tmp_path, SimpleNamespace(vbg=1.20246))
+    assert values["trim_code"] == 11
+    assert list(temps) == [-40.0, 27.0, 100.0, 125.0]
+    assert errors.shape == (4, 2)
+    assert errors.min() == pytest.approx(-0.09322, abs=1e-5)
     assert errors[0, 0] == pytest.approx(errors.min())     # -40 C, 3.0 V
-    assert errors.max() == pytest.approx(1.484455, abs=1e-5)
-    assert errors[2, 1] == pytest.approx(errors.max())     # 125 C, 3.6 V
-
+    assert errors.max() == pytest.approx(0.74067, abs=1e-5)
+    assert errors[2, 1] == pytest.approx(errors.max())     # 100 C, 3.6 V, above 125 C
+    assert values["tc_ppm"] == pytest.approx(3.008758, rel=1e-6)
 
 def test_op_without_vbe(tree):
     write_figures(tree / "build/signoff/brukaz/spec/op/slow", vbg_error_mv=3.0)

@@ -827,20 +827,21 @@ def test_trim_garbled(tmp_path):
 class Part:
     """VBG of a part against code, temperature and supply, linear on each side of code 0."""
 
-    def __init__(self, error=5.3e-3, up=1.0e-3, down=0.9e-3, cold=-1.0e-3, hot=0.5e-3,
-                 supply=2.5e-3, bend=None):
+    def __init__(self, error=5.3e-3, up=1.0e-3, down=0.9e-3, cold=-1.0e-3, warm=0.2e-3, hot=0.5e-3,
+                 supply=2.5e-3, bend=None, drift=None):
         self.error, self.up, self.down = error, up, down
-        self.cold, self.hot, self.supply = cold, hot, supply
+        self.drift = {27.0: 0.0, -40.0: cold, 100.0: warm, 125.0: hot}
+        self.drift.update(drift or {})
+        self.supply = supply
         self.bend = bend or {}
 
     def vbg(self, code, temp=27.0, vdd=3.3):
         shift = self.up * code if code > 0 else self.down * code
-        drift = {27.0: 0.0, -40.0: self.cold, 125.0: self.hot}[temp]
-        return (VBG_NOMINAL + self.error + shift + drift + self.supply * (vdd - 3.3)
+        return (VBG_NOMINAL + self.error + shift + self.drift[temp] + self.supply * (vdd - 3.3)
                 + self.bend.get(code, 0.0))
 
 
-def procedure_readings(part, limit=12, cheat=0):
+def procedure_readings(part, limit=12, cheat=0, after=(-40.0, 100.0, 125.0)):
     """The readings that bench/trimproc.sp takes of `part`; `cheat` moves the
     deck's first code away from the procedure's."""
     rows = []
@@ -869,8 +870,9 @@ def procedure_readings(part, limit=12, cheat=0):
         if best == code:
             break
         code = best
-    read(run, -40.0, [(code, 3.0), (code, 3.6)])
-    read(run + 1, 125.0, [(code, 3.0), (code, 3.6)])
+    for temp in after:
+        read(run, temp, [(code, 3.0), (code, 3.6)])
+        run += 1
     return rows
 
 
@@ -905,6 +907,31 @@ def test_trimproc_worst_in_both_orders(tmp_path):
     values = run("trimproc", folder=tmp_path).values
     assert values["error_min_mv"] == pytest.approx(-0.1 - 1.2 - 0.3, abs=1e-6)
     assert values["error_max_mv"] == pytest.approx(-0.1 + 0.8 + 0.3, abs=1e-6)
+
+
+def test_trimproc_worst_between_the_ends(tmp_path):
+    # the part bows down at 100 C below both ends, as the uncorrected curve did
+    part = Part(error=5.3e-3, down=0.9e-3, cold=0.3e-3, warm=-1.45e-3, hot=0.2e-3, supply=1.0e-3)
+    write_procedure(tmp_path, procedure_readings(part))
+    values = run("trimproc", folder=tmp_path).values
+    assert values["error_min_mv"] == pytest.approx(-0.1 - 1.45 - 0.3, abs=1e-6)
+    assert values["error_max_mv"] == pytest.approx(-0.1 + 0.3 + 0.3, abs=1e-6)
+
+
+def test_trimproc_27_c_readings_count(tmp_path):
+    # every other temperature reads above nominal, so 27 C at 3.0 V is the lowest
+    part = Part(error=5.3e-3, down=0.9e-3, cold=0.6e-3, warm=0.5e-3, hot=0.4e-3, supply=1.0e-3)
+    write_procedure(tmp_path, procedure_readings(part))
+    values = run("trimproc", folder=tmp_path).values
+    assert values["error_min_mv"] == pytest.approx(-0.1 - 0.3, abs=1e-6)
+
+
+def test_trimproc_any_set_of_temperatures(tmp_path):
+    part = Part(error=5.3e-3, down=0.9e-3, drift={0.0: -0.4e-3, 75.0: -1.6e-3})
+    write_procedure(tmp_path, procedure_readings(part, after=(125.0, 75.0, -40.0, 0.0, 100.0)))
+    values = run("trimproc", folder=tmp_path).values
+    assert values["error_min_mv"] == pytest.approx(-0.1 - 1.6 - 0.75, abs=1e-6)
+    assert values["error_max_mv"] == pytest.approx(-0.1 + 0.5 + 0.75, abs=1e-6)
 
 
 def test_trimproc_low_part_uses_the_upper_step(tmp_path):
@@ -964,12 +991,101 @@ def test_trimproc_too_few_runs(tmp_path):
     assert_fails(run("trimproc", folder=tmp_path))
 
 
+@pytest.mark.parametrize("after", [(-40.0, 100.0), (100.0, 125.0), (-40.0, 100.0, 100.0, 125.0),
+                                   (-40.0, 27.0, 125.0)])
+def test_trimproc_refuses_the_temperatures_after_trim(tmp_path, after):
+    write_procedure(tmp_path, procedure_readings(Part(), after=after))
+    assert_fails(run("trimproc", folder=tmp_path))
+
+
+def test_trimproc_refuses_a_run_at_two_temperatures(tmp_path):
+    rows = procedure_readings(Part())
+    last = rows[-1]
+    rows[-1] = (last[0], 100.0, *last[2:])
+    write_procedure(tmp_path, rows)
+    assert_fails(run("trimproc", folder=tmp_path))
+
+
 def test_trimproc_missing_and_garbled(tmp_path):
     assert_fails(run("trimproc", folder=tmp_path))
     write_procedure(tmp_path, procedure_readings(Part()))
     lines = (tmp_path / "trimproc.dat").read_text().split("\n")
     lines[5] = lines[5].replace("e+00", "x+00", 1)
     (tmp_path / "trimproc.dat").write_text("\n".join(lines))
+    assert_fails(run("trimproc", folder=tmp_path))
+
+
+# TRIMMED TC
+
+def test_trimproc_tc_known(tmp_path):
+    # tests/cases/trimproc_tc.dat: a part already at code +2, whose 3.0 and
+    # 3.6 V readings average to 1.2030, 1.2034, 1.2036 and 1.2032 V at -40,
+    # 27, 100 and 125 C, so 0.6 mV over 165 K at 1.2034 V
+    shutil.copy(CASES / "trimproc_tc.dat", tmp_path / "trimproc.dat")
+    result = run("trimproc", folder=tmp_path)
+    assert result.code == 0, result.stderr
+    assert result.values["trim_code"] == 2
+    assert result.values["tc_ppm"] == pytest.approx(0.6e-3 / (165 * 1.2034) * 1e6, rel=1e-6)
+    assert result.values["error_min_mv"] == pytest.approx(-0.4 - 0.5, abs=1e-6)
+    assert result.values["error_max_mv"] == pytest.approx(0.2 + 0.5, abs=1e-6)
+
+
+def test_trimproc_tc_of_the_mean(tmp_path):
+    # the supply term cancels in the mean of 3.0 and 3.6 V, whatever its size
+    part = Part(error=5.3e-3, down=0.9e-3, cold=-1.0e-3, warm=0.2e-3, hot=0.5e-3, supply=20e-3)
+    write_procedure(tmp_path, procedure_readings(part))
+    values = run("trimproc", folder=tmp_path).values
+    room = VBG_NOMINAL - 0.1e-3
+    assert values["tc_ppm"] == pytest.approx(1.5e-3 / (165 * room) * 1e6, rel=1e-6)
+
+
+def test_trimproc_tc_doubles_with_the_drift(tmp_path):
+    values = []
+    for scale in (1, 2):
+        part = Part(error=5.3e-3, down=0.9e-3, cold=-1.0e-3 * scale, warm=0.2e-3 * scale,
+                    hot=0.5e-3 * scale)
+        write_procedure(tmp_path, procedure_readings(part))
+        values.append(run("trimproc", folder=tmp_path).values["tc_ppm"])
+    assert values[1] == pytest.approx(2 * values[0], rel=1e-6)
+    assert values[0] == pytest.approx(7.5549, abs=1e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("after", [(-40.0, 100.0, 125.0), (125.0, 100.0, -40.0)])
+def test_trimproc_tc_sign_and_order(tmp_path, sign, after):
+    part = Part(error=5.3e-3, down=0.9e-3, cold=-1.0e-3 * sign, warm=0.2e-3 * sign, hot=0.5e-3 * sign)
+    write_procedure(tmp_path, procedure_readings(part, after=after))
+    values = run("trimproc", folder=tmp_path).values
+    assert values["tc_ppm"] == pytest.approx(1.5e-3 / (165 * (VBG_NOMINAL - 0.1e-3)) * 1e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("cold, warm, hot, spread", [
+    (-0.3e-3, -1.45e-3, 0.2e-3, 1.65e-3),   # lowest at 100 C, highest at 125 C
+    (0.3e-3, 1.45e-3, -0.2e-3, 1.65e-3),    # highest at 100 C, lowest at 125 C
+    (0.9e-3, 0.1e-3, -0.4e-3, 1.3e-3),      # highest at -40 C
+    (-0.9e-3, -0.1e-3, 0.4e-3, 1.3e-3),     # lowest at -40 C
+])
+def test_trimproc_tc_picks_the_worst(tmp_path, cold, warm, hot, spread):
+    part = Part(error=5.3e-3, down=0.9e-3, cold=cold, warm=warm, hot=hot)
+    write_procedure(tmp_path, procedure_readings(part))
+    values = run("trimproc", folder=tmp_path).values
+    assert values["tc_ppm"] == pytest.approx(spread / (165 * (VBG_NOMINAL - 0.1e-3)) * 1e6, rel=1e-6)
+
+
+def test_trimproc_tc_missing_and_garbled(tmp_path):
+    text = (CASES / "trimproc_tc.dat").read_text()
+    lines = text.split("\n")
+
+    # no 3.6 V reading at 100 C
+    kept = [line for line in lines if not (" 1.0000000000e+02" in line and " 3.6000000000e+00" in line)]
+    assert len(kept) == len(lines) - 1
+    (tmp_path / "trimproc.dat").write_text("\n".join(kept))
+    assert_fails(run("trimproc", folder=tmp_path))
+
+    # a garbled reading at 125 C
+    garbled = [line.replace("e+00 ", "e+0O ", 1) if " 1.2500000000e+02" in line else line
+               for line in lines]
+    (tmp_path / "trimproc.dat").write_text("\n".join(garbled))
     assert_fails(run("trimproc", folder=tmp_path))
 
 

@@ -276,6 +276,120 @@ def test_leakage_lifts_vbg():
     assert bm.vbg(leaky, 125.0) > clean
 
 
+# CURVATURE LEAF
+
+def test_curvature_is_zero_with_zero_slope_at_t0():
+    step = 1e-3
+    assert bm.curvature(bm.T0) == pytest.approx(0.0, abs=1e-15)
+    slope = (bm.curvature(bm.T0 + step) - bm.curvature(bm.T0 - step)) / (2 * step)
+    assert slope == pytest.approx(0.0, abs=1e-9)
+    assert bm.curvature(bm.kelvin(-40.0)) > 0 and bm.curvature(bm.kelvin(125.0)) > 0
+
+
+def test_curvature_known_values():
+    assert bm.curvature(2 * bm.T0) == pytest.approx(math.log(2) - 0.5, rel=1e-12)
+    assert bm.curvature(math.e * bm.T0) == pytest.approx(1 / math.e, rel=1e-12)
+
+
+def synthetic_bow(c, gain=GAIN):
+    temperature = bm.kelvin(TEMPS)
+    shape = temperature * np.log(temperature / bm.T0) - (temperature - bm.T0)
+    return 1.2 + 2e-6 * (temperature - bm.T0) - gain * c * bm.BOLTZMANN / bm.CHARGE * shape
+
+
+def test_bow_fit_returns_c_with_a_negative_coefficient():
+    bow = bm.fit_bow(TEMPS, synthetic_bow(1.3), GAIN)
+    assert bow.c == pytest.approx(1.3, rel=1e-6)
+    assert bow.slope == pytest.approx(2e-6, rel=1e-6)
+    assert bow.coefficient == pytest.approx(-GAIN * 1.3 * 8.617333e-5, rel=1e-6)
+    assert bow.coefficient < 0
+
+
+def test_ideal_core_sags_at_both_ends():
+    parameters = ideal_parameters()
+    bow = bm.fit_bow(TEMPS, [bm.vbg(parameters, t) for t in TEMPS], GAIN)
+    assert bow.coefficient < 0
+    assert 1.0 < bow.c < XTI
+
+
+def leaf(flat=0.0, k=0.068, tilt=0.0, tilt_slope=0.0):
+    return bm.Leaf(flat=flat, k=k, tilt=tilt, tilt_slope=tilt_slope, residual=0.0)
+
+
+def test_leaf_terms_go_through_the_lever():
+    parameters = ideal_parameters()
+    parameters.leaf = leaf(flat=1e-4, tilt=5e-3)
+    core = bm.reference(parameters, 125.0)["vbg"]
+    lever = bm.lever(parameters, 125.0)
+    terms = bm.leaf_terms(parameters, 125.0)
+    expected = 1e-4 + 0.068 * bm.curvature(bm.kelvin(125.0))
+    assert terms["curvature"] == pytest.approx(lever * expected, rel=1e-9)
+    assert terms["tilt"] == pytest.approx(lever * 5e-3, rel=1e-9)
+    assert terms["leak"] == 0.0
+    assert bm.vbg(parameters, 125.0) == pytest.approx(core + sum(terms.values()), rel=1e-12)
+    # a T2 sink raises VBG, about 20 VT a unit fraction
+    assert 15 < lever / bm.thermal_voltage(bm.kelvin(125.0)) < 25
+
+
+def test_leaf_takes_out_most_of_the_bow():
+    parameters = ideal_parameters()
+    gain = bm.lever(parameters, 27.0) / bm.thermal_voltage(bm.T0)
+    bare = bm.fit_bow(TEMPS, [bm.vbg(parameters, t) for t in TEMPS], GAIN)
+    parameters.leaf = leaf(k=GAIN * bare.c / gain)
+    flat = bm.fit_bow(TEMPS, [bm.vbg(parameters, t) for t in TEMPS], GAIN)
+    assert abs(flat.c) < 0.05 * bare.c
+
+
+def test_leak_term_is_nil_at_27c_and_a_sink_at_125c():
+    # a unit that leaks 86 pA at 125 C, with EL = 1.12 eV and no floor
+    parameters = ideal_parameters()
+    hot = bm.kelvin(125.0)
+    scale = (hot / bm.T0) ** 3 * math.exp(1.12 / bm.thermal_voltage(hot) * (hot / bm.T0 - 1))
+    parameters.leakage = bm.Leakage(floor=0.0, il0=86e-12 / scale, el=1.12, residual=0.0)
+    parameters.leaf = leaf(k=0.0)
+    current = {t: bm.reference(parameters, t)["ic2"] for t in (27.0, 125.0)}
+    assert bm.leak_sink(parameters, 125.0, current[125.0]) == pytest.approx(
+        224 * 86e-12 / current[125.0], rel=1e-6)
+    assert bm.leak_sink(parameters, 27.0, current[27.0]) < 1e-5
+    assert abs(bm.leaf_terms(parameters, 27.0)["leak"]) < 1e-5
+    # the sink on C1 lowers VBG by millivolts at 125 C
+    assert -5e-3 < bm.leaf_terms(parameters, 125.0)["leak"] < -1e-3
+
+
+def read_leaf(name, leakage=bm.Leakage(floor=1e-12, il0=0.0, el=0.0, residual=0.0)):
+    data = bench.read_columns(CASES / name, ["temp", "branch", "sink", "source"])
+    return bm.fit_leaf(data["temp"], data["branch"], data["sink"], data["source"], leakage)
+
+
+def test_leaf_fit_of_a_known_sink():
+    temps = np.array([-40.0, 0.0, 27.0, 75.0, 125.0])
+    temperature = bm.kelvin(temps)
+    branch = 5e-6 * temperature / bm.T0
+    sink = branch * (1e-4 + 0.068 * bm.curvature(temperature))
+    leakage = bm.Leakage(floor=1e-12, il0=0.0, el=0.0, residual=0.0)
+    source = branch * 5e-3 - 224 * 1e-12
+    fit = bm.fit_leaf(temps, branch, sink, source, leakage)
+    assert (fit.flat, fit.k, fit.tilt) == pytest.approx((1e-4, 0.068, 5e-3), rel=1e-6)
+    assert fit.tilt_slope == pytest.approx(0.0, abs=1e-12)
+
+
+def test_leaf_case_fits():
+    fit = read_leaf("leaf_good.dat")
+    assert fit.k == pytest.approx(0.068, rel=0.05)
+    assert fit.tilt == pytest.approx(0.006, rel=0.1)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("leaf_missing_column.dat", "vector source missing"),
+    ("leaf_text.dat", "line 5 is not numeric"),
+    ("leaf_negative_branch.dat", "branch current must be positive"),
+    ("leaf_no_27c.dat", "does not span 27 C"),
+])
+def test_garbled_leaf_input_fails(name, message):
+    with pytest.raises(bm.FitError, match=message):
+        read_leaf(name)
+
+
 def test_worst_difference_either_sign_and_order():
     assert bm.worst_difference([1.0, 2.0, 3.0], [1.001, 2.0, 2.9995]) == pytest.approx(1e-3)
     assert bm.worst_difference([1.001, 2.0, 2.9995], [1.0, 2.0, 3.0]) == pytest.approx(1e-3)

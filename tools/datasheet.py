@@ -39,9 +39,10 @@ TRIM_FIGURES = ("step_max_mv", "step_min_mv", "step_up_mv", "step_down_mv", "rea
                 "reach_down_mv", "sign_zero_mv", "iptat_code0_ua", "iptat_up_ua", "iptat_down_ua",
                 "step_cold_mv", "step_hot_mv", "step_ratio", "step_ratio_ptat")
 TRIMPROC_FIGURES = ("trim_code", "untrimmed_mv", "residual_mv", "error_min_mv", "error_max_mv",
-                    "step_used_mv", "moves", "saturated")
+                    "step_used_mv", "moves", "saturated", "tc_ppm")
 TRIMPROC_ROWS = {"trimmed_low": "error_min_mv", "trimmed_high": "error_max_mv"}
-TRIMPROC_TEMPS = (-40.0, 27.0, 125.0)
+UNCORRECTED = "tc_uncorrected.csv"      # in doc/, written by make uncorrected
+UNCORRECTED_HEAD = "# make uncorrected: tc bench without the curvature leaf (bench/no_curvature_leaf.patch)"
 LOAD_FIGURES = ("dvbg_source_1u_mv", "dvbg_sink_1u_mv", "dvbg_source_10u_mv",
                 "dvbg_sink_10u_mv", "rout_ohm")
 AGREE_MV = 1e-5                 # post.log keeps 7 digits
@@ -252,35 +253,82 @@ def read_trim_sweep(folder, values):
 
 
 def read_trimproc_sample(folder, nominal):
-    """Figures of one trimmed sample and its errors in mV at TRIMPROC_TEMPS (rows)
-    and figures.TRIM_SUPPLIES (columns), the last three runs of trimproc.dat."""
+    """Figures of one trimmed sample, the temperatures where it was read after the
+    trim (27 C included, rising) and its errors in mV there (rows) at
+    figures.TRIM_SUPPLIES (columns)."""
     values = read_figures(folder, *TRIMPROC_FIGURES)
     code = values["trim_code"]
     if code != round(code) or abs(code) > trim_sweep.FULL_SCALE:
         raise DatasheetError(f"{folder / 'post.log'}: trim_code {code:g} is not a code of the trim")
     table = table_of(folder, "trimproc.dat")
     try:
-        runs = table.real("run")
-        groups = [figures.Readings(table, np.nonzero(runs == run)[0]) for run in np.unique(runs)]
-        if len(groups) < 4:
-            raise figures.FigureError(f"trimproc.dat: {len(groups)} runs, at least four expected")
-        temps = tuple(group.temp for group in groups[-3:])
-        if temps != (27.0, -40.0, 125.0):
-            raise figures.FigureError(f"trimproc.dat: the last runs are at {temps} C, "
-                                      "27, -40 and 125 C expected")
+        groups, trimming = figures.trimproc_groups(table)
         zero = groups[0].get(0, figures.TRIM_SUPPLY, "code 0")
-        readings = {group.temp: [group.get(int(code), supply, "the trimmed code")
-                                 for supply in figures.TRIM_SUPPLIES] for group in groups[-3:]}
+        temps, readings = figures.trimmed_curve(groups, trimming, int(code))
     except figures.FigureError as exc:
         raise DatasheetError(f"{folder}: {exc}")
 
-    errors = 1000 * (np.array([readings[temp] for temp in TRIMPROC_TEMPS]) - nominal.vbg)
+    errors = 1000 * (readings - nominal.vbg)
+    curve = readings.mean(axis=1)
+    tc = figures.box_tc(temps, curve, curve[temps == figures.TRIM_TEMP][0])
     post = folder / "post.log"
     source = "trimproc.dat with the nominal of design/nominal.spice"
     check_printed(post, "untrimmed_mv", values["untrimmed_mv"], 1000 * (zero - nominal.vbg), source)
     check_printed(post, "error_min_mv", values["error_min_mv"], errors.min(), source)
     check_printed(post, "error_max_mv", values["error_max_mv"], errors.max(), source)
-    return values, errors
+    check_printed(post, "tc_ppm", values["tc_ppm"], tc, "trimproc.dat")
+    return values, temps, errors
+
+
+# VBG WITHOUT THE CORRECTION LEAF
+
+def write_uncorrected(folder, corners, path):
+    """doc/tc_uncorrected.csv from the tc runs of make uncorrected at each corner's
+    own supply. X when the runs simulated extracted leaves."""
+    temps, curves, source = None, [], "X"
+    for corner in corners:
+        run = Path(folder) / corner
+        table = table_of(run, "tc.dat")
+        try:
+            temp, vbg = table.real("temp"), table.real("vbg")
+        except figures.FigureError as exc:
+            raise DatasheetError(f"{run}: {exc}")
+        if temps is None:
+            temps = temp
+        elif not np.array_equal(temp, temps):
+            raise DatasheetError(f"{run / 'tc.dat'}: temperatures differ from those of {corners[0]}")
+        curves.append(vbg)
+        if "extracted by" not in need(run / "cells.spice").read_text():
+            source = "S"
+    lines = [f"{UNCORRECTED_HEAD}, {SOURCES[source].rsplit(' (', 1)[0]} ({source})",
+             ",".join(["temp_c"] + [f"vbg_{corner}_v" for corner in corners])]
+    lines += [",".join([f"{temp:g}"] + [f"{curve[row]:.7f}" for curve in curves])
+              for row, temp in enumerate(temps)]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_uncorrected(path, corners, nominal):
+    """Temperatures, VBG of each corner and the source code of doc/tc_uncorrected.csv."""
+    lines = need(path, "make uncorrected writes it").read_text().splitlines()
+    match = re.fullmatch(re.escape(UNCORRECTED_HEAD) + r", .* \(([XS])\)", lines[0] if lines else "")
+    if not match:
+        raise DatasheetError(f"{path}: the first line must name make uncorrected and its source")
+    rows = list(csv.reader(lines[1:]))
+    header = ["temp_c"] + [f"vbg_{corner}_v" for corner in corners]
+    if not rows or rows[0] != header:
+        raise DatasheetError(f"{path}: columns must be {', '.join(header)}")
+    if len(rows) < 4 or any(len(row) != len(header) for row in rows[1:]):
+        raise DatasheetError(f"{path}: three or more rows of {len(header)} numbers expected")
+    try:
+        data = np.array([[float(value) for value in row] for row in rows[1:]], dtype=float)
+    except ValueError as exc:
+        raise DatasheetError(f"{path}: {exc}")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise DatasheetError(f"{path}: values must be finite and temperatures must rise")
+    if np.any(np.abs(data[:, 1:] - nominal.vbg) > figures.VBG_LIMIT):
+        raise DatasheetError(f"{path}: a VBG more than {1000 * figures.VBG_LIMIT:g} mV from nominal")
+    return data[:, 0], dict(zip(corners, data[:, 1:].T)), match.group(1)
 
 
 def spread(values):
@@ -805,8 +853,13 @@ class Datasheet:
                 raise DatasheetError(f"{path}: {counts[corner]} samples at {corner}, a sigma needs two")
             samples, errors = [], []
             for seed in range(1, counts[corner] + 1):
-                values, error = read_trimproc_sample(
-                    run_folder(self.spec, "trimproc", corner, sample=str(seed)), self.nominal)
+                folder = run_folder(self.spec, "trimproc", corner, sample=str(seed))
+                values, temps, error = read_trimproc_sample(folder, self.nominal)
+                if not hasattr(self, "trimproc_temps"):
+                    self.trimproc_temps = temps
+                elif not np.array_equal(temps, self.trimproc_temps):
+                    raise DatasheetError(f"{folder / 'trimproc.dat'}: read at {list(temps)} C, "
+                                         f"the first sample at {list(self.trimproc_temps)} C")
                 samples.append(values)
                 errors.append(error)
             for row, figure in TRIMPROC_ROWS.items():
@@ -892,14 +945,22 @@ class Datasheet:
             raise DatasheetError("README.md: no block diagram")
         return match.group(1).rstrip("\n")
 
+    def uncorrected_label(self):
+        return f"make uncorrected, tc bench, {', '.join(self.corners)} ({self.uncorrected[2]})"
+
     def plot_tc(self):
-        plot = Plot("tc", run_label(TOP, self.corners, self.source, "tc"))
+        self.uncorrected = read_uncorrected(self.doc / UNCORRECTED, self.corners, self.nominal)
+        temps, curves, _ = self.uncorrected
+        plot = Plot("tc", f"{run_label(TOP, self.corners, self.source, 'tc')}, "
+                          f"dashed: {self.uncorrected_label()}")
         axis = plot.axes[0]
-        for corner in self.corners:
+        for index, corner in enumerate(self.corners):
             table = table_of(run_folder(self.spec, "tc", corner), "tc.dat")
-            axis.plot(table.real("temp"), table.real("vbg"), marker="o", markersize=3,
+            axis.plot(table.real("temp"), table.real("vbg"), marker="o", markersize=3, color=f"C{index}",
                       label=f"{corner}, {self.corner(corner)['vdd']} V")
-        axis.set_xlabel("temperature (C)")
+            axis.plot(temps, curves[corner], linestyle="--", linewidth=0.9, color=f"C{index}",
+                      label=f"{corner}, without the correction leaf")
+        axis.set_xlabel("temperature (C), without the correction leaf dashed")
         axis.set_ylabel("VBG (V)")
         return self.plot(plot)
 
@@ -1054,9 +1115,9 @@ class Datasheet:
             sigma = errors.std(axis=0, ddof=1)
             for column, supply in enumerate(figures.TRIM_SUPPLIES):
                 color = f"C{column}"
-                axis.plot(TRIMPROC_TEMPS, mean[:, column], marker="o", markersize=3, color=color,
+                axis.plot(self.trimproc_temps, mean[:, column], marker="o", markersize=3, color=color,
                           label=f"{supply:.1f} V" if axis is plot.axes[0] else None)
-                axis.fill_between(TRIMPROC_TEMPS, mean[:, column] - 3 * sigma[:, column],
+                axis.fill_between(self.trimproc_temps, mean[:, column] - 3 * sigma[:, column],
                                   mean[:, column] + 3 * sigma[:, column], color=color, alpha=0.2)
             for row in rows.values():
                 if row.get("figure", "").startswith("trimproc.error_"):
@@ -1064,7 +1125,7 @@ class Datasheet:
                     axis.axhline(bound, color="0.4", linewidth=1,
                                  linestyle=":" if row.get("stretch") else "--")
             axis.set_ylabel(f"{corner}, error (mV)")
-        plot.axes[-1].set_xticks(TRIMPROC_TEMPS)
+        plot.axes[-1].set_xticks(self.trimproc_temps)
         plot.axes[-1].set_xlabel("temperature (C), mean and mean ±3 sigma, limits dashed, "
                                  "stretch dotted")
         return self.plot(plot)
@@ -1191,9 +1252,10 @@ class Datasheet:
         count = len(next(iter(self.trimproc.values()))["samples"])
         full = trim_sweep.FULL_SCALE
         rows = self.trimproc_rows()
-        temps = ", ".join(f"{temp:g}" for temp in TRIMPROC_TEMPS[:-1]) + f" and {TRIMPROC_TEMPS[-1]:g}"
+        temps = self.trimproc_temps
+        named = ", ".join(f"{temp:g}" for temp in temps[:-1]) + f" and {temps[-1]:g}"
         lines = [f"The trimproc bench applies the procedure to {count} mismatch samples at each "
-                 f"corner's process and then reads every sample at {temps} C "
+                 f"corner's process and then reads every sample at {named} C "
                  f"and at {' and '.join(f'{v:.1f}' for v in figures.TRIM_SUPPLIES)} V, whatever "
                  "the corner's own temperature and supply.",
                  "",
@@ -1235,21 +1297,26 @@ class Datasheet:
                   f"VBG error of the trimmed samples from the typical nominal, the mean and the mean "
                   f"±3 sigma at each temperature and supply. {caption(self.trimproc_label())}",
                   "",
-                  "The rows take each sample's lowest and highest error of the six readings and "
-                  f"bound the mean -3 and +3 sigma over the samples ({limits}). The residual is the "
-                  f"error at 27 C and 3.3 V at the final code. {caption(self.trimproc_label())}",
+                  f"The rows take each sample's lowest and highest error of the {2 * len(temps)} "
+                  f"readings and bound the mean -3 and +3 sigma over the samples ({limits}). The "
+                  "residual is the error at 27 C and 3.3 V at the final code. The TC of a trimmed "
+                  "sample is the box TC (trimproc.tc_ppm) of the mean of its 3.0 and 3.6 V readings "
+                  f"over {temps[0]:g} to {temps[-1]:g} C, which stands for 3.3 V. "
+                  f"{caption(self.trimproc_label())}",
                   "",
                   "| Corner | Codes | Moved in step 4 | Saturated | Largest residual | "
-                  "Lowest error, mean -3 sigma | Highest error, mean +3 sigma |",
-                  "|---|---|---|---|---|---|---|"]
+                  "Lowest error, mean -3 sigma | Highest error, mean +3 sigma | TC, mean | TC, largest |",
+                  "|---|---|---|---|---|---|---|---|---|"]
         for corner, run in self.trimproc.items():
             samples = run["samples"]
             codes = [values["trim_code"] for values in samples]
             moved = sum(1 for values in samples if values["moves"] > 0)
             saturated = sum(1 for values in samples if values["saturated"])
             residual = max(abs(values["residual_mv"]) for values in samples)
+            tc = [values["tc_ppm"] for values in samples]
             lines.append(f"| {corner} | {min(codes):+.0f} to {max(codes):+.0f} | {moved} of {len(samples)} | "
-                         f"{saturated} | {residual:.3f} mV | {run['low']:+.3f} mV | {run['high']:+.3f} mV |")
+                         f"{saturated} | {residual:.3f} mV | {run['low']:+.3f} mV | {run['high']:+.3f} mV | "
+                         f"{np.mean(tc):.2f} ppm/C | {max(tc):.2f} ppm/C |")
         return "\n".join(lines)
 
     def load_worst(self):
@@ -1404,7 +1471,7 @@ The drawn blocks are signed off alone on their extracted layout, each in its own
 
 ![VBG over temperature]({self.figure_tc})
 
-VBG over temperature at each corner's process and supply. {caption(run_label(TOP, self.corners, self.source, 'tc'))}
+VBG over temperature at each corner's process and supply with the curvature correction leaf (solid) and without it (dashed), both at trim code 0. The corrected curves are from the last sign-off. {caption(run_label(TOP, self.corners, self.source, 'tc'))} The uncorrected curves are the same bench on the reference without its correction leaf (bench/no_curvature_leaf.patch), kept in doc/{UNCORRECTED}. {caption(self.uncorrected_label())}
 
 ## Mismatch
 
@@ -1507,7 +1574,19 @@ def main(argv=None):
     parser.add_argument("--build", default=str(PROJECT / "build"))
     parser.add_argument("--signoff", default=str(PROJECT / "signoff"), help="folder of the configurations")
     parser.add_argument("--doc", default=str(PROJECT / "doc"), help="output folder, also holds the layout pictures")
+    parser.add_argument("--uncorrected", metavar="FOLDER",
+                        help=f"only write {UNCORRECTED} in --doc from the tc runs in FOLDER")
     args = parser.parse_args(argv)
+    if args.uncorrected:
+        try:
+            corners = [corner["name"] for corner in
+                       read_config(Path(args.signoff) / f"{TOP}.toml").get("corner", [])]
+            write_uncorrected(args.uncorrected, corners, Path(args.doc) / UNCORRECTED)
+        except DatasheetError as exc:
+            print(f"datasheet.py: {exc}", file=sys.stderr)
+            return 1
+        print(f"wrote {Path(args.doc) / UNCORRECTED}")
+        return 0
     try:
         sheet = Datasheet(args.build, args.signoff, args.doc)
         sheet.collect()

@@ -25,6 +25,8 @@ TRIM_ENDS = (-40.0, 125.0)   # C, the short runs of the full-scale codes
 KELVIN = 273.15
 TRIM_SUPPLY = 3.3             # V, where the part is trimmed
 TRIM_SUPPLIES = (3.0, 3.6)    # V, where the trimmed part is read
+TRIM_TEMP = 27.0              # C, where the part is trimmed
+TRIM_READ_ENDS = (-40.0, 125.0)   # C, temperatures every trimmed part is read at
 IPTAT_BAND = 0.01           # compliance band, fraction of the current at 0 V
 EN_HIGH = 0.9               # fraction of the supply
 EN_LOW = 0.1
@@ -543,7 +545,12 @@ class Readings:
     """The readings of one run of trimproc.dat, keyed by (code, supply)."""
 
     def __init__(self, table, rows):
-        self.temp = float(table.real("temp")[rows[0]])
+        temps = table.real("temp")[rows]
+        self.temp = float(temps[0])
+        if np.any(temps != self.temp):
+            held = ", ".join(f"{temp:g}" for temp in np.unique(temps))
+            raise FigureError(f"{table.name}: run {table.real('run')[rows[0]]:g} holds {held} C, "
+                              "one temperature expected")
         self.values = {}
         for row in rows:
             key = (int(round(table.real("code")[row])), round(float(table.real("vdd")[row]), 3))
@@ -555,6 +562,45 @@ class Readings:
         except KeyError:
             raise FigureError(f"trimproc.dat: no reading of {what} (code {code:+d}, "
                               f"{supply:g} V, {self.temp:g} C)")
+
+
+def trimproc_groups(table):
+    """The runs of trimproc.dat in order, and the index of the first run after the
+    trim. The runs at 27 C come first, then one run at each other temperature."""
+    runs = table.real("run")
+    if np.any(np.diff(runs) < 0) or np.any(np.abs(runs - np.round(runs)) > 1e-9):
+        raise FigureError(f"{table.name}: runs must be whole numbers in order")
+    groups = [Readings(table, np.nonzero(runs == value)[0]) for value in np.unique(runs)]
+    trimming = 0
+    while trimming < len(groups) and groups[trimming].temp == TRIM_TEMP:
+        trimming += 1
+    if trimming < 2:
+        raise FigureError(f"{table.name}: {trimming} runs at {TRIM_TEMP:g} C, the procedure needs two or more")
+    temps = [group.temp for group in groups[trimming:]]
+    if TRIM_TEMP in temps:
+        raise FigureError(f"{table.name}: a run at {TRIM_TEMP:g} C follows one at another temperature")
+    if len(set(temps)) != len(temps):
+        raise FigureError(f"{table.name}: a temperature after the trim appears twice")
+    missing = [temp for temp in TRIM_READ_ENDS if temp not in temps]
+    if missing:
+        raise FigureError(f"{table.name}: no run at {' and '.join(f'{temp:g}' for temp in missing)} C "
+                          "after the trim")
+    return groups, trimming
+
+
+def trimmed_curve(groups, trimming, code):
+    """Temperatures after the trim in rising order, with 27 C from the settled run,
+    and the readings of the trimmed code there (rows) at TRIM_SUPPLIES (columns)."""
+    after = sorted([groups[trimming - 1]] + groups[trimming:], key=lambda group: group.temp)
+    temps = np.array([group.temp for group in after])
+    readings = np.array([[group.get(code, supply, "the trimmed part") for supply in TRIM_SUPPLIES]
+                         for group in after])
+    return temps, readings
+
+
+def box_tc(temps, vbg, vbg_room):
+    """Box-method TC in ppm/C of a curve over its own span."""
+    return float(np.max(vbg) - np.min(vbg)) / ((temps[-1] - temps[0]) * vbg_room) * 1e6
 
 
 def trim_choice(zero, up, down, vbg_nominal):
@@ -570,19 +616,11 @@ def trim_choice(zero, up, down, vbg_nominal):
 
 def bench_trimproc(folder, nominal, args):
     table = Table(folder / "trimproc.dat", minimum_rows=3)
-    runs = table.real("run")
     codes = table.real("code")
     if np.any(np.abs(codes - np.round(codes)) > 1e-9) or np.any(np.abs(codes) > trim_sweep.FULL_SCALE):
         raise FigureError(f"{table.name}: codes must be whole numbers from -31 to +31")
-    if np.any(np.diff(runs) < 0) or np.any(np.abs(runs - np.round(runs)) > 1e-9):
-        raise FigureError(f"{table.name}: runs must be whole numbers in order")
-    groups = [Readings(table, np.nonzero(runs == value)[0]) for value in np.unique(runs)]
-    if len(groups) < 4:
-        raise FigureError(f"{table.name}: {len(groups)} runs, the procedure needs at least four")
-    first, settled, cold, hot = groups[0], groups[-3], groups[-2], groups[-1]
-    for group, temp in zip(groups, [27.0] * (len(groups) - 2) + [-40.0, 125.0]):
-        if group.temp != temp:
-            raise FigureError(f"{table.name}: a run at {group.temp:g} C where {temp:g} C belongs")
+    groups, trimming = trimproc_groups(table)
+    first, settled = groups[0], groups[trimming - 1]
 
     # steps 1 to 3: code 0 and the two full-scale codes at 3.3 V
     full = trim_sweep.FULL_SCALE
@@ -593,7 +631,7 @@ def bench_trimproc(folder, nominal, args):
 
     # step 4: each run at 27 C holds the code and its neighbours
     moves = 0
-    for group in groups[1:-2]:
+    for group in groups[1:trimming]:
         here = abs(group.get(code, TRIM_SUPPLY, "the chosen code") - nominal.vbg)
         best = code
         for neighbour in (min(code + 1, full), max(code - 1, -full)):
@@ -610,12 +648,15 @@ def bench_trimproc(folder, nominal, args):
         raise FigureError(f"{table.name}: runs follow the one where the code settled at {code:+d}")
 
     residual = settled.get(code, TRIM_SUPPLY, "the trimmed code") - nominal.vbg
-    points = [group.get(code, supply, "the trimmed part")
-              for group in (cold, settled, hot) for supply in TRIM_SUPPLIES]
-    for value in points:
+    temps, readings = trimmed_curve(groups, trimming, code)
+    for value in readings.flat:
         nominal.check(value, where="after trim: ")
-    errors = np.array(points) - nominal.vbg
+    errors = readings - nominal.vbg
     saturated = abs(code) == full and abs(residual) > step / 2
+
+    # 3.3 V taken as the mean of the 3.0 and 3.6 V readings
+    curve = readings.mean(axis=1)
+    tc = box_tc(temps, curve, curve[temps == TRIM_TEMP][0])
     return [("trim_code", code),
             ("untrimmed_mv", 1000 * (zero - nominal.vbg)),
             ("residual_mv", 1000 * residual),
@@ -623,7 +664,8 @@ def bench_trimproc(folder, nominal, args):
             ("error_max_mv", 1000 * float(errors.max())),
             ("step_used_mv", 1000 * step),
             ("moves", moves),
-            ("saturated", int(saturated))], []
+            ("saturated", int(saturated)),
+            ("tc_ppm", tc)], []
 
 
 def bench_iptat(folder, nominal, args):

@@ -125,3 +125,32 @@ layout/rules.py found the farthest N+ point by bisection on the ties grown by a 
 
 ### Macro extraction before its trimmed netlist exists
 The macro's configuration names its trimmed netlist through `extracted`, and `signoff extract` refused to run on a clean tree because that file did not exist yet. The path is now a variable of the configuration, which `make gds` sets empty for the extraction that writes it.
+
+## Curvature and leakage correction
+
+The figures here come from `signoff sim` of the tc bench on the whole reference (leaves extracted, the new leaf as its schematic) and of the curv bench on the new leaf alone.
+
+### Flat current from a copy of MO
+The first flat current came from a follower copy of MO at its current density, with its gate on GATE and 1.77 MOhm of rppd under its source. Without load its source sat 14 to 27 mV above VBG, and with 10 uA of DC load on VBG MO's own VGS moved and the copy's current with it. The load rows then read -0.57 mV (source) and +1.21 mV (sink) at fast, against 0.5 mV. A small PMOS-input loop in the leaf now holds the resistor's top at VBG, so MO's load no longer reaches the flat current.
+
+### Branch current of the leaf bench
+The first leaf bench forced the branch current as VT ln 8 over R2. The leaf read 0.0003 of the branch at 27 C while the same leaf in the loop gave 0.0024. In the loop P2 carries about 2.3 % more than VT ln 8 over R2 at 27 C and grows faster than T, since npn13G2's emission coefficient rises with temperature, and the leaf's sink moves by about 0.09 of the branch for each unit of ln(IP), through VT ln(IF/IP) and through IP in Rx. The bench now takes dVBE from one npn13G2 unit against eight at the core's densities, and its branch current lies within 1 % of IPTAT in the loop at -40, 27 and 125 C.
+
+### Resistor units of another length
+With rppd units of 0.5 by 20 um the leaf's 27 C reading moved by 0.78 of its band at the wcs resistor corner alone. The head resistance of a unit is a fixed share (35 Ohm um over the width at each end), so a 20 um unit has 1.35 % of head against 4.2 % in the core's 6.2 um units, and the corner moves only the sheet part. The leaf's units are now 0.5 by 6.2 um, the core's length, and the three corners read within 0.2 of the band at 27 C.
+
+### Drain voltages of the mirrors
+Without cascodes MF stood at VDD and MFC at T2, and the flat mirror's diode and copies at three other voltages. Channel-length modulation then set the balance, which moved with the corner. Cascodes on D2 now hold the drains of each PMOS pair alike, and a cascode on VBG holds the T2 sink near its diode's voltage.
+
+### Trim step grown by the leaf
+The leaf's PTAT diode is fed by a copy of P2, and its net sink moves by about 0.09 of the branch for each unit of ln(IP). The trim sinks move P2's current by up to 9 %, so with the leaf the largest step at 27 C and 3.3 V grew from 1.03 to 1.20 mV at tt, against the 1.2 mV row. The trim master's feed (xmbs) is now 1.85 um wide instead of 2 um, which takes 7.5 % off every trim unit. The steps at 27 C and 3.3 V are now 1.08 to 1.14 mV at the largest and 0.82 to 0.88 mV at the smallest, and the full-scale codes still shift VBG by +32.0 and -27.7 mV (schematic leaf, other leaves extracted).
+
+### Trim sweep slots
+With the leaf, the sign change from -0 to +0 in the trim bench's sweep left VBG 23 uV (tt) and 30 uV (slow) away from the first code-0 slot at the end of its 6 us slot, against the bench's 20 uV limit. The kick of the sign switch is 1.7 mV and decays with the main loop's time constant of about 1.2 us at slow. The sweep's slots are now 7 us long (tools/trim_sweep.py), which costs the trim bench about 15 % more time.
+
+### Supply rejection without the gate capacitor
+Without a capacitor from K to VDD, MF and MFC see every supply step as a change of VSG until the leaf's loop catches up, and PSRR at 100 kHz fell to 29.2 dB at fast (125 C, 3.6 V) against 44.4 dB with it. The capacitor stays (xmck, 100 um2 of gate).
+
+### Operating point of the AC benches
+The psrr bench's AC operating point at fast fell to the zero-current state once the leaf was in, and the response read -25 dB from 10 Hz up. The AC benches' nodesets now also hold the leaf's internal nodes near their 27 C values, and the response is back at 44.4 dB at 100 kHz at fast.
+

@@ -43,10 +43,11 @@ with every resistor a count of rppd units of R(T) = R0 (1 + TC1 dT + TC2 dT^2).
 | 40 copies of the mirror bench in the kit's MOS mismatch section, 3.0 V, -40 C | sigma of d from P1, P2, the amplifier and the other MOS |
 | 200 rppd and 200 npn13G2 units in the kit's mismatch sections, 27 and -40 C | sigma of one unit's R, of its change from 27 to -40 C, and of one unit's IS |
 | rppd unit in the kit's res_bcs and res_wcs sections | the resistor's absolute tolerance |
-| whole reference, DC temperature sweep from 25 C both ways | VBG(T) of the transistors |
+| whole reference, a 35 us transient from a ramped supply every 15 C from -40 to 125 C | VBG(T) of the transistors |
 | the same mirror bench with 1 mV in series with the amplifier's T1 input, -40, 0, 27, 75 and 125 C | the mirror offset per volt at the amplifier's input |
 | whole reference, transients at -40, 0, 27, 75 and 125 C, 6 us slots at codes 0, +31 and -31 at 3.3 V and at code 0 at 3.0 and 3.6 V | the trim step of each side over temperature and the supply shift |
 | bench/noise.sp on the same netlist | the noise figures |
+| curvature leaf alone, D2 from a diode copy of P2 at the model's branch current, T2 at VDD - 1.24 V, C1 at the mirror bench's collector voltage, -40 to 125 C | its net T2 sink and its net current into C1 |
 
 The unit benches instantiate the kit's devices, not the project's unit
 subcircuits, because the extracted core is flat. The transconductor in the
@@ -204,12 +205,83 @@ first and only then the mean ∓ 3 sigma. A sample's lowest error comes from
 -40 C or from 125 C, whichever is lower, and it spreads by 0.33 mV, half as
 much as the error at 125 C.
 
-Before the trim the model's sigma at 27 C and 3.3 V is 5.74 mV, against
-4.11 mV at code 0 of the same 30 samples (X). That gap of 40 % is the model's
-excess at -40 C over the 200-sample mismatch run (4.49 mV in this run
-against 3.84 mV, 17 %) together with the sampling error of 30 samples. It
-hardly enters the trimmed figures, because the collector-current mismatch
-that carries most of it is close to PTAT and is trimmed out.
+Before the trim the model's sigma at 27 C and 3.3 V was 5.74 mV, against
+4.11 mV at code 0 of the same 30 samples (X). The op bench's own mismatch
+run at 27 C and 3.3 V (Curvature leaf, below) settles this.
+
+## Curvature leaf
+
+The leaf (design/brukaz_curv.spice) draws three currents from the core, each
+a fraction of the branch current I. A sink from T2 or a source into C1 that
+is a fraction r of I moves IC1/IC2 by r, as a trim sink does, so the model
+adds each through the lever L(T) = dVBG/d(IC1/IC2 - 1) of its own equations,
+which is about 20 VT:
+
+- net curvature sink from T2, L(T) [r0 + k (ln x - 1 + 1/x)] with x = T/T0
+- tilt source into C1, L(T) [t0 + t1 (T - T0)]
+- leak sink on C1, -L(T) 224 IL(T)/I, with IL(T) the collector-substrate
+  leak of one unit from the unit bench
+
+The leak of the 224 units on C1 takes out the lift that Q2's 224 extra units
+give at 125 C. Without the T2 sink the model's VBG bows as
+
+- VBG = a + b (T - T0) - 1.154 c (k/q) [T ln(T/T0) - (T - T0)]
+
+and the sink cancels that bow when k = 1.154 c / (L/VT). The model bench fits
+r0 and k to the net T2 sink of the leaf bench, and t0 and t1 to its net
+current into C1 with the units' leak added back.
+
+Figures at tt come from `signoff sim signoff/brukaz.toml -j 3 model --corner
+tt --samples 0`, with every leaf extracted, the curvature leaf included (M for
+the model, X for the transistors' VBG over the twelve temperatures of the
+reference deck):
+
+| Figure | tt |
+|---|---|
+| r0, k of the T2 sink (leaf bench) | -50 ppm, 0.0680 |
+| t0, t1 of the tilt source (leaf bench) | 5982 ppm, -4.9 ppm/K |
+| largest misfit of either fraction | 72 ppm (0.04 mV at VBG) |
+| lever L at 27 C (M) | 20.3 VT |
+| c without the T2 sink (M) | 1.55 |
+| k that would cancel it (M) | 0.088 |
+| c with the sink, model (M) and transistors (X) | 0.35 and 0.11 |
+| curvature term at -40 and 125 C (M) | +0.93 and +1.72 mV |
+| tilt term at 27 C (M) | +3.14 mV |
+| leak term at 125 C (M) | -2.02 mV |
+| largest model - transistors (model_agreement) | 0.48 mV |
+| model VBG at 27 C against the nominal of 1.20246 V (model_vbg) | -0.15 mV |
+
+The tilt source is 5982 ppm of I at 27 C, not the 5000 ppm of the drawn
+width ratio, and it falls by 4.9 ppm/K, so the model fits its slope. With
+k = 0.068 the model keeps a quarter of the bow, while the transistors keep
+less than a tenth, so the model lies up to 0.48 mV below them, most at
+the ends. The leaf lifts the model's VBG at 27 C by 3.0 mV, and the op
+bench's nominal part by 3.17 mV (1.20246 V, now the typical nominal).
+
+Newton iteration, gmin stepping and source stepping all fail on the whole
+reference with the leaf in place, and the DC temperature sweep that the model
+used before stalled or left the working point. The reference deck now reads
+VBG as the tc bench does, from a 35 us transient after a 10 us supply ramp at
+each temperature, every 15 C instead of every 5 C to keep its time.
+
+### Mismatch at 27 C and 3.3 V
+
+The op bench over 200 fixed-seed mismatch samples at tt, 27 C and 3.3 V
+(seeds 1 to 200, `signoff sim signoff/brukaz.toml -j 2 op --corner tt
+--samples 200 --at vdd=3.3 --at temp=27 --out build/mc`, extracted leaves
+with the curvature leaf as a schematic, X) gives a sigma of 5.55 mV, with
+the mean 0.10 mV below the nominal part. The model predicts 5.70 mV there
+(M), 3 % above it, from the block simulations of build/model_curv2 and the
+mismatch inputs of the earlier tt model run in build/review/model_tt (40
+mirror copies, 200 units, seed 1). The collector-current term carries
+5.53 mV of it.
+
+Seeds 1 to 30 of the same op run give 5.29 mV, while the code-0 readings of
+the trimproc bench gave 4.11 mV (the run quoted above) and 4.49 mV (the
+clean-clone CI run) on 30 samples each (X). Two sets that low are unlikely
+from the sampling error of 30 samples alone (13 % a set), so we suspect the
+trimproc bench's code-0 reading rather than the model. We have not traced
+it further.
 
 ## Limits of the model
 
@@ -225,3 +297,5 @@ that carries most of it is close to PTAT and is trimmed out.
 - The error terms are linearised about the nominal part by central
   differences of the model, each applied to its simulated spread.
 - The noise figures are .noise estimates of the whole reference (doc/noise.md).
+- The curvature leaf enters the mean only. Its own mismatch is not part of
+  the budget.
