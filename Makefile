@@ -10,6 +10,7 @@ LEAVES := core cascode startup amp ptat curv
 GDS := $(LEAVES:%=build/gds/brukaz_%.gds) build/gds/brukaz.gds
 CORE_NETLIST := build/extracted/brukaz_core.trimmed.spice
 CURV_NETLIST := build/extracted/brukaz_curv.trimmed.spice
+TRIMPROC6_HEAD := \# make trimproc6: trimproc bench at -40, 0, 27, 75, 100 and 125 C, 30 samples at tt, slow and fast, drawn leaves extracted (X)
 MACRO_NETLIST := build/extracted/brukaz.trimmed.spice
 BLOCK_CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml))
 
@@ -93,7 +94,9 @@ trimproc6: gds
 	grep -q "^set after_trim = ( -40 0 75 100 125 )" build/trimproc6/bench/trimproc.sp
 	cd build/trimproc6 && signoff sim signoff/brukaz.toml -j $(JOBS) trimproc --corner tt,slow,fast \
 	  --samples 30 --out run > ../trimproc6.log 2>&1 || true
-	@grep -E "^row " build/trimproc6.log
+	grep -q -E "^row " build/trimproc6.log
+	{ echo "$(TRIMPROC6_HEAD)"; grep -E "^row " build/trimproc6.log; } > doc/trimproc6.txt
+	@cat doc/trimproc6.txt
 
 gmid:
 	python3 tools/gmid.py --out build/gmid

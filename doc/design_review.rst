@@ -404,7 +404,8 @@ says otherwise.
      - minor
      - Rx was set on the tc bench of the whole reference: 7 units of 10.4
        kOhm over-corrected the bow by about 13 %, and 8 units flattened it.
-       The final leaf has 25 units of the core's length (83 kOhm).
+       The final leaf has 25 units of the core's length (83 kOhm), and the
+       flat sink and the diode ratio were then set on the leaf's own bench.
      - tc_typical_goal row
    * - CC7
      - A T2 sink lifts P2 and its copies, so the loop sees more correction
@@ -413,7 +414,10 @@ says otherwise.
      - Both parts of the correction enter T2, so P2's current moves only
        by the net sink (under 0.003 of the branch). The leaf's row forces
        the branch current from a dVBE copy at the core's densities, so the
-       leaf alone reads what it reads in the loop within 1 %.
+       leaf alone reads what it reads in the loop within 1 %. The leaf's PTAT
+       diode follows P2, which the trim code moves, and the largest step at
+       27 C grew to 1.20 mV at tt, so the trim master's feed is now 1.85 um
+       wide instead of 2 um (steps 0.82 to 1.14 mV at 27 C and 3.3 V).
      - trim_step_max row; curvature_sink row
    * - CC8
      - The corner tilts counted the supply twice.
@@ -426,7 +430,10 @@ says otherwise.
      - minor
      - The leaf holds 224 npn13G2 units with collector, base and emitter on
        C1, so each leaks from C1 as Q2's extra units leak from C2, with no
-       mirror and VCE = 0. QP and QF sit at VCB = 0, below Q1's VCE.
+       mirror and VCE = 0. QP and QF sit at VCB = 0. On the leaf's bench
+       their VCE is at most 0.67 and 0.69 V at -40 C and 0.35 and 0.41 V at
+       125 C over the three corners, against 0.87 and 0.69 V for Q1 in the
+       op bench (schematic leaf).
      - vce_max row; curvature bench's printed VCE; trimproc rows
    * - CC10
      - A leaf row that compares 224 leak units with the leak of 224 units

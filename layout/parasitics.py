@@ -8,7 +8,12 @@ hold ngspice's transient step to femtoseconds (an op run grew from 17 s to
 over 10 minutes), while together they are under a tenth of the wiring
 capacitance. Each npn13G2 gets selft=0, as in the schematic, because Magic
 writes no instance parameter but nx, and the kit's self-heating node stalls
-at zero current. Every other line is copied unchanged.
+at zero current. npn13G2 units with collector, base and emitter on one net
+conduct only their collector-substrate leak, so each such group in a
+subcircuit becomes one instance with m set to its count: the curvature
+leaf's 224 leak units then cost one device evaluation in place of 224 and
+leak 1.5 % more at 125 C on the leaf's bench. Every other line is copied
+unchanged.
 """
 import argparse
 import sys
@@ -61,6 +66,38 @@ def trim(lines, floor):
     return kept, total, dropped
 
 
+def merge_shorted_npn(lines):
+    """One instance with m = count for each group of npn13G2 units whose
+    collector, base and emitter share one net, per subcircuit. Returns the
+    lines and the number of units merged away."""
+    merged, first, counts, removed = [], {}, {}, 0
+    block = 0
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            block += 1
+        shorted = (len(words) > 5 and words[0][0] in "xX"
+                   and any(word.lower() == "npn13g2" for word in words)
+                   and words[1] == words[2] == words[3])
+        if not shorted:
+            merged.append(line)
+            continue
+        if any(word.lower().startswith("m=") for word in words[5:]):
+            raise NetlistError(f"{words[0]}: an npn13G2 with m set already")
+        key = (block, tuple(words[1:5]), tuple(sorted(word.lower() for word in words[5:])))
+        if key in first:
+            counts[key] += 1
+            removed += 1
+            continue
+        first[key] = len(merged)
+        counts[key] = 1
+        merged.append(line)
+    for key, index in first.items():
+        if counts[key] > 1:
+            merged[index] = merged[index].rstrip("\n") + f" m={counts[key]}\n"
+    return merged, removed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("source")
@@ -70,12 +107,14 @@ def main(argv=None):
     try:
         lines = Path(args.source).read_text().splitlines(keepends=True)
         kept, total, dropped = trim(lines, value(args.floor))
+        kept, merged = merge_shorted_npn(kept)
     except (OSError, UnicodeDecodeError, NetlistError) as exc:
         print(f"parasitics: {args.source}: {exc}", file=sys.stderr)
         return 1
     Path(args.target).write_text("".join(kept))
     print(f"parasitics: {args.target}: kept {(total - dropped) * 1e15:.1f} fF of {total * 1e15:.1f} fF "
-          f"({len(lines) - len(kept)} capacitors under {args.floor} dropped)")
+          f"({len(lines) - len(kept) - merged} capacitors under {args.floor} dropped, "
+          f"{merged} shorted npn13G2 units merged)")
     return 0
 
 

@@ -130,6 +130,7 @@ def tree(tmp_path):
     for picture in ("brukaz_core.png", "brukaz_cascode.png", "brukaz.png"):
         copy(CASE / "brukaz_core.png", doc / picture)
     copy(CASE / "tc_uncorrected.csv", doc / "tc_uncorrected.csv")
+    copy(CASE / "trimproc6.txt", doc / "trimproc6.txt")
 
     top = build / "signoff" / "brukaz"
     spec = top / "spec"
@@ -332,6 +333,37 @@ def test_trimmed_tc(tree):
            f"{high:.2f} ppm/C |" in text
     assert "reads every sample at -40, 27, 100 and 125 C" in text
     assert "of the 8 readings" in text
+
+
+# TRIM PROCEDURE AT SIX TEMPERATURES
+
+def test_trimproc6_record(tree):
+    text = generated(tree)
+    assert "recorded with `make trimproc6` (doc/trimproc6.txt, drawn leaves extracted, X)" in text
+    assert "- row trimmed_low, met: -2.9 mV (at least -5) at fast" in text
+
+
+def test_missing_trimproc6(tree):
+    (tree / "doc/trimproc6.txt").unlink()
+    assert_fails(tree, "trimproc6.txt", "make trimproc6")
+
+
+@pytest.mark.parametrize("old, new, word", [
+    ("# make trimproc6: trimproc bench", "# trimproc bench", "first line"),
+    ("row trimmed_low, met", "trimmed_low met", "row lines"),
+])
+def test_garbled_trimproc6(tree, old, new, word):
+    path = tree / "doc/trimproc6.txt"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    assert_fails(tree, "trimproc6.txt", word)
+
+
+def test_trimproc6_without_rows(tree):
+    path = tree / "doc/trimproc6.txt"
+    path.write_text(path.read_text().splitlines()[0] + "\n")
+    assert_fails(tree, "trimproc6.txt", "row lines")
 
 
 # VBG WITHOUT THE CORRECTION LEAF

@@ -73,3 +73,35 @@ def test_writes_the_trimmed_netlist(tmp_path):
     target = tmp_path / "out.spice"
     assert parasitics.main([str(source), str(target)]) == 0
     assert "Cw1" not in target.read_text() and "Cw0" in target.read_text()
+
+
+SHORTED = """.subckt leaf C1 F X VSS
+X1 C1 C1 C1 VSS npn13g2 nx=1 selft=0
+X2 F F VSS VSS npn13g2 nx=1 selft=0
+X3 C1 C1 C1 VSS npn13g2 nx=1 selft=0
+X4 C1 C1 C1 VSS npn13g2 nx=1 selft=0
+X5 X X X VSS npn13g2 nx=1 selft=0
+X6 F F VSS VSS npn13g2 nx=1 selft=0
+.ends
+.subckt other C1 VSS
+X1 C1 C1 C1 VSS npn13g2 nx=1 selft=0
+X2 C1 C1 C1 VSS npn13g2 nx=1 selft=0
+.ends
+"""
+
+
+def test_shorted_npn_units_merge_per_net_and_subcircuit():
+    lines, removed = parasitics.merge_shorted_npn(SHORTED.splitlines(keepends=True))
+    text = "".join(lines)
+    assert removed == 3
+    assert "X1 C1 C1 C1 VSS npn13g2 nx=1 selft=0 m=3\n" in text
+    assert "X5 X X X VSS npn13g2 nx=1 selft=0\n" in text
+    assert "X3 " not in text and "X4 " not in text
+    assert text.count("X2 F F VSS VSS") == 1 and "X6 F F VSS VSS" in text
+    assert text.split(".subckt other")[1].count("m=2") == 1
+
+
+def test_shorted_npn_with_m_already_fails():
+    netlist = ".subckt leaf C1 VSS\nX1 C1 C1 C1 VSS npn13g2 nx=1 m=2\n.ends\n"
+    with pytest.raises(parasitics.NetlistError):
+        parasitics.merge_shorted_npn(netlist.splitlines(keepends=True))

@@ -43,6 +43,8 @@ TRIMPROC_FIGURES = ("trim_code", "untrimmed_mv", "residual_mv", "error_min_mv", 
 TRIMPROC_ROWS = {"trimmed_low": "error_min_mv", "trimmed_high": "error_max_mv"}
 UNCORRECTED = "tc_uncorrected.csv"      # in doc/, written by make uncorrected
 UNCORRECTED_HEAD = "# make uncorrected: tc bench without the curvature leaf (bench/no_curvature_leaf.patch)"
+TRIMPROC6 = "trimproc6.txt"             # in doc/, written by make trimproc6
+TRIMPROC6_HEAD = "# make trimproc6: trimproc bench at -40, 0, 27, 75, 100 and 125 C"
 LOAD_FIGURES = ("dvbg_source_1u_mv", "dvbg_sink_1u_mv", "dvbg_source_10u_mv",
                 "dvbg_sink_10u_mv", "rout_ohm")
 AGREE_MV = 1e-5                 # post.log keeps 7 digits
@@ -329,6 +331,18 @@ def read_uncorrected(path, corners, nominal):
     if np.any(np.abs(data[:, 1:] - nominal.vbg) > figures.VBG_LIMIT):
         raise DatasheetError(f"{path}: a VBG more than {1000 * figures.VBG_LIMIT:g} mV from nominal")
     return data[:, 0], dict(zip(corners, data[:, 1:].T)), match.group(1)
+
+
+def read_trimproc6(path):
+    """The source and the row lines of doc/trimproc6.txt."""
+    lines = need(path, "make trimproc6 writes it").read_text().splitlines()
+    match = re.fullmatch(re.escape(TRIMPROC6_HEAD) + r", .* \(([XS])\)", lines[0] if lines else "")
+    if not match:
+        raise DatasheetError(f"{path}: the first line must name make trimproc6 and its source")
+    rows = [line for line in lines[1:] if line.strip()]
+    if not rows or any(not re.match(r"row \w+, (met|missed|not measured)", line) for line in rows):
+        raise DatasheetError(f"{path}: one or more row lines of signoff expected after the first line")
+    return match.group(1), rows
 
 
 def spread(values):
@@ -1317,6 +1331,11 @@ class Datasheet:
             lines.append(f"| {corner} | {min(codes):+.0f} to {max(codes):+.0f} | {moved} of {len(samples)} | "
                          f"{saturated} | {residual:.3f} mV | {run['low']:+.3f} mV | {run['high']:+.3f} mV | "
                          f"{np.mean(tc):.2f} ppm/C | {max(tc):.2f} ppm/C |")
+        source, recorded = read_trimproc6(self.doc / TRIMPROC6)
+        lines += ["", "The same bench at -40, 0, 27, 75, 100 and 125 C, 30 samples at each corner, "
+                  f"is too long for CI and was recorded with `make trimproc6` (doc/{TRIMPROC6}, "
+                  f"{'drawn leaves extracted' if source == 'X' else 'schematic'}, {source}):", ""]
+        lines += [f"- {row}" for row in recorded]
         return "\n".join(lines)
 
     def load_worst(self):

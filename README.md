@@ -7,9 +7,11 @@ hv amplifier with a PMOS input pair forces their collector currents equal
 through an NMOS follower that drives VBG. Because npn13G2 breaks down
 near 1.6 V, every collector sits under an sg13_hv NMOS cascode whose gate
 follows VBG, which holds every collector-emitter voltage near 1 V at any supply.
-The block also gives a PTAT current (IPTAT, 5 uA at 27 C), a static
+A sixth leaf cancels the curvature of VBE and the collector-substrate leak of
+Q2's extra units, so VBG stays within about 0.2 mV from -40 to 125 C at
+typical. The block also gives a PTAT current (IPTAT, 5 uA at 27 C), a static
 sign-and-magnitude trim on TRIM5..0 and an enable. It is delivered as the
-placeable macro `brukaz`, 404.0 x 297.5 um, with supply rings on the top
+placeable macro `brukaz`, 600.0 x 297.5 um, with supply rings on the top
 metals, its signal pins on Metal3 at the lower edge, a LEF and an xschem
 symbol (Layout, Macro).
 
@@ -27,6 +29,8 @@ symbol (Layout, Macro).
  T1 (+), T2 (-) ──> 5T OTA ──> switch (open while disabled) ──> gate of MO, Cc + Rz to VSS
  VCASC = VBG + |VGS(PF)|, PF in its own n-well
  Start-up: injector on D2 until the tail-bias copy shows current; EN low clamps all
+ Curvature leaf: VBG/Rf sunk from T2, VT ln(IF/IP)/Rx pushed into T2, P2/200 into C1,
+ 224 npn13G2 units with every terminal on C1
 ```
 
 ## Results
@@ -83,12 +87,13 @@ other four are the project's own.
 
 | Block | Row | Limit | Result |
 |---|---|---|---|
-| brukaz_core | output at which the collector currents balance, core alone, -40 and 125 C | ±20 mV | -5.9 to +8.8 mV |
-| brukaz_cascode | highest collector voltage, 3.0 and 3.6 V, -40 and 125 C | ≤ 1.4 V | 1.227 V |
+| brukaz_core | output at which the collector currents balance, core alone, -40 and 125 C | ±20 mV | -9.1 to +5.7 mV |
+| brukaz_cascode | highest collector voltage, 3.0 and 3.6 V, -40 and 125 C | ≤ 1.4 V | 1.229 V |
 | brukaz_amp | change of the systematic offset from 3.0 to 3.6 V at the loop's operating point, -40 and 125 C | ±0.4 mV | -0.08 to -0.21 mV |
 | brukaz_startup | largest injector current from 0.6 to 1 of the branch current, 3.0 and 3.6 V, -40 and 125 C | ≤ 10 nA | 0.0000015 nA |
 | brukaz_ptat | IPTAT against 5 uA forced in P2, into 2.5 V, 3.0 and 3.6 V, -40 and 125 C | ±2 % | -0.27 to +0.03 % |
-| brukaz (macro) | VBG error from the nominal on the whole extracted macro, 3.0 and 3.6 V, -40 and 125 C | ±20 mV | -6.8 to +8.1 mV |
+| brukaz_curv | net T2 sink against 0.068 (ln x - 1 + 1/x) of the branch current, in units of its band (15 % at the ends, 0.0003 of the branch at 27 C), -40, 27 and 125 C | ±1 | -0.45 to +0.66 |
+| brukaz (macro) | VBG error from the nominal on the whole extracted macro, 3.0 and 3.6 V, -40 and 125 C | ±20 mV | -5.6 to +8.5 mV |
 
 The start-up leaf's injector falls through 100 nA at 0.28 to 0.47 of the
 branch current at -40 C and at 0.14 to 0.19 at 125 C. At 125 C the figure
@@ -178,12 +183,14 @@ cell's picture into doc/. The sizes are the bounding boxes of the GDS files.
 | brukaz_amp | 72.8 x 42.8 um | input pair as 10 um fingers in two crossed rows (DABBAD over DBAABD) and the tail above them, in one n-well on VDD; the mirror as 2.5 um fingers stacked DABBAD; one p-tap guard ring around the whole |
 | brukaz_startup | 84.3 x 19.3 um | the 19 small devices in one p-tap ring, the PMOS in an n-well on VDD, a Metal2 channel below them |
 | brukaz_ptat | 186.7 x 121.0 um | P1, P2 and their four copies as 10 um fingers in one row mirrored about its centre, with end dummies; the 60 master and 31 trim sink units in one row with end dummies, the switched units next to their switches; MO, the VBN diode and Rz in one ring; Cc as two MIM plates of 89 x 44.5 um |
+| brukaz_curv | 183.3 x 198.8 um | 256 npn13G2 units in a 16 x 16 array, QF and QP as a checkerboard in the centre 8 x 4 and the 224 leak units around them as their dummies; Rf (530 units) and Rx (25 units) from one 0.5 x 6.2 um rppd unit in one array of 15 rows of 37 with an end dummy on every row; the MOS in two rows with the mirror pairs side by side |
 
 ![brukaz_core](doc/brukaz_core.png)
 ![brukaz_amp](doc/brukaz_amp.png)
 ![brukaz_ptat](doc/brukaz_ptat.png)
 ![brukaz_startup](doc/brukaz_startup.png)
 ![brukaz_cascode](doc/brukaz_cascode.png)
+![brukaz_curv](doc/brukaz_curv.png)
 
 Each pair of ratioed resistors shares one centroid in the core's array, so a
 linear gradient cancels in R1/R2, RC1/RC2 and R3/R4 (the script prints the
@@ -206,7 +213,7 @@ coupled into its neighbours, and the trim bench read wrong steps
 
 ### Macro
 
-The macro `brukaz` places the five leaves and wires them in layout/macro.py,
+The macro `brukaz` places the six leaves and wires them in layout/macro.py,
 from one list of nets, the pin each reaches and the column it drops on. Eight
 Metal4 tracks run in a channel between the core and the lower row, and every
 drop onto them is a Metal3 or Metal5 column, so no router is needed and no
@@ -216,7 +223,10 @@ core keeps at least 12 um to the rings and to the PTAT block, because its
 emitter and base spines (E, E2 and VB on Metal4) run down its left side and
 between its two arrays, with their Metal5 bus along its lower edge. The PTAT
 block is turned by 90 degrees, so its port edge faces the channel and its MIM
-plates lie at the far right, 85 um from the core.
+plates lie 85 um from the core. The curvature leaf stands right of it with its
+port edge on the channel. C1 reaches it on a Metal4 track of its own from the
+Metal5 column between the core and the cascodes, and EN on another from the
+EN port's column.
 
 VDD runs on TopMetal2 over VSS on TopMetal1 in a 4 um ring along the edge,
 over a substrate tie with a via stack every 40 um. Both rings are joined by
@@ -226,7 +236,7 @@ leave on Metal3 at the lower edge.
 
 ![brukaz](doc/brukaz.png)
 
-The macro is 404.0 x 297.5 um (0.1202 mm2). Its LEF (build/lef/brukaz.lef)
+The macro is 600.0 x 297.5 um (0.1785 mm2). Its LEF (build/lef/brukaz.lef)
 is written by layout/lef.py from the same pin list as the drawing, with the
 rest of every metal layer as obstruction.
 
@@ -251,7 +261,7 @@ The signal pins are 0.3 um wide (VBG 0.4 um) and 1 um long. The views are:
 | Datasheet | doc/datasheet.md | `make datasheet` |
 
 signoff/brukaz_macro.toml signs the macro off on its own: the kit's DRC, LVS
-of the flat macro against design/brukaz.spice (678 devices and 11 ports),
+of the flat macro against design/brukaz.spice (1,526 devices and 11 ports),
 the LEF check and one row, macro_vbg. The row holds VBG within 20 mV of the
 nominal at 3.0 and 3.6 V, -40 and 125 C at every corner, on Magic's
 extraction of the whole macro less its capacitors under 1 fF (2,334 of them,
