@@ -5,42 +5,42 @@ Brukaz trim procedure at 27 C and 3.3 V, then the trimmed part over temperature 
 .csparam nominal={vbg_nominal}
 
 * SLOTS
-* Every run ramps the supply in 10 us and holds up to five slots of 10 us,
-* each with its own code and supply. Slot 1 ends at 35 us, so it also covers
+* Every run ramps the supply in 10 us and holds up to five slots of 12 us,
+* each with its own code and supply. Slot 1 ends at 37 us, so it also covers
 * the start-up. The last 3 us of a slot are averaged.
 .param code1=0 code2=0 code3=0 code4=0 code5=0
 .param supply1=3.3 supply2=3.3 supply3=3.3 supply4=3.3 supply5=3.3
-.csparam slot_start=25e-6 slot_length=10e-6 slot_window=3e-6 full_scale=31
+.csparam slot_start=25e-6 slot_length=12e-6 slot_window=3e-6 full_scale=31
 .func bit(code, k) = floor(abs(code) / pow(2, k)) - 2 * floor(abs(code) / pow(2, k + 1))
 .func negative(code) = code < 0 ? 1 : 0
 
-vdd vdd 0 pwl(0 0 10u {supply1} 35u {supply1} 35.5u {supply2} 45u {supply2} 45.5u {supply3}
-+ 55u {supply3} 55.5u {supply4} 65u {supply4} 65.5u {supply5})
+vdd vdd 0 pwl(0 0 10u {supply1} 37u {supply1} 37.5u {supply2} 49u {supply2} 49.5u {supply3}
++ 61u {supply3} 61.5u {supply4} 73u {supply4} 73.5u {supply5})
 ren vdd en 1k
-vtrim5 trimx5 0 pwl(0 0 10u {supply1 * negative(code1)} 35u {supply1 * negative(code1)}
-+ 35.5u {supply2 * negative(code2)} 45u {supply2 * negative(code2)} 45.5u {supply3 * negative(code3)}
-+ 55u {supply3 * negative(code3)} 55.5u {supply4 * negative(code4)} 65u {supply4 * negative(code4)}
-+ 65.5u {supply5 * negative(code5)})
-vtrim4 trimx4 0 pwl(0 0 10u {supply1 * bit(code1, 4)} 35u {supply1 * bit(code1, 4)}
-+ 35.5u {supply2 * bit(code2, 4)} 45u {supply2 * bit(code2, 4)} 45.5u {supply3 * bit(code3, 4)}
-+ 55u {supply3 * bit(code3, 4)} 55.5u {supply4 * bit(code4, 4)} 65u {supply4 * bit(code4, 4)}
-+ 65.5u {supply5 * bit(code5, 4)})
-vtrim3 trimx3 0 pwl(0 0 10u {supply1 * bit(code1, 3)} 35u {supply1 * bit(code1, 3)}
-+ 35.5u {supply2 * bit(code2, 3)} 45u {supply2 * bit(code2, 3)} 45.5u {supply3 * bit(code3, 3)}
-+ 55u {supply3 * bit(code3, 3)} 55.5u {supply4 * bit(code4, 3)} 65u {supply4 * bit(code4, 3)}
-+ 65.5u {supply5 * bit(code5, 3)})
-vtrim2 trimx2 0 pwl(0 0 10u {supply1 * bit(code1, 2)} 35u {supply1 * bit(code1, 2)}
-+ 35.5u {supply2 * bit(code2, 2)} 45u {supply2 * bit(code2, 2)} 45.5u {supply3 * bit(code3, 2)}
-+ 55u {supply3 * bit(code3, 2)} 55.5u {supply4 * bit(code4, 2)} 65u {supply4 * bit(code4, 2)}
-+ 65.5u {supply5 * bit(code5, 2)})
-vtrim1 trimx1 0 pwl(0 0 10u {supply1 * bit(code1, 1)} 35u {supply1 * bit(code1, 1)}
-+ 35.5u {supply2 * bit(code2, 1)} 45u {supply2 * bit(code2, 1)} 45.5u {supply3 * bit(code3, 1)}
-+ 55u {supply3 * bit(code3, 1)} 55.5u {supply4 * bit(code4, 1)} 65u {supply4 * bit(code4, 1)}
-+ 65.5u {supply5 * bit(code5, 1)})
-vtrim0 trimx0 0 pwl(0 0 10u {supply1 * bit(code1, 0)} 35u {supply1 * bit(code1, 0)}
-+ 35.5u {supply2 * bit(code2, 0)} 45u {supply2 * bit(code2, 0)} 45.5u {supply3 * bit(code3, 0)}
-+ 55u {supply3 * bit(code3, 0)} 55.5u {supply4 * bit(code4, 0)} 65u {supply4 * bit(code4, 0)}
-+ 65.5u {supply5 * bit(code5, 0)})
+vtrim5 trimx5 0 pwl(0 0 10u {supply1 * negative(code1)} 37u {supply1 * negative(code1)}
++ 37.5u {supply2 * negative(code2)} 49u {supply2 * negative(code2)} 49.5u {supply3 * negative(code3)}
++ 61u {supply3 * negative(code3)} 61.5u {supply4 * negative(code4)} 73u {supply4 * negative(code4)}
++ 73.5u {supply5 * negative(code5)})
+vtrim4 trimx4 0 pwl(0 0 10u {supply1 * bit(code1, 4)} 37u {supply1 * bit(code1, 4)}
++ 37.5u {supply2 * bit(code2, 4)} 49u {supply2 * bit(code2, 4)} 49.5u {supply3 * bit(code3, 4)}
++ 61u {supply3 * bit(code3, 4)} 61.5u {supply4 * bit(code4, 4)} 73u {supply4 * bit(code4, 4)}
++ 73.5u {supply5 * bit(code5, 4)})
+vtrim3 trimx3 0 pwl(0 0 10u {supply1 * bit(code1, 3)} 37u {supply1 * bit(code1, 3)}
++ 37.5u {supply2 * bit(code2, 3)} 49u {supply2 * bit(code2, 3)} 49.5u {supply3 * bit(code3, 3)}
++ 61u {supply3 * bit(code3, 3)} 61.5u {supply4 * bit(code4, 3)} 73u {supply4 * bit(code4, 3)}
++ 73.5u {supply5 * bit(code5, 3)})
+vtrim2 trimx2 0 pwl(0 0 10u {supply1 * bit(code1, 2)} 37u {supply1 * bit(code1, 2)}
++ 37.5u {supply2 * bit(code2, 2)} 49u {supply2 * bit(code2, 2)} 49.5u {supply3 * bit(code3, 2)}
++ 61u {supply3 * bit(code3, 2)} 61.5u {supply4 * bit(code4, 2)} 73u {supply4 * bit(code4, 2)}
++ 73.5u {supply5 * bit(code5, 2)})
+vtrim1 trimx1 0 pwl(0 0 10u {supply1 * bit(code1, 1)} 37u {supply1 * bit(code1, 1)}
++ 37.5u {supply2 * bit(code2, 1)} 49u {supply2 * bit(code2, 1)} 49.5u {supply3 * bit(code3, 1)}
++ 61u {supply3 * bit(code3, 1)} 61.5u {supply4 * bit(code4, 1)} 73u {supply4 * bit(code4, 1)}
++ 73.5u {supply5 * bit(code5, 1)})
+vtrim0 trimx0 0 pwl(0 0 10u {supply1 * bit(code1, 0)} 37u {supply1 * bit(code1, 0)}
++ 37.5u {supply2 * bit(code2, 0)} 49u {supply2 * bit(code2, 0)} 49.5u {supply3 * bit(code3, 0)}
++ 61u {supply3 * bit(code3, 0)} 61.5u {supply4 * bit(code4, 0)} 73u {supply4 * bit(code4, 0)}
++ 73.5u {supply5 * bit(code5, 0)})
 rt5 trimx5 t5 1k
 rt4 trimx4 t4 1k
 rt3 trimx3 t3 1k

@@ -143,13 +143,27 @@ PTAT block as a schematic in both copies), 1.4 % of a step (doc/trim.md).
 
 The trim procedure is a bench of its own, trimproc. Each of 30 mismatch
 samples at tt, slow and fast is trimmed at 27 C and 3.3 V by the procedure of
-the datasheet and read at -40, 27 and 125 C at 3.0 and 3.6 V. No sample's
+the datasheet and read at -40, 27, 100 and 125 C at 3.0 and 3.6 V. No sample's
 code saturates. The residual at 27 C and 3.3 V is at most 0.49 mV, and the
 lowest and highest errors over the six points reach -3.32 mV and +0.99 mV
 (fast) at mean ±3 sigma (X), inside the ±5 mV rows. The high stretch row is
 met and the low one is missed at fast (-3.32 mV), because the trimmed part
 keeps the temperature drift of its corner's nominal, the curvature and the
 leakage rise at 125 C.
+
+The curvature and leakage leaf (design/brukaz_curv.spice) pulls a flat
+current, VBG over 530 rppd units held by a small loop, from T2 and pushes the
+log current VT ln(IF/IP) over Rx into T2, so that its net T2 sink follows
+0.068 (ln x - 1 + 1/x) of the branch current (x = T/300 K). It also pushes
+P2/200 into C1, which takes out the core's own tilt, and holds 224 npn13G2
+units with every terminal on C1, whose collector-substrate leak cancels the
+leak of Q2's 224 extra units at 125 C. With it the tc bench at tt reads
+1202.244 to 1202.464 mV from -40 to 125 C, a box TC of 1.11 ppm/C against
+8.49 without the leaf (`make uncorrected`, X). The leaf adds 2.7 uA to the
+supply current. Both currents stop with EN low, because their bias comes from
+P2 and VBG. At slow and 125 C the main loop settles with a time constant of
+about 1.4 us with the leaf in place against 1.05 us without it, so the trim
+bench's first slots are 16 us and its sweep slots 10 us long (doc/failures.md).
 
 VBG moves by -0.035 to -0.041 mV when the reference sources 10 uA to a DC
 load and by +0.067 to +0.080 mV when 10 uA is pushed into it, an output
