@@ -36,8 +36,17 @@ symbol (Layout, Macro).
 ## Results
 
 Figures from `signoff run signoff/brukaz.toml` in a clean clone through
-`.ci/run`. Every row ran with all five leaves (core, cascodes, amplifier,
-start-up and PTAT block) extracted from their layout, and (X) marks that. The
+`.ci/run`. Every row ran with all six leaves (core, cascodes, amplifier,
+start-up, PTAT block and curvature leaf) extracted from their layout, and (X)
+marks that. The rows that the curvature leaf changed are read from the bench
+runs of a clean-clone `.ci/run` of commit d4c32b8, which was stopped before
+its signoff run of the whole reference ended. The trimmed rows, the model
+rows and the faults below are still those of the run before the leaf. The
+trimproc samples of that stopped run read the trimmed error at -2.3 to +1.7
+mV (mean ±3 sigma, -40 to 125 C, 3.0 and 3.6 V) and the trimmed box TC at
+13.7 to 13.9 ppm/C (mean +3 sigma, stretch row of 10 ppm/C, missed), but 5 of
+its 90 samples stopped on a time step with 10 us slots, which the last commit
+takes back to 12 us. The
 rows that the specification marks (S) are simulated the same way. (M) marks a
 figure of the error model, which is fitted to block simulations at the same
 corner on every run (doc/model.md). The mismatch row uses 30 fixed-seed
@@ -45,32 +54,33 @@ samples at each corner.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| VBG at typical against the nominal (1.19929 V) | ±0.5 mV | -0.003 mV | tt, 3.3 V, 27 C | met (X) |
+| VBG at typical against the nominal (1.20249 V) | ±0.5 mV | +0.03 mV | tt, 3.3 V, 27 C | met (X) |
 | VBG error at each corner | ±20 mV | -6.6 to +4.3 mV | fast, slow | met (X) |
-| VBG error, mean ±3 sigma, untrimmed, 3.0 V, -40 C | ±20 mV | -14.2 to +15.2 mV | slow worst | met (X) |
+| VBG error, mean ±3 sigma, untrimmed, 3.0 V, -40 C | ±20 mV | -12.2 to +17.7 mV | slow worst | met (X) |
 | Worst VCE, whole transient with ramp and EN cycle | ≤ 1.4 V | 1.13 V | fast, -40 C, 3.6 V | met (X) |
-| Supply current | ≤ 60 uA | 39.3 uA | tt | met (X) |
-| Box TC, -40 to 125 C | ≤ 60 ppm/C | 8.5 to 17.9 ppm/C | slow worst | met (X) |
-| Box TC at typical (stretch) | ≤ 30 ppm/C | 8.5 ppm/C | tt | met (X) |
-| DC PSRR, 3.0 to 3.6 V | ≥ 45 dB | 67.5 to 72.7 dB | fast worst | met (X) |
-| DC PSRR, 3.0 to 3.6 V (project goal) | ≥ 60 dB | 67.5 to 72.7 dB | fast worst | met (X) |
-| PSRR at 100 kHz (stretch) | ≥ 30 dB | 43.3 to 45.6 dB | slow worst | met (X) |
+| Supply current | ≤ 60 uA | 42.0 uA | tt | met (X) |
+| Box TC, -40 to 125 C | ≤ 60 ppm/C | 1.1 to 18.4 ppm/C | slow worst | met (X) |
+| Box TC at typical (stretch) | ≤ 30 ppm/C | 1.1 ppm/C | tt | met (X) |
+| Box TC at typical, 3.3 V, code 0 (project goal) | ≤ 3 ppm/C | 1.11 ppm/C | tt | met (X) |
+| DC PSRR, 3.0 to 3.6 V | ≥ 45 dB | 69.2 to 75.5 dB | slow worst | met (X) |
+| DC PSRR, 3.0 to 3.6 V (project goal) | ≥ 60 dB | 69.2 to 75.5 dB | slow worst | met (X) |
+| PSRR at 100 kHz (stretch) | ≥ 30 dB | 41.4 to 58.8 dB | tt worst | met (X) |
 | VBG settling, worst of ramp and EN starts | ≤ 20 us | 7.1 to 7.5 us | tt worst | met (X) |
 | IDD settling, worst of ramp and EN starts | ≤ 20 us | 5.0 to 5.5 us | slow worst | met (X) |
-| Phase margin, 10 pF | ≥ 50 deg | 82.7 to 86.6 deg | fast worst | met (X) |
+| Phase margin, 10 pF | ≥ 50 deg | 87.9 to 98.6 deg | tt worst | met (X) |
 | Lowest VBG, every start and EN edge, 10 pF and 1 pF (project row) | ≥ -50 mV | -2.1 mV | slow, 1 pF | met (X) |
 | Highest VBG, every start and EN edge, 10 pF and 1 pF (project row) | ≤ 1.32 V | 1.237 V | slow, 1 pF | met (X) |
 | Model against the transistors, -40 to 125 C | ≤ 2 mV | 0.091 mV | tt | met (M) |
 | Model's VBG at 27 C against the nominal (project row) | ±5 mV | -0.072 mV | tt | met (M) |
-| Largest trim code step, -31 to +31, 3.0 V, -40 and 125 C (project row) | ≤ 4 mV | 0.79 to 1.38 mV | slow, 125 C worst | met (X) |
-| Largest trim code step, 3.3 V, 27 C (project row) | ≤ 1.2 mV | 1.015 to 1.067 mV | slow worst | met (X) |
-| Smallest trim code step, 3.3 V, 27 C (project row) | ≥ 0.3 mV | 0.806 to 0.912 mV | slow worst | met (X) |
-| VBG shift of code +31, 3.3 V, 27 C (project row) | ≥ +25 mV | +29.87 to +29.96 mV | slow worst | met (X) |
-| VBG shift of code -31, 3.3 V, 27 C (project row) | ≤ -25 mV | -28.44 to -28.52 mV | slow worst | met (X) |
+| Largest trim code step, -31 to +31, 3.0 V, -40 and 125 C (project row) | ≤ 4 mV | 0.85 to 1.42 mV | 125 C worst | met (X) |
+| Largest trim code step, 3.3 V, 27 C (project row) | ≤ 1.2 mV | 1.081 to 1.085 mV | fast worst | met (X) |
+| Smallest trim code step, 3.3 V, 27 C (project row) | ≥ 0.3 mV | 0.884 to 0.892 mV | slow worst | met (X) |
+| VBG shift of code +31, 3.3 V, 27 C (project row) | ≥ +25 mV | +32.00 to +32.07 mV | slow worst | met (X) |
+| VBG shift of code -31, 3.3 V, 27 C (project row) | ≤ -25 mV | -27.67 to -27.73 mV | slow worst | met (X) |
 | Lowest VBG error after trim, -40 to 125 C, 3.0 and 3.6 V, mean -3 sigma (project row) | ≥ -5 mV | -3.32 mV | fast worst | met (X) |
 | Highest VBG error after trim, mean +3 sigma (project row) | ≤ +5 mV | +0.99 mV | fast worst | met (X) |
-| VBG change, 10 uA of DC load sourced (project row) | ≥ -0.5 mV | -0.035 to -0.041 mV | slow worst | met (X) |
-| VBG change, 10 uA of DC load pushed into VBG (project row) | ≤ +0.5 mV | +0.067 to +0.080 mV | slow worst | met (X) |
+| VBG change, 10 uA of DC load sourced (project row) | ≥ -0.5 mV | -0.037 to -0.043 mV | slow worst | met (X) |
+| VBG change, 10 uA of DC load pushed into VBG (project row) | ≤ +0.5 mV | +0.070 to +0.085 mV | slow worst | met (X) |
 | Amplifier offset change from 3.0 to 3.6 V, amplifier alone (stretch) | ±0.4 mV | -0.10 to -0.18 mV | fast worst | met (X) |
 | Lowest VBG error after trim (stretch) | ≥ -2 mV | -3.32 mV | fast worst | missed (X) |
 | Highest VBG error after trim (stretch) | ≤ +2 mV | +0.99 mV | fast worst | met (X) |
@@ -129,7 +139,11 @@ noise of P1 and P2 (doc/noise.md). The datasheet is doc/datasheet.md.
 The trim has a sign and five magnitude bits. Every bit is whole copies of
 one NMOS sink unit mirrored from a diode of 60 such units fed by a copy of
 P2, so each unit carries about 1/600 of the branch current at every
-temperature, and the step is PTAT. The trim bench sweeps every code from -31
+temperature, and the step is PTAT. The curvature leaf's own PTAT diode follows
+P2, which the trim moves, so the master's feed is 1.85 um wide and the steps
+at 27 C and 3.3 V are now 0.88 to 1.09 mV, with +32.0 and -27.7 mV at the
+full-scale codes (trim bench of the stopped run above, X). The figures of the
+rest of this paragraph are from the run before the leaf. The trim bench sweeps every code from -31
 to +31 at 3.0 V at -40 and 125 C and at 3.3 V at 27 C, at every corner. At
 27 C and 3.3 V the code steps are 0.81 to 1.07 mV and the full-scale codes
 reach +29.9 and -28.4 mV (X), which covers the untrimmed mean ±3 sigma at
@@ -377,25 +391,25 @@ Other targets:
 `.ci/run` installs the Python packages (numpy, pytest, pytest-xdist, gdstk,
 klayout, matplotlib) into a virtual environment under build/, because a Debian
 python3 refuses pip installs into the system, puts it first on PATH and runs
-`make test`. That builds the six GDS files (five leaves and the macro), the
-trimmed netlists of the core and the macro and the macro's LEF, runs the unit
-tests on every core and layout/rules.py on every GDS, then `signoff run` on
-the six block configurations (five leaves and the macro) side by side, and
-last on the whole reference. One mismatch sample of the op bench takes about
-20 s of one core, and one sample of trimproc about 36 s. A run of `.ci/run`
-in a clean clone beside shared/ with an empty HOME (619 unit tests,
-`signoff run` on the seven configurations with 180 mismatch samples, the
-model bench and the four planted faults) took 25.1 minutes and 147
-CPU-minutes on 8 cores, with every configuration ending in SIGNOFF PASS. In
-that run the macro's configuration took 76 s for its row and 34 s for DRC,
-side by side with the leaves' configurations, and the whole reference took
-15 minutes for its rows and 5 minutes for the faults. The two runs before the
-macro took 22.5 and 23.4 minutes and 115 and 119 CPU-minutes; we have not
-traced how much of the difference is the macro and how much the machine. A
-last run in a clone with nothing beside it, after the macro script's helpers
-were merged (same merged geometry and LEF), took 25.6 minutes and 147
-CPU-minutes with the same verdicts, and signoff's lock check was not
-applicable there. On a machine with 2 cores that CPU time is at least 74 minutes of wall time,
-inside CI's 120 minutes (not run on such a machine). The datasheet
-(`python3 tools/datasheet.py`) was written from that run's build/ folder.
-`make datasheet`, `make model`, `make mc`, `make code0` and `make crossings` are not part of CI.
+`make test`. That builds the seven GDS files (six leaves and the macro), the
+trimmed netlists of the core, the curvature leaf and the macro and the
+macro's LEF, runs the unit tests on every core and layout/rules.py on every
+GDS, then `signoff run` on the seven block configurations (six leaves and the
+macro) side by side, and last on the whole reference.
+
+With the curvature leaf CI is over its aim of 30 minutes on 8 cores. Two
+clean-clone runs of this change were stopped before their end: in both the
+block configurations and the unit tests took 12 minutes, and the whole
+reference's rows took about 28 minutes more on 8 cores before its faults
+check (one op sample at -40 C and 3.0 V about 38 s of one core under that
+load, one trimproc sample about 72 s). The leaf added 256 npn13G2 units to
+every netlist (224 of them are now one instance with m = 224), the trimproc
+bench reads one temperature more, and the trim and load benches wait longer
+for the slower loop at slow. The last run before the leaf took 25.6 minutes
+and 147 CPU-minutes. The CPU time of a whole run with the leaf has not been
+measured yet; it is expected above the 180 CPU-minutes that a machine of 2
+cores allows within CI's 120 minutes.
+`make datasheet`, `make model`, `make mc`, `make code0`, `make crossings`,
+`make uncorrected` and `make trimproc6` are not part of CI. doc/datasheet.md
+still describes the reference before the leaf, because `make trimproc6`,
+whose record it now needs, has not been run.

@@ -154,3 +154,6 @@ Without a capacitor from K to VDD, MF and MFC see every supply step as a change 
 ### Operating point of the AC benches
 The psrr bench's AC operating point at fast fell to the zero-current state once the leaf was in, and the response read -25 dB from 10 Hz up. The AC benches' nodesets now also hold the leaf's internal nodes near their 27 C values, and the response is back at 44.4 dB at 100 kHz at fast.
 
+### Shorter trim procedure slots
+To save CI time the trimproc bench's slots were cut from 12 to 10 us. In a clean-clone run 5 of its 90 samples then stopped with "timestep too small" at the slot edge near 35 us, on the trim pin TRIM5, and gave no figures, which leaves the trimmed rows unmeasured. The slots are back at 12 us, where a run of 80 samples had no such stop.
+
