@@ -354,8 +354,7 @@ def bench_tc(folder, nominal, args):
     # box method, see "Bandgap Reference Simulation: Principles and Problems",
     # section "Criteria for bandgap evaluation"
     vbg_room = float(np.interp(25.0, temp, vbg))
-    spread = float(np.max(vbg) - np.min(vbg))
-    tc = spread / ((temp[-1] - temp[0]) * vbg_room) * 1e6
+    tc = box_tc(temp, vbg, vbg_room)
     return [("tc_ppm", tc),
             ("vbg_min_v", float(np.min(vbg))),
             ("vbg_max_v", float(np.max(vbg)))], []
