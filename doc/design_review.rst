@@ -402,8 +402,9 @@ says otherwise.
      - A fit up to 100 C takes in the start of the leak, so Rx from the
        fit alone would leave about 0.2 mV at 125 C.
      - minor
-     - Rx was set on the tc bench of the whole reference: 7 units of 10.4
-       kOhm over-corrected the bow by about 13 %, and 8 units flattened it.
+     - Rx was set on the tc bench of the whole reference (curvature leaf as
+       its schematic, other leaves extracted): 7 units of 10.4 kOhm
+       over-corrected the bow by about 13 %, and 8 units flattened it.
        The final leaf has 25 units of the core's length (83 kOhm), and the
        flat sink and the diode ratio were then set on the leaf's own bench.
      - tc_typical_goal row

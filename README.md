@@ -172,8 +172,9 @@ log current VT ln(IF/IP) over Rx into T2, so that its net T2 sink follows
 P2/200 into C1, which takes out the core's own tilt, and holds 224 npn13G2
 units with every terminal on C1, whose collector-substrate leak cancels the
 leak of Q2's 224 extra units at 125 C. With it the tc bench at tt reads
-1202.244 to 1202.464 mV from -40 to 125 C, a box TC of 1.11 ppm/C against
-8.49 without the leaf (`make uncorrected`, X). The leaf adds 2.7 uA to the
+1202.244 to 1202.464 mV from -40 to 125 C, a box TC of 1.11 ppm/C (tc bench
+of a stopped clean-clone run of commit ac3a812, X), against 8.49 ppm/C
+without the leaf (`make uncorrected`, X). The leaf adds 2.7 uA to the
 supply current. Both currents stop with EN low, because their bias comes from
 P2 and VBG. At slow and 125 C the main loop settles with a time constant of
 about 1.4 us with the leaf in place against 1.05 us without it, so the trim
