@@ -27,6 +27,11 @@ cl vbg 0 {cload}
 rip iptat 0 100k
 .nodeset v(lx)=2.2 v(ly)=2.2
 
+* Under KLU the operating point at slow and at fast failed every fallback;
+* 1 TOhm from each node to ground (rshunt) lets the transient fallback
+* finish. It draws at most 3.6 pA from any node.
+.options rshunt=1e12
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -16,8 +16,11 @@ cl vbg 0 {cload}
 rip iptat 0 100k
 
 * Under KLU this ngspice stops .noise with "operation not supported", so the
-* solver is set here.
-.options sparse
+* solver is set here. Under Sparse 1.3 the operating point of the reference
+* with its curvature leaf met a singular matrix (NaN from the first
+* iteration) and every fallback failed; 1 TOhm from each node to ground
+* (rshunt) takes that away, and draws at most 3.6 pA from any node.
+.options sparse rshunt=1e12
 
 .control
 set num_threads=1

@@ -3,10 +3,14 @@ Brukaz operating point after a supply ramp and an enable cycle
 .param vdd=3.3 cload=10p
 
 * SUPPLY AND PINS
-* VDD ramps in 10 us; EN follows it, drops at 40 us and comes back at 50 us,
-* so the collector voltages are also seen through an enable edge.
+* VDD ramps in 10 us; EN follows it, drops at 30 us and comes back at 38 us,
+* so the collector voltages are also seen through an enable edge. The
+* settled figures are read from 62 to 66 us, 24 us after EN rises. Against a
+* run of 90 us with EN back at 50 us, VBG moved by at most 5 uV and the worst
+* VCE by at most 0.2 mV at the three corners and at 3.0 and 3.6 V, -40 and
+* 125 C.
 vdd vdd 0 pwl(0 0 10u {vdd})
-ven enx 0 pwl(0 0 10u {vdd} 40u {vdd} 40.1u 0 50u 0 50.1u {vdd})
+ven enx 0 pwl(0 0 10u {vdd} 30u {vdd} 30.1u 0 38u 0 38.1u {vdd})
 ren enx en 1k
 .include trim_code0.spice
 
@@ -18,9 +22,10 @@ rip ipl 0 100k
 .control
 set wr_singlescale
 set wr_vecnames
-* steps of up to 250 ns between the edges, which cut the CPU time by a third
-* and moved no printed figure by more than 0.2 mV
-tran 50n 90u 0 250n
+* steps of up to 250 ns between the edges: on the trim procedure's runs this
+* took fewer Newton iterations in all than 100 ns (more steps) or 1 us (more
+* iterations a step)
+tran 50n 66u 0 250n
 let vbg = v(vbg)
 let idd = -i(vdd)
 let iptat = i(vip)

@@ -8,6 +8,10 @@ Brukaz trim procedure at 27 C and 3.3 V, then the trimmed part over temperature 
 * Every run ramps the supply in 10 us and holds up to five slots of 12 us,
 * each with its own code and supply. Slot 1 ends at 37 us, so it also covers
 * the start-up. The last 3 us of a slot are averaged.
+* The supply moves in 0.5 us at a slot edge and the trim pins in 0.1 us, as
+* the trim bench drives them. With 0.5 us pin edges both sign switches stood
+* off for about 0.2 us while a bit switch still drew TSUM down, and 6 of 60
+* samples at tt stopped on a time step during a change by one code.
 .param code1=0 code2=0 code3=0 code4=0 code5=0
 .param supply1=3.3 supply2=3.3 supply3=3.3 supply4=3.3 supply5=3.3
 .csparam slot_start=25e-6 slot_length=12e-6 slot_window=3e-6 full_scale=31
@@ -18,29 +22,29 @@ vdd vdd 0 pwl(0 0 10u {supply1} 37u {supply1} 37.5u {supply2} 49u {supply2} 49.5
 + 61u {supply3} 61.5u {supply4} 73u {supply4} 73.5u {supply5})
 ren vdd en 1k
 vtrim5 trimx5 0 pwl(0 0 10u {supply1 * negative(code1)} 37u {supply1 * negative(code1)}
-+ 37.5u {supply2 * negative(code2)} 49u {supply2 * negative(code2)} 49.5u {supply3 * negative(code3)}
-+ 61u {supply3 * negative(code3)} 61.5u {supply4 * negative(code4)} 73u {supply4 * negative(code4)}
-+ 73.5u {supply5 * negative(code5)})
++ 37.1u {supply2 * negative(code2)} 49u {supply2 * negative(code2)} 49.1u {supply3 * negative(code3)}
++ 61u {supply3 * negative(code3)} 61.1u {supply4 * negative(code4)} 73u {supply4 * negative(code4)}
++ 73.1u {supply5 * negative(code5)})
 vtrim4 trimx4 0 pwl(0 0 10u {supply1 * bit(code1, 4)} 37u {supply1 * bit(code1, 4)}
-+ 37.5u {supply2 * bit(code2, 4)} 49u {supply2 * bit(code2, 4)} 49.5u {supply3 * bit(code3, 4)}
-+ 61u {supply3 * bit(code3, 4)} 61.5u {supply4 * bit(code4, 4)} 73u {supply4 * bit(code4, 4)}
-+ 73.5u {supply5 * bit(code5, 4)})
++ 37.1u {supply2 * bit(code2, 4)} 49u {supply2 * bit(code2, 4)} 49.1u {supply3 * bit(code3, 4)}
++ 61u {supply3 * bit(code3, 4)} 61.1u {supply4 * bit(code4, 4)} 73u {supply4 * bit(code4, 4)}
++ 73.1u {supply5 * bit(code5, 4)})
 vtrim3 trimx3 0 pwl(0 0 10u {supply1 * bit(code1, 3)} 37u {supply1 * bit(code1, 3)}
-+ 37.5u {supply2 * bit(code2, 3)} 49u {supply2 * bit(code2, 3)} 49.5u {supply3 * bit(code3, 3)}
-+ 61u {supply3 * bit(code3, 3)} 61.5u {supply4 * bit(code4, 3)} 73u {supply4 * bit(code4, 3)}
-+ 73.5u {supply5 * bit(code5, 3)})
++ 37.1u {supply2 * bit(code2, 3)} 49u {supply2 * bit(code2, 3)} 49.1u {supply3 * bit(code3, 3)}
++ 61u {supply3 * bit(code3, 3)} 61.1u {supply4 * bit(code4, 3)} 73u {supply4 * bit(code4, 3)}
++ 73.1u {supply5 * bit(code5, 3)})
 vtrim2 trimx2 0 pwl(0 0 10u {supply1 * bit(code1, 2)} 37u {supply1 * bit(code1, 2)}
-+ 37.5u {supply2 * bit(code2, 2)} 49u {supply2 * bit(code2, 2)} 49.5u {supply3 * bit(code3, 2)}
-+ 61u {supply3 * bit(code3, 2)} 61.5u {supply4 * bit(code4, 2)} 73u {supply4 * bit(code4, 2)}
-+ 73.5u {supply5 * bit(code5, 2)})
++ 37.1u {supply2 * bit(code2, 2)} 49u {supply2 * bit(code2, 2)} 49.1u {supply3 * bit(code3, 2)}
++ 61u {supply3 * bit(code3, 2)} 61.1u {supply4 * bit(code4, 2)} 73u {supply4 * bit(code4, 2)}
++ 73.1u {supply5 * bit(code5, 2)})
 vtrim1 trimx1 0 pwl(0 0 10u {supply1 * bit(code1, 1)} 37u {supply1 * bit(code1, 1)}
-+ 37.5u {supply2 * bit(code2, 1)} 49u {supply2 * bit(code2, 1)} 49.5u {supply3 * bit(code3, 1)}
-+ 61u {supply3 * bit(code3, 1)} 61.5u {supply4 * bit(code4, 1)} 73u {supply4 * bit(code4, 1)}
-+ 73.5u {supply5 * bit(code5, 1)})
++ 37.1u {supply2 * bit(code2, 1)} 49u {supply2 * bit(code2, 1)} 49.1u {supply3 * bit(code3, 1)}
++ 61u {supply3 * bit(code3, 1)} 61.1u {supply4 * bit(code4, 1)} 73u {supply4 * bit(code4, 1)}
++ 73.1u {supply5 * bit(code5, 1)})
 vtrim0 trimx0 0 pwl(0 0 10u {supply1 * bit(code1, 0)} 37u {supply1 * bit(code1, 0)}
-+ 37.5u {supply2 * bit(code2, 0)} 49u {supply2 * bit(code2, 0)} 49.5u {supply3 * bit(code3, 0)}
-+ 61u {supply3 * bit(code3, 0)} 61.5u {supply4 * bit(code4, 0)} 73u {supply4 * bit(code4, 0)}
-+ 73.5u {supply5 * bit(code5, 0)})
++ 37.1u {supply2 * bit(code2, 0)} 49u {supply2 * bit(code2, 0)} 49.1u {supply3 * bit(code3, 0)}
++ 61u {supply3 * bit(code3, 0)} 61.1u {supply4 * bit(code4, 0)} 73u {supply4 * bit(code4, 0)}
++ 73.1u {supply5 * bit(code5, 0)})
 rt5 trimx5 t5 1k
 rt4 trimx4 t4 1k
 rt3 trimx3 t3 1k

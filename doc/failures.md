@@ -137,7 +137,7 @@ The first flat current came from a follower copy of MO at its current density, w
 The first leaf bench forced the branch current as VT ln 8 over R2. The leaf read 0.0003 of the branch at 27 C while the same leaf in the loop gave 0.0024. In the loop P2 carries about 2.3 % more than VT ln 8 over R2 at 27 C and grows faster than T, since npn13G2's emission coefficient rises with temperature, and the leaf's sink moves by about 0.09 of the branch for each unit of ln(IP), through VT ln(IF/IP) and through IP in Rx. The bench now takes dVBE from one npn13G2 unit against eight at the core's densities, and its branch current lies within 1 % of IPTAT in the loop at -40, 27 and 125 C.
 
 ### Resistor units of another length
-With rppd units of 0.5 by 20 um the leaf's 27 C reading moved by 0.78 of its band at the wcs resistor corner alone. The head resistance of a unit is a fixed share (35 Ohm um over the width at each end), so a 20 um unit has 1.35 % of head against 4.2 % in the core's 6.2 um units, and the corner moves only the sheet part. The leaf's units are now 0.5 by 6.2 um, the core's length, and the three corners read within 0.2 of the band at 27 C.
+With rppd units of 0.5 by 20 um the leaf's 27 C reading moved by 0.78 of its band at the wcs resistor corner alone. The head resistance of a unit is a fixed share (35 Ohm um over the width at each end), so a 20 um unit has 1.35 % of head against 4.2 % in the core's 6.2 um units, and the corner moves only the sheet part. The leaf's units are now 0.5 by 6.2 um, the core's length, and the three corners read within 0.2 of the band at 27 C. A later try with 0.5 by 32.1 um units, each worth five core-length units, was meant to shrink the leaf's netlist from 555 resistors to 111 for simulation time; its 27 C reading spread from -0.79 (fast) to +1.48 (slow) of the band for the same reason, and it was not kept.
 
 ### Drain voltages of the mirrors
 Without cascodes MF stood at VDD and MFC at T2, and the flat mirror's diode and copies at three other voltages. Channel-length modulation then set the balance, which moved with the corner. Cascodes on D2 now hold the drains of each PMOS pair alike, and a cascode on VBG holds the T2 sink near its diode's voltage.
@@ -155,5 +155,8 @@ Without a capacitor from K to VDD, MF and MFC see every supply step as a change 
 The psrr bench's AC operating point at fast fell to the zero-current state once the leaf was in, and the response read -25 dB from 10 Hz up. The AC benches' nodesets now also hold the leaf's internal nodes near their 27 C values, and the response is back at 44.4 dB at 100 kHz at fast.
 
 ### Shorter trim procedure slots
-To save CI time the trimproc bench's slots were cut from 12 to 10 us. In a clean-clone run 5 of its 90 samples then stopped with "timestep too small" at the slot edge near 35 us, on the trim pin TRIM5, and gave no figures, which leaves the trimmed rows unmeasured. The slots are back at 12 us, where a run of 80 samples had no such stop.
+To save CI time the trimproc bench's slots were cut from 12 to 10 us. In a clean-clone run 5 of its 90 samples then stopped with "timestep too small" at the slot edge near 35 us, on the trim pin TRIM5, and gave no figures, which leaves the trimmed rows unmeasured. The slots are back at 12 us. A run of 80 samples then had no such stop, but the next clean-clone run had 4 of 90 (next section).
+
+### Trim pin edges in the trim procedure
+With 12 us slots, 2 of 30 samples at tt in one run and 4 of 30 in another still stopped with "timestep too small", each 0.26 to 0.30 us into a slot edge at 37 or 61 us where the code moved by one step. The trim pins moved in 0.5 us. At a change from -1 to 0, TRIM5 and TRIM0 fall together: the NMOS sign switch opens near 2.7 V and the PMOS one closes only near 1.5 V, and in between the bit switch, still on, lets the sink draw TSUM from 2.06 V down to 1.57 V before the PMOS switch dumps it onto T2. The trim bench drives its pins in 0.1 us and had no such stop in its sweeps. The trimproc bench's pins now also move in 0.1 us (the supply still in 0.5 us).
 
