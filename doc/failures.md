@@ -160,3 +160,9 @@ To save CI time the trimproc bench's slots were cut from 12 to 10 us. In a clean
 ### Trim pin edges in the trim procedure
 With 12 us slots, 2 of 30 samples at tt in one run and 4 of 30 in another still stopped with "timestep too small", each 0.26 to 0.30 us into a slot edge at 37 or 61 us where the code moved by one step. The trim pins moved in 0.5 us. At a change from -1 to 0, TRIM5 and TRIM0 fall together: the NMOS sign switch opens near 2.7 V and the PMOS one closes only near 1.5 V, and in between the bit switch, still on, lets the sink draw TSUM from 2.06 V down to 1.57 V before the PMOS switch dumps it onto T2. The trim bench drives its pins in 0.1 us and had no such stop in its sweeps. The trimproc bench's pins now also move in 0.1 us (the supply still in 0.5 us).
 
+
+### Operating points with the leaf
+The leaf's 555 rppd units and 256 npn13G2 units doubled the reference's netlist to about 10,500 equations. Under ngspice's default Sparse 1.3 solver the loop bench's operating point then converged only through the transient fallback (about 300 s a run), and the noise run inside the model bench met a singular matrix with NaN from the first iteration, so that every fallback failed and the model bench gave no figures. Every configuration now runs under KLU, which converged the loop bench at tt by gmin stepping but failed every fallback at slow and fast; the loop deck therefore adds 1 TOhm from every node to ground (rshunt), with which the transient fallback finishes at every corner. The noise deck has to stay on Sparse 1.3 (this ngspice refuses .noise under KLU) and also takes rshunt, with which its operating point converges at once.
+
+### KLU on the whole macro
+Under KLU the macro configuration's op runs at -40 C had not finished after 26 minutes in a clean-clone run; one of them, run alone, had not finished after 400 s of CPU, while under Sparse 1.3 it took 22 s. The runs at 125 C finished under both. The macro's configuration stays on Sparse 1.3.
