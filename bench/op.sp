@@ -22,10 +22,12 @@ rip ipl 0 100k
 .control
 set wr_singlescale
 set wr_vecnames
-* steps of up to 250 ns between the edges: on the trim procedure's runs this
-* took fewer Newton iterations in all than 100 ns (more steps) or 1 us (more
-* iterations a step)
-tran 50n 66u 0 250n
+* steps of up to 300 ns between the edges. Runs at tt, -40 C and 3.0 V meet a
+* point near 5.9 us of the ramp where a run can stop on a time step: with
+* 250 ns one run of the planted cascode fault stopped there, with 200 ns one
+* mismatch sample of the reference did, and with 225 and 300 ns none of the
+* 31 runs of the reference nor the 12 of the fault at any corner did.
+tran 50n 66u 0 300n
 let vbg = v(vbg)
 let idd = -i(vdd)
 let iptat = i(vip)

@@ -36,60 +36,60 @@ symbol (Layout, Macro).
 ## Results
 
 Figures from `signoff run signoff/brukaz.toml` in a clean clone through
-`.ci/run`. Every row ran with all six leaves (core, cascodes, amplifier,
-start-up, PTAT block and curvature leaf) extracted from their layout, and (X)
-marks that. The rows that the curvature leaf changed are read from the bench
-runs of a clean-clone `.ci/run` of commit d4c32b8, which was stopped before
-its signoff run of the whole reference ended. The trimmed rows, the model
-rows and the faults below are still those of the run before the leaf. The
-trimproc samples of that stopped run read the trimmed error at -2.3 to +1.7
-mV (mean ±3 sigma, -40 to 125 C, 3.0 and 3.6 V) and the trimmed box TC at
-13.7 to 13.9 ppm/C (mean +3 sigma, stretch row of 10 ppm/C, missed), but 5 of
-its 90 samples stopped on a time step with 10 us slots, which the last commit
-takes back to 12 us. The
-rows that the specification marks (S) are simulated the same way. (M) marks a
-figure of the error model, which is fitted to block simulations at the same
-corner on every run (doc/model.md). The mismatch row uses 30 fixed-seed
-samples at each corner.
+`.ci/run` of commit 2f6e7d4. Every row ran with all six leaves (core,
+cascodes, amplifier, start-up, PTAT block and curvature leaf) extracted from
+their layout, and (X) marks that. The rows that the specification marks (S)
+are simulated the same way. (M) marks a figure of the error model, which is
+fitted to block simulations at the same corner on every run (doc/model.md).
+The mismatch rows use 30 fixed-seed samples at each corner. Every row of the
+specification and of the project was met or, for the stretch rows marked so,
+missed. That run still ended in SIGNOFF FAIL: its faults check caught three
+of the four planted faults, and one of the twelve op runs of the fourth
+stopped on a time step, so that row could not be judged. The next commit
+changed only the op bench's step limit, from 250 to 300 ns, and the docs.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| VBG at typical against the nominal (1.20249 V) | ±0.5 mV | +0.03 mV | tt, 3.3 V, 27 C | met (X) |
-| VBG error at each corner | ±20 mV | -6.6 to +4.3 mV | fast, slow | met (X) |
+| VBG at typical against the nominal (1.20249 V) | ±0.5 mV | +0.004 mV | tt, 3.3 V, 27 C | met (X) |
+| VBG error at each corner | ±20 mV | -5.5 to +4.8 mV | fast, slow | met (X) |
 | VBG error, mean ±3 sigma, untrimmed, 3.0 V, -40 C | ±20 mV | -12.2 to +17.7 mV | slow worst | met (X) |
-| Worst VCE, whole transient with ramp and EN cycle | ≤ 1.4 V | 1.13 V | fast, -40 C, 3.6 V | met (X) |
+| Worst VCE, whole transient with ramp and EN cycle | ≤ 1.4 V | 1.12 V | fast, -40 C, 3.6 V | met (X) |
 | Supply current | ≤ 60 uA | 42.0 uA | tt | met (X) |
 | Box TC, -40 to 125 C | ≤ 60 ppm/C | 1.1 to 18.4 ppm/C | slow worst | met (X) |
 | Box TC at typical (stretch) | ≤ 30 ppm/C | 1.1 ppm/C | tt | met (X) |
-| Box TC at typical, 3.3 V, code 0 (project goal) | ≤ 3 ppm/C | 1.11 ppm/C | tt | met (X) |
+| Box TC at typical, 3.3 V, code 0 (project goal) | ≤ 3 ppm/C | 1.10 ppm/C | tt | met (X) |
 | DC PSRR, 3.0 to 3.6 V | ≥ 45 dB | 69.2 to 75.5 dB | slow worst | met (X) |
 | DC PSRR, 3.0 to 3.6 V (project goal) | ≥ 60 dB | 69.2 to 75.5 dB | slow worst | met (X) |
-| PSRR at 100 kHz (stretch) | ≥ 30 dB | 41.4 to 58.8 dB | tt worst | met (X) |
-| VBG settling, worst of ramp and EN starts | ≤ 20 us | 7.1 to 7.5 us | tt worst | met (X) |
-| IDD settling, worst of ramp and EN starts | ≤ 20 us | 5.0 to 5.5 us | slow worst | met (X) |
-| Phase margin, 10 pF | ≥ 50 deg | 87.9 to 98.6 deg | tt worst | met (X) |
-| Lowest VBG, every start and EN edge, 10 pF and 1 pF (project row) | ≥ -50 mV | -2.1 mV | slow, 1 pF | met (X) |
-| Highest VBG, every start and EN edge, 10 pF and 1 pF (project row) | ≤ 1.32 V | 1.237 V | slow, 1 pF | met (X) |
-| Model against the transistors, -40 to 125 C | ≤ 2 mV | 0.091 mV | tt | met (M) |
-| Model's VBG at 27 C against the nominal (project row) | ±5 mV | -0.072 mV | tt | met (M) |
+| PSRR at 100 kHz (stretch) | ≥ 30 dB | 41.4 to 55.7 dB | tt worst | met (X) |
+| VBG settling, worst of ramp and EN starts | ≤ 20 us | 8.4 to 10.8 us | slow worst | met (X) |
+| IDD settling, worst of ramp and EN starts | ≤ 20 us | 5.1 to 5.6 us | slow worst | met (X) |
+| Phase margin, 10 pF | ≥ 50 deg | 87.9 to 99.0 deg | fast worst | met (X) |
+| Lowest VBG, every start and EN edge, 10 pF and 1 pF (project row) | ≥ -50 mV | -9.6 mV | slow, 1 pF | met (X) |
+| Highest VBG, every start and EN edge, 10 pF and 1 pF (project row) | ≤ 1.32 V | 1.260 V | slow, 1 pF | met (X) |
+| Model against the transistors, -40 to 125 C | ≤ 2 mV | 0.48 mV | tt | met (M) |
+| Model's VBG at 27 C against the nominal (project row) | ±5 mV | -0.15 mV | tt | met (M) |
 | Largest trim code step, -31 to +31, 3.0 V, -40 and 125 C (project row) | ≤ 4 mV | 0.85 to 1.42 mV | 125 C worst | met (X) |
 | Largest trim code step, 3.3 V, 27 C (project row) | ≤ 1.2 mV | 1.081 to 1.085 mV | fast worst | met (X) |
-| Smallest trim code step, 3.3 V, 27 C (project row) | ≥ 0.3 mV | 0.884 to 0.892 mV | slow worst | met (X) |
+| Smallest trim code step, 3.3 V, 27 C (project row) | ≥ 0.3 mV | 0.878 to 0.892 mV | tt worst | met (X) |
 | VBG shift of code +31, 3.3 V, 27 C (project row) | ≥ +25 mV | +32.00 to +32.07 mV | slow worst | met (X) |
 | VBG shift of code -31, 3.3 V, 27 C (project row) | ≤ -25 mV | -27.67 to -27.73 mV | slow worst | met (X) |
-| Lowest VBG error after trim, -40 to 125 C, 3.0 and 3.6 V, mean -3 sigma (project row) | ≥ -5 mV | -3.32 mV | fast worst | met (X) |
-| Highest VBG error after trim, mean +3 sigma (project row) | ≤ +5 mV | +0.99 mV | fast worst | met (X) |
+| Lowest VBG error after trim, -40 to 125 C, 3.0 and 3.6 V, mean -3 sigma (project row) | ≥ -5 mV | -2.30 mV | fast worst | met (X) |
+| Highest VBG error after trim, mean +3 sigma (project row) | ≤ +5 mV | +1.72 mV | slow worst | met (X) |
 | VBG change, 10 uA of DC load sourced (project row) | ≥ -0.5 mV | -0.037 to -0.043 mV | slow worst | met (X) |
 | VBG change, 10 uA of DC load pushed into VBG (project row) | ≤ +0.5 mV | +0.070 to +0.085 mV | slow worst | met (X) |
 | Amplifier offset change from 3.0 to 3.6 V, amplifier alone (stretch) | ±0.4 mV | -0.10 to -0.18 mV | fast worst | met (X) |
-| Lowest VBG error after trim (stretch) | ≥ -2 mV | -3.32 mV | fast worst | missed (X) |
-| Highest VBG error after trim (stretch) | ≤ +2 mV | +0.99 mV | fast worst | met (X) |
+| Lowest VBG error after trim (stretch) | ≥ -2 mV | -2.30 mV | fast worst | missed (X) |
+| Highest VBG error after trim (stretch) | ≤ +2 mV | +1.72 mV | slow worst | met (X) |
+| Box TC of each trimmed part, 3.3 V, mean +3 sigma (stretch) | ≤ 10 ppm/C | 13.9 ppm/C | slow worst | missed (X) |
 | IPTAT compliance at 3.0 V, within 1 % (project row) | ≥ 2.4 V | 2.55 to 2.75 V | fast worst | met (X) |
-| Supply current with EN low (project row) | ≤ 1 uA | 0.0032 uA | fast worst | met (X) |
+| Supply current with EN low (project row) | ≤ 1 uA | 0.0040 uA | fast worst | met (X) |
 
-The loop bench also prints the margin with 1 pF (86.2 to 88.7 degrees), the
-DC loop gain (59.1 to 60.6 dB) and the crossover (151 to 217 kHz) in the same
-run (X). Every leaf and the macro are also signed off alone in their own
+The loop bench also prints the margin with 1 pF (91.4 to 126.5 degrees), the
+DC loop gain (56.0 to 60.2 dB) and the crossover (140 to 214 kHz) in the same
+run (X). Its AC operating point converges only through ngspice's transient
+fallback, and at slow it lands at VBG = 1.2254 V against 1.2073 V in the op
+bench's settled transient (0.8 mV off at tt), so those figures belong to a
+point near the working one (doc/failures.md). Every leaf and the macro are also signed off alone in their own
 configurations in the same run, each with SIGNOFF PASS: zero DRC errors in
 the kit's deck, an LVS match, and its row on Magic's extraction (X), with the
 LEF check on the macro. The rows of the core and the cascodes are locked, the
@@ -100,7 +100,7 @@ other four are the project's own.
 | brukaz_core | output at which the collector currents balance, core alone, -40 and 125 C | ±20 mV | -9.1 to +5.7 mV |
 | brukaz_cascode | highest collector voltage, 3.0 and 3.6 V, -40 and 125 C | ≤ 1.4 V | 1.229 V |
 | brukaz_amp | change of the systematic offset from 3.0 to 3.6 V at the loop's operating point, -40 and 125 C | ±0.4 mV | -0.08 to -0.21 mV |
-| brukaz_startup | largest injector current from 0.6 to 1 of the branch current, 3.0 and 3.6 V, -40 and 125 C | ≤ 10 nA | 0.0000015 nA |
+| brukaz_startup | largest injector current from 0.6 to 1 of the branch current, 3.0 and 3.6 V, -40 and 125 C | ≤ 10 nA | 0.0025 nA |
 | brukaz_ptat | IPTAT against 5 uA forced in P2, into 2.5 V, 3.0 and 3.6 V, -40 and 125 C | ±2 % | -0.27 to +0.03 % |
 | brukaz_curv | net T2 sink against 0.068 (ln x - 1 + 1/x) of the branch current, in units of its band (15 % at the ends, 0.0003 of the branch at 27 C), -40, 27 and 125 C | ±1 | -0.45 to +0.66 |
 | brukaz (macro) | VBG error from the nominal on the whole extracted macro, 3.0 and 3.6 V, -40 and 125 C | ±20 mV | -5.6 to +8.5 mV |
@@ -128,42 +128,46 @@ mirror_p2_wide (P2's fingers drawn 5 %
 wider than P1's) fails model_vbg, because the model takes the mirror's offset
 from its block bench and its VBG at 27 C moves by -15.0 mV (M).
 
-In the same run the error model agrees with the transistors within 0.091 mV
+In the same run the error model agrees with the transistors within 0.48 mV
 from -40 to 125 C at tt (M against X). Its six error sources at 3.0 V and
--40 C add to a sigma of 4.4 mV (M), against 3.77 mV from the 200-sample
-mismatch run at tt (`make mc`, X), and collector-current mismatch dominates.
-Its noise figures are .noise estimates of the whole reference at tt (X):
-1.81 uV/sqrt(Hz) at 10 Hz and 14.4 uV rms from 0.1 to 10 Hz, mostly flicker
-noise of P1 and P2 (doc/noise.md). The datasheet is doc/datasheet.md.
+-40 C add to a sigma of 4.4 mV (M), and collector-current mismatch dominates;
+doc/model.md sets its sigma at 27 C and 3.3 V (5.70 mV) beside 200 op samples
+with the leaf (5.55 mV, X). Its noise figures are .noise estimates of the
+whole reference at tt (X): 2.16 uV/sqrt(Hz) at 10 Hz, 0.23 uV/sqrt(Hz) at
+10 kHz and 17.2 uV rms from 0.1 to 10 Hz. doc/noise.md still describes the
+noise bench before the leaf (1.81 uV/sqrt(Hz) at 10 Hz, mostly flicker noise
+of P1 and P2). The datasheet, doc/datasheet.md, still describes the
+reference before the leaf as well, because `make trimproc6`, whose record it
+now needs, has not been run.
 
 The trim has a sign and five magnitude bits. Every bit is whole copies of
 one NMOS sink unit mirrored from a diode of 60 such units fed by a copy of
 P2, so each unit carries about 1/600 of the branch current at every
 temperature, and the step is PTAT. The curvature leaf's own PTAT diode follows
-P2, which the trim moves, so the master's feed is 1.85 um wide and the steps
-at 27 C and 3.3 V are now 0.88 to 1.09 mV, with +32.0 and -27.7 mV at the
-full-scale codes (trim bench of the stopped run above, X). The figures of the
-rest of this paragraph are from the run before the leaf. The trim bench sweeps every code from -31
-to +31 at 3.0 V at -40 and 125 C and at 3.3 V at 27 C, at every corner. At
-27 C and 3.3 V the code steps are 0.81 to 1.07 mV and the full-scale codes
-reach +29.9 and -28.4 mV (X), which covers the untrimmed mean ±3 sigma at
-27 C and 3.3 V of trimproc's 30 samples at every corner (-17.1 mV at fast and
-+20.3 mV at slow at the edges). The full-scale step grows by
-1.706 to 1.708 from -40 to 125 C, against 398/233 = 1.708 for a step that
-tracks the branch current. IPTAT moves with the code, by +8.6 % at +31 and
--2.7 % at -31 at tt. Code 0 moves VBG by at most 0.017 mV against the same
-reference without its trim cells at 125 C and 3.6 V (`make code0`, with the
-PTAT block as a schematic in both copies), 1.4 % of a step (doc/trim.md).
+P2, which the trim moves, so the master's feed is 1.85 um wide. The trim bench
+sweeps every code from -31 to +31 at 3.0 V at -40 and 125 C and at 3.3 V at
+27 C, at every corner. At 27 C and 3.3 V the code steps are 0.88 to 1.09 mV
+and the full-scale codes reach +32.0 and -27.7 mV (X), which covers the
+untrimmed part at 27 C and 3.3 V of trimproc's 30 samples at every corner
+(codes -18 to +12 were used). The full-scale step grows by 1.673 to 1.677
+from -40 to 125 C, against 398/233 = 1.708 for a step that tracks the
+branch current, since the leaf's sink also follows the trim. IPTAT moves
+with the code, by +9.1 % at +31 and -2.8 % at -31 at tt. Before the leaf,
+code 0 moved VBG by at most 0.017 mV against the same reference without its
+trim cells at 125 C and 3.6 V (`make code0`, with the PTAT block as a
+schematic in both copies), 1.4 % of a step (doc/trim.md); that run has not
+been repeated with the leaf.
 
 The trim procedure is a bench of its own, trimproc. Each of 30 mismatch
 samples at tt, slow and fast is trimmed at 27 C and 3.3 V by the procedure of
 the datasheet and read at -40, 27, 100 and 125 C at 3.0 and 3.6 V. No sample's
 code saturates. The residual at 27 C and 3.3 V is at most 0.49 mV, and the
-lowest and highest errors over the six points reach -3.32 mV and +0.99 mV
-(fast) at mean ±3 sigma (X), inside the ±5 mV rows. The high stretch row is
-met and the low one is missed at fast (-3.32 mV), because the trimmed part
-keeps the temperature drift of its corner's nominal, the curvature and the
-leakage rise at 125 C.
+lowest and highest errors over the eight points reach -2.30 mV (fast) and
++1.72 mV (slow) at mean ±3 sigma (X), inside the ±5 mV rows. The high stretch
+row is met and the low one is missed at fast (-2.30 mV against -2 mV), and
+the trimmed box TC reaches 13.9 ppm/C at slow at mean +3 sigma against the
+stretch row's 10 ppm/C, because the trimmed part keeps the temperature drift
+of its corner's nominal (18.4 ppm/C at slow, 12.5 ppm/C at fast, code 0).
 
 The curvature and leakage leaf (design/brukaz_curv.spice) pulls a flat
 current, VBG over 530 rppd units held by a small loop, from T2 and pushes the
@@ -172,17 +176,16 @@ log current VT ln(IF/IP) over Rx into T2, so that its net T2 sink follows
 P2/200 into C1, which takes out the core's own tilt, and holds 224 npn13G2
 units with every terminal on C1, whose collector-substrate leak cancels the
 leak of Q2's 224 extra units at 125 C. With it the tc bench at tt reads
-1202.244 to 1202.464 mV from -40 to 125 C, a box TC of 1.11 ppm/C (tc bench
-of a stopped clean-clone run of commit ac3a812, X), against 8.49 ppm/C
-without the leaf (`make uncorrected`, X). The leaf adds 2.7 uA to the
+1202.275 to 1202.494 mV from -40 to 125 C, a box TC of 1.10 ppm/C (X),
+against 8.49 ppm/C without the leaf (`make uncorrected`, X). The leaf adds 2.7 uA to the
 supply current. Both currents stop with EN low, because their bias comes from
 P2 and VBG. At slow and 125 C the main loop settles with a time constant of
 about 1.4 us with the leaf in place against 1.05 us without it, so the trim
 bench's first slots are 16 us and its sweep slots 10 us long (doc/failures.md).
 
-VBG moves by -0.035 to -0.041 mV when the reference sources 10 uA to a DC
-load and by +0.067 to +0.080 mV when 10 uA is pushed into it, an output
-resistance of about 4 to 5 Ohm at 1 uA (load bench, X).
+VBG moves by -0.037 to -0.043 mV when the reference sources 10 uA to a DC
+load and by +0.070 to +0.085 mV when 10 uA is pushed into it, an output
+resistance of about 4.5 to 5.1 Ohm at 1 uA (load bench, X).
 
 The DC PSRR was 51 to 52 dB with the first amplifier, whose NMOS input pair
 left only its OUT-side device to see the supply step. The amplifier now has
@@ -293,11 +296,12 @@ signoff/brukaz_macro.toml signs the macro off on its own: the kit's DRC, LVS
 of the flat macro against design/brukaz.spice (1,526 devices and 11 ports),
 the LEF check and one row, macro_vbg. The row holds VBG within 20 mV of the
 nominal at 3.0 and 3.6 V, -40 and 125 C at every corner, on Magic's
-extraction of the whole macro less its capacitors under 1 fF (2,334 of them,
-258 of 4,434 fF). It reads -6.81 to +8.13 mV, worst at slow, 125 C and 3.6 V
-(`signoff run signoff/brukaz_macro.toml`, X). In that run DRC took 12 s, LVS
-9 s, extraction 9 s and the row's 12 op runs 44 s, in 45 s of wall time and
-4.0 CPU-minutes on 8 cores. One op run at tt, 27 C and 3.3 V (`signoff sim`
+extraction of the whole macro less its capacitors under 1 fF. It reads -5.63
+to +8.52 mV, worst at slow, 125 C and 3.6 V (`signoff run
+signoff/brukaz_macro.toml` in the clean-clone run of commit 2f6e7d4, X). In
+that run, beside the other six configurations, DRC took 40 s, LVS 39 s,
+extraction 38 s and the row's 12 op runs 86 s. The macro's configuration runs
+ngspice's Sparse 1.3 solver, the others KLU (doc/failures.md). One op run at tt, 27 C and 3.3 V (`signoff sim`
 of the op bench, X) takes 30 s on one core and gives -0.003 mV, as the whole
 reference does with its leaves extracted one by one. With Magic's full extraction of the macro the same run
 took 6.5 minutes and gave -0.024 mV (`signoff sim` of the op bench, X), so
@@ -383,9 +387,9 @@ Other targets:
 | VDD | supply | 3.0 to 3.6 V | single supply |
 | VSS | ground | 0 V | substrate and ground |
 | EN | input | VSS or VDD | high enables the reference |
-| TRIM5..0 | input | VSS or VDD | static trim, sign on TRIM5 (high lowers VBG), code 0 untrimmed, about 0.95 mV a code at 27 C |
-| VBG | output | 1.2 V | 10 pF load; ±10 uA of DC load moves it by at most 0.08 mV |
-| IPTAT | output | 0 to VDD - 0.6 V | PTAT current source, 5 uA at 27 C; it moves with the trim code, +8.6 % at +31 and -2.7 % at -31 |
+| TRIM5..0 | input | VSS or VDD | static trim, sign on TRIM5 (high lowers VBG), code 0 untrimmed, 0.88 to 1.09 mV a code at 27 C |
+| VBG | output | 1.2 V | 10 pF load; ±10 uA of DC load moves it by at most 0.09 mV |
+| IPTAT | output | 0 to VDD - 0.6 V | PTAT current source, 5 uA at 27 C; it moves with the trim code, +9.1 % at +31 and -2.8 % at -31 |
 
 ## CI
 

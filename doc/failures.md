@@ -166,3 +166,6 @@ The leaf's 555 rppd units and 256 npn13G2 units doubled the reference's netlist 
 
 ### KLU on the whole macro
 Under KLU the macro configuration's op runs at -40 C had not finished after 26 minutes in a clean-clone run; one of them, run alone, had not finished after 400 s of CPU, while under Sparse 1.3 it took 22 s. The runs at 125 C finished under both. The macro's configuration stays on Sparse 1.3.
+
+### Loop bench's operating point at slow
+The loop bench's AC operating point at slow (3.0 V, -40 C) lands at VBG = 1.2254 V with the transient fallback and rshunt, and at 1.2260 V under Sparse 1.3 with the same fallback, while the op bench's settled transient reads 1.2073 V there; T1 and T2 then stand 4.7 mV apart instead of 0.5 mV, and the leaf's X node at 27.8 mV instead of 32.7 mV. At tt the fallback's point is 0.8 mV off, while KLU's gmin stepping alone lands within 1 uV of the op bench. The phase margins at slow are therefore those of a point near the working one, not of the settled part. ngspice starts every operating point afresh, so a settled transient cannot seed it; not fixed yet.
