@@ -25,8 +25,9 @@ set wr_vecnames
 * steps of up to 300 ns between the edges. Runs at tt, -40 C and 3.0 V meet a
 * point near 5.9 us of the ramp where a run can stop on a time step: with
 * 250 ns one run of the planted cascode fault stopped there, with 200 ns one
-* mismatch sample of the reference did, and with 225 and 300 ns none of the
-* 31 runs of the reference nor the 12 of the fault at any corner did.
+* mismatch sample of the reference did, and with 225 and 300 ns neither the
+* reference's 31 runs at that point nor the fault's 12 runs at the three
+* corners did (doc/failures.md).
 tran 50n 66u 0 300n
 let vbg = v(vbg)
 let idd = -i(vdd)

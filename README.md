@@ -36,17 +36,15 @@ symbol (Layout, Macro).
 ## Results
 
 Figures from `signoff run signoff/brukaz.toml` in a clean clone through
-`.ci/run` of commit 2f6e7d4. Every row ran with all six leaves (core,
+`.ci/run` of commit 13177db. Every row ran with all six leaves (core,
 cascodes, amplifier, start-up, PTAT block and curvature leaf) extracted from
 their layout, and (X) marks that. The rows that the specification marks (S)
 are simulated the same way. (M) marks a figure of the error model, which is
 fitted to block simulations at the same corner on every run (doc/model.md).
 The mismatch rows use 30 fixed-seed samples at each corner. Every row of the
-specification and of the project was met or, for the stretch rows marked so,
-missed. That run still ended in SIGNOFF FAIL: its faults check caught three
-of the four planted faults, and one of the twelve op runs of the fourth
-stopped on a time step, so that row could not be judged. The next commit
-changed only the op bench's step limit, from 250 to 300 ns, and the docs.
+specification and of the project is met, except the stretch rows marked
+missed, and the run ends in SIGNOFF PASS, as do the seven block
+configurations in it.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
@@ -300,7 +298,8 @@ extraction of the whole macro less its capacitors under 1 fF. It reads -5.63
 to +8.52 mV, worst at slow, 125 C and 3.6 V (`signoff run
 signoff/brukaz_macro.toml` in the clean-clone run of commit 2f6e7d4, X). In
 that run, beside the other six configurations, DRC took 40 s, LVS 39 s,
-extraction 38 s and the row's 12 op runs 86 s. The macro's configuration runs
+extraction 38 s and the row's 12 op runs 86 s; the run of 13177db gave the
+same row. The macro's configuration runs
 ngspice's Sparse 1.3 solver, the others KLU (doc/failures.md). One op run at tt, 27 C and 3.3 V (`signoff sim`
 of the op bench, X) takes 30 s on one core and gives -0.003 mV, as the whole
 reference does with its leaves extracted one by one. With Magic's full extraction of the macro the same run
@@ -402,18 +401,22 @@ macro's LEF, runs the unit tests on every core and layout/rules.py on every
 GDS, then `signoff run` on the seven block configurations (six leaves and the
 macro) side by side, and last on the whole reference.
 
-With the curvature leaf CI is over its aim of 30 minutes on 8 cores. Two
-clean-clone runs of this change were stopped before their end: in both the
-block configurations and the unit tests took 12 minutes, and the whole
-reference's rows took about 28 minutes more on 8 cores before its faults
-check (one op sample at -40 C and 3.0 V about 38 s of one core under that
-load, one trimproc sample about 72 s). The leaf added 256 npn13G2 units to
-every netlist (224 of them are now one instance with m = 224), the trimproc
-bench reads one temperature more, and the trim and load benches wait longer
-for the slower loop at slow. The last run before the leaf took 25.6 minutes
-and 147 CPU-minutes. The CPU time of a whole run with the leaf has not been
-measured yet; it is expected above the 180 CPU-minutes that a machine of 2
-cores allows within CI's 120 minutes.
+CI is over its aims of 30 minutes on 8 cores and 180 CPU-minutes. The
+clean-clone `.ci/run` of commit 13177db (HOME empty, CI=true) took 38.9
+minutes of wall time and 245 CPU-minutes (242 user, 3 system) on 8 cores: 7.4
+minutes for the GDS, the unit tests and the seven block configurations, 25.6
+minutes for the whole reference's rows and 5.8 minutes for its faults.
+Summed over their runs, the trimproc bench took about 92 minutes of one core
+(90 samples of about 61 s, each five or six transients of 49 to 85 us), the
+op bench 41 (105 runs), the trim bench 29 (9 sweeps of 859 us), the start-up
+bench 10, the loop and tc benches 7 and 6 and the model bench 6. With only 2
+cores such a run would take about two hours, at CI's limit of 120 minutes.
+The reference with its curvature leaf is about 10,500 equations against
+5,800 without it, most of the difference from the leaf's 555 rppd units, and
+a transient costs 5 to 8 ms of CPU a Newton iteration. Units of another length would halve the leaf's netlist but move
+its 27 C reading with the resistor corner (doc/failures.md), so the leaf
+keeps the core's unit. The whole reference's configuration runs ngspice's
+KLU solver, which cut the trimproc bench's CPU time by about a fifth.
 `make datasheet`, `make model`, `make mc`, `make code0`, `make crossings`,
 `make uncorrected` and `make trimproc6` are not part of CI. doc/datasheet.md
 still describes the reference before the leaf, because `make trimproc6`,

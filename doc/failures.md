@@ -169,3 +169,6 @@ Under KLU the macro configuration's op runs at -40 C had not finished after 26 m
 
 ### Loop bench's operating point at slow
 The loop bench's AC operating point at slow (3.0 V, -40 C) lands at VBG = 1.2254 V with the transient fallback and rshunt, and at 1.2260 V under Sparse 1.3 with the same fallback, while the op bench's settled transient reads 1.2073 V there; T1 and T2 then stand 4.7 mV apart instead of 0.5 mV, and the leaf's X node at 27.8 mV instead of 32.7 mV. At tt the fallback's point is 0.8 mV off, while KLU's gmin stepping alone lands within 1 uV of the op bench. The phase margins at slow are therefore those of a point near the working one, not of the settled part. ngspice starts every operating point afresh, so a settled transient cannot seed it; not fixed yet.
+
+### A point on the ramp at tt and -40 C
+Runs of the op bench at tt, -40 C and 3.0 V pass a point near 5.9 us of the supply ramp (VDD near 1.75 V) where ngspice can stop on a time step, with the Q2 array as the device in trouble. Which run stops there depends on the step history: with steps of up to 250 ns one of the twelve runs of the planted cascode fault stopped, so the faults check could not judge that fault; with 200 ns one mismatch sample of the reference stopped instead. With 225 and 300 ns, the 31 runs of the reference at that point and the fault's 12 runs at the three corners all finished, and the op bench now takes 300 ns. The cause inside the model has not been found.
