@@ -707,6 +707,26 @@ def test_garbled_values(tree, old, new, word):
     assert_fails(tree, "values.csv" if word != "worst" else "table.md", word)
 
 
+def test_values_without_unit(tmp_path):
+    """A ratio row, such as the curvature leaf's, has an empty unit; it is read."""
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "curvature_sink,tt temp=-40,0.30,,layout\n"
+                    "curvature_sink,slow temp=125,-0.66,,layout\n")
+    rows = datasheet.read_values(path)
+    assert [row["value"] for row in rows] == [0.30, -0.66]
+    assert rows[1]["unit"] == ""
+
+
+@pytest.mark.parametrize("line", ["curvature_sink,tt temp=-40,,,layout",
+                                  "curvature_sink,tt temp=-40,0.30,,"])
+def test_values_empty_field_other_than_unit(tmp_path, line):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + line + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="missing or extra"):
+        datasheet.read_values(path)
+
+
 @pytest.mark.parametrize("damage", ["five errors", "no noise", "short curve", "not json"])
 def test_garbled_model(tree, damage):
     path = tree / "build/signoff/brukaz/spec/model/tt/model.json"

@@ -126,7 +126,9 @@ def read_values(path):
         if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
             raise DatasheetError(f"{path}: header {reader.fieldnames} is not that of signoff's values.csv")
         for number, line in enumerate(reader, start=2):
-            if None in line or any(value is None or value == "" for value in line.values()):
+            # A ratio, such as the curvature leaf's row, has no unit.
+            if None in line or any(value is None or (value == "" and key != "unit")
+                                   for key, value in line.items()):
                 raise DatasheetError(f"{path}: line {number} has missing or extra fields")
             try:
                 value = float(line["value"])

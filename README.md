@@ -134,9 +134,11 @@ with the leaf (5.55 mV, X). Its noise figures are .noise estimates of the
 whole reference at tt (X): 2.16 uV/sqrt(Hz) at 10 Hz, 0.23 uV/sqrt(Hz) at
 10 kHz and 17.2 uV rms from 0.1 to 10 Hz. doc/noise.md still describes the
 noise bench before the leaf (1.81 uV/sqrt(Hz) at 10 Hz, mostly flicker noise
-of P1 and P2). The datasheet, doc/datasheet.md, still describes the
-reference before the leaf as well, because `make trimproc6`, whose record it
-now needs, has not been run.
+of P1 and P2). The datasheet, doc/datasheet.md, is made by `make datasheet`
+from the reports of the clean-clone run of 13177db and from doc/trimproc6.txt,
+the trimproc bench read at -40, 0, 27, 75, 100 and 125 C (`make trimproc6` on
+the same build, X), whose rows differ from those at four temperatures by at
+most 4 uV and 0.01 ppm/C.
 
 The trim has a sign and five magnitude bits. Every bit is whole copies of
 one NMOS sink unit mirrored from a diode of 60 such units fed by a copy of
@@ -418,6 +420,5 @@ its 27 C reading with the resistor corner (doc/failures.md), so the leaf
 keeps the core's unit. The whole reference's configuration runs ngspice's
 KLU solver, which cut the trimproc bench's CPU time by about a fifth.
 `make datasheet`, `make model`, `make mc`, `make code0`, `make crossings`,
-`make uncorrected` and `make trimproc6` are not part of CI. doc/datasheet.md
-still describes the reference before the leaf, because `make trimproc6`,
-whose record it now needs, has not been run.
+`make uncorrected` and `make trimproc6` are not part of CI; `make trimproc6`
+took 18.8 minutes and 135 CPU-minutes on 8 cores.

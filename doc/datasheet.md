@@ -18,6 +18,8 @@ Brukaz is a 1.2 V Brokaw bandgap reference, hard IP on IHP SG13G2, for a supply 
  T1 (+), T2 (-) ──> 5T OTA ──> switch (open while disabled) ──> gate of MO, Cc + Rz to VSS
  VCASC = VBG + |VGS(PF)|, PF in its own n-well
  Start-up: injector on D2 until the tail-bias copy shows current; EN low clamps all
+ Curvature leaf: VBG/Rf sunk from T2, VT ln(IF/IP)/Rx pushed into T2, P2/200 into C1,
+ 224 npn13G2 units with every terminal on C1
 ```
 
 ## Pins
@@ -29,12 +31,12 @@ Brukaz is a 1.2 V Brokaw bandgap reference, hard IP on IHP SG13G2, for a supply 
 | EN | input | VSS or VDD | high enables the reference; low leaves leakage only |
 | TRIM5 | input | VSS or VDD | static trim sign, high lowers VBG |
 | TRIM4..0 | input | VSS or VDD | static trim magnitude, 0 to 31, 00000 untrimmed with either sign |
-| VBG | output | 1.2 V | 10 pF load. A DC load of ±10 uA moves VBG by at most 0.080 mV (sink, slow, load bench, X) |
-| IPTAT | output | 0 to 2.55 V at VDD = 3.0 V | PTAT current source, 5.06 uA into 0 V at tt and 3.0 V (iptat bench, X), moves with the trim code (see Trim) |
+| VBG | output | 1.2 V | 10 pF load. A DC load of ±10 uA moves VBG by at most 0.085 mV (sink, slow, load bench, X) |
+| IPTAT | output | 0 to 2.55 V at VDD = 3.0 V | PTAT current source, 5.08 uA into 0 V at tt and 3.0 V (iptat bench, X), moves with the trim code (see Trim) |
 
 ## Electrical characteristics
 
-Every row below comes from `signoff run signoff/brukaz.toml` (verdict PASS) at the corners in the next table. Source X means that the drawn leaves (brukaz_core, brukaz_cascode, brukaz_startup, brukaz_amp, brukaz_ptat) were simulated from their extracted layout. S would mark a run on schematics alone, and M marks a figure of the error model.
+Every row below comes from `signoff run signoff/brukaz.toml` (verdict PASS) at the corners in the next table. Source X means that the drawn leaves (brukaz_core, brukaz_cascode, brukaz_startup, brukaz_amp, brukaz_ptat, brukaz_curv) were simulated from their extracted layout. S would mark a run on schematics alone, and M marks a figure of the error model.
 
 | Corner | MOS | rppd, MIM, npn13G2 | VDD | Temperature |
 |---|---|---|---|---|
@@ -44,54 +46,57 @@ Every row below comes from `signoff run signoff/brukaz.toml` (verdict PASS) at t
 
 | Parameter | Limit | Worst | Where | Range | Source | Status |
 |---|---|---|---|---|---|---|
-| VBG at typical against the stated typical nominal | ±0.5 mV | -0.002969 mV | tt | -0.002969 mV | X | met |
-| VBG error from the typical nominal at each corner's supply and temperature | ±20 mV | -6.559 mV | fast | -6.559 to 4.259 mV | X | met |
-| VBG error from the typical nominal, mean -3 and +3 sigma of mismatch, untrimmed, 3.0 V and -40 C | ±20 mV | 15.25 mV | slow temp=-40 vdd=3.0, 3sigma of 30 samples | -14.24 to 15.25 mV | X | met |
-| worst collector-emitter voltage of any npn13G2 | ≤ 1.4 V | 1.126 V | fast temp=-40 vdd=3.6 | 0.7734 to 1.126 V | X | met |
-| supply current, enabled and settled | ≤ 60 uA | 39.29 uA | tt | 39.29 uA | X | met |
-| box-method temperature coefficient over -40 to 125 C at the corner's supply | ≤ 60 ppm/C | 17.87 ppm/C | slow | 8.49 to 17.87 ppm/C | X | met |
-| box-method temperature coefficient at typical (stretch) | ≤ 30 ppm/C | 8.49 ppm/C | tt | 8.49 ppm/C | X | met (stretch) |
-| DC supply rejection from 3.0 to 3.6 V | ≥ 45 dB | 67.46 dB | fast | 67.46 to 72.66 dB | X | met |
-| supply rejection at 100 kHz (stretch) | ≥ 30 dB | 43.27 dB | slow | 43.27 to 45.6 dB | X | met (stretch) |
-| time after a 10 us supply ramp until VBG stays within 1% of its settled value | ≤ 20 us | 7.467 us | tt cload=1e-11 vdd=3.0 | 7.133 to 7.467 us | X | met |
-| time after a 10 us supply ramp until the supply current stays within 20% of its settled value | ≤ 20 us | 5.508 us | slow cload=1e-11 vdd=3.0 | 5.02 to 5.508 us | X | met |
-| phase margin of the amplifier loop with 10 pF on VBG | ≥ 50 deg | 82.7 deg | fast cload=1e-11 | 82.7 to 86.6 deg | X | met |
-| largest difference between the model's VBG(T) and the schematic's over -40 to 125 C | ≤ 2 mV | 0.09146 mV | tt | 0.09146 mV | M | met |
-| DC PSRR from 3.0 to 3.6 V, the project's 60 dB goal | ≥ 60 dB | 67.46 dB | fast | 67.46 to 72.66 dB | X | met |
-| lowest VBG over the supply ramp and every EN edge at 3.0 and 3.6 V | ≥ -0.05 V | -0.002073 V | slow cload=1e-12 vdd=3.0 | -0.002073 to -2.65e-04 V | X | met |
-| highest VBG over the supply ramp and every EN edge at 3.0 and 3.6 V | ≤ 1.32 V | 1.237 V | slow cload=1e-12 vdd=3.0 | 1.193 to 1.237 V | X | met |
-| the model's VBG at 27 C against the typical nominal | ±5 mV | -0.07211 mV | tt | -0.07211 mV | M | met |
-| largest VBG step between neighbouring trim codes, -31 to +31, 3.0 V at -40 and 125 C | ≤ 4 mV | 1.376 mV | slow temp=125 vdd=3.0 | 0.7896 to 1.376 mV | X | met |
-| largest VBG step between neighbouring trim codes, -31 to +31, 3.3 V and 27 C | ≤ 1.2 mV | 1.067 mV | slow temp=27 vdd=3.3 | 1.015 to 1.067 mV | X | met |
-| smallest VBG step between neighbouring trim codes, -31 to +31, 3.3 V and 27 C | ≥ 0.3 mV | 0.8064 mV | slow temp=27 vdd=3.3 | 0.8064 to 0.9124 mV | X | met |
-| VBG shift of code +31 against code 0 | ≥ 25 mV | 29.87 mV | slow temp=27 vdd=3.3 | 29.87 to 29.96 mV | X | met |
-| VBG shift of code -31 against code 0 | ≤ -25 mV | -28.44 mV | slow temp=27 vdd=3.3 | -28.52 to -28.44 mV | X | met |
-| lowest VBG error after trim over -40 to 125 C and 3.0 to 3.6 V, mean -3 sigma of mismatch | ≥ -5 mV | -3.318 mV | fast, 3sigma of 30 samples | -3.318 to 0.3368 mV | X | met |
-| highest VBG error after trim over -40 to 125 C and 3.0 to 3.6 V, mean +3 sigma of mismatch | ≤ 5 mV | 0.9879 mV | fast, 3sigma of 30 samples | -0.8416 to 0.9879 mV | X | met |
-| lowest VBG error after trim over -40 to 125 C and 3.0 to 3.6 V, mean -3 sigma of mismatch (stretch) | ≥ -2 mV | -3.318 mV | fast, 3sigma of 30 samples | -3.318 to 0.3368 mV | X | missed (stretch) |
-| highest VBG error after trim over -40 to 125 C and 3.0 to 3.6 V, mean +3 sigma of mismatch (stretch) | ≤ 2 mV | 0.9879 mV | fast, 3sigma of 30 samples | -0.8416 to 0.9879 mV | X | met (stretch) |
-| highest IPTAT pin voltage with the current within 1% of its value at 0 V, 3.0 V supply | ≥ 2.4 V | 2.551 V | fast vdd=3.0 | 2.551 to 2.748 V | X | met |
-| supply current with EN low, averaged from 100 to 200 us after the EN edge | ≤ 1 uA | 0.00317 uA | fast | 6.59e-06 to 0.00317 uA | X | met |
-| change of VBG when the reference sources 10 uA of DC load | ≥ -0.5 mV | -0.04077 mV | slow | -0.04077 to -0.03542 mV | X | met |
-| change of VBG when a load pushes 10 uA into VBG | ≤ 0.5 mV | 0.08041 mV | slow | 0.06656 to 0.08041 mV | X | met |
+| VBG at typical against the stated typical nominal | ±0.5 mV | 0.00369 mV | tt | 0.00369 mV | X | met |
+| VBG error from the typical nominal at each corner's supply and temperature | ±20 mV | -5.534 mV | fast | -5.534 to 4.769 mV | X | met |
+| VBG error from the typical nominal, mean -3 and +3 sigma of mismatch, untrimmed, 3.0 V and -40 C | ±20 mV | 17.71 mV | slow temp=-40 vdd=3.0, 3sigma of 30 samples | -12.22 to 17.71 mV | X | met |
+| worst collector-emitter voltage of any npn13G2 | ≤ 1.4 V | 1.122 V | fast temp=-40 vdd=3.6 | 0.7626 to 1.122 V | X | met |
+| supply current, enabled and settled | ≤ 60 uA | 41.96 uA | tt | 41.96 uA | X | met |
+| box-method temperature coefficient over -40 to 125 C at the corner's supply | ≤ 60 ppm/C | 18.36 ppm/C | slow | 1.104 to 18.36 ppm/C | X | met |
+| box-method temperature coefficient at typical (stretch) | ≤ 30 ppm/C | 1.104 ppm/C | tt | 1.104 ppm/C | X | met (stretch) |
+| DC supply rejection from 3.0 to 3.6 V | ≥ 45 dB | 69.23 dB | slow | 69.23 to 75.53 dB | X | met |
+| supply rejection at 100 kHz (stretch) | ≥ 30 dB | 41.39 dB | tt | 41.39 to 55.67 dB | X | met (stretch) |
+| time after a 10 us supply ramp until VBG stays within 1% of its settled value | ≤ 20 us | 10.82 us | slow cload=1e-11 vdd=3.0 | 8.449 to 10.82 us | X | met |
+| time after a 10 us supply ramp until the supply current stays within 20% of its settled value | ≤ 20 us | 5.577 us | slow cload=1e-11 vdd=3.0 | 5.102 to 5.577 us | X | met |
+| phase margin of the amplifier loop with 10 pF on VBG | ≥ 50 deg | 87.91 deg | fast cload=1e-11 | 87.91 to 99.03 deg | X | met |
+| largest difference between the model's VBG(T) and the schematic's over -40 to 125 C | ≤ 2 mV | 0.4817 mV | tt | 0.4817 mV | M | met |
+| DC PSRR from 3.0 to 3.6 V, the project's 60 dB goal | ≥ 60 dB | 69.23 dB | slow | 69.23 to 75.53 dB | X | met |
+| box-method temperature coefficient at typical, 3.3 V, code 0 | ≤ 3 ppm/C | 1.104 ppm/C | tt vdd=3.3 | 1.104 ppm/C | X | met |
+| lowest VBG over the supply ramp and every EN edge at 3.0 and 3.6 V | ≥ -0.05 V | -0.009581 V | slow cload=1e-12 vdd=3.0 | -0.009581 to -0.001812 V | X | met |
+| highest VBG over the supply ramp and every EN edge at 3.0 and 3.6 V | ≤ 1.32 V | 1.26 V | slow cload=1e-12 vdd=3.0 | 1.226 to 1.26 V | X | met |
+| the model's VBG at 27 C against the typical nominal | ±5 mV | -0.152 mV | tt | -0.1521 mV | M | met |
+| largest VBG step between neighbouring trim codes, -31 to +31, 3.0 V at -40 and 125 C | ≤ 4 mV | 1.423 mV | tt temp=125 vdd=3.0 | 0.8486 to 1.423 mV | X | met |
+| largest VBG step between neighbouring trim codes, -31 to +31, 3.3 V and 27 C | ≤ 1.2 mV | 1.085 mV | fast temp=27 vdd=3.3 | 1.081 to 1.085 mV | X | met |
+| smallest VBG step between neighbouring trim codes, -31 to +31, 3.3 V and 27 C | ≥ 0.3 mV | 0.8775 mV | tt temp=27 vdd=3.3 | 0.8775 to 0.892 mV | X | met |
+| VBG shift of code +31 against code 0 | ≥ 25 mV | 32 mV | slow temp=27 vdd=3.3 | 32 to 32.07 mV | X | met |
+| VBG shift of code -31 against code 0 | ≤ -25 mV | -27.67 mV | slow temp=27 vdd=3.3 | -27.73 to -27.67 mV | X | met |
+| lowest VBG error after trim over -40 to 125 C and 3.0 to 3.6 V, mean -3 sigma of mismatch | ≥ -5 mV | -2.296 mV | fast, 3sigma of 30 samples | -2.296 to 0.8663 mV | X | met |
+| highest VBG error after trim over -40 to 125 C and 3.0 to 3.6 V, mean +3 sigma of mismatch | ≤ 5 mV | 1.724 mV | slow, 3sigma of 30 samples | -0.9614 to 1.724 mV | X | met |
+| lowest VBG error after trim over -40 to 125 C and 3.0 to 3.6 V, mean -3 sigma of mismatch (stretch) | ≥ -2 mV | -2.296 mV | fast, 3sigma of 30 samples | -2.296 to 0.8663 mV | X | missed (stretch) |
+| highest VBG error after trim over -40 to 125 C and 3.0 to 3.6 V, mean +3 sigma of mismatch (stretch) | ≤ 2 mV | 1.724 mV | slow, 3sigma of 30 samples | -0.9614 to 1.724 mV | X | met (stretch) |
+| box TC of each trimmed part at 3.3 V over -40 to 125 C, mean +3 sigma of mismatch (stretch) | ≤ 10 ppm/C | 13.93 ppm/C | slow, 3sigma of 30 samples | -4.813 to 13.93 ppm/C | X | missed (stretch) |
+| highest IPTAT pin voltage with the current within 1% of its value at 0 V, 3.0 V supply | ≥ 2.4 V | 2.55 V | fast vdd=3.0 | 2.55 to 2.747 V | X | met |
+| supply current with EN low, averaged from 100 to 200 us after the EN edge | ≤ 1 uA | 0.003995 uA | fast | 4.28e-05 to 0.003995 uA | X | met |
+| change of VBG when the reference sources 10 uA of DC load | ≥ -0.5 mV | -0.04335 mV | slow | -0.04335 to -0.03719 mV | X | met |
+| change of VBG when a load pushes 10 uA into VBG | ≤ 0.5 mV | 0.08479 mV | slow | 0.06962 to 0.0848 mV | X | met |
 | change of the amplifier's systematic offset from 3.0 to 3.6 V, amplifier alone (stretch) | ±0.4 mV | -0.1761 mV | fast | -0.1761 to -0.09731 mV | X | met (stretch) |
 
 The drawn blocks are signed off alone on their extracted layout, each in its own configuration. The macro's rows come from `signoff run signoff/brukaz_macro.toml` (verdict PASS) on the placed and wired macro.
 
 | Block | Parameter | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| brukaz_core | output voltage at which the core's two collector currents are equal, against the typical nominal, core alone | ±20 mV | 8.846 mV | slow temp=125 | X | met |
-| brukaz_cascode | highest collector voltage under the cascodes with VBG at the typical nominal and 5 uA a branch, which bounds every collector-emitter voltage since the emitters sit above VSS | ≤ 1.4 V | 1.227 V | slow temp=125 vdd=3.6 | X | met |
-| brukaz_startup | largest injector current from 0.6 to 1 of the branch current in the P1 copy, 3.0 and 3.6 V at -40 and 125 C | ≤ 10 nA | 1.50e-06 nA | tt temp=-40 vdd=3.6 | X | met |
+| brukaz_core | output voltage at which the core's two collector currents are equal, against the typical nominal, core alone | ±20 mV | -9.095 mV | fast temp=125 | X | met |
+| brukaz_cascode | highest collector voltage under the cascodes with VBG at the typical nominal and 5 uA a branch, which bounds every collector-emitter voltage since the emitters sit above VSS | ≤ 1.4 V | 1.229 V | slow temp=125 vdd=3.6 | X | met |
+| brukaz_startup | largest injector current from 0.6 to 1 of the branch current in the P1 copy, 3.0 and 3.6 V at -40 and 125 C | ≤ 10 nA | 0.002542 nA | tt temp=-40 vdd=3.6 | X | met |
 | brukaz_amp | change of the amplifier's systematic offset from 3.0 to 3.6 V, amplifier alone, at -40 and 125 C | ±0.4 mV | -0.212 mV | slow temp=125 | X | met |
 | brukaz_ptat | IPTAT against the 5 uA forced through P2, into 2.5 V, 3.0 and 3.6 V at -40 and 125 C | ±2 % | -0.2682 % | slow temp=125 vdd=3.0 | X | met |
-| brukaz (macro) | VBG error from the typical nominal on the whole extracted macro, 3.0 and 3.6 V at -40 and 125 C | ±20 mV | 8.13 mV | slow temp=125 vdd=3.6 | X | met |
+| brukaz_curv | net T2 sink of the leaf against its target, in units of the allowed band, -40, 27 and 125 C | ±1 | 0.6635  | slow temp=125 | X | met |
+| brukaz (macro) | VBG error from the typical nominal on the whole extracted macro, 3.0 and 3.6 V at -40 and 125 C | ±20 mV | 8.525 mV | slow temp=125 vdd=3.6 | X | met |
 
 ## Temperature
 
 ![VBG over temperature](datasheet_tc.png)
 
-VBG over temperature at each corner's process and supply. Run: signoff run signoff/brukaz.toml, tc bench, tt, slow, fast, drawn leaves extracted (X).
+VBG over temperature at each corner's process and supply with the curvature correction leaf (solid) and without it (dashed), both at trim code 0. The corrected curves are from the last sign-off. Run: signoff run signoff/brukaz.toml, tc bench, tt, slow, fast, drawn leaves extracted (X). The uncorrected curves are the same bench on the reference without its correction leaf (bench/no_curvature_leaf.patch), kept in doc/tc_uncorrected.csv. Run: make uncorrected, tc bench, tt, slow, fast, drawn leaves extracted (X).
 
 ## Mismatch
 
@@ -109,7 +114,7 @@ VBG and supply current with 10 pF and 1 pF on VBG. The supply ramps to 3.0 V in 
 
 ![Loop gain](datasheet_loop.png)
 
-Loop gain of the amplifier loop by Tian's method with 10 pF (solid) and 1 pF (dashed) on VBG. The phase margin is tt 85.1 deg (87.8 deg with 1 pF), slow 86.6 deg (88.7 deg with 1 pF), fast 82.7 deg (86.2 deg with 1 pF). Run: signoff run signoff/brukaz.toml, loop bench, tt, slow, fast, drawn leaves extracted (X).
+Loop gain of the amplifier loop by Tian's method with 10 pF (solid) and 1 pF (dashed) on VBG. The phase margin is tt 99.0 deg (108.0 deg with 1 pF), slow 99.0 deg (126.5 deg with 1 pF), fast 87.9 deg (91.4 deg with 1 pF). Run: signoff run signoff/brukaz.toml, loop bench, tt, slow, fast, drawn leaves extracted (X).
 
 ## Supply rejection
 
@@ -123,9 +128,9 @@ The load bench sources 1 and 10 uA from VBG and sinks the same into it, 20 us ea
 
 | Corner | Source 1 uA | Sink 1 uA | Source 10 uA | Sink 10 uA | Output resistance |
 |---|---|---|---|---|---|
-| tt | -4.1 uV | +4.3 uV | -35.4 uV | +66.6 uV | 4.2 Ohm |
-| slow | -4.7 uV | +5.0 uV | -40.8 uV | +80.4 uV | 4.8 Ohm |
-| fast | -4.6 uV | +4.8 uV | -38.9 uV | +70.1 uV | 4.7 Ohm |
+| tt | -4.3 uV | +4.6 uV | -37.2 uV | +69.6 uV | 4.5 Ohm |
+| slow | -5.0 uV | +5.3 uV | -43.3 uV | +84.8 uV | 5.1 Ohm |
+| fast | -4.7 uV | +5.0 uV | -40.3 uV | +72.4 uV | 4.8 Ohm |
 
 ## Noise
 
@@ -139,7 +144,7 @@ TRIM5 sets the sign and TRIM4..0 switch binary NMOS sinks of 16, 8, 4, 2 and 1 u
 
 The part is trimmed once at 27 C and 3.3 V with EN high and 10 pF on VBG:
 
-1. Read VBG at code 0 and its error e0 from the typical nominal, 1.19929 V.
+1. Read VBG at code 0 and its error e0 from the typical nominal, 1.20249 V.
 2. Read VBG at codes +31 and -31. The step of each side is its change from code 0 divided by 31.
 3. Set the code to round(-e0 / step) with the step of the side that e0 calls for, the + side for a negative e0 and the - side for a positive one, limited to ±31.
 4. Apply the code and move to a neighbouring code while that lowers the error.
@@ -150,29 +155,29 @@ VBG against the trim code at each corner's process, and the step between neighbo
 
 | Corner | Largest step | Smallest step | Step, + side | Step, - side | Reach, code +31 | Reach, code -31 | +0 against -0 |
 |---|---|---|---|---|---|---|---|
-| tt | 1.015 mV | 0.879 mV | 0.965 mV | 0.919 mV | +29.92 mV | -28.48 mV | +9.81 uV |
-| slow | 1.067 mV | 0.806 mV | 0.964 mV | 0.917 mV | +29.87 mV | -28.44 mV | +28.41 uV |
-| fast | 1.018 mV | 0.912 mV | 0.966 mV | 0.920 mV | +29.96 mV | -28.52 mV | +2.43 uV |
+| tt | 1.084 mV | 0.877 mV | 1.034 mV | 0.894 mV | +32.04 mV | -27.71 mV | +1.22 uV |
+| slow | 1.081 mV | 0.885 mV | 1.032 mV | 0.893 mV | +32.00 mV | -27.67 mV | +3.19 uV |
+| fast | 1.085 mV | 0.892 mV | 1.035 mV | 0.895 mV | +32.07 mV | -27.73 mV | +0.56 uV |
 
 The sinks are PTAT copies, so the step follows the absolute temperature, whose ratio from -40 to 125 C is 398/233 = 1.71. The mean step at each end is the change from code -31 to +31 over 62 codes at 3.3 V, from the same runs. The trim_lsb row takes the largest step between neighbouring codes at 3.0 V at both ends, from runs of the trim bench at those conditions. Run: signoff run signoff/brukaz.toml, trim bench, tt, slow, fast, drawn leaves extracted (X).
 
 | Corner | Mean step, -40 C | Mean step, 125 C | Ratio | Absolute temperature ratio | Largest step, 3.0 V, -40 C | Largest step, 3.0 V, 125 C |
 |---|---|---|---|---|---|---|
-| tt | 0.735 mV | 1.254 mV | 1.707 | 1.708 | 0.790 mV | 1.346 mV |
-| slow | 0.734 mV | 1.253 mV | 1.708 | 1.708 | 0.834 mV | 1.376 mV |
-| fast | 0.736 mV | 1.255 mV | 1.706 | 1.708 | 0.793 mV | 1.345 mV |
+| tt | 0.759 mV | 1.271 mV | 1.674 | 1.708 | 0.851 mV | 1.423 mV |
+| slow | 0.758 mV | 1.270 mV | 1.677 | 1.708 | 0.849 mV | 1.421 mV |
+| fast | 0.760 mV | 1.271 mV | 1.673 | 1.708 | 0.853 mV | 1.422 mV |
 
 The sinks add to or take from the current of P2, so IPTAT moves with the code. The table gives IPTAT into 100 kOhm. Run: signoff run signoff/brukaz.toml, trim bench, tt, slow, fast, 27 C, 3.3 V, drawn leaves extracted (X).
 
 | Corner | Code -31 | Code 0 | Code +31 | Change at -31 | Change at +31 |
 |---|---|---|---|---|---|
-| tt | 4.925 uA | 5.061 uA | 5.494 uA | -2.7 % | +8.6 % |
-| slow | 4.489 uA | 4.612 uA | 5.006 uA | -2.7 % | +8.5 % |
-| fast | 5.452 uA | 5.602 uA | 6.082 uA | -2.7 % | +8.6 % |
+| tt | 4.933 uA | 5.077 uA | 5.539 uA | -2.8 % | +9.1 % |
+| slow | 4.494 uA | 4.625 uA | 5.046 uA | -2.8 % | +9.1 % |
+| fast | 5.461 uA | 5.620 uA | 6.132 uA | -2.8 % | +9.1 % |
 
 ### Trim over mismatch
 
-The trimproc bench applies the procedure to 30 mismatch samples at each corner's process and then reads every sample at -40, 27 and 125 C and at 3.0 and 3.6 V, whatever the corner's own temperature and supply.
+The trimproc bench applies the procedure to 30 mismatch samples at each corner's process and then reads every sample at -40, 27, 100 and 125 C and at 3.0 and 3.6 V, whatever the corner's own temperature and supply.
 
 ![Trim codes](datasheet_trim_codes.png)
 
@@ -182,9 +187,9 @@ The reach of the full-scale codes at each corner, from the trim bench, is compar
 
 | Corner | Untrimmed, mean ±3 sigma | Reach, codes +31 and -31 | Covered |
 |---|---|---|---|
-| tt | -13.1 to +13.8 mV | +29.9 and -28.5 mV | yes |
-| slow | -6.7 to +20.3 mV | +29.9 and -28.4 mV | yes |
-| fast | -17.1 to +9.8 mV | +30.0 and -28.5 mV | yes |
+| tt | -11.7 to +16.7 mV | +32.0 and -27.7 mV | yes |
+| slow | -5.3 to +23.1 mV | +32.0 and -27.7 mV | yes |
+| fast | -15.8 to +12.7 mV | +32.1 and -27.7 mV | yes |
 
 The reach covers the spread at every corner.
 
@@ -192,13 +197,21 @@ The reach covers the spread at every corner.
 
 VBG error of the trimmed samples from the typical nominal, the mean and the mean ±3 sigma at each temperature and supply. Run: signoff run signoff/brukaz.toml, trimproc bench, tt, slow, fast, 30 samples each, drawn leaves extracted (X).
 
-The rows take each sample's lowest and highest error of the six readings and bound the mean -3 and +3 sigma over the samples (≥ -5 mV and ≤ 5 mV, stretch goal ≥ -2 mV and ≤ 2 mV). The residual is the error at 27 C and 3.3 V at the final code. Run: signoff run signoff/brukaz.toml, trimproc bench, tt, slow, fast, 30 samples each, drawn leaves extracted (X).
+The rows take each sample's lowest and highest error of the 8 readings and bound the mean -3 and +3 sigma over the samples (≥ -5 mV and ≤ 5 mV, stretch goal ≥ -2 mV and ≤ 2 mV). The residual is the error at 27 C and 3.3 V at the final code. The TC of a trimmed sample is the box TC (trimproc.tc_ppm) of the mean of its 3.0 and 3.6 V readings over -40 to 125 C, which stands for 3.3 V. Run: signoff run signoff/brukaz.toml, trimproc bench, tt, slow, fast, 30 samples each, drawn leaves extracted (X).
 
-| Corner | Codes | Moved in step 4 | Saturated | Largest residual | Lowest error, mean -3 sigma | Highest error, mean +3 sigma |
-|---|---|---|---|---|---|---|
-| tt | -9 to +10 | 2 of 30 | 0 | 0.476 mV | -2.914 mV | +0.854 mV |
-| slow | -16 to +3 | 3 of 30 | 0 | 0.468 mV | -2.293 mV | +0.884 mV |
-| fast | -4 to +14 | 5 of 30 | 0 | 0.487 mV | -3.318 mV | +0.988 mV |
+| Corner | Codes | Moved in step 4 | Saturated | Largest residual | Lowest error, mean -3 sigma | Highest error, mean +3 sigma | TC, mean | TC, largest |
+|---|---|---|---|---|---|---|---|---|
+| tt | -11 to +8 | 4 of 30 | 0 | 0.433 mV | -2.213 mV | +1.643 mV | 4.63 ppm/C | 12.99 ppm/C |
+| slow | -18 to +1 | 2 of 30 | 0 | 0.426 mV | -2.049 mV | +1.724 mV | 4.56 ppm/C | 11.02 ppm/C |
+| fast | -6 to +12 | 5 of 30 | 0 | 0.488 mV | -2.296 mV | +1.361 mV | 4.53 ppm/C | 12.45 ppm/C |
+
+The same bench at -40, 0, 27, 75, 100 and 125 C, 30 samples at each corner, is too long for CI and was recorded with `make trimproc6` (doc/trimproc6.txt, drawn leaves extracted, X):
+
+- row trimmed_low, met: -2.296445 mV (at least -5) at fast, 3sigma of 30 samples; 6 values from -2.2964 to 0.86627
+- row trimmed_high, met: 1.720141 mV (at most 5) at slow, 3sigma of 30 samples; 6 values from -0.95787 to 1.7201
+- row trimmed_low_stretch, missed: -2.296445 mV (at least -2) at fast, 3sigma of 30 samples; 6 values from -2.2964 to 0.86627, 3 outside
+- row trimmed_high_stretch, met: 1.720141 mV (at most 2) at slow, 3sigma of 30 samples; 6 values from -0.95787 to 1.7201
+- row trimmed_tc_stretch, missed: 13.92219 ppm/C (at most 10) at slow, 3sigma of 30 samples; 6 values from -4.8002 to 13.922, 3 outside
 
 ## IPTAT output
 
@@ -208,21 +221,21 @@ IPTAT against its pin voltage, driven through 1 kOhm at a 3.0 V supply. Run: sig
 
 | Corner | IPTAT at 0 V | IPTAT at 1 V | Compliance |
 |---|---|---|---|
-| tt | 5.061 uA | 5.056 uA | 2.67 V |
-| slow | 3.571 uA | 3.567 uA | 2.75 V |
-| fast | 7.469 uA | 7.462 uA | 2.55 V |
+| tt | 5.076 uA | 5.071 uA | 2.67 V |
+| slow | 3.596 uA | 3.593 uA | 2.75 V |
+| fast | 7.515 uA | 7.507 uA | 2.55 V |
 
 ## Disabled
 
 ![Supply current when disabled](datasheet_disabled.png)
 
-Supply current before and after EN falls through 1 kOhm at 40 us. The figure is the mean from 140 to 240 us, at most 0.00317 uA. Run: signoff run signoff/brukaz.toml, disabled bench, tt, slow, fast, drawn leaves extracted (X).
+Supply current before and after EN falls through 1 kOhm at 40 us. The figure is the mean from 140 to 240 us, at most 0.003995 uA. Run: signoff run signoff/brukaz.toml, disabled bench, tt, slow, fast, drawn leaves extracted (X).
 
 ## Macro
 
 ![brukaz](brukaz.png)
 
-The hard macro brukaz contains the drawn leaves, placed and wired. It is 404.0 x 297.5 um, 0.1202 mm2. The size and the pins below are read from the LEF that layout/lef.py writes in `make gds` (build/lef/brukaz.lef), the file that `signoff run signoff/brukaz_macro.toml` checked. A signal pin must reach an edge of the outline so that the next level can route to it. The position of a pin is its centre, measured from the lower left corner. Picture: `make layout`, drawn layout (X).
+The hard macro brukaz contains the drawn leaves, placed and wired. It is 600.0 x 297.5 um, 0.1785 mm2. The size and the pins below are read from the LEF that layout/lef.py writes in `make gds` (build/lef/brukaz.lef), the file that `signoff run signoff/brukaz_macro.toml` checked. A signal pin must reach an edge of the outline so that the next level can route to it. The position of a pin is its centre, measured from the lower left corner. Picture: `make layout`, drawn layout (X).
 
 | Pin | Direction | Use | Metal | Side |
 |---|---|---|---|---|
@@ -259,7 +272,8 @@ Every leaf is drawn by its own gdstk script in layout/ (`make gds`), and layout/
 | brukaz_startup | 84.3 x 19.3 um | 0.0016 mm2 |
 | brukaz_amp | 72.8 x 42.8 um | 0.0031 mm2 |
 | brukaz_ptat | 186.7 x 121.0 um | 0.0226 mm2 |
-| brukaz (macro) | 404.0 x 297.5 um | 0.1202 mm2 |
+| brukaz_curv | 183.3 x 198.8 um | 0.0364 mm2 |
+| brukaz (macro) | 600.0 x 297.5 um | 0.1785 mm2 |
 
 ![brukaz_core](brukaz_core.png)
 
@@ -271,13 +285,15 @@ Every leaf is drawn by its own gdstk script in layout/ (`make gds`), and layout/
 
 ![brukaz_ptat](brukaz_ptat.png)
 
+![brukaz_curv](brukaz_curv.png)
+
 ## Error model
 
 ![Model against transistors](datasheet_model.png)
 
 VBG over temperature from the error model and from the transistors (every drawn leaf extracted). Run: signoff run signoff/brukaz.toml, model bench, tt, error model (M).
 
-The error model computes VBG from the IS(T) relation of npn13G2, with EG and XTI fitted to VBE(T), NF(T) to dVBE(T), the Early voltage to a collector sweep and the collector-substrate leakage to the unit benches, all simulated at the tt corner and 3.3 V. The offset of the mirror and amplifier, from a block bench, puts IC1/IC2 - 1 at -1383 ppm, -0.7254 mV at VBG. The model's VBG(T) lies within 0.09146 mV of the transistors' (every drawn leaf extracted) from -40 to 125 C.
+The error model computes VBG from the IS(T) relation of npn13G2, with EG and XTI fitted to VBE(T), NF(T) to dVBE(T), the Early voltage to a collector sweep and the collector-substrate leakage to the unit benches, all simulated at the tt corner and 3.3 V. The offset of the mirror and amplifier, from a block bench, puts IC1/IC2 - 1 at -1383 ppm, -0.7251 mV at VBG. The model's VBG(T) lies within 0.4817 mV of the transistors' (every drawn leaf extracted) from -40 to 125 C.
 
 | Fitted parameter | Value |
 |---|---|
@@ -289,14 +305,14 @@ The error model computes VBG from the IS(T) relation of npn13G2, with EG and XTI
 
 | Error source | Kind | VBG (mV) | Where |
 |---|---|---|---|
-| mirror mismatch | sigma | 1.059 | tt, 3.0 V, -40 C |
-| collector-current mismatch | sigma | 4.237 | tt, 3.0 V, -40 C |
-| resistor mismatch | sigma | 0.6372 | tt, 3.0 V, -40 C |
-| resistor tolerance | bound | 2.36 | tt, 3.0 V, -40 C |
-| resistor TC | bound | 0.1535 | tt, 3.0 V, -40 C |
-| resistor TC mismatch | sigma | 0.001959 | tt, 3.0 V, -40 C |
+| mirror mismatch | sigma | 1.058 | tt, 3.0 V, -40 C |
+| collector-current mismatch | sigma | 4.251 | tt, 3.0 V, -40 C |
+| resistor mismatch | sigma | 0.6415 | tt, 3.0 V, -40 C |
+| resistor tolerance | bound | 2.363 | tt, 3.0 V, -40 C |
+| resistor TC | bound | 0.1536 | tt, 3.0 V, -40 C |
+| resistor TC mismatch | sigma | 0.001972 | tt, 3.0 V, -40 C |
 
-The sources add to 4.413 mV of sigma. The model's noise figures are .noise estimates: 1807 nV/sqrt(Hz) at 10 Hz, 188.3 nV/sqrt(Hz) at 10 kHz, 14.44 uV rms from 0.1 to 10 Hz and 57.82 uV rms from 10 Hz to 100 kHz.
+The sources add to 4.428 mV of sigma. The model's noise figures are .noise estimates: 2162 nV/sqrt(Hz) at 10 Hz, 233 nV/sqrt(Hz) at 10 kHz, 17.24 uV rms from 0.1 to 10 Hz and 69.47 uV rms from 10 Hz to 100 kHz.
 
 ## Limitations
 
