@@ -158,17 +158,17 @@ The psrr bench's AC operating point at fast fell to the zero-current state once 
 To save CI time the trimproc bench's slots were cut from 12 to 10 us. In a clean-clone run 5 of its 90 samples then stopped with "timestep too small" at the slot edge near 35 us, on the trim pin TRIM5, and gave no figures, which leaves the trimmed rows unmeasured. The slots are back at 12 us. A run of 80 samples then had no such stop, but the next clean-clone run had 4 of 90 (next section).
 
 ### Trim pin edges in the trim procedure
-With 12 us slots, 2 of 30 samples at tt in one run and 4 of 30 in another still stopped with "timestep too small", each 0.26 to 0.30 us into a slot edge at 37 or 61 us where the code moved by one step. The trim pins moved in 0.5 us. At a change from -1 to 0, TRIM5 and TRIM0 fall together: the NMOS sign switch opens near 2.7 V and the PMOS one closes only near 1.5 V, and in between the bit switch, still on, lets the sink draw TSUM from 2.06 V down to 1.57 V before the PMOS switch dumps it onto T2. The trim bench drives its pins in 0.1 us and had no such stop in its sweeps. The trimproc bench's pins now also move in 0.1 us (the supply still in 0.5 us).
+With 12 us slots, 2 of 30 samples at tt in one `signoff sim` run of the trimproc bench and 4 of 30 in another (leaves extracted, X) still stopped with "timestep too small", each 0.26 to 0.30 us into a slot edge at 37 or 61 us where the code moved by one step. The trim pins moved in 0.5 us. At a change from -1 to 0, TRIM5 and TRIM0 fall together: the NMOS sign switch opens near 2.7 V and the PMOS one closes only near 1.5 V, and in between the bit switch, still on, lets the sink draw TSUM from 2.06 V down to 1.57 V before the PMOS switch dumps it onto T2. The trim bench drives its pins in 0.1 us and had no such stop in its sweeps. The trimproc bench's pins now also move in 0.1 us (the supply still in 0.5 us), and its 90 samples at the three corners finished in a `signoff sim` run and in the clean-clone run of 13177db (X).
 
 
 ### Operating points with the leaf
-The leaf's 555 rppd units and 256 npn13G2 units doubled the reference's netlist to about 10,500 equations. Under ngspice's default Sparse 1.3 solver the loop bench's operating point then converged only through the transient fallback (about 300 s a run), and the noise run inside the model bench met a singular matrix with NaN from the first iteration, so that every fallback failed and the model bench gave no figures. Every configuration now runs under KLU, which converged the loop bench at tt by gmin stepping but failed every fallback at slow and fast; the loop deck therefore adds 1 TOhm from every node to ground (rshunt), with which the transient fallback finishes at every corner. The noise deck has to stay on Sparse 1.3 (this ngspice refuses .noise under KLU) and also takes rshunt, with which its operating point converges at once.
+The leaf's 555 rppd units and its npn13G2 units took the reference's netlist from about 5,800 to 10,500 equations (ngspice's count on the extracted reference, with and without the leaf, X). Under ngspice's default Sparse 1.3 solver the loop bench's operating point then converged only through the transient fallback (about 300 s a run), and the noise run inside the model bench met a singular matrix with NaN from the first iteration, so that every fallback failed and the model bench gave no figures. Every configuration now runs under KLU, which converged the loop bench at tt by gmin stepping but failed every fallback at slow and fast; the loop deck therefore adds 1 TOhm from every node to ground (rshunt), with which the transient fallback finishes at every corner. The noise deck has to stay on Sparse 1.3 (this ngspice refuses .noise under KLU) and also takes rshunt, with which its operating point converges at once.
 
 ### KLU on the whole macro
 Under KLU the macro configuration's op runs at -40 C had not finished after 26 minutes in a clean-clone run; one of them, run alone, had not finished after 400 s of CPU, while under Sparse 1.3 it took 22 s. The runs at 125 C finished under both. The macro's configuration stays on Sparse 1.3.
 
 ### Loop bench's operating point at slow
-The loop bench's AC operating point at slow (3.0 V, -40 C) lands at VBG = 1.2254 V with the transient fallback and rshunt, and at 1.2260 V under Sparse 1.3 with the same fallback, while the op bench's settled transient reads 1.2073 V there; T1 and T2 then stand 4.7 mV apart instead of 0.5 mV, and the leaf's X node at 27.8 mV instead of 32.7 mV. At tt the fallback's point is 0.8 mV off, while KLU's gmin stepping alone lands within 1 uV of the op bench. The phase margins at slow are therefore those of a point near the working one, not of the settled part. ngspice starts every operating point afresh, so a settled transient cannot seed it; not fixed yet.
+In `signoff sim` runs of the loop bench (leaves extracted, X), its AC operating point at slow (3.0 V, -40 C) lands at VBG = 1.2254 V with the transient fallback and rshunt, and at 1.2260 V under Sparse 1.3 with the same fallback, while the op bench's settled transient reads 1.2073 V there (clean-clone run of 13177db, X); T1 and T2 then stand 4.7 mV apart instead of 0.5 mV, and the leaf's X node at 27.8 mV instead of 32.7 mV. At tt the fallback's point is 0.8 mV off, while KLU's gmin stepping alone lands within 1 uV of the op bench. The phase margins at slow are therefore those of a point near the working one, not of the settled part. ngspice starts every operating point afresh, so a settled transient cannot seed it; not fixed yet.
 
 ### A point on the ramp at tt and -40 C
-Runs of the op bench at tt, -40 C and 3.0 V pass a point near 5.9 us of the supply ramp (VDD near 1.75 V) where ngspice can stop on a time step, with the Q2 array as the device in trouble. Which run stops there depends on the step history: with steps of up to 250 ns one of the twelve runs of the planted cascode fault stopped, so the faults check could not judge that fault; with 200 ns one mismatch sample of the reference stopped instead. With 225 and 300 ns, the 31 runs of the reference at that point and the fault's 12 runs at the three corners all finished, and the op bench now takes 300 ns. The cause inside the model has not been found.
+In `signoff sim` and clean-clone runs (leaves extracted, X), runs of the op bench at tt, -40 C and 3.0 V pass a point near 5.9 us of the supply ramp (VDD near 1.75 V) where ngspice can stop on a time step, with the Q2 array as the device in trouble. Which run stops there depends on the step history: with steps of up to 250 ns one of the twelve runs of the planted cascode fault stopped, so the faults check could not judge that fault; with 200 ns one mismatch sample of the reference stopped instead. With 225 and 300 ns, the 31 runs of the reference at that point and the fault's 12 runs at the three corners all finished, and the op bench now takes 300 ns. The cause inside the model has not been found.
