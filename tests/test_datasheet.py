@@ -449,7 +449,8 @@ def test_load(tree, corner, figure, value, words):
     write_figures(tree / f"build/signoff/brukaz/spec/load/{corner}",
                   **dict(case_figures("load.log"), **{figure: value}))
     text = generated(tree)
-    assert "| VBG | output | 1.2 V | 10 pF load. A DC load of ±10 uA moves VBG by " + words in text
+    assert ("| VBG | output | 1.2 V | 10 pF load. At each corner's own supply and temperature a DC "
+            "load of ±10 uA moves VBG by " + words + ", and further at 3.0 V and 125 C |") in text
     assert "| tt | -14.0 uV | +14.9 uV | -116.5 uV | +241.7 uV | 14.5 Ohm |" in text
 
 

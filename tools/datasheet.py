@@ -1216,9 +1216,10 @@ class Datasheet:
                  "",
                  f"![Trim transfer]({self.figure_trim})",
                  "",
-                 f"VBG against the trim code at each corner's process, and the step between "
-                 f"neighbouring codes. {caption(self.trim_label())} The step of a side is its reach "
-                 f"over {full} codes, the figure that step 3 uses.",
+                 f"VBG of the nominal part against the trim code at each corner's process, and the "
+                 f"step between neighbouring codes. {caption(self.trim_label())} The step of a side "
+                 f"is its reach over {full} codes, the figure that step 3 uses. These are the nominal "
+                 f"part's steps: a part's own steps move with the mismatch of its unit sinks.",
                  "",
                  "| Corner | Largest step | Smallest step | Step, + side | Step, - side | "
                  f"Reach, code +{full} | Reach, code -{full} | +0 against -0 |",
@@ -1315,7 +1316,10 @@ class Datasheet:
                   "",
                   f"The rows take each sample's lowest and highest error of the {2 * len(temps)} "
                   f"readings and bound the mean -3 and +3 sigma over the samples ({limits}). The "
-                  "residual is the error at 27 C and 3.3 V at the final code. The TC of a trimmed "
+                  "residual is the error at 27 C and 3.3 V at the final code. Unless the code "
+                  "saturates, step 4 leaves it within half of the part's own step from that code "
+                  "toward zero error. The table gives the largest residual of the samples, which "
+                  "is no bound for every part. The TC of a trimmed "
                   "sample is the box TC (trimproc.tc_ppm) of the mean of its 3.0 and 3.6 V readings "
                   f"over {temps[0]:g} to {temps[-1]:g} C, which stands for 3.3 V. "
                   f"{caption(self.trimproc_label())}",
@@ -1473,7 +1477,7 @@ Brukaz is a 1.2 V Brokaw bandgap reference, hard IP on IHP SG13G2, for a supply 
 | EN | input | VSS or VDD | high enables the reference; low leaves leakage only |
 | TRIM5 | input | VSS or VDD | static trim sign, high lowers VBG |
 | TRIM4..0 | input | VSS or VDD | static trim magnitude, 0 to {trim_sweep.FULL_SCALE}, 00000 untrimmed with either sign |
-| VBG | output | 1.2 V | 10 pF load. A DC load of ±10 uA moves VBG by at most {abs(load):.3f} mV ({load_side}, {load_corner}, load bench, {self.source}) |
+| VBG | output | 1.2 V | 10 pF load. At each corner's own supply and temperature a DC load of ±10 uA moves VBG by at most {abs(load):.3f} mV ({load_side}, {load_corner}, load bench, {self.source}), and further at 3.0 V and 125 C |
 | IPTAT | output | 0 to {worst_compliance:.2f} V at VDD = 3.0 V | PTAT current source, {iptat_typical:.2f} uA into 0 V at {self.corners[0]} and 3.0 V (iptat bench, {self.source}), moves with the trim code (see Trim) |
 
 ## Electrical characteristics
@@ -1520,7 +1524,7 @@ Supply rejection at each corner's supply. {caption(run_label(TOP, self.corners, 
 
 ## Load regulation
 
-The load bench sources 1 and 10 uA from VBG and sinks the same into it, 20 us each, and takes the change of VBG from its value without load. It runs at each corner's supply and temperature with 10 pF. The output resistance is the slope between the two 1 uA steps. {caption(run_label(TOP, self.corners, self.source, 'load'))}
+The load bench sources 1 and 10 uA from VBG and sinks the same into it, 24 us each, and takes the change of VBG from its value without load. It runs at each corner's own supply and temperature with 10 pF, and not at 3.0 V and 125 C, where the move is larger. The output resistance is the slope between the two 1 uA steps. {caption(run_label(TOP, self.corners, self.source, 'load'))}
 
 {self.load_text()}
 

@@ -146,7 +146,8 @@ P2, so each unit carries about 1/600 of the branch current at every
 temperature, and the step is PTAT. The curvature leaf's own PTAT diode follows
 P2, which the trim moves, so the master's feed is 1.85 um wide. The trim bench
 sweeps every code from -31 to +31 at 3.0 V at -40 and 125 C and at 3.3 V at
-27 C, at every corner. At 27 C and 3.3 V the code steps are 0.88 to 1.09 mV
+27 C, at every corner. At 27 C and 3.3 V the nominal part's code steps are
+0.88 to 1.09 mV (a part's own steps move with the mismatch of its unit sinks)
 and the full-scale codes reach +32.0 and -27.7 mV (X), which covers the
 untrimmed part at 27 C and 3.3 V of trimproc's 30 samples at every corner
 (codes -18 to +12 were used). The full-scale step grows by 1.673 to 1.677
@@ -161,9 +162,11 @@ been repeated with the leaf.
 The trim procedure is a bench of its own, trimproc. Each of 30 mismatch
 samples at tt, slow and fast is trimmed at 27 C and 3.3 V by the procedure of
 the datasheet and read at -40, 27, 100 and 125 C at 3.0 and 3.6 V. No sample's
-code saturates. The residual at 27 C and 3.3 V is at most 0.49 mV, and the
-lowest and highest errors over the eight points reach -2.30 mV (fast) and
-+1.72 mV (slow) at mean ±3 sigma (X), inside the ±5 mV rows. The high stretch
+code saturates. The largest residual at 27 C and 3.3 V of the 90 samples is
+0.49 mV. That is no bound for every part: a part's residual is bounded by half
+of its own step from its code toward zero error. The lowest and highest
+errors over the eight points reach -2.30 mV (fast) and +1.72 mV (slow) at
+mean ±3 sigma (X), inside the ±5 mV rows. The high stretch
 row is met and the low one is missed at fast (-2.30 mV against -2 mV), and
 the trimmed box TC reaches 13.9 ppm/C at slow at mean +3 sigma against the
 stretch row's 10 ppm/C, because the trimmed part keeps the temperature drift
@@ -183,9 +186,12 @@ P2 and VBG. At slow and 125 C the main loop settles with a time constant of
 about 1.4 us with the leaf in place against 1.05 us without it, so the trim
 bench's first slots are 16 us and its sweep slots 10 us long (doc/failures.md).
 
-VBG moves by -0.037 to -0.043 mV when the reference sources 10 uA to a DC
-load and by +0.070 to +0.085 mV when 10 uA is pushed into it, an output
-resistance of about 4.5 to 5.1 Ohm at 1 uA (load bench, X).
+At each corner's own supply and temperature (tt 3.3 V and 27 C, slow 3.0 V
+and -40 C, fast 3.6 V and 125 C), VBG moves by -0.037 to -0.043 mV when the
+reference sources 10 uA to a DC load and by +0.070 to +0.085 mV when 10 uA is
+pushed into it, an output resistance of about 4.5 to 5.1 Ohm at 1 uA (load
+bench, X). The move is larger at 3.0 V and 125 C, where the bench does not
+run.
 
 The DC PSRR was 51 to 52 dB with the first amplifier, whose NMOS input pair
 left only its OUT-side device to see the supply step. The amplifier now has
@@ -196,7 +202,8 @@ tail is a copy of P2 (doc/failures.md has the attempts, doc/design_review.rst
 the review of the change).
 
 Open items would be listed in `signoff/pending`, which CI prints; it is empty.
-The mismatch run of 200 samples is recorded in doc/mismatch.md, the runs at the range crossings in
+The mismatch run of 200 samples before the curvature leaf is recorded in
+doc/mismatch.md, the runs at the range crossings in
 doc/crossings.md, the error model in doc/model.md, the noise bench in
 doc/noise.md, the design review in doc/design_review.rst and the failures met
 in doc/failures.md.
@@ -388,8 +395,8 @@ Other targets:
 | VDD | supply | 3.0 to 3.6 V | single supply |
 | VSS | ground | 0 V | substrate and ground |
 | EN | input | VSS or VDD | high enables the reference |
-| TRIM5..0 | input | VSS or VDD | static trim, sign on TRIM5 (high lowers VBG), code 0 untrimmed, 0.88 to 1.09 mV a code at 27 C |
-| VBG | output | 1.2 V | 10 pF load; ±10 uA of DC load moves it by at most 0.09 mV |
+| TRIM5..0 | input | VSS or VDD | static trim, sign on TRIM5 (high lowers VBG), code 0 untrimmed, 0.88 to 1.09 mV a code at 27 C on the nominal part |
+| VBG | output | 1.2 V | 10 pF load; ±10 uA of DC load moves it by at most 0.09 mV at each corner's own supply and temperature, and further at 3.0 V and 125 C |
 | IPTAT | output | 0 to VDD - 0.6 V | PTAT current source, 5 uA at 27 C; it moves with the trim code, +9.1 % at +31 and -2.8 % at -31 |
 
 ## CI

@@ -31,7 +31,7 @@ Brukaz is a 1.2 V Brokaw bandgap reference, hard IP on IHP SG13G2, for a supply 
 | EN | input | VSS or VDD | high enables the reference; low leaves leakage only |
 | TRIM5 | input | VSS or VDD | static trim sign, high lowers VBG |
 | TRIM4..0 | input | VSS or VDD | static trim magnitude, 0 to 31, 00000 untrimmed with either sign |
-| VBG | output | 1.2 V | 10 pF load. A DC load of ±10 uA moves VBG by at most 0.085 mV (sink, slow, load bench, X) |
+| VBG | output | 1.2 V | 10 pF load. At each corner's own supply and temperature a DC load of ±10 uA moves VBG by at most 0.085 mV (sink, slow, load bench, X), and further at 3.0 V and 125 C |
 | IPTAT | output | 0 to 2.55 V at VDD = 3.0 V | PTAT current source, 5.08 uA into 0 V at tt and 3.0 V (iptat bench, X), moves with the trim code (see Trim) |
 
 ## Electrical characteristics
@@ -124,7 +124,7 @@ Supply rejection at each corner's supply. Run: signoff run signoff/brukaz.toml, 
 
 ## Load regulation
 
-The load bench sources 1 and 10 uA from VBG and sinks the same into it, 20 us each, and takes the change of VBG from its value without load. It runs at each corner's supply and temperature with 10 pF. The output resistance is the slope between the two 1 uA steps. Run: signoff run signoff/brukaz.toml, load bench, tt, slow, fast, drawn leaves extracted (X).
+The load bench sources 1 and 10 uA from VBG and sinks the same into it, 24 us each, and takes the change of VBG from its value without load. It runs at each corner's own supply and temperature with 10 pF, and not at 3.0 V and 125 C, where the move is larger. The output resistance is the slope between the two 1 uA steps. Run: signoff run signoff/brukaz.toml, load bench, tt, slow, fast, drawn leaves extracted (X).
 
 | Corner | Source 1 uA | Sink 1 uA | Source 10 uA | Sink 10 uA | Output resistance |
 |---|---|---|---|---|---|
@@ -151,7 +151,7 @@ The part is trimmed once at 27 C and 3.3 V with EN high and 10 pF on VBG:
 
 ![Trim transfer](datasheet_trim.png)
 
-VBG against the trim code at each corner's process, and the step between neighbouring codes. Run: signoff run signoff/brukaz.toml, trim bench, tt, slow, fast, 27 C, 3.3 V, drawn leaves extracted (X). The step of a side is its reach over 31 codes, the figure that step 3 uses.
+VBG of the nominal part against the trim code at each corner's process, and the step between neighbouring codes. Run: signoff run signoff/brukaz.toml, trim bench, tt, slow, fast, 27 C, 3.3 V, drawn leaves extracted (X). The step of a side is its reach over 31 codes, the figure that step 3 uses. These are the nominal part's steps: a part's own steps move with the mismatch of its unit sinks.
 
 | Corner | Largest step | Smallest step | Step, + side | Step, - side | Reach, code +31 | Reach, code -31 | +0 against -0 |
 |---|---|---|---|---|---|---|---|
@@ -197,7 +197,7 @@ The reach covers the spread at every corner.
 
 VBG error of the trimmed samples from the typical nominal, the mean and the mean ±3 sigma at each temperature and supply. Run: signoff run signoff/brukaz.toml, trimproc bench, tt, slow, fast, 30 samples each, drawn leaves extracted (X).
 
-The rows take each sample's lowest and highest error of the 8 readings and bound the mean -3 and +3 sigma over the samples (≥ -5 mV and ≤ 5 mV, stretch goal ≥ -2 mV and ≤ 2 mV). The residual is the error at 27 C and 3.3 V at the final code. The TC of a trimmed sample is the box TC (trimproc.tc_ppm) of the mean of its 3.0 and 3.6 V readings over -40 to 125 C, which stands for 3.3 V. Run: signoff run signoff/brukaz.toml, trimproc bench, tt, slow, fast, 30 samples each, drawn leaves extracted (X).
+The rows take each sample's lowest and highest error of the 8 readings and bound the mean -3 and +3 sigma over the samples (≥ -5 mV and ≤ 5 mV, stretch goal ≥ -2 mV and ≤ 2 mV). The residual is the error at 27 C and 3.3 V at the final code. Unless the code saturates, step 4 leaves it within half of the part's own step from that code toward zero error. The table gives the largest residual of the samples, which is no bound for every part. The TC of a trimmed sample is the box TC (trimproc.tc_ppm) of the mean of its 3.0 and 3.6 V readings over -40 to 125 C, which stands for 3.3 V. Run: signoff run signoff/brukaz.toml, trimproc bench, tt, slow, fast, 30 samples each, drawn leaves extracted (X).
 
 | Corner | Codes | Moved in step 4 | Saturated | Largest residual | Lowest error, mean -3 sigma | Highest error, mean +3 sigma | TC, mean | TC, largest |
 |---|---|---|---|---|---|---|---|---|

@@ -1,8 +1,14 @@
 # Mismatch run
 
+This record predates the curvature leaf: its table is of the reference without
+the leaf, whose typical nominal was then 1.19929 V. With the leaf the spread
+is larger: 200 op samples at tt, 27 C and 3.3 V, the other leaves extracted
+and the curvature leaf as a schematic, give a sigma of 5.55 mV (doc/model.md,
+section Mismatch at 27 C and 3.3 V).
+
 The accuracy row of the specification holds VBG, untrimmed, within ±20 mV of the
-typical nominal (1.19929 V) at 3.0 V and -40 C, as mean ±3 sigma of mismatch at
-every corner. CI runs 30 fixed-seed samples a corner. The longer run below was
+typical nominal at 3.0 V and -40 C, as mean ±3 sigma of mismatch at every
+corner. CI runs 30 fixed-seed samples a corner. The longer run below was
 made with every leaf extracted from its layout (X), in the clean clone of the
 CI run with the five drawn leaves, by
 
@@ -26,14 +32,12 @@ wired in parallel are extracted as two instances here as well.
 | slow | +4.26 mV | 3.77 mV | -7.05 mV | +15.57 mV | met |
 | fast | -3.77 mV | 3.76 mV | -15.06 mV | +7.52 mV | met |
 
-The tt run is the one that the datasheet's histogram shows. The sigma is 3.76
-to 3.77 mV at the three corners, against 3.84 to 3.85 mV with the NMOS-input
-amplifier on the same extracted core and 4.31 mV on the first cut's schematic,
-and inside the 4.4 mV of the plan's budget. The PMOS input pair's offset has
-a sigma of 0.61 mV against 0.80 mV before (60 samples in the review of the
-change, schematic). The mean moves with the corner, which sets the MOS, rppd,
-MIM and npn13G2 models together. The worst edge, 15.57 mV at the slow corner,
-leaves 4.4 mV of margin.
+The sigma is 3.76 to 3.77 mV at the three corners, against 3.84 to 3.85 mV
+with the NMOS-input amplifier on the same extracted core and 4.31 mV on the
+first cut's schematic, and inside the 4.4 mV of the plan's budget. The PMOS
+input pair's offset has a sigma of 0.61 mV against 0.80 mV before (60 samples
+in the review of the change, schematic). The mean moves with the corner, which
+sets the MOS, rppd, MIM and npn13G2 models together.
 
 One op bench sample takes about 20 s of one core, and the 200 samples of a
 corner took about 11 minutes with six runs at a time.
