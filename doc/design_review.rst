@@ -31,9 +31,11 @@ says otherwise.
        about 23 mV/sqrt(N). N = 16 or 24 misses the 20 mV accuracy row.
      - serious
      - Q1 is 32 and Q2 256 separate Nx = 1 instances. Before the curvature
-       leaf, sigma at 3.0 V and -40 C was 3.8 mV at each corner (200
-       samples, doc/mismatch.md); with it, 5.55 mV at tt, 27 C and 3.3 V
-       (200 samples, doc/model.md).
+       leaf, sigma at 3.0 V and -40 C was 3.8 mV at each corner (``make
+       mc``, 200 samples, X, doc/mismatch.md). With it, 200 op samples at
+       tt, 27 C and 3.3 V read 5.55 mV (``signoff sim`` of the op bench,
+       the curvature leaf as a schematic, the other leaves X,
+       doc/model.md).
      - accuracy row; ``make mc``
    * - R2
      - 1 mV of offset at T1 - T2 moves VBG by about 1.5 mV.

@@ -1218,8 +1218,8 @@ class Datasheet:
                  "",
                  f"VBG of the nominal part against the trim code at each corner's process, and the "
                  f"step between neighbouring codes. {caption(self.trim_label())} The step of a side "
-                 f"is its reach over {full} codes, the figure that step 3 uses. These are the nominal "
-                 f"part's steps: a part's own steps move with the mismatch of its unit sinks.",
+                 f"is its reach over {full} codes, the figure that step 3 uses. A part's own steps "
+                 f"move with the mismatch of its unit sinks.",
                  "",
                  "| Corner | Largest step | Smallest step | Step, + side | Step, - side | "
                  f"Reach, code +{full} | Reach, code -{full} | +0 against -0 |",

@@ -163,7 +163,7 @@ The trim procedure is a bench of its own, trimproc. Each of 30 mismatch
 samples at tt, slow and fast is trimmed at 27 C and 3.3 V by the procedure of
 the datasheet and read at -40, 27, 100 and 125 C at 3.0 and 3.6 V. No sample's
 code saturates. The largest residual at 27 C and 3.3 V of the 90 samples is
-0.49 mV. That is no bound for every part: a part's residual is bounded by half
+0.49 mV (X). That is no bound for every part: a part's residual is bounded by half
 of its own step from its code toward zero error. The lowest and highest
 errors over the eight points reach -2.30 mV (fast) and +1.72 mV (slow) at
 mean ±3 sigma (X), inside the ±5 mV rows. The high stretch

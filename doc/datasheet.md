@@ -151,7 +151,7 @@ The part is trimmed once at 27 C and 3.3 V with EN high and 10 pF on VBG:
 
 ![Trim transfer](datasheet_trim.png)
 
-VBG of the nominal part against the trim code at each corner's process, and the step between neighbouring codes. Run: signoff run signoff/brukaz.toml, trim bench, tt, slow, fast, 27 C, 3.3 V, drawn leaves extracted (X). The step of a side is its reach over 31 codes, the figure that step 3 uses. These are the nominal part's steps: a part's own steps move with the mismatch of its unit sinks.
+VBG of the nominal part against the trim code at each corner's process, and the step between neighbouring codes. Run: signoff run signoff/brukaz.toml, trim bench, tt, slow, fast, 27 C, 3.3 V, drawn leaves extracted (X). The step of a side is its reach over 31 codes, the figure that step 3 uses. A part's own steps move with the mismatch of its unit sinks.
 
 | Corner | Largest step | Smallest step | Step, + side | Step, - side | Reach, code +31 | Reach, code -31 | +0 against -0 |
 |---|---|---|---|---|---|---|---|

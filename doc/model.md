@@ -96,8 +96,8 @@ operating point:
 | total of the sigmas | | 4.41 mV | 4.42 mV | |
 
 The 200-sample mismatch run before the curvature leaf, at 3.0 V and -40 C,
-gives a sigma of 3.77 mV at tt and at slow (`make mc`, doc/mismatch.md). The model's total is 17 % above it
-at both, within the 20 % we hold it to. The mirror term fell from 1.33 to
+gives a sigma of 3.77 mV at tt and at slow (`make mc`, X, doc/mismatch.md).
+The model's total is 17 % above it at both, within the 20 % we hold it to. The mirror term fell from 1.33 to
 1.06 mV at tt with the PMOS input pair, whose offset spread is smaller than
 the NMOS pair's. We have not separated that from the sampling spread of a
 40-copy sigma (about 11 %). The model's
