@@ -13,9 +13,11 @@ records (CC1 to CC10). The amplifier's change to a
 PMOS input pair, made for T4, had one fresh review on its schematic across
 21 process, resistor and temperature crossings at 3.0 V (A1 to A4). The table
 keeps each finding with its failing case, its severity, what we did and the
-test or run that covers it. Figures are from ``signoff run
-signoff/brukaz.toml`` with every leaf extracted from its layout, unless a row
-says otherwise.
+test or run that covers it. Figures in the Fix column are from ``signoff
+run signoff/brukaz.toml`` with every leaf extracted from its layout, unless a
+row says otherwise. Figures in a failing case, and those of a design that has
+since changed, are the review's estimates or come from runs that were not
+recorded.
 
 .. list-table::
    :header-rows: 1
@@ -260,7 +262,9 @@ says otherwise.
      - The trim bench sweeps every code from -31 to +31 and prints the
        largest and smallest code step, which the rows hold. Every bit is
        built from units, so no step is wider than the others by more than
-       the core's own bow (0.91 to 1.01 mV at 27 C and 3.3 V, X). The
+       the core's own bow (0.91 to 1.01 mV at 27 C and 3.3 V before the
+       curvature leaf, with the core and cascodes extracted and the other
+       blocks as schematics). The
        procedure moves to a neighbour while the error falls.
      - trim_lsb, trim_step_max, trim_step_min rows; trimproc (moves
        printed)

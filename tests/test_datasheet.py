@@ -276,6 +276,9 @@ def test_datasheet(tree):
         assert 0 < picture.stat().st_size < 60_000
     assert "brukaz_core.png" in text
     assert "signoff run signoff/brukaz.toml, model bench, tt, error model (M)" in text
+    assert ("a .noise estimate of the whole reference in the model bench. Run: signoff run "
+            "signoff/brukaz.toml, model bench, tt, drawn leaves extracted (X).") in text
+    assert "noise figures are .noise estimates of the whole reference (X)" in text
     assert "tc bench, tt, slow, fast, drawn leaves extracted (X)." in text
 
 

@@ -1078,7 +1078,7 @@ class Datasheet:
         return self.plot(plot)
 
     def plot_noise(self):
-        plot = Plot("noise", self.model_label() + ", .noise estimate")
+        plot = Plot("noise", self.noise_label() + ", .noise estimate")
         axis = plot.axes[0]
         axis.loglog(self.noise_frequency, 1e9 * self.noise_density)
         axis.set_xlabel("frequency (Hz)")
@@ -1192,6 +1192,10 @@ class Datasheet:
 
     def model_label(self):
         return run_label(TOP, [self.model["corner"]], "M", "model")
+
+    def noise_label(self):
+        """The model bench's .noise run is of the whole reference, not of the model."""
+        return run_label(TOP, [self.model["corner"]], self.source, "model")
 
     def corner_text(self):
         lines = ["| Corner | MOS | rppd, MIM, npn13G2 | VDD | Temperature |", "|---|---|---|---|---|"]
@@ -1390,7 +1394,8 @@ class Datasheet:
                               (("process", ""), ("vdd", " V"), ("temp", " C")) if key in error)
             lines.append(f"| {error['name']} | {error['kind']} | {number(float(error['mv']))} | {where} |")
         lines += ["", f"The sources add to {number(self.model['total_sigma_mv'])} mV of sigma. "
-                  f"The model's noise figures are .noise estimates: "
+                  f"The model bench's noise figures are .noise estimates of the whole reference "
+                  f"({self.source}): "
                   f"{number(noise['density_10hz_nv'])} nV/sqrt(Hz) at 10 Hz, "
                   f"{number(noise['density_10khz_nv'])} nV/sqrt(Hz) at 10 kHz, "
                   f"{number(noise['rms_0p1_10hz_uv'])} uV rms from 0.1 to 10 Hz and "
@@ -1532,7 +1537,7 @@ The load bench sources 1 and 10 uA from VBG and sinks the same into it, 24 us ea
 
 ![Noise density]({self.figure_noise})
 
-Output noise density of VBG, a .noise estimate that the error model carries. {caption(self.model_label())}
+Output noise density of VBG, a .noise estimate of the whole reference in the model bench. {caption(self.noise_label())}
 
 ## Trim
 

@@ -2,18 +2,18 @@
 
 Brukaz is a 1.2 V Brokaw bandgap reference, hard IP on IHP SG13G2, for an
 automotive sensor interface. It runs from 3.0 to 3.6 V over -40 to 125 C. Two
-npn13G2 groups at an emitter ratio of 8 share their bases, and a five-transistor
-hv amplifier with a PMOS input pair forces their collector currents equal
-through an NMOS follower that drives VBG. Because npn13G2 breaks down
-near 1.6 V, every collector sits under an sg13_hv NMOS cascode whose gate
-follows VBG, which holds every collector-emitter voltage near 1 V at any supply.
-A sixth leaf cancels the curvature of VBE and the collector-substrate leak of
-Q2's extra units, so VBG stays within about 0.2 mV from -40 to 125 C at
-typical. The block also gives a PTAT current (IPTAT, 5 uA at 27 C), a static
-sign-and-magnitude trim on TRIM5..0 and an enable. It is delivered as the
-placeable macro `brukaz`, 600.0 x 297.5 um, with supply rings on the top
-metals, its signal pins on Metal3 at the lower edge, a LEF and an xschem
-symbol (Layout, Macro).
+npn13G2 groups at an emitter ratio of 8 share their bases, and a
+five-transistor hv amplifier with a PMOS input pair forces their collector
+currents equal through an NMOS follower that drives VBG. Because npn13G2
+breaks down near 1.6 V, every collector sits under an sg13_hv NMOS cascode
+whose gate follows VBG, which holds every collector-emitter voltage near 1 V
+at any supply. A sixth leaf cancels the curvature of VBE and the
+collector-substrate leak of Q2's extra units, so VBG stays within about 0.2 mV
+from -40 to 125 C at typical (tc bench, X, Results). The block also gives a
+PTAT current (IPTAT, 5 uA at 27 C), a static sign-and-magnitude trim on
+TRIM5..0 and an enable. It is delivered as the placeable macro `brukaz`, 600.0
+x 297.5 um, with supply rings on the top metals, its signal pins on Metal3 at
+the lower edge, a LEF and an xschem symbol (Layout, Macro).
 
 ```
  VDD ──┬───────────────┬──────────────────┬────────────────────┐
@@ -103,17 +103,19 @@ other four are the project's own.
 | brukaz_curv | net T2 sink against 0.068 (ln x - 1 + 1/x) of the branch current, in units of its band (15 % at the ends, 0.0003 of the branch at 27 C), -40, 27 and 125 C | ±1 | -0.45 to +0.66 |
 | brukaz (macro) | VBG error from the nominal on the whole extracted macro, 3.0 and 3.6 V, -40 and 125 C | ±20 mV | -5.6 to +8.5 mV |
 
-The start-up leaf's injector falls through 100 nA at 0.28 to 0.47 of the
-branch current at -40 C and at 0.14 to 0.19 at 125 C. At 125 C the figure
-reads slightly below zero (-0.09 nA at fast), because the off clamp on D2
-leaks into the same pin. The amplifier alone has 58.7 to 68.8 dB of DC gain at
-its loop's operating point, and its offset moves by 0.09 to 0.21 mV from -40
-to 125 C.
+In the same run (X), the start-up leaf's injector falls through 100 nA at 0.28
+to 0.47 of the branch current at -40 C and at 0.14 to 0.19 at 125 C. At 125 C
+the figure reads slightly below zero (-0.09 nA at fast), because the off clamp
+on D2 leaks into the same pin. The amplifier alone has 58.7 to 68.8 dB of DC
+gain at its loop's operating point, and its offset moves by 0.09 to 0.21 mV
+from -40 to 125 C.
 
-layout/rules.py measures LU.b and the wide-metal spacing rules on all six GDS
-files (five leaves and the macro) in CI, on the drawn layout. The worst tie distance is 2.1 um in the core, 7.3 um in the
-cascodes and the start-up leaf, 13.8 um in the amplifier and 11.4 um in the
-PTAT leaf, and no wide line is closer to its neighbour than its rule allows.
+layout/rules.py measures LU.b and the wide-metal spacing rules on all seven
+GDS files (six leaves and the macro) in CI, on the drawn layout. In the
+clean-clone run of 4eb469b the worst tie distance is 2.1 um in the core, 7.3
+um in the cascodes and the start-up leaf, 13.8 um in the amplifier, 11.4 um
+in the PTAT leaf and 12.0 um in the curvature leaf, and no wide line is
+closer to its neighbour than its rule allows.
 
 All four planted faults are caught by the faults check of the same run. Three
 of them are slips in the drawn layout, which the fault rebuilds.
@@ -127,18 +129,20 @@ wider than P1's) fails model_vbg, because the model takes the mirror's offset
 from its block bench and its VBG at 27 C moves by -15.0 mV (M).
 
 In the same run the error model agrees with the transistors within 0.48 mV
-from -40 to 125 C at tt (M against X). Its six error sources at 3.0 V and
--40 C add to a sigma of 4.4 mV (M), and collector-current mismatch dominates;
-doc/model.md sets its sigma at 27 C and 3.3 V (5.70 mV) beside 200 op samples
-with the leaf (5.55 mV, X). Its noise figures are .noise estimates of the
-whole reference at tt (X): 2.16 uV/sqrt(Hz) at 10 Hz, 0.23 uV/sqrt(Hz) at
-10 kHz and 17.2 uV rms from 0.1 to 10 Hz. doc/noise.md still describes the
-noise bench before the leaf (1.81 uV/sqrt(Hz) at 10 Hz, mostly flicker noise
-of P1 and P2). The datasheet, doc/datasheet.md, is made by `make datasheet`
-from the reports of the clean-clone run of 13177db and from doc/trimproc6.txt,
-the trimproc bench read at -40, 0, 27, 75, 100 and 125 C (`make trimproc6` on
-the same build, X), whose rows differ from those at four temperatures by at
-most 4 uV and 0.01 ppm/C.
+from -40 to 125 C at tt (M against X). Its six error sources at 3.0 V and -40
+C add to a sigma of 4.4 mV (M), and collector-current mismatch dominates;
+doc/model.md sets its sigma at 27 C and 3.3 V (5.70 mV, M) beside 200 op
+samples with the leaf (5.55 mV, `signoff sim` of the op bench with the
+curvature leaf as a schematic and the other leaves X). Its noise figures are
+.noise estimates of the whole reference at tt (X): 2.16 uV/sqrt(Hz) at 10 Hz,
+0.23 uV/sqrt(Hz) at 10 kHz and 17.2 uV rms from 0.1 to 10 Hz. doc/noise.md
+still describes the noise bench before the leaf (1.81 uV/sqrt(Hz) at 10 Hz,
+mostly flicker noise of P1 and P2, in the clean-clone CI run of the five drawn
+leaves, X). The datasheet, doc/datasheet.md, is made by `make datasheet` from
+the reports of the clean-clone run of 4eb469b, whose figures are those of the
+run of 13177db, and from doc/trimproc6.txt, the trimproc bench read at -40, 0,
+27, 75, 100 and 125 C (`make trimproc6` on the same build, X), whose rows
+differ from those at four temperatures by at most 4 uV and 0.01 ppm/C.
 
 The trim has a sign and five magnitude bits. Every bit is whole copies of
 one NMOS sink unit mirrored from a diode of 60 such units fed by a copy of
@@ -163,14 +167,14 @@ The trim procedure is a bench of its own, trimproc. Each of 30 mismatch
 samples at tt, slow and fast is trimmed at 27 C and 3.3 V by the procedure of
 the datasheet and read at -40, 27, 100 and 125 C at 3.0 and 3.6 V. No sample's
 code saturates. The largest residual at 27 C and 3.3 V of the 90 samples is
-0.49 mV (X). That is no bound for every part: a part's residual is bounded by half
-of its own step from its code toward zero error. The lowest and highest
-errors over the eight points reach -2.30 mV (fast) and +1.72 mV (slow) at
-mean ±3 sigma (X), inside the ±5 mV rows. The high stretch
-row is met and the low one is missed at fast (-2.30 mV against -2 mV), and
-the trimmed box TC reaches 13.9 ppm/C at slow at mean +3 sigma against the
-stretch row's 10 ppm/C, because the trimmed part keeps the temperature drift
-of its corner's nominal (18.4 ppm/C at slow, 12.5 ppm/C at fast, code 0).
+0.49 mV (X). That is no bound for every part: a part's residual is bounded by
+half of its own step from its code toward zero error. The lowest and highest
+errors over the eight points reach -2.30 mV (fast) and +1.72 mV (slow) at mean
+±3 sigma (X), inside the ±5 mV rows. The high stretch row is met and the low
+one is missed at fast (-2.30 mV against -2 mV), and the trimmed box TC reaches
+13.9 ppm/C at slow at mean +3 sigma against the stretch row's 10 ppm/C,
+because the trimmed part keeps the temperature drift of its corner's nominal
+(18.4 ppm/C at slow, 12.5 ppm/C at fast, code 0).
 
 The curvature and leakage leaf (design/brukaz_curv.spice) pulls a flat
 current, VBG over 530 rppd units held by a small loop, from T2 and pushes the
@@ -179,12 +183,15 @@ log current VT ln(IF/IP) over Rx into T2, so that its net T2 sink follows
 P2/200 into C1, which takes out the core's own tilt, and holds 224 npn13G2
 units with every terminal on C1, whose collector-substrate leak cancels the
 leak of Q2's 224 extra units at 125 C. With it the tc bench at tt reads
-1202.275 to 1202.494 mV from -40 to 125 C, a box TC of 1.10 ppm/C (X),
-against 8.49 ppm/C without the leaf (`make uncorrected`, X). The leaf adds 2.7 uA to the
-supply current. Both currents stop with EN low, because their bias comes from
-P2 and VBG. At slow and 125 C the main loop settles with a time constant of
-about 1.4 us with the leaf in place against 1.05 us without it, so the trim
-bench's first slots are 16 us and its sweep slots 10 us long (doc/failures.md).
+1202.275 to 1202.494 mV from -40 to 125 C, a box TC of 1.10 ppm/C (X), against
+8.49 ppm/C without the leaf (`make uncorrected`, X). The leaf adds 2.7 uA to
+the supply current (41.96 against 39.25 uA, `signoff sim` of the op bench at
+tt, 27 C and 3.3 V with and without the leaf on the build of 4eb469b, X). Both
+currents stop with EN low, because their bias comes from P2 and VBG. At slow
+and 125 C the main loop settles with a time constant of about 1.4 us with the
+leaf in place against 1.05 us without it (run not recorded), so the trim
+bench's first slots are 16 us and its sweep slots 10 us long
+(doc/failures.md).
 
 At each corner's own supply and temperature (tt 3.3 V and 27 C, slow 3.0 V
 and -40 C, fast 3.6 V and 125 C), VBG moves by -0.037 to -0.043 mV when the
@@ -193,13 +200,13 @@ pushed into it, an output resistance of about 4.5 to 5.1 Ohm at 1 uA (load
 bench, X). The move is larger at 3.0 V and 125 C, where the bench does not
 run.
 
-The DC PSRR was 51 to 52 dB with the first amplifier, whose NMOS input pair
-left only its OUT-side device to see the supply step. The amplifier now has
-a PMOS input pair over an NMOS mirror, so both input drains move with the
-supply together. Its bodies sit on VDD, which keeps OUT's input device in
-saturation at 3.0 V and 125 C. The amplifier stays five transistors, and its
-tail is a copy of P2 (doc/failures.md has the attempts, doc/design_review.rst
-the review of the change).
+The DC PSRR was 51 to 52 dB with the first amplifier (run not recorded), whose
+NMOS input pair left only its OUT-side device to see the supply step. The
+amplifier now has a PMOS input pair over an NMOS mirror, so both input drains
+move with the supply together. Its bodies sit on VDD, which keeps OUT's input
+device in saturation at 3.0 V and 125 C. The amplifier stays five transistors,
+and its tail is a copy of P2 (doc/failures.md has the attempts,
+doc/design_review.rst the review of the change).
 
 Open items would be listed in `signoff/pending`, which CI prints; it is empty.
 The mismatch run of 200 samples before the curvature leaf is recorded in
@@ -239,9 +246,10 @@ on C1, 256 on C2, 255 rppd units), so each keeps its own mismatch draw. The
 whole reference simulates Magic's extraction of the core less its capacitors
 under 1 fF (225 of 2,881 fF, `layout/parasitics.py`), because the few-aF
 couplings between the resistor nodes slowed the op bench at tt on the full
-extraction (X) from 17 s to over 6 minutes. The other four leaves are
-simulated from Magic's full extraction, which slows no bench by more than
-12 %.
+extraction (X) from 17 s to over 6 minutes (run not recorded). The other
+leaves are simulated from Magic's full extraction, which slowed no bench by
+more than 12 % when the four leaves after the core were drawn (run not
+recorded).
 
 The kit allows at most 5,625 um2 of MIM in one device (MIM.g), so Cc (11.9 pF)
 is two plates that LVS merges. In the PTAT leaf the switched trim units sit
@@ -302,21 +310,21 @@ The signal pins are 0.3 um wide (VBG 0.4 um) and 1 um long. The views are:
 signoff/brukaz_macro.toml signs the macro off on its own: the kit's DRC, LVS
 of the flat macro against design/brukaz.spice (1,526 devices and 11 ports),
 the LEF check and one row, macro_vbg. The row holds VBG within 20 mV of the
-nominal at 3.0 and 3.6 V, -40 and 125 C at every corner, on Magic's
-extraction of the whole macro less its capacitors under 1 fF. It reads -5.63
-to +8.52 mV, worst at slow, 125 C and 3.6 V (`signoff run
-signoff/brukaz_macro.toml` in the clean-clone run of commit 2f6e7d4, X). In
-that run, beside the other six configurations, DRC took 40 s, LVS 39 s,
-extraction 38 s and the row's 12 op runs 86 s; the run of 13177db gave the
-same row. The macro's configuration runs
-ngspice's Sparse 1.3 solver, the others KLU (doc/failures.md). One op run at tt, 27 C and 3.3 V (`signoff sim`
-of the op bench, X) takes 30 s on one core and gives -0.003 mV, as the whole
-reference does with its leaves extracted one by one. With Magic's full extraction of the macro the same run
-took 6.5 minutes and gave -0.024 mV (`signoff sim` of the op bench, X), so
-the dropped capacitors are kept out as for the core (doc/design_review.rst,
-T3). layout/rules.py measures LU.b (worst 13.8 um, in the
-amplifier) and the wide-metal rules on the macro's drawn GDS as on every
-leaf.
+nominal at 3.0 and 3.6 V, -40 and 125 C at every corner, on Magic's extraction
+of the whole macro less its capacitors under 1 fF. It reads -5.63 to +8.52 mV,
+worst at slow, 125 C and 3.6 V (`signoff run signoff/brukaz_macro.toml` in the
+clean-clone run of commit 2f6e7d4, X). In that run, beside the other six
+configurations, DRC took 40 s, LVS 39 s, extraction 38 s and the row's 12 op
+runs 86 s; the run of 13177db gave the same row. The macro's configuration
+runs ngspice's Sparse 1.3 solver, the others KLU (doc/failures.md). One op run
+of the macro at tt, 27 C and 3.3 V (`signoff sim` of the op bench on the build
+of 4eb469b, X) took 21 s on one core and gave +0.004 mV, as the whole
+reference does with its leaves extracted one by one. With Magic's full
+extraction of the macro the same run took 6.5 minutes and gave -0.024 mV
+(`signoff sim` of the op bench, X), so the dropped capacitors are kept out as
+for the core (doc/design_review.rst, T3). layout/rules.py measures LU.b (worst
+13.8 um, in the amplifier) and the wide-metal rules on the macro's drawn GDS
+as on every leaf.
 
 ## Getting started
 
@@ -395,9 +403,9 @@ Other targets:
 | VDD | supply | 3.0 to 3.6 V | single supply |
 | VSS | ground | 0 V | substrate and ground |
 | EN | input | VSS or VDD | high enables the reference |
-| TRIM5..0 | input | VSS or VDD | static trim, sign on TRIM5 (high lowers VBG), code 0 untrimmed, 0.88 to 1.09 mV a code at 27 C on the nominal part |
-| VBG | output | 1.2 V | 10 pF load; ±10 uA of DC load moves it by at most 0.09 mV at each corner's own supply and temperature, and further at 3.0 V and 125 C |
-| IPTAT | output | 0 to VDD - 0.6 V | PTAT current source, 5 uA at 27 C; it moves with the trim code, +9.1 % at +31 and -2.8 % at -31 |
+| TRIM5..0 | input | VSS or VDD | static trim, sign on TRIM5 (high lowers VBG), code 0 untrimmed, 0.88 to 1.09 mV a code at 27 C on the nominal part (trim bench, X) |
+| VBG | output | 1.2 V | 10 pF load; ±10 uA of DC load moves it by at most 0.09 mV at each corner's own supply and temperature (load bench, X), and further at 3.0 V and 125 C |
+| IPTAT | output | 0 to VDD - 0.6 V | PTAT current source, 5 uA at 27 C; it moves with the trim code, +9.1 % at +31 and -2.8 % at -31 (trim bench, X) |
 
 ## CI
 
@@ -414,18 +422,20 @@ CI is over its aims of 30 minutes on 8 cores and 180 CPU-minutes. The
 clean-clone `.ci/run` of commit 13177db (HOME empty, CI=true) took 38.9
 minutes of wall time and 245 CPU-minutes (242 user, 3 system) on 8 cores: 7.4
 minutes for the GDS, the unit tests and the seven block configurations, 25.6
-minutes for the whole reference's rows and 5.8 minutes for its faults.
-Summed over their runs, the trimproc bench took about 92 minutes of one core
-(90 samples of about 61 s, each five or six transients of 49 to 85 us), the
-op bench 41 (105 runs), the trim bench 29 (9 sweeps of 859 us), the start-up
+minutes for the whole reference's rows and 5.8 minutes for its faults. Summed
+over their runs, the trimproc bench took about 92 minutes of one core (90
+samples of about 61 s, each five or six transients of 49 to 85 us), the op
+bench 41 (105 runs), the trim bench 29 (9 sweeps of 859 us), the start-up
 bench 10, the loop and tc benches 7 and 6 and the model bench 6. With only 2
-cores such a run would take about two hours, at CI's limit of 120 minutes.
-The reference with its curvature leaf is about 10,500 equations against
-5,800 without it, most of the difference from the leaf's 555 rppd units, and
-a transient costs 5 to 8 ms of CPU a Newton iteration. Units of another length would halve the leaf's netlist but move
-its 27 C reading with the resistor corner (doc/failures.md), so the leaf
-keeps the core's unit. The whole reference's configuration runs ngspice's
-KLU solver, which cut the trimproc bench's CPU time by about a fifth.
-`make datasheet`, `make model`, `make mc`, `make code0`, `make crossings`,
-`make uncorrected` and `make trimproc6` are not part of CI; `make trimproc6`
-took 18.8 minutes and 135 CPU-minutes on 8 cores.
+cores such a run would take about two hours, at CI's limit of 120 minutes. The
+reference with its curvature leaf is about 10,500 equations against 5,800
+without it (ngspice's count on the extracted reference, X), most of the
+difference from the leaf's 555 rppd units. Units of another length would halve
+the leaf's netlist but move its 27 C reading with the resistor corner
+(doc/failures.md), so the leaf keeps the core's unit. The whole reference's
+configuration runs ngspice's KLU solver, which cut the trimproc bench's CPU
+time by about a fifth (30 samples at tt took 36 CPU-minutes under KLU against
+46 under Sparse 1.3, `signoff sim` of the trimproc bench, X). `make
+datasheet`, `make model`, `make mc`, `make code0`, `make crossings`, `make
+uncorrected` and `make trimproc6` are not part of CI; `make trimproc6` took
+18.8 minutes and 135 CPU-minutes on 8 cores.

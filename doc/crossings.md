@@ -47,10 +47,12 @@ carries the project's trim rows and the 60 dB PSRR goal with their limits.
 | Shift of code -31, 3.3 V, 27 C (project row) | ≤ -25 mV | -28.42 mV | ss_passive_bcs_cold |
 
 The settling at ss_passive_mixed_hot is slower than with the NMOS-input
-amplifier (10.8 against 8.1 us), because the amplifier's tail starts in
+amplifier (10.8 against 8.1 us, the 8.1 us from a run that was not
+recorded), because the amplifier's tail starts in
 triode while D2 is pulled by the injector and slews OUT more slowly.
 
 Every row holds. The VBG error and the TC are still closest to their limits where
 slow MOS meets low-resistance rppd and slow npn13G2 at 125 C. The first
-start-up of the schematic took 18.4 us to settle at ss_passive_mixed_hot, which
+start-up of the schematic took 18.4 us to settle at ss_passive_mixed_hot
+(run not recorded), which
 led to the start-up that is now in place (doc/failures.md).

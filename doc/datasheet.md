@@ -136,7 +136,7 @@ The load bench sources 1 and 10 uA from VBG and sinks the same into it, 24 us ea
 
 ![Noise density](datasheet_noise.png)
 
-Output noise density of VBG, a .noise estimate that the error model carries. Run: signoff run signoff/brukaz.toml, model bench, tt, error model (M).
+Output noise density of VBG, a .noise estimate of the whole reference in the model bench. Run: signoff run signoff/brukaz.toml, model bench, tt, drawn leaves extracted (X).
 
 ## Trim
 
@@ -312,7 +312,7 @@ The error model computes VBG from the IS(T) relation of npn13G2, with EG and XTI
 | resistor TC | bound | 0.1536 | tt, 3.0 V, -40 C |
 | resistor TC mismatch | sigma | 0.001972 | tt, 3.0 V, -40 C |
 
-The sources add to 4.428 mV of sigma. The model's noise figures are .noise estimates: 2162 nV/sqrt(Hz) at 10 Hz, 233 nV/sqrt(Hz) at 10 kHz, 17.24 uV rms from 0.1 to 10 Hz and 69.47 uV rms from 10 Hz to 100 kHz.
+The sources add to 4.428 mV of sigma. The model bench's noise figures are .noise estimates of the whole reference (X): 2162 nV/sqrt(Hz) at 10 Hz, 233 nV/sqrt(Hz) at 10 kHz, 17.24 uV rms from 0.1 to 10 Hz and 69.47 uV rms from 10 Hz to 100 kHz.
 
 ## Limitations
 

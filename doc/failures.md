@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing the schematic, with its cause and the fix. The figures are schematic figures from the benches, or from an equivalent ramped transient of the whole reference, on the design as it stood at the time.
+Each entry is a failure met while designing, with its cause and the fix. The figures are from the benches, or from an equivalent ramped transient of the whole reference, on the design as it stood at the time, and of the schematic unless an entry says that leaves were extracted (X). Where an entry names no run, the run was not recorded.
 
 ## Mirror loads ate the headroom
 The first P1 and P2 (W/L = 10/20) needed |VGS| = 1.54 V at 5 uA, which left the sense nodes at 1.6 V with VDD = 3.3 V and no margin for the cascodes at 3.0 V and -40 C. The hv PMOS threshold is higher than the plan assumed. We went to W/L = 20/10 at the same 200 um2, which gives |VGS| near 1.1 V.

@@ -1,7 +1,8 @@
 # Mismatch run
 
 This record predates the curvature leaf: its table is of the reference without
-the leaf, whose typical nominal was then 1.19929 V. With the leaf the spread
+the leaf, whose typical nominal was then 1.19929 V (design/nominal.spice
+of that time). With the leaf the spread
 is larger: 200 op samples at tt, 27 C and 3.3 V, the other leaves extracted
 and the curvature leaf as a schematic, give a sigma of 5.55 mV (doc/model.md,
 section Mismatch at 27 C and 3.3 V).
@@ -34,9 +35,10 @@ wired in parallel are extracted as two instances here as well.
 
 The sigma is 3.76 to 3.77 mV at the three corners, against 3.84 to 3.85 mV
 with the NMOS-input amplifier on the same extracted core and 4.31 mV on the
-first cut's schematic, and inside the 4.4 mV of the plan's budget. The PMOS
-input pair's offset has a sigma of 0.61 mV against 0.80 mV before (60 samples
-in the review of the change, schematic). The mean moves with the corner, which
+first cut's schematic (runs not recorded), and inside the 4.4 mV of the
+plan's budget. The PMOS input pair's offset has a sigma of 0.61 mV against
+0.80 mV before (60 samples in the review of the change, schematic, run not
+recorded). The mean moves with the corner, which
 sets the MOS, rppd, MIM and npn13G2 models together.
 
 One op bench sample takes about 20 s of one core, and the 200 samples of a

@@ -80,7 +80,7 @@ VBG(T) itself steps by up to 0.05 mV between neighbouring temperatures of the
 sweep (between 75 and 80 C at tt), within ngspice's tolerance at reltol = 1e-4
 (0.12 mV at VBG), which sets the floor of the agreement figure. Without the
 substrate leakage the model fell 1.8 mV below the transistors at 125 C
-(doc/failures.md).
+(M against X, run not recorded, doc/failures.md).
 
 Error sources at VBG, at 3.0 V and -40 C, each linearised at the model's
 operating point:
@@ -249,14 +249,16 @@ reference deck):
 | tilt term at 27 C (M) | +3.14 mV |
 | leak term at 125 C (M) | -2.02 mV |
 | largest model - transistors (model_agreement) | 0.48 mV |
-| model VBG at 27 C against the nominal of 1.20246 V (model_vbg) | -0.15 mV |
+| model VBG at 27 C against the nominal of 1.20249 V (model_vbg) | -0.15 mV |
 
 The tilt source is 5982 ppm of I at 27 C, not the 5000 ppm of the drawn
 width ratio, and it falls by 4.9 ppm/K, so the model fits its slope. With
 k = 0.068 the model keeps a quarter of the bow, while the transistors keep
 less than a tenth, so the model lies up to 0.48 mV below them, most at
-the ends. The leaf lifts the model's VBG at 27 C by 3.0 mV, and the op
-bench's nominal part by 3.17 mV (1.20246 V, now the typical nominal).
+the ends. The leaf lifts the model's VBG at 27 C by 3.0 mV (M), and the op
+bench's nominal part by 3.20 mV, from 1.19929 to 1.20249 V, the typical
+nominal (design/nominal.spice, set from op runs with every leaf extracted,
+X).
 
 Newton iteration, gmin stepping and source stepping all fail on the whole
 reference with the leaf in place, and the DC temperature sweep that the model

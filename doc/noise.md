@@ -26,7 +26,7 @@ signoff/brukaz.toml` in the clean-clone CI run of the five drawn leaves (tt,
 | Integrated noise, 10 Hz to 100 kHz | 57.8 uV rms |
 
 With the first amplifier's NMOS input pair the same deck gave 1763 nV/√Hz at
-10 Hz and 13.7 uV rms from 0.1 to 10 Hz.
+10 Hz and 13.7 uV rms from 0.1 to 10 Hz (run not recorded).
 
 ## Main contributors
 

@@ -6,6 +6,10 @@ A negative code (TRIM5 high) sinks from T1 and lowers VBG, a positive one
 sinks from T2 and raises it. Code 0, of either sign, turns every sink off and
 is the untrimmed state.
 
+The step, reach and cost figures of this note predate the curvature leaf
+(CI run with the five drawn leaves). The datasheet's Trim section gives them
+with the leaf, from the last sign-off run (X).
+
 ## Sinks
 
 Every bit is built from whole copies of one sink unit, an sg13_hv NMOS of
@@ -20,7 +24,8 @@ reference, and a PMOS and an NMOS switch on TRIM5 steer the sum into T2 or T1.
 
 The earlier trim took its sinks from the 4.5 um fingers of the tail-bias
 diode with 0.5 um devices. Their ratio drifted by 24 % over temperature, and
-its 4-bit range reached only about ±18 mV at 27 C.
+its 4-bit range reached only about ±18 mV at 27 C (schematic, run not
+recorded).
 
 ## Step and reach
 
@@ -28,8 +33,8 @@ The trim bench sweeps every code from -31 to +31 (tools/trim_sweep.py writes
 its pin drive) and reads VBG at the end of each 6 us slot. The first three
 slots hold codes 0, +31 and -31, and two short runs repeat them at -40 and
 125 C. The figures below come from the trim bench in `signoff run
-signoff/brukaz.toml` of a clean-clone `.ci/run` with every leaf extracted
-from its layout (X), at 3.3 V and 27 C.
+signoff/brukaz.toml` of the clean-clone `.ci/run` with the five drawn
+leaves, every one extracted from its layout (X), at 3.3 V and 27 C.
 
 | Corner | Largest step | Smallest step | Step up | Step down | Code +31 | Code -31 |
 |---|---|---|---|---|---|---|
@@ -40,7 +45,8 @@ from its layout (X), at 3.3 V and 27 C.
 The steps widen towards +31 and narrow towards -31, because sinking from T2
 raises the current in Q2's branch and sinking from T1 lowers it. With the
 PTAT leaf drawn, single steps at slow spread from 0.81 to 1.07 mV, against
-0.91 to 1.01 mV with the PTAT block as a schematic. We have not separated the
+0.91 to 1.01 mV with the PTAT block as a schematic (trim bench, run not
+recorded). We have not separated the
 bit lines' capacitance from the switched units' distance to the master's
 centroid as the cause (doc/failures.md). Both sides stay between the rows' 0.3 and 1.2 mV, and each reaches past ±25 mV, which
 covers the untrimmed mean ±3 sigma at 27 C and 3.3 V at every corner. The
@@ -96,5 +102,6 @@ its neighbours and the chosen code at 3.0 and 3.6 V, and one run each at
 adds a run at 27 C. The post (tools/figures.py trimproc) repeats every step
 of the procedure on the readings and refuses a run whose code differs.
 
-A sample costs 36 s of one core at tt. The 90 samples of the rows at tt,
-slow and fast take about 54 CPU-minutes.
+Before the leaf a sample cost 36 s of one core at tt, and the 90 samples of
+the rows at tt, slow and fast about 54 CPU-minutes (CI run with the five
+drawn leaves). The README's CI section gives the time with the leaf.
